@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile                   Lobvane build, benches and sign-off
+# ==============================================================================
+
+SHELL       := /bin/bash
+PYTHON      ?= python3
+VENV        := .venv
+VENV_PY     := $(VENV)/bin/python
+SPICEINIT   := build/spiceinit/.spiceinit
+CONFIG      := signoff/lobvane.toml
+
+export SPICE_USERINIT_DIR ?= $(CURDIR)/build/spiceinit
+export TMPDIR := /tmp
+
+.PHONY: all setup spiceinit test clean
+
+all: lane
+
+# ------------------------------------------------------------------------------
+# Setup
+# ------------------------------------------------------------------------------
+
+setup: $(VENV)/.done spiceinit
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+spiceinit: $(SPICEINIT)
+
+$(SPICEINIT):
+	@test -n "$$PDK_ROOT" || { echo "PDK_ROOT is not set"; exit 1; }
+	@test -f "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" || { echo "no ASAP7 OSDI model under $$PDK_ROOT"; exit 1; }
+	mkdir -p $(dir $@)
+	printf 'osdi %s\nset num_threads=1\n' "$$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > $@
+
+clean:
+	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Main job: the transistor lane at the typical corner
+# ------------------------------------------------------------------------------
+
+.PHONY: lane driver channel tests signoff
+
+lane: setup channel
+	signoff sim $(CONFIG) lane --corner tt
+	@mkdir -p build/results
+	cp build/signoff/lobvane.sim.lane/spec/lane/tt/eye.png build/results/eye_tt.png
+	@echo "eye plot: build/results/eye_tt.png"
+
+driver: setup channel
+	signoff sim $(CONFIG) driver --corner tt
+
+# ------------------------------------------------------------------------------
+# Build, tests and sign-off
+# ------------------------------------------------------------------------------
+
+channel: setup
+	$(VENV_PY) channel/build_channel.py --check
+
+tests: setup
+	$(VENV_PY) -m pytest -q tests
+
+signoff: setup channel
+	signoff run $(CONFIG) | tee build/signoff.log; \
+	status=$${PIPESTATUS[0]}; \
+	last=$$(tail -n 1 build/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off did not pass: $$last"; exit 1;; esac; \
+	exit $$status
+
+test: setup channel tests signoff
+	@echo "pending items:"; cat signoff/pending

@@ -1,0 +1,180 @@
+# ==============================================================================
+# spice.tcl                  Shared procedures for Lobvane benches
+# ==============================================================================
+#
+# Sourced by bench scripts. Under signoff the corner comes from SIGNOFF_HEADER
+# and the cells from SIGNOFF_NETLIST; stand-alone, from the locked corner table
+# and circuits/.
+
+namespace eval spice {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+proc spice::fail {message} {
+    puts stderr "bench: $message"
+    exit 1
+}
+
+proc spice::read_file {path} {
+    if {[catch {open $path r} channel]} { spice::fail "cannot read $path" }
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_file {path text} {
+    if {[catch {open $path w} channel]} { spice::fail "cannot write $path" }
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+# Corner table of the locked limits file, as a dict of dicts.
+proc spice::corners {} {
+    variable root
+    set text [spice::read_file [file join $root signoff lobvane.limits.toml]]
+    set corners [dict create]
+    set inside 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[string match "\\\[*" $line]} {
+            if {$inside && [dict exists $current name]} { dict set corners [dict get $current name] $current }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current [dict create]
+            continue
+        }
+        if {!$inside} continue
+        if {[regexp {^(\w+)\s*=\s*"([^"]*)"} $line -> key value]} { dict set current $key $value }
+        if {[regexp {^(\w+)\s*=\s*([-0-9.]+)\s*$} $line -> key value]} { dict set current $key $value }
+        if {[regexp {^params\s*=\s*\{(.*)\}} $line -> body]} {
+            foreach pair [split $body ","] {
+                if {[regexp {(\w+)\s*=\s*([-0-9.]+)} $pair -> key value]} { dict set current $key $value }
+            }
+        }
+    }
+    if {$inside && [dict exists $current name]} { dict set corners [dict get $current name] $current }
+    if {[dict size $corners] == 0} { spice::fail "no corner in the limits file" }
+    return $corners
+}
+
+# Header lines for one corner: model card, temperature and parameters. Under
+# signoff its own header is used, so the two can never disagree.
+proc spice::header {corner {temp ""}} {
+    global env
+    if {[info exists env(SIGNOFF_HEADER)] && $env(SIGNOFF_HEADER) ne ""} {
+        set text [spice::read_file $env(SIGNOFF_HEADER)]
+        if {$temp ne ""} { regsub -line {^\.temp .*$} $text ".temp $temp" text }
+        return $text
+    }
+    set corners [spice::corners]
+    if {![dict exists $corners $corner]} { spice::fail "no corner named $corner" }
+    set c [dict get $corners $corner]
+    set card [dict get {tt TT ss SS ff FF} [dict get $c process]]
+    if {$temp eq ""} { set temp [dict get $c temp] }
+    set lines [list "* $corner" \
+        ".include $env(PDK_ROOT)/asap7/models/ngspice/7nm_$card.pm" \
+        ".temp $temp" \
+        ".param vdd=[dict get $c vdd]" \
+        ".param rspread=[dict get $c rspread]" \
+        ".param cspread=[dict get $c cspread]"]
+    return "[join $lines \n]\n"
+}
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+# Leaf cells with estimated wire loads, and optional seeded mismatch, written
+# to DIR/cells.sp. Returns the path.
+proc spice::cells {dir {seed ""}} {
+    global env
+    variable root
+    file mkdir $dir
+    set raw [file join $dir cells_raw.sp]
+    if {[info exists env(SIGNOFF_NETLIST)] && $env(SIGNOFF_NETLIST) ne ""} {
+        file copy -force $env(SIGNOFF_NETLIST) $raw
+    } else {
+        set text ""
+        foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
+            append text [spice::read_file $path] "\n"
+        }
+        spice::write_file $raw $text
+    }
+    set annotated [file join $dir cells.sp]
+    spice::tcl annotate.tcl $raw $annotated
+    if {$seed ne ""} {
+        set seeded [file join $dir cells_seed$seed.sp]
+        spice::tcl mismatch.tcl $annotated $seeded $seed
+        return $seeded
+    }
+    return $annotated
+}
+
+# Level files (lane_tx and above) with their long nets turned into ladders.
+proc spice::levels {dir names} {
+    variable root
+    set out {}
+    foreach name $names {
+        set annotated [file join $dir level_$name.sp]
+        spice::tcl annotate.tcl [file join $root circuits levels $name.sp] $annotated
+        lappend out $annotated
+    }
+    return $out
+}
+
+proc spice::tcl {script args} {
+    variable root
+    if {[catch {exec tclsh [file join $root scripts $script] {*}$args} message]} {
+        spice::fail "$script: $message"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Running ngspice
+# ------------------------------------------------------------------------------
+
+# Runs one deck in batch mode. A run that prints an error or stops short fails,
+# because ngspice can abort an analysis and still exit 0.
+proc spice::run {deck log} {
+    global env
+    variable root
+    if {![info exists env(SPICE_USERINIT_DIR)]} {
+        set env(SPICE_USERINIT_DIR) [file join $root build spiceinit]
+    }
+    if {![file exists [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        spice::fail "no .spiceinit in $env(SPICE_USERINIT_DIR) (run make spiceinit)"
+    }
+    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    if {$status} { spice::fail "ngspice failed on $deck: $message (see $log)" }
+    spice::python logcheck $log
+    return [spice::read_file $log]
+}
+
+# ------------------------------------------------------------------------------
+# Measurement package
+# ------------------------------------------------------------------------------
+
+# Runs python -m lobvane.MODULE ARGS in the project's venv and returns its
+# output; a non-zero exit fails the bench with the module's message.
+proc spice::python {module args} {
+    global env
+    variable root
+    set python [file join $root .venv bin python]
+    if {![file executable $python]} { spice::fail "no project venv at $python (run make setup)" }
+    set env(PYTHONPATH) $root
+    if {[catch {exec $python -m lobvane.$module {*}$args 2>@1} output]} {
+        spice::fail "lobvane.$module: $output"
+    }
+    return $output
+}
+
+# Value of one 'name = number' line of a module's output.
+proc spice::figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        spice::fail "no figure $name in: $output"
+    }
+    return $value
+}
