@@ -3,6 +3,9 @@
 # ==============================================================================
 #
 # usage: tclsh benches/lane.tcl [--corner tt] [--wire-scale 1] [--bits 256] [--dir DIR]
+#                               [--standin "BLOCK ..."]
+# A stand-in replaces a block by its behavioural model in benches/standins/
+# while the lane is brought up, and never under signoff.
 #
 # Under signoff the corner, cells and folder come from the SIGNOFF_ variables.
 
@@ -23,6 +26,8 @@ set demux_edge     rise
 set edge_clock_ps  15
 set edge_data_ps   20
 set neighbour_swing 0.150
+set step_ps        2
+set standins       ""
 set line_cm        0.350
 
 foreach {key value} $argv {
@@ -31,6 +36,7 @@ foreach {key value} $argv {
         --wire-scale { set wire_scale $value }
         --bits       { set compare_bits $value }
         --dir        { set dir $value }
+        --standin    { set standins $value }
         default      { spice::fail "unknown option $key" }
     }
 }
@@ -47,7 +53,7 @@ if {![info exists vdd]} { spice::fail "the corner header has no vdd" }
 # Netlists
 # ------------------------------------------------------------------------------
 
-set cells   [spice::cells $dir]
+set cells   [spice::cells $dir "" $standins]
 set levels  [spice::levels $dir {lane_tx lane_rx clock_rx lane}]
 set kit     [file join $dir kitcells.sp]
 spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R INVx2_ASAP7_75t_R
@@ -96,16 +102,16 @@ proc trim_word {value} {
 }
 
 proc lane_deck {path bits codes stop_ps probes} {
-    global header wire_scale ui_ps edge_clock_ps edge_data_ps neighbour_swing line_cm vdd
+    global header wire_scale ui_ps edge_clock_ps edge_data_ps neighbour_swing line_cm vdd step_ps
     set text "Lobvane lane, PRBS7 at 8 Gb/s\n"
     append text $header
     append text ".param wire_scale=$wire_scale\n"
     append text [includes]
 
     append text "\n* supplies, one for each die and one for the bench\n"
-    append text "Vtx     vdd_tx     0  {vdd}\n"
-    append text "Vrx     vdd_rx     0  {vdd}\n"
-    append text "Vbench  vdd_bench  0  {vdd}\n"
+    append text "Vtx     vdd_tx     0   {vdd}\n"
+    append text "Vrx     vdd_rx     0   {vdd}\n"
+    append text "Vbench  vdd_bench  0   {vdd}\n"
 
     append text "\n* four 2 GHz phases through bench inverters\n"
     set half [expr {2 * $ui_ps}]
@@ -130,7 +136,7 @@ proc lane_deck {path bits codes stop_ps probes} {
     append text "\n* references\n"
     append text "Iref_tx_data   iref_tx_data   0  100u\n"
     append text "Iref_tx_clock  iref_tx_clock  0  100u\n"
-    append text "Vbias   vdd_bias   0  {vdd}\n"
+    append text "Vbias   vdd_bias   0   {vdd}\n"
     append text "Iref_rx_data   vdd_bias  iref_rx_data   100u\n"
     append text "Iref_rx_clock  vdd_bias  iref_rx_clock  100u\n"
     append text "Vvref   vref_s  0  0.35\n"
@@ -174,9 +180,9 @@ proc lane_deck {path bits codes stop_ps probes} {
         append text "Xtf$name f${side}_${lane}p f${side}_${lane}n ct_$name vdd_rx 0 rx_term\n"
     }
 
-    append text "\n.control\n"
+    append text "\n.options klu\n.control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append text "tran 0.5p ${stop_ps}p 0 1p\n"
+    append text "tran 1p ${stop_ps}p 0 ${step_ps}p\n"
     append text "wrdata [file join [file dirname $path] [file rootname [file tail $path]].txt] $probes\n"
     append text "let last = time\[length(time)-1\]\n"
     append text "if last ge [expr {$stop_ps * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
@@ -196,8 +202,8 @@ proc rx_deck {path codes cal stop_ps control} {
     append text $header
     append text ".param wire_scale=$wire_scale\n"
     append text [includes]
-    append text "Vrx     vdd_rx     0  {vdd}\n"
-    append text "Vbench  vdd_bench  0  {vdd}\n"
+    append text "Vrx     vdd_rx     0   {vdd}\n"
+    append text "Vbench  vdd_bench  0   {vdd}\n"
     append text "Vcm     cm_s  0  $line_cm\n"
     append text "Rlinep  cm_s  padp  50\nRlinen  cm_s  padn  50\n"
     set period [expr {2 * $ui_ps}]
@@ -220,7 +226,7 @@ proc rx_deck {path codes cal stop_ps control} {
     append text "+ dcd0 dcd1 dcd2 dcd3 trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6\n"
     append text "+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 cal_en iref\n"
     append text "+ q0 q1 q2 q3 bclk vdd_rx 0 lane_rx\n"
-    append text ".control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append text ".options klu\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text $control
     append text ".endc\n.end\n"
     spice::write_file $path $text
@@ -233,11 +239,11 @@ proc rx_deck {path codes cal stop_ps control} {
 # decisions of a short run, bisected between the two ends of the range.
 
 proc ones_share {codes tag} {
-    global dir ui_ps vdd
+    global dir ui_ps vdd step_ps
     set deck [file join $dir trim_$tag.sp]
     set stop [expr {500 + 20 * 2 * $ui_ps}]
     set waves [file join $dir trim_$tag.txt]
-    rx_deck $deck $codes 1 $stop "tran 0.5p ${stop}p 0 1p\nwrdata $waves v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\nlet last = time\[length(time)-1\]\nif last ge [expr {$stop * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
+    rx_deck $deck $codes 1 $stop "tran 1p ${stop}p 0 ${step_ps}p\nwrdata $waves v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\nlet last = time\[length(time)-1\]\nif last ge [expr {$stop * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
     spice::run $deck [file join $dir trim_$tag.log]
     set out [spice::python lane ones --waves $waves --stop-ps $stop --skip-ps 1500 --vdd $vdd]
     regexp {share_a = ([0-9.]+)} $out -> share_a
@@ -283,7 +289,7 @@ proc trim_search {} {
 # of the chosen tap's neighbourhood, then ck to ckb spacing against dcd.
 
 proc delay_sweep {tag codes vary values measure} {
-    global dir ui_ps
+    global dir ui_ps step_ps
     set stop [expr {500 + 8 * 2 * $ui_ps}]
     set control ""
     set k 0
@@ -293,7 +299,7 @@ proc delay_sweep {tag codes vary values measure} {
                 append control "alterparam ${name}_$b=[expr {($value >> $b) & 1}]\n"
             }
         }
-        append control "reset\ntran 0.5p ${stop}p 0 1p\n"
+        append control "reset\ntran 1p ${stop}p 0 ${step_ps}p\n"
         append control [string map [list @K $k] $measure]
         incr k
     }

@@ -88,8 +88,9 @@ proc spice::header {corner {temp ""}} {
 # ------------------------------------------------------------------------------
 
 # Leaf cells with estimated wire loads, and optional seeded mismatch, written
-# to DIR/cells.sp. Returns the path.
-proc spice::cells {dir {seed ""}} {
+# to DIR/cells.sp. Returns the path. Stand-alone, the blocks named in
+# STANDINS are taken from benches/standins/ instead, for bring-up only.
+proc spice::cells {dir {seed ""} {standins ""}} {
     global env
     variable root
     file mkdir $dir
@@ -99,7 +100,11 @@ proc spice::cells {dir {seed ""}} {
     } else {
         set text ""
         foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
+            if {[file rootname [file tail $path]] in $standins} continue
             append text [spice::read_file $path] "\n"
+        }
+        foreach block $standins {
+            append text [spice::read_file [file join $root benches standins $block.sp]] "\n"
         }
         spice::write_file $raw $text
     }
