@@ -16,17 +16,17 @@ source [file join [file dirname [info script]] .. scripts spice.tcl]
 # ------------------------------------------------------------------------------
 
 set ui_ps          125.0
-set startup_bits   40
+set startup_bits   64
 set compare_bits   256
 set wire_scale     1
 set corner         tt
 set dir            ""
-set train_bits     48
+set train_bits     32
 set demux_edge     rise
 set edge_clock_ps  15
 set edge_data_ps   20
 set neighbour_swing 0.150
-set step_ps        2
+set step_ps        3
 set standins       ""
 set line_cm        0.350
 
@@ -102,7 +102,7 @@ proc trim_word {value} {
 }
 
 proc lane_deck {path bits codes stop_ps probes} {
-    global header wire_scale ui_ps edge_clock_ps edge_data_ps neighbour_swing line_cm vdd step_ps
+    global slicer_cm header wire_scale ui_ps edge_clock_ps edge_data_ps neighbour_swing line_cm vdd step_ps
     set text "Lobvane lane, PRBS7 at 8 Gb/s\n"
     append text $header
     append text ".param wire_scale=$wire_scale\n"
@@ -113,13 +113,22 @@ proc lane_deck {path bits codes stop_ps probes} {
     append text "Vrx     vdd_rx     0   {vdd}\n"
     append text "Vbench  vdd_bench  0   {vdd}\n"
 
-    append text "\n* four 2 GHz phases through bench inverters\n"
-    set half [expr {2 * $ui_ps}]
+    append text "\n* four 2 GHz phases through bench inverters, each starting in its own state\n"
+    set period [expr {4 * $ui_ps}]
+    set width [expr {2 * $ui_ps - $edge_clock_ps}]
     foreach phase {0 90 180 270} shift {0 1 2 3} {
-        set delay [expr {100.0 + $shift * $ui_ps - $edge_clock_ps / 2.0}]
-        append text "Vck$phase ck${phase}_s 0 pulse({vdd} 0 ${delay}p ${edge_clock_ps}p ${edge_clock_ps}p [expr {$half - $edge_clock_ps}]p [expr {4 * $ui_ps}]p)\n"
+        set rise [expr {100.0 + $shift * $ui_ps}]
+        if {$rise - 2 * $ui_ps > 0} {
+            # high at time zero: the bench input rises as the phase falls
+            set edge [expr {$rise - 2 * $ui_ps - $edge_clock_ps / 2.0}]
+            append text "Vck$phase ck${phase}_s 0 pulse(0 {vdd} ${edge}p ${edge_clock_ps}p ${edge_clock_ps}p ${width}p ${period}p)\n"
+        } else {
+            set edge [expr {$rise - $edge_clock_ps / 2.0}]
+            append text "Vck$phase ck${phase}_s 0 pulse({vdd} 0 ${edge}p ${edge_clock_ps}p ${edge_clock_ps}p ${width}p ${period}p)\n"
+        }
         append text "Xck$phase vss vdd_bench ck${phase}_s ck$phase INVx2_ASAP7_75t_R\n"
     }
+    append text "Xck_launch vss vdd_bench ck0_s ck_launch INVx2_ASAP7_75t_R\n"
 
     append text "\n* launch flops on ck0, data inverted for QN, D moving on ck0's falling edge\n"
     set folder [file dirname $path]
@@ -129,7 +138,7 @@ proc lane_deck {path bits codes stop_ps probes} {
         append text [pwl_source "Vd$i d${i}_s 0" [file join $folder ${tag}_d$i.pwl] \
             --count $groups --period [expr {4 * $ui_ps}]p --edge ${edge_data_ps}p --low 0 --high $vdd \
             --delay [expr {100.0 + 2 * $ui_ps}]p --every 4 --phase $i --invert]
-        append text "Xlaunch$i vss vdd_bench ck0 d${i}_s d$i DFFHQNx1_ASAP7_75t_R\n"
+        append text "Xlaunch$i vss vdd_bench ck_launch d${i}_s d$i DFFHQNx1_ASAP7_75t_R\n"
     }
     append text "Vss vss 0 0\n"
 
@@ -180,9 +189,14 @@ proc lane_deck {path bits codes stop_ps probes} {
         append text "Xtf$name f${side}_${lane}p f${side}_${lane}n ct_$name vdd_rx 0 rx_term\n"
     }
 
-    append text "\n.options klu\n.control\n"
+    # The whole lane has no operating point that ngspice finds, so it starts
+    # from zero with its slow nodes preset: the slicers' input common mode from
+    # the receiver's own operating point, and both centre taps at the line's.
+    append text "\n.ic v(xlane.xrx.xslicer_a.vcm)=$slicer_cm v(xlane.xrx.xslicer_b.vcm)=$slicer_cm\n"
+    append text ".ic v(xlane.xrx.ct)=$line_cm v(xlane.xrx_clock.ct)=$line_cm\n"
+    append text "\n.options klu rshunt=1e12\n.control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
-    append text "tran 1p ${stop_ps}p 0 ${step_ps}p\n"
+    append text "tran 1p ${stop_ps}p 0 ${step_ps}p uic\n"
     append text "wrdata [file join [file dirname $path] [file rootname [file tail $path]].txt] $probes\n"
     append text "let last = time\[length(time)-1\]\n"
     append text "if last ge [expr {$stop_ps * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
@@ -226,7 +240,7 @@ proc rx_deck {path codes cal stop_ps control} {
     append text "+ dcd0 dcd1 dcd2 dcd3 trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6\n"
     append text "+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 cal_en iref\n"
     append text "+ q0 q1 q2 q3 bclk vdd_rx 0 lane_rx\n"
-    append text ".options klu\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append text ".options klu rshunt=1e12\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text $control
     append text ".endc\n.end\n"
     spice::write_file $path $text
@@ -241,15 +255,24 @@ proc rx_deck {path codes cal stop_ps control} {
 proc ones_share {codes tag} {
     global dir ui_ps vdd step_ps
     set deck [file join $dir trim_$tag.sp]
-    set stop [expr {500 + 20 * 2 * $ui_ps}]
+    set stop [expr {500 + 12 * 2 * $ui_ps}]
     set waves [file join $dir trim_$tag.txt]
-    rx_deck $deck $codes 1 $stop "tran 1p ${stop}p 0 ${step_ps}p\nwrdata $waves v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\nlet last = time\[length(time)-1\]\nif last ge [expr {$stop * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
+    rx_deck $deck $codes 1 $stop "tran 1p ${stop}p 0 ${step_ps}p\nwrdata $waves v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb) v(xrx.xslicer_a.vcm)\nlet last = time\[length(time)-1\]\nif last ge [expr {$stop * 0.999}]p\n  echo LOBVANE RUN COMPLETE\nend\n"
     spice::run $deck [file join $dir trim_$tag.log]
-    set out [spice::python lane ones --waves $waves --stop-ps $stop --skip-ps 1500 --vdd $vdd]
+    set out [spice::python lane ones --waves $waves --stop-ps $stop --skip-ps 1000 --vdd $vdd]
     regexp {share_a = ([0-9.]+)} $out -> share_a
     regexp {share_b = ([0-9.]+)} $out -> share_b
     if {![info exists share_a] || ![info exists share_b]} { spice::fail "trim run $tag: no share of ones in '$out'" }
     return [list $share_a $share_b]
+}
+
+# Last value of one column of a wrdata table
+proc final_value {path column} {
+    set lines [split [string trim [spice::read_file $path]] \n]
+    set names [string tolower [lindex $lines 0]]
+    set index [lsearch -exact $names [string tolower $column]]
+    if {$index < 0} { spice::fail "$path has no column $column" }
+    return [lindex [lindex $lines end] $index]
 }
 
 proc trim_search {} {
@@ -278,6 +301,8 @@ proc trim_search {} {
             if {$above == $rising($slicer)} { set hi($slicer) $code } else { set lo($slicer) $code }
         }
     }
+    global dir slicer_cm
+    set slicer_cm [final_value [file join $dir trim_step6.txt] v(xrx.xslicer_a.vcm)]
     return [list $hi(a) $hi(b)]
 }
 
@@ -290,7 +315,7 @@ proc trim_search {} {
 
 proc delay_sweep {tag codes vary values measure} {
     global dir ui_ps step_ps
-    set stop [expr {500 + 8 * 2 * $ui_ps}]
+    set stop [expr {500 + 4 * 2 * $ui_ps}]
     set control ""
     set k 0
     foreach value $values {
@@ -348,19 +373,19 @@ puts "trim_b_code = $trim_b"
 
 # training run: where the eye sits against the deskew input
 set codes [dict create code 128 dcd 8 trim_a $trim_a trim_b $trim_b]
-set train_stop [expr {100.0 + ($train_bits + 24) * $ui_ps}]
-lane_deck [file join $dir train.sp] [expr {$train_bits + 16}] $codes $train_stop \
+set train_stop [expr {100.0 + ($startup_bits + $train_bits + 8) * $ui_ps}]
+lane_deck [file join $dir train.sp] [expr {$startup_bits + $train_bits}] $codes $train_stop \
     "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.ck_b0) v(xlane.xrx.ck)"
 spice::run [file join $dir train.sp] [file join $dir train.log]
 
 # deskew table
 set coarse {}
-for {set tap 0} {$tap < 32} {incr tap} { lappend coarse [expr {$tap * 8}] }
+for {set tap 0} {$tap < 32} {incr tap 2} { lappend coarse [expr {$tap * 8}] }
 set table [delay_sweep coarse $codes {code 8} $coarse $delay_measure]
 set table_path [file join $dir deskew_coarse.txt]
 spice::write_file $table_path "[join [lmap {c d} $table {list $c $d}] \n]\n"
 set out [spice::python lane centre --waves [file join $dir train.txt] \
-    --stop-ps $train_stop --skip-ps [expr {100.0 + 16 * $ui_ps}] --ui-ps $ui_ps \
+    --stop-ps $train_stop --skip-ps [expr {100.0 + $startup_bits * $ui_ps}] --ui-ps $ui_ps \
     --table $table_path --anchor-code 128 --vdd $vdd]
 foreach line [split $out \n] { if {[regexp {^\w+ = } $line]} { puts $line } }
 if {![regexp {coarse_code = (\d+)} $out -> coarse_code]} { spice::fail "no coarse code chosen: $out" }
@@ -369,7 +394,7 @@ regexp {anchor_shift_ps = ([-0-9.]+)} $out -> anchor_shift
 
 # fine steps around the chosen tap
 set fine {}
-for {set c [expr {max(0, $coarse_code - 8)}]} {$c <= min(255, $coarse_code + 15)} {incr c} { lappend fine $c }
+for {set c $coarse_code} {$c <= min(255, $coarse_code + 15)} {incr c} { lappend fine $c }
 set fine_table [delay_sweep fine $codes {code 8} $fine $delay_measure]
 set best_code $coarse_code
 set best_error 1e9

@@ -20,6 +20,11 @@ FAILURES = [re.compile(pattern, re.IGNORECASE) for pattern in (
     r"singular matrix",
 )]
 
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+OP_START = re.compile(r"^Doing analysis at TEMP", re.IGNORECASE)
+OP_END = re.compile(r"^(Initial Transient Solution|No\. of Data Rows)", re.IGNORECASE)
+STEPPING_DONE = re.compile(r"^Note: .*stepping completed", re.IGNORECASE)
+
 
 # ------------------------------------------------------------------------------
 # Scan
@@ -29,6 +34,8 @@ def scan(text, marker=END_MARKER):
     """Offending (line number, line) pairs, and whether the end marker is present."""
     failures = []
     complete = False
+    solving = False
+    retried = []
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if stripped == marker:
@@ -38,9 +45,30 @@ def scan(text, marker=END_MARKER):
         # The title echo repeats the deck's first line, which may name errors.
         if stripped.startswith("Circuit:"):
             continue
+
+        # A singular matrix met while the operating point is solved is retried
+        # by gmin or source stepping, and counts only when no stepping
+        # completes before the solution is printed.
+        if OP_START.search(stripped):
+            failures.extend(retried)
+            retried = []
+            solving = True
+            continue
+        if OP_END.search(stripped):
+            failures.extend(retried)
+            retried = []
+            solving = False
+            continue
+        if STEPPING_DONE.search(stripped):
+            retried = []
+            continue
+        if solving and SINGULAR.search(stripped):
+            retried.append((number, stripped))
+            continue
         if any(pattern.search(stripped) for pattern in FAILURES):
             failures.append((number, stripped))
-    return failures, complete
+    failures.extend(retried)
+    return sorted(failures), complete
 
 
 def check_log(path, marker=END_MARKER):

@@ -122,3 +122,41 @@ def test_real_logs(tmp_path, capsys):
     log = run_ngspice(bad, GOOD.replace("R1 a 0 1k", "X1 a 0 nosuch"))
     assert logcheck.main([log]) == 1
     assert "unknown subckt" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Singular matrix during stepping
+# ------------------------------------------------------------------------------
+
+STEPPING = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+Warning: singular matrix:  check node x1.ckb
+Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.x1.nm1#t
+{end}
+Initial Transient Solution
+"""
+
+
+def test_singular_matrix_recovered_by_stepping(tmp_path):
+    text = CLEAN.replace("errors = 0", STEPPING.format(end="Note: Dynamic gmin stepping completed"))
+    assert logcheck.check_log(write(tmp_path, text))
+
+
+def test_singular_matrix_with_failed_stepping(tmp_path):
+    text = CLEAN.replace("errors = 0", STEPPING.format(end="Warning: Dynamic gmin stepping failed"))
+    with pytest.raises(ValueError, match="singular matrix"):
+        logcheck.check_log(write(tmp_path, text))
+
+
+def test_singular_matrix_after_completed_stepping(tmp_path):
+    text = CLEAN.replace("errors = 0", STEPPING.format(end="Note: Dynamic gmin stepping completed")
+                         + "Warning: singular matrix:  check node n.x2.nm2#t\n")
+    with pytest.raises(ValueError, match="x2"):
+        logcheck.check_log(write(tmp_path, text))
+
+
+def test_singular_matrix_outside_an_operating_point(tmp_path):
+    text = CLEAN.replace("errors = 0", "Warning: singular matrix:  check node n.x2.nm2#t\n"
+                         + STEPPING.format(end="Note: Dynamic gmin stepping completed"))
+    with pytest.raises(ValueError, match="x2"):
+        logcheck.check_log(write(tmp_path, text))
