@@ -96,7 +96,19 @@ proc spice::cells {dir {seed ""} {standins ""}} {
     file mkdir $dir
     set raw [file join $dir cells_raw.sp]
     if {[info exists env(SIGNOFF_NETLIST)] && $env(SIGNOFF_NETLIST) ne ""} {
-        file copy -force $env(SIGNOFF_NETLIST) $raw
+        # signoff hands over the bench's own cell; the other leaf blocks of
+        # the lane come from circuits/ of the same copy of the project.
+        set text [spice::read_file $env(SIGNOFF_NETLIST)]
+        set given [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $text]
+        set names {}
+        foreach {line name} $given { lappend names [string tolower $name] }
+        if {[llength $names] == 0} { spice::fail "no subcircuit in $env(SIGNOFF_NETLIST)" }
+        append text "\n"
+        foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
+            if {[string tolower [file rootname [file tail $path]]] in $names} continue
+            append text [spice::read_file $path] "\n"
+        }
+        spice::write_file $raw $text
     } else {
         set text ""
         foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
