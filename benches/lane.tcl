@@ -194,7 +194,7 @@ proc lane_deck {path bits codes stop_ps probes} {
     # the receiver's own operating point, and both centre taps at the line's.
     append text "\n.ic v(xlane.xrx.xslicer_a.vcm)=$slicer_cm v(xlane.xrx.xslicer_b.vcm)=$slicer_cm\n"
     append text ".ic v(xlane.xrx.ct)=$line_cm v(xlane.xrx_clock.ct)=$line_cm\n"
-    append text "\n.options klu rshunt=1e12\n.control\n"
+    append text "\n.options klu rshunt=1e9\n.control\n"
     append text "set wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "tran 1p ${stop_ps}p 0 ${step_ps}p uic\n"
     append text "wrdata [file join [file dirname $path] [file rootname [file tail $path]].txt] $probes\n"
@@ -240,7 +240,7 @@ proc rx_deck {path codes cal stop_ps control} {
     append text "+ dcd0 dcd1 dcd2 dcd3 trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6\n"
     append text "+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 cal_en iref\n"
     append text "+ q0 q1 q2 q3 bclk vdd_rx 0 lane_rx\n"
-    append text ".options klu rshunt=1e12\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append text ".options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text $control
     append text ".endc\n.end\n"
     spice::write_file $path $text
