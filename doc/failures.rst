@@ -94,9 +94,10 @@ deck at tt, before and after the driver change.
 Symptom: 10 ns of the transmitter with the channel took 247 CPU seconds at a
 1 ps maximum step, which put a 40 ns lane well over an hour. Cause: about 370
 BSIM-CMG instances and 3000 channel equations solved every picosecond with
-the default sparse solver. Fix: KLU and a 2 ps maximum step, 106 CPU seconds
-for the same run, with at most 0.9 mV difference at the receiver pad against
-the 1 ps run. Run: transmitter-and-channel deck at tt, 1 ps, 2 ps and 4 ps.
+the default sparse solver. Fix: KLU and a 3 ps maximum step. With KLU the same
+run took 178 CPU seconds at 1 ps, 106 at 2 ps with at most 0.9 mV difference at
+the receiver pad, and 68 at 4 ps with 3.7 mV. The 3 ps step lies between those
+two and was not compared on its own. Run: transmitter-and-channel deck at tt.
 
 1.11 Recovered singular matrix failed the log check
 ---------------------------------------------------
@@ -180,3 +181,15 @@ folded over two UI. Fix: intermixed argument parsing and folding over one UI.
 Two tests were found too weak by planted slips in a copy (a one-sided guard
 and energy taken outside its window) and were tightened. Run: measurement
 test suite.
+
+1.20 Receiver operating point at fast_cold
+------------------------------------------
+
+Symptom: the first trim run of the lane bench at fast_cold stopped with
+"Transient op failed" after gmin and source stepping both failed, with
+singular-matrix warnings on iref and on latch nodes. Cause: at -40 C the
+amplifier's reference node and the latches' internal nodes are so high in
+impedance that the Newton steps lose them. Fix: every lane deck shunts each
+node to ground with 1 Gohm (.options rshunt), which draws under 1 nA at any
+node and lets the operating point converge. Run: lane bench trim search at
+fast_cold, before and after.

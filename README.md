@@ -30,7 +30,55 @@ output common mode for an NMOS pair that sets only the bottom sink against a
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic with estimated wire loads (0.15 fF on every
+net, long nets as RC ladders, wire_scale 1), in the `signoff run signoff/lobvane.toml` of a
+clean-clone CI run of this revision's circuits and benches.
+
+The driver's levels are given in Table 1 for each corner and both ends of the temperature
+range (bench `driver`: far end through the channel into the receiver termination, both
+states equal, 20 mismatch seeds for each run). The channel's DC resistance R_ch is 6.45 ohm.
+
+| Run (Table 1, driver) | VOD far (mV) | VCM (mV) | Seed VCM (mV) | Seed VOD (mV) | Return loss (dB) | CM loop phase margin (deg) |
+|---|---|---|---|---|---|---|
+| tt, 25 C | 145.7 | 349.4 | 343.3 to 379.5 | 132.2 to 173.2 | 13.94 | 80.1 |
+| tt, -40 C | 145.6 | 350.3 | 343.8 to 380.6 | 129.3 to 175.3 | 13.90 | 78.2 |
+| tt, 125 C | 146.1 | 346.4 | 339.8 to 376.3 | 132.8 to 171.8 | 13.89 | 82.7 |
+| slow_hot, -40 C | 123.0 | 351.5 | 345.6 to 381.8 | 111.3 to 145.7 | 12.79 | 79.1 |
+| slow_hot, 125 C | 122.6 | 349.0 | 342.6 to 378.9 | 110.8 to 136.0 | 12.44 | 84.5 |
+| fast_cold, -40 C | 168.1 | 349.1 | 342.1 to 379.3 | 141.8 to 212.1 | 14.66 | 79.4 |
+| fast_cold, 125 C | 168.7 | 343.5 | 336.7 to 373.1 | 153.3 to 200.5 | 14.95 | 80.7 |
+
+The seed VOD at fast_cold exceeds the 190 mV stretch row (vod_mismatch); every binding
+driver row is met.
+
+The channel model is given in Table 2, from ngspice .ac and transient runs of the generated
+netlist (channel checks of the test suite).
+
+| Figure (Table 2, channel) | Value |
+|---|---|
+| Victim SDD21 at 4 GHz | -4.00 dB |
+| Far-end crosstalk at 4 GHz, each neighbour pair | -30.00 dB |
+| Differential impedance at 4 GHz | 100 ohm |
+| Differential DC resistance R_ch | 6.45 ohm |
+| Pulse response against the inverse FFT of SDD21 | 0.3 % of the peak |
+| Length, sections | 15 mm, 32 |
+
+The lane bench trims both slicers with cal_en, characterises the deskew line and the eye,
+and then sends PRBS7 through both channels with both neighbour pairs switching. Table 3
+lists what was read from the lane runs of that CI run while this text was written; the bit
+counts, eye and energy of tt and slow_hot are in its sign-off report and were not read here.
+
+| Figure (Table 3, lane) | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Slicer trim codes A / B, cal_en search | 1 / 1 | 0 / 0 | 1 / 1 |
+| Deskew delay at code 0, input to slicer clock | 262 ps | not read | not run |
+| Deskew delay step, two coarse taps | about 25 ps | not read | not run |
+| Training transient, 13.1 ns | completed | completed | stopped at 12.7 ns, timestep too small at the clock amplifier's iref node |
+
+The whole lane costs about 6 s of single-thread ngspice time per simulated bit at tt (the
+13.1 ns training transient took 661 s on a loaded 8-core machine), so one lane run of 352
+bits with its characterisation takes about 80 minutes. A run this short proves no low
+error rate.
 
 ## Commands
 
