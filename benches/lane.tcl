@@ -309,13 +309,13 @@ proc trim_search {} {
 # ------------------------------------------------------------------------------
 # Deskew line delay against code
 # ------------------------------------------------------------------------------
-# Delay from the line input's third rising edge to the third rising edge at
+# Delay from the line input's second rising edge to the second rising edge at
 # slicer A's clock, for every coarse tap at fine step 0, then every fine step
 # of the chosen tap's neighbourhood, then ck to ckb spacing against dcd.
 
 proc delay_sweep {tag codes vary values measure} {
     global dir ui_ps step_ps
-    set stop [expr {500 + 4 * 2 * $ui_ps}]
+    set stop [expr {500 + 6 * 2 * $ui_ps}]
     set control ""
     set k 0
     foreach value $values {
@@ -347,14 +347,14 @@ proc delay_sweep {tag codes vary values measure} {
 set half_vdd [expr {0.5 * $vdd}]
 set delay_measure "let t_in = -1
 let t_out = 1
-meas tran t_in when v(ck_in)=$half_vdd rise=3
-meas tran t_out when v(xrx.ck)=$half_vdd rise=3
+meas tran t_in when v(ck_in)=$half_vdd rise=2
+meas tran t_out when v(xrx.ck)=$half_vdd rise=2
 let m@K = t_out - t_in
 print m@K
 "
 set spacing_measure "let t_ck = -1
 let t_ckb = 1
-meas tran t_ck when v(xrx.ck)=$half_vdd rise=3
+meas tran t_ck when v(xrx.ck)=$half_vdd rise=2
 meas tran t_ckb when v(xrx.ckb)=$half_vdd rise=1 td=\$&t_ck
 let m@K = t_ckb - t_ck
 print m@K
@@ -406,7 +406,7 @@ dict set codes code $best_code
 puts "deskew_code = $best_code"
 
 # duty-cycle trim: ckb half a clock period after ck
-set dcd_table [delay_sweep dcd $codes {dcd 4} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} $spacing_measure]
+set dcd_table [delay_sweep dcd $codes {dcd 4} {4 5 6 7 8 9 10 11 12} $spacing_measure]
 set best_dcd 8
 set best_error 1e9
 foreach {c d} $dcd_table {

@@ -193,3 +193,14 @@ impedance that the Newton steps lose them. Fix: every lane deck shunts each
 node to ground with 1 Gohm (.options rshunt), which draws under 1 nA at any
 node and lets the operating point converge. Run: lane bench trim search at
 fast_cold, before and after.
+
+1.21 Deskew sweep window too short
+----------------------------------
+
+Symptom: the coarse deskew sweep at tt and slow_hot stopped with "measure t_out
+when(WHEN): out of interval". Cause: to save time each sweep transient had been
+cut to 1.5 ns, while the line's delay reaches 638 ps at tt, so the third clock
+edge at the slicer fell after the end of the run. Fix: the sweep measures the
+second edge in a 2.0 ns run; code 0 gives 262 ps and code 240 gives 638 ps at
+tt. Run: lane bench coarse sweep at tt in the clean-clone run, and the two end
+codes rerun at tt.
