@@ -65,20 +65,22 @@ netlist (channel checks of the test suite).
 
 The lane bench trims both slicers with cal_en, characterises the deskew line and the eye,
 and then sends PRBS7 through both channels with both neighbour pairs switching. Table 3
-lists what was read from the lane runs of that CI run while this text was written; the bit
-counts, eye and energy of tt and slow_hot are in its sign-off report and were not read here.
+lists what the lane runs of that CI run gave. None of them reached the PRBS run: fast_cold
+stopped in its training transient, and tt and slow_hot stopped in the coarse deskew sweep,
+whose window was then lengthened (doc/failures.rst, 1.21). The PRBS counts, eye and energy
+have therefore not been measured yet.
 
 | Figure (Table 3, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Slicer trim codes A / B, cal_en search | 1 / 1 | 0 / 0 | 1 / 1 |
-| Deskew delay at code 0, input to slicer clock | 262 ps | not read | not run |
-| Deskew delay step, two coarse taps | about 25 ps | not read | not run |
+| Deskew delay, input to slicer clock, code 0 / code 240 | 262 / 638 ps | not measured | not run |
 | Training transient, 13.1 ns | completed | completed | stopped at 12.7 ns, timestep too small at the clock amplifier's iref node |
 
-The whole lane costs about 6 s of single-thread ngspice time per simulated bit at tt (the
-13.1 ns training transient took 661 s on a loaded 8-core machine), so one lane run of 352
-bits with its characterisation takes about 80 minutes. A run this short proves no low
-error rate.
+The code-240 delay at tt comes from a rerun of the sweep's two end codes with the longer
+window. The whole lane costs about 6 s of single-thread ngspice time per simulated bit at
+tt (the 13.1 ns training transient took 661 s on a loaded 8-core machine), so one lane run
+of 352 bits with its characterisation is expected to take about 90 minutes. A run this
+short proves no low error rate.
 
 ## Commands
 
