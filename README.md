@@ -67,7 +67,7 @@ The lane bench trims both slicers with cal_en, characterises the deskew line and
 and then sends PRBS7 through both channels with both neighbour pairs switching. Table 3
 lists what the lane runs of that CI run gave. None of them reached the PRBS run: fast_cold
 stopped in its training transient, and tt and slow_hot stopped in the coarse deskew sweep,
-whose window was then lengthened (doc/failures.rst, 1.21). The PRBS counts, eye and energy
+whose window was then lengthened (Lobvane design failures, section 1.21). The PRBS counts, eye and energy
 have therefore not been measured yet.
 
 | Figure (Table 3, lane) | tt | slow_hot | fast_cold |
