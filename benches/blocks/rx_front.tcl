@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # usage: tclsh benches/blocks/rx_front.tcl -dir RUNDIR ?-corner tt? ?-temp T?
-#            ?-only ac,dac,prbs,sensitivity,mismatch? ?-seeds 1,2,3? ?-codes -63,0,63?
+#            ?-only ac,dac,prbs,sensitivity,mismatch? ?-seeds 1,2,3?
 
 set bench_dir [file dirname [file normalize [info script]]]
 source [file join $bench_dir .. .. scripts spice.tcl]
@@ -17,7 +17,6 @@ set temp    ""
 set dir     ""
 set parts   {ac dac prbs sensitivity mismatch}
 set seeds   {1 2 3}
-set dac_codes {-63 -32 -31 -1 0 1 2 15 16 31 32 63}
 foreach {flag value} $argv {
     switch -- $flag {
         -corner { set corner $value }
@@ -25,7 +24,6 @@ foreach {flag value} $argv {
         -dir    { set dir [file normalize $value] }
         -only   { set parts [split $value ,] }
         -seeds  { set seeds [split $value ,] }
-        -codes  { set dac_codes [split $value ,] }
         default { spice::fail "unknown option $flag" }
     }
 }
@@ -188,12 +186,11 @@ proc start_state {copies {divider ""}} {
             set vcm  [dict get $nodes $slicer\_$k.vcm]
             dict set nodes $slicer\_$k.sign_b [expr {$sign ? 0 : $vdd}]
             for {set i 0} {$i < 6} {incr i} {
-                set on_n [expr {[lindex $bits $i] && !$sign}]
-                set on_p [expr {[lindex $bits $i] && $sign}]
-                dict set nodes $slicer\_$k.off_n$i [expr {$on_n ? 0 : $vdd}]
-                dict set nodes $slicer\_$k.off_p$i [expr {$on_p ? 0 : $vdd}]
-                dict set nodes $slicer\_$k.gate_n$i [expr {$on_n ? $vcm : 0}]
-                dict set nodes $slicer\_$k.gate_p$i [expr {$on_p ? $vcm : 0}]
+                set on [lindex $bits $i]
+                dict set nodes $slicer\_$k.trim_b$i [expr {$on ? 0 : $vdd}]
+                dict set nodes $slicer\_$k.level$i [expr {$on ? $vcm : 0}]
+                dict set nodes $slicer\_$k.gate_n$i [expr {$on && !$sign ? $vcm : 0}]
+                dict set nodes $slicer\_$k.gate_p$i [expr {$on && $sign ? $vcm : 0}]
             }
         }
         dict for {name value} $nodes { lappend lines ".ic v($name)=$value" }
@@ -297,6 +294,7 @@ if {"ac" in $parts} {
 # Slicer offset and trim sweep, nominal devices
 # ------------------------------------------------------------------------------
 
+set dac_codes {-63 -32 -31 -1 0 1 2 15 16 31 32 63}
 set zero_current ""
 if {"dac" in $parts || "sensitivity" in $parts} {
     set copies {}
