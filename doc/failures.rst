@@ -204,3 +204,16 @@ edge at the slicer fell after the end of the run. Fix: the sweep measures the
 second edge in a 2.0 ns run; code 0 gives 262 ps and code 240 gives 638 ps at
 tt. Run: lane bench coarse sweep at tt in the clean-clone run, and the two end
 codes rerun at tt.
+
+1.22 Lane transient stops at fast_cold
+--------------------------------------
+
+Symptom: the lane's training transient at fast_cold stops at 12.67 ns with
+"Timestep too small" at the clock amplifier's iref node, after singular-matrix
+warnings on an internal node of that amplifier's calibration tie switch. Cause:
+not found yet. The clock lane's rx_amp has cal_en tied low, and the failure
+comes at the same time and node with 1 pF added on both receiver iref pins, so
+the bench's ideal reference source alone is not the cause. Fix: none yet; the
+lane rows at fast_cold stand in the pending list. Run: lane bench training deck
+at fast_cold in the clean-clone run, and the same deck with the added
+capacitors.
