@@ -3,6 +3,7 @@
 # ==============================================================================
 
 SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON      ?= python3
 VENV        := .venv
 VENV_PY     := $(VENV)/bin/python
@@ -42,16 +43,33 @@ clean:
 # Main job: the transistor lane at the typical corner
 # ------------------------------------------------------------------------------
 
-.PHONY: lane driver channel tests signoff
+.PHONY: lane lanes driver blocks channel tests signoff
+
+CORNER      ?= tt
+CORNERS     := tt slow_hot fast_cold
+BLOCKS      := tx_front demux deskew
 
 lane: setup channel
-	signoff sim $(CONFIG) lane --corner tt
 	@mkdir -p build/results
+	signoff sim $(CONFIG) lane --corner tt | tee build/results/lane_tt.txt
 	cp build/signoff/lobvane.sim.lane/spec/lane/tt/eye.png build/results/eye_tt.png
 	@echo "eye plot: build/results/eye_tt.png"
 
+lanes: setup channel
+	@mkdir -p build/results
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) lane --corner $$corner | tee build/results/lane_$$corner.txt || exit 1; \
+	done
+
 driver: setup channel
-	signoff sim $(CONFIG) driver --corner tt
+	signoff sim $(CONFIG) driver --corner $(CORNER)
+
+blocks: setup
+	@mkdir -p build/results
+	for block in $(BLOCKS); do \
+	  tclsh benches/blocks/$$block.tcl --corner $(CORNER) --dir build/blocks/$$block/$(CORNER) \
+	    | tee build/results/$${block}_$(CORNER).txt || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Build, tests and sign-off

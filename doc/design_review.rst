@@ -8,7 +8,9 @@ Lobvane plan design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each fault below was shown with a worked case and
 fixed in the plan before any circuit was drawn. A second review of the plan
-added cases S1 to S5. No limit of the specification was eased by any fix.
+added cases S1 to S5. A review of the first landed lane added L1 to L3, and a
+review of the plan for the lighter lane added P1 to P5. No limit of the
+specification was eased by any fix.
 
 Table 1.1 lists each failing case, its severity, the fix and the run that covers
 it. A run named as future stands in the pending list of the sign-off until its
@@ -27,9 +29,11 @@ bench exists.
      - The RTL launches d[3:0] on ck0, so d0 changes 40 to 60 ps into its own
        slot at the slow corner and its eye closes to about 30 ps.
      - Serious
-     - Every mux input is captured on ck180 and staggered by latches, so each
-       is stable over its whole slot.
-     - Lane bench, d[3:0] from the kit's DFFHQNx1 on ck0, every corner.
+     - Every mux input is retimed by latches opened by the slot windows, so
+       each is stable over its whole slot.
+     - Serialiser block bench with the DFFHQNx1 launch (slot margins at
+       every corner); lane bench, d[3:0] from the kit's DFFHQNx1 on ck0,
+       every corner.
    * - R2
      - A deskew range of one UI splits the passing window into two pieces at
        fast_cold and the loop centres the wrong one.
@@ -153,3 +157,64 @@ bench exists.
        subtracts it from both margins. The lane bench runs the clock lane
        through its own channel with both neighbours switching.
      - Model bench (future); lane bench.
+   * - L1
+     - The lane started from zero with only the slicers' common mode and the
+       centre taps preset, so the driver's servo started on the wrong side.
+       At tt the far end read about 210 mV against 145.8 mV at the operating
+       point, and the eye and energy read high.
+     - Serious
+     - Every deck starts from the operating point of the analog blocks
+       (driver, channel, termination, amplifier, slicer dividers, clock
+       receiver), preset as initial conditions. The lane bench prints the
+       far-end swing after the longest runs of the first and last 32
+       compared bits beside the operating point's.
+     - Lane bench, every corner.
+   * - L2
+     - dcd was chosen on a bench clock, while the spine takes up to 11 ps of
+       high time on the way to bit 0 at slow_hot.
+     - Serious
+     - Delay against code and ck to ckb spacing against dcd are measured on
+       the bit's real clock path, from the clock pads through the clock
+       receiver, spine and deskew line into both slicers and the demux.
+     - Lane bench clock-path grid, every corner.
+   * - L3
+     - The clock lane's amplifier drove clk_rx's 25 fF coupling capacitors,
+       so its gain and delay did not track the data amplifier's.
+     - Moderate
+     - clk_rx's inputs carry gate capacitors equal to two slicer inputs,
+       behind 4 fF coupling capacitors and 240 kohm feedback.
+     - Clock-path block bench (front part): the two amplifiers' delays
+       agree within 0.4 ps at tt, slow_hot and fast_cold.
+   * - P1
+     - The first CPU budget of the lighter lane (1350 instances, 3.0 CPU-s a
+       bit) disagreed with itself.
+     - Moderate
+     - At most 1200 instances and 3.5 CPU-s a bit, and the lane bench held to
+       20 CPU-minutes a corner at tt.
+     - Lane bench prints devices and cpu_s_per_bit.
+   * - P2
+     - A lossless T line behind a fitted channel would stand between the
+       two dies' blocks and save little time.
+     - Minor
+     - The RLGC ladder stays.
+     - Channel checks of the test suite.
+   * - P3
+     - Choosing dcd on the deskew line alone would bring back L2.
+     - Serious
+     - As L2.
+     - Lane bench clock-path grid.
+   * - P4
+     - An eye-position deck without the slicers leaves the amplifier
+       unloaded and never measures the slicer's sampling instant.
+     - Serious
+     - Both clocked slicers load the amplifier in the eye deck, and each
+       slicer's sampling instant is measured on the amplifier and slicers.
+     - Lane bench eye deck and sampling deck.
+   * - P5
+     - The whole sign-off came to about 290 CPU-minutes, over what two cores
+       give in CI's time.
+     - Moderate
+     - A CPU table for the whole sign-off holds it to about 230
+       CPU-minutes. Block decks set the codes, and the whole lane runs once
+       a corner.
+     - CI wall time and the lane bench's CPU figures.

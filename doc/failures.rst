@@ -208,12 +208,162 @@ codes rerun at tt.
 1.22 Lane transient stops at fast_cold
 --------------------------------------
 
-Symptom: the lane's training transient at fast_cold stops at 12.67 ns with
-"Timestep too small" at the clock amplifier's iref node, after singular-matrix
-warnings on an internal node of that amplifier's calibration tie switch. Cause:
-not found yet. The clock lane's rx_amp has cal_en tied low, and the failure
-comes at the same time and node with 1 pF added on both receiver iref pins, so
-the bench's ideal reference source alone is not the cause. Fix: none yet; the
-lane rows at fast_cold stand in the pending list. Run: lane bench training deck
-at fast_cold in the clean-clone run, and the same deck with the added
-capacitors.
+Symptom: the lane's training transient at fast_cold stopped at 12.67 ns with
+"Timestep too small" at the clock amplifier's iref node. The new receiver deck
+(clock receiver, spine and data receiver, about 1.9 ns) stopped the same way
+at fast_cold, at 0.50 ns for code 128 and at 1.75 ns for code 128 with dcd 15,
+while code 0 ran to its end. Cause: not the amplifier and not its reference.
+In the stopping run every node of the clock amplifier and its bias cell holds
+still (iref at 0.289 V, the start-up kick at 0 V), and the stop falls on a
+rising edge of the spine at the deskew input (0.43 to 0.60 V in the last
+11 ps); ngspice names the first node that misses its tolerance, not the one
+that fails. A resistor in place of the bench's current source stops too. The
+same deck runs to its end with a 2 ps or a 1 ps maximum step and stops with
+3 ps, so the 3 ps step lets the integrator cross the fast cold edges where
+Newton cannot converge. Missing initial conditions of the supplies and
+reference pins (section 1.30) moved the stop but were not its cause. Fix:
+decks at fast process and -40 C take a 2 ps maximum step. Run: the receiver
+deck of the lane bench's clock grid at fast_cold, each point alone, with 3, 2
+and 1 ps.
+
+1.23 No operating point for a whole die
+---------------------------------------
+
+Symptom: an operating point of the whole lane at tt stopped after 93 CPU
+seconds with "Timestep too small" at a bench clock inverter, and one of the
+transmitting die alone (clocks and data held) stopped after 328 CPU seconds at
+its reference current node. Cause: ngspice's gmin and source stepping and its
+transient operating point do not converge on the dies' latches, dividers and
+channels together. Fix: every lane deck starts from zero with the slow analog
+nodes preset from the operating point of the analog blocks alone (driver with
+its bridge held, channel, termination, amplifier, slicer dividers and clock
+receiver), which converges in about 5 CPU seconds. Run: operating point decks
+of both dies at tt, then the lane bench's start deck at tt.
+
+1.24 Clock path delay read modulo one clock period
+--------------------------------------------------
+
+Symptom: the first clock-path grid read 222 ps at code 128, where the line's
+delay is 467 ps. Cause: the grid measured the first edge at ck after the
+third edge at the deskew input, and a line longer than a clock period puts an
+earlier input edge there. Fix: the deskew enable rises in the middle of a low
+phase of the line's input, found by a short run with the enable low, and the
+delay is taken from the first input edge after it to the first edge at ck.
+Run: lane bench clock grid at tt.
+
+1.25 Clock amplifier loaded unlike the data amplifier
+-----------------------------------------------------
+
+Symptom: at tt the clock lane's amplifier was about 4 ps faster than the data
+amplifier, with an output plateau of about 60 mV against 95 mV. Cause: the
+25 fF coupling capacitors into clk_rx's 40 kohm self-biased inverters load
+the amplifier like a resistor of about 6 kohm, where the data amplifier sees
+two slicer inputs. Fix: clk_rx's inputs carry gate capacitors equal to two
+slicer inputs, behind 4 fF coupling capacitors and 240 kohm feedback, which
+keeps the input corner near 1 GHz. The two delays now agree within 0.36 ps at
+tt, slow_hot and fast_cold. Run: clock-path block bench, front part, at the
+three corners.
+
+1.26 Trim decode with switches in the source
+--------------------------------------------
+
+Symptom: a 24-device trim decode (one gate net per side switched from the
+slicer common mode by the sign, a magnitude switch in each leg's source) was
+not monotonic, with a 40 mV jump at the sign change and a range of -62 to
++162 mV at tt. Cause: legs of the selected side that are gated on while their
+magnitude switch is off charge and discharge their floating source nodes on
+every clock, which loads one side only and flips with the sign. Fix: none
+yet; the slicer keeps its 72-device decode. Run: slicer DAC ramp deck at tt.
+
+1.27 Serialiser slot skew from latch loads
+------------------------------------------
+
+Symptom: the serialiser's output crossings at the borders of slot 2 came about
+1.5 ps later than at the other borders, with 1.8 ps of jitter at tt and 2.9 ps
+at slow_hot. Cause: the retiming latches put 3, 2, 2 and 1 gate fins on the
+four slot windows. Fix: latch widths give every window three fins, and the
+clock lane's serialiser carries the same three as dummy load, which brought
+the jitter to 1.2 ps at tt and 2.1 ps at slow_hot. Run: serialiser block bench
+at tt and slow_hot.
+
+1.28 Demux bench argument read as an option
+-------------------------------------------
+
+Symptom: the demux bench failed at fast_cold with "argument --b-fast: expected
+one argument". Cause: slicer B's fastest delay is -1 ps there, and the
+argument parser takes "-1.0p" for an option name. Fix: those values are
+passed as --b-fast=VALUE. Run: demux block bench at fast_cold.
+
+1.29 Pad edges below 20 ps at slow process and -40 C
+----------------------------------------------------
+
+Symptom: the pad edges measured 18.8 to 20.5 ps (20 to 80 %) at SS, 0.665 V
+and -40 C, below the pre-driver's 20 ps budget, with the new serialiser and
+19.1 to 20.2 ps with the old one. Cause: the pre-driver and driver at the
+highest thresholds and the lowest pad swing, not the serialiser. Fix: none
+yet; it is a crossed corner outside the three sign-off corners. Run: serialiser
+block bench at slow_hot process and supply, -40 C.
+
+1.30 Driver swing high in the lane
+----------------------------------
+
+Symptom: the first lane run with the preset start state carried PRBS7 without
+error at tt, but the far-end swing after the longest runs read 206 and 212 mV
+against 145.7 mV at the driver's operating point, with 10.5 mA from the
+transmitting die. Cause: the supplies had no initial condition, so the servo's
+2 pF capacitor to vdd started 0.7 V off (servo_mid at 1.13 V), the servo drove
+the mirror gate to 0 V and the source ran at its largest current. The OSDI
+devices' own charges are not set by .ic either, so the mirror gate jumps to
+0.67 V at the first step and settles back to 0.21 V within 1 ns. Fix: the
+supplies are preset with the other start nodes; the mirror then holds 0.208 V
+and the servo 0.428 V over 5 ns. Run: lane deck at tt, 3 and 5 ns, with the
+driver's internal nodes probed.
+
+1.31 Deskew unit wire load counted three times
+----------------------------------------------
+
+Symptom: a deskew unit delay came out at 17 ps instead of 13 ps at tt. Cause:
+unit cells written as subcircuits took 0.15 fF on the inner port, the outer
+port and the parent net, 0.45 fF a node. Fix: the line is written flat. Run:
+deskew prototype deck at tt.
+
+1.32 Deskew section shorter than its units
+------------------------------------------
+
+Symptom: each coarse section came out 2.2 ps (fast_cold) to 4.8 ps (slow_hot)
+shorter than its units, which broke the carries. Cause: a series merge NAND
+with the bypass on the bottom transistor. Fix: a folded merge NAND; the error
+is now -0.1 to -0.27 ps. Run: deskew prototype decks at fast_cold and
+slow_hot.
+
+1.33 Fine steps off ratio and off the unit
+------------------------------------------
+
+Symptom: with capacitors in strict binary ratio, fine bit 2 was 1.8 times bits
+0 and 1 together at fast_cold, and the unit over a fine step moved from 8.47
+(fast_cold) to 7.65 (slow_hot). Cause: the fixed 0.15 fF on each bottom plate
+does not scale with the step, and a unit's load is about one third gate
+capacitance, which cspread does not scale. Fix: capacitors sized one by one,
+and a MOS capacitor beside each ideal one, which holds the ratio within about
+1.5 % over the corners. Code3 became a capacitor step of one unit, because two
+half-units carry twice the intrinsic delay of one. Run: deskew prototype decks
+at the three corners.
+
+1.34 Deskew first edge late
+---------------------------
+
+Symptom: the first deskew bench at tt was non-monotonic (-1.3 ps at the
+2-unit carries). Cause: the first ck edge after the operating point is 0.3 to
+0.4 ps late by a code-dependent amount, because switched-off bottom plates
+start at 0 V and clamp on the first fall, and the fine steps had been tuned on
+first edges. Fix: delays are taken at the second edge and the steps retuned.
+Run: deskew edge deck and deskew block bench at tt.
+
+1.35 Deskew gap check on a long last ckb pulse
+----------------------------------------------
+
+Symptom: the code-change check first read 0.86 of vdd during the enable-low
+gap at tt. Cause: a burst ends with one long ckb pulse of about 430 ps, longer
+than the window assumed. Fix: the gap window and the code change sit after the
+line delay plus 700 to 750 ps. Run: deskew block bench at tt, code-change
+deck.

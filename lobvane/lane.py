@@ -28,10 +28,10 @@ def decisions(time, clock, output, skip, vdd):
     return (np.interp(edges, time, output) > 0.5 * vdd).astype(int)
 
 
-def ones_share(waves, skip, vdd):
+def ones_share(waves, skip, vdd, prefix="xrx."):
     share = {}
-    for slicer, clock in (("a", "v(xrx.ck)"), ("b", "v(xrx.ckb)")):
-        bits = decisions(waves.time, waves[clock], waves[f"v(xrx.q{slicer})"], skip, vdd)
+    for slicer, clock in (("a", f"v({prefix}ck)"), ("b", f"v({prefix}ckb)")):
+        bits = decisions(waves.time, waves[clock], waves[f"v({prefix}q{slicer})"], skip, vdd)
         share[slicer] = float(np.mean(bits)), len(bits)
     return share
 
@@ -60,32 +60,67 @@ def eye_phase(time, data, clock_in, skip, ui, vdd):
     return (crossing + ui / 2) % ui, reference
 
 
-def choose_coarse(table, phase, ui, anchor_shift):
-    """Coarse code and target delay: the delay that puts the clock at the eye
-    centre, taken from the candidates one UI apart nearest the middle of the
-    line's range, and the last coarse tap not past it."""
-    codes = np.array([code for code, _ in table])
-    delays = np.array([delay for _, delay in table]) + anchor_shift
-    if np.any(np.diff(delays) <= 0):
-        raise LaneError("the deskew delay does not rise with the coarse code")
-    middle = 0.5 * (delays[0] + delays[-1])
-    candidates = phase + ui * np.arange(-8, 9)
-    candidates = candidates[(candidates >= delays[0]) & (candidates <= delays[-1])]
-    if len(candidates) == 0:
-        raise LaneError("no delay of the line puts the clock at the eye centre")
-    target = candidates[np.argmin(np.abs(candidates - middle))]
-    index = max(0, int(np.searchsorted(delays, target, side="right")) - 1)
-    return int(codes[index]), float(target)
+# ------------------------------------------------------------------------------
+# Sampling instant
+# ------------------------------------------------------------------------------
+
+def sampling_instant(time, data, clock, output, start, ui, vdd):
+    """Sampling instant of a slicer after its clock's 50 % rising crossing, s.
+
+    Near each clock edge the data crosses zero once, each time at another
+    offset from the edge. A decision (the output half a clock period after the
+    edge) that took the new level sampled after the crossing, so the instant
+    lies between the largest such offset and the smallest offset whose
+    decision kept the old level. Returns (instant, low bound, high bound).
+    """
+    edges = rising_edges(time, clock, 0.5 * vdd)
+    edges = edges[edges > start]
+    zeros = crossings(time, data, 0.0)
+    took_new, kept_old = [], []
+    for edge in edges:
+        near = zeros[np.abs(zeros - edge) < 0.4 * ui]
+        if near.size != 1:
+            continue
+        zero = near[0]
+        offset = zero - edge
+        if edge + ui > time[-1] or zero + 0.3 * ui > time[-1]:
+            continue
+        old = np.interp(zero - 0.3 * ui, time, data) > 0
+        new = np.interp(zero + 0.3 * ui, time, data) > 0
+        if old == new:
+            raise LaneError(f"the data does not change sign across its crossing at {zero * 1e12:.1f} ps")
+        decision = np.interp(edge + ui, time, output) > 0.5 * vdd
+        (took_new if decision == new else kept_old).append(offset)
+    if len(took_new) + len(kept_old) < 4:
+        raise LaneError(f"only {len(took_new) + len(kept_old)} clock edges with one data crossing near them")
+    if not took_new or not kept_old:
+        raise LaneError("the data crossings do not bracket the sampling instant")
+    low, high = max(took_new), min(kept_old)
+    if low >= high:
+        raise LaneError(f"decisions are not ordered by offset: new level taken at {low * 1e12:.1f} ps, "
+                        f"old level kept at {high * 1e12:.1f} ps")
+    return 0.5 * (low + high), low, high
 
 
-def read_table(path):
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise LaneError(f"{path}: {error}") from None
-    if table.shape[1] != 2 or len(table) < 2:
-        raise LaneError(f"{path}: expected rows of code and delay")
-    return [(int(code), float(delay)) for code, delay in table]
+# ------------------------------------------------------------------------------
+# Far-end swing after long runs
+# ------------------------------------------------------------------------------
+
+def settled_swing(time, value, start, stop, ui):
+    """|value| at the end of the longest run of equal bits between start and
+    stop: the mean over 0.6 to 0.3 UI before the crossing that ends the run."""
+    zeros = crossings(time, value, 0.0)
+    zeros = zeros[(zeros > start) & (zeros <= stop)]
+    if zeros.size < 2:
+        raise LaneError(f"fewer than two crossings between {start * 1e12:.0f} and {stop * 1e12:.0f} ps")
+    runs = np.diff(zeros)
+    end = zeros[1:][np.argmax(runs)]
+    if runs.max() < 2 * ui:
+        raise LaneError("no run of two or more equal bits in the window")
+    window = (time >= end - 0.6 * ui) & (time <= end - 0.3 * ui)
+    if np.count_nonzero(window) < 2:
+        raise LaneError("too few time points before the end of the run")
+    return float(np.mean(np.abs(value[window])))
 
 
 # ------------------------------------------------------------------------------
@@ -94,40 +129,51 @@ def read_table(path):
 
 def command_ones(args):
     waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
-    share = ones_share(waves, args.skip_ps * 1e-12, args.vdd)
+    share = ones_share(waves, args.skip_ps * 1e-12, args.vdd, args.prefix)
     print(f"share_a = {share['a'][0]:.4f}")
     print(f"share_b = {share['b'][0]:.4f}")
     print(f"decisions = {min(share['a'][1], share['b'][1])}")
 
 
-def command_centre(args):
+def command_eye_phase(args):
     waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
     ui = args.ui_ps * 1e-12
-    data = waves["v(xlane.xrx.slp)"] - waves["v(xlane.xrx.sln)"]
-    phase, reference = eye_phase(waves.time, data, waves["v(xlane.ck_b0)"], args.skip_ps * 1e-12, ui, args.vdd)
-
-    # the line's delay at the anchor code in the lane, against the sweep's
-    table = read_table(args.table)
-    anchor = dict(table).get(args.anchor_code)
-    if anchor is None:
-        raise LaneError(f"the table has no row for the anchor code {args.anchor_code}")
-    clock_in = waves["v(xlane.ck_b0)"]
-    clock = waves["v(xlane.xrx.ck)"]
-    period = 2 * ui
-    edges_in = rising_edges(waves.time, clock_in, 0.5 * args.vdd)
-    edges_out = rising_edges(waves.time, clock, 0.5 * args.vdd)
-    edges_in = edges_in[edges_in > args.skip_ps * 1e-12]
-    if len(edges_in) < 2 or len(edges_out) < 2:
-        raise LaneError("too few clock edges in the training run")
-    later = edges_out[edges_out > edges_in[0]]
-    lag = (later[0] - edges_in[0]) * 1e12
-    shift = ((lag - anchor + period * 1e12 / 2) % (period * 1e12)) - period * 1e12 / 2
-
-    coarse, target = choose_coarse(table, phase * 1e12, args.ui_ps, shift)
+    data = waves[args.plus] - waves[args.minus]
+    phase, _ = eye_phase(waves.time, data, waves[args.clock], args.skip_ps * 1e-12, ui, args.vdd)
     print(f"eye_phase_ps = {phase * 1e12:.2f}")
-    print(f"anchor_shift_ps = {shift:.2f}")
-    print(f"target_ps = {target:.2f}")
-    print(f"coarse_code = {coarse}")
+
+
+def command_first_edge(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    edges = rising_edges(waves.time, waves[args.clock], 0.5 * args.vdd)
+    edges = edges[edges > args.after_ps * 1e-12]
+    if edges.size == 0:
+        raise LaneError(f"no rising edge of {args.clock} after {args.after_ps} ps")
+    print(f"edge_ps = {edges[0] * 1e12:.2f}")
+
+
+def command_sampling(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    ui = args.ui_ps * 1e-12
+    prefix = args.prefix
+    data = waves[f"v({prefix}slp)"] - waves[f"v({prefix}sln)"]
+    for slicer, clock in (("a", f"v({prefix}ck)"), ("b", f"v({prefix}ckb)")):
+        instant, low, high = sampling_instant(waves.time, data, waves[clock], waves[f"v({prefix}q{slicer})"],
+                                              args.from_ps * 1e-12, ui, args.vdd)
+        print(f"instant_{slicer}_ps = {instant * 1e12:.2f}")
+        print(f"bracket_{slicer}_ps = {(high - low) * 1e12:.2f}")
+
+
+def command_swing(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    ui = args.ui_ps * 1e-12
+    value = waves[args.plus] - waves[args.minus]
+    start = args.from_ps * 1e-12
+    end = start + args.bits * ui
+    first = settled_swing(waves.time, value, start, start + args.window * ui, ui)
+    last = settled_swing(waves.time, value, end - args.window * ui, end, ui)
+    print(f"first_mv = {first * 1e3:.2f}")
+    print(f"last_mv = {last * 1e3:.2f}")
 
 
 def main(argv=None):
@@ -139,17 +185,47 @@ def main(argv=None):
     ones.add_argument("--stop-ps", type=float, required=True)
     ones.add_argument("--skip-ps", type=float, default=0.0)
     ones.add_argument("--vdd", type=float, required=True)
+    ones.add_argument("--prefix", default="xrx.", help="hierarchy of the slicers' nets")
     ones.set_defaults(run=command_ones)
 
-    centre = commands.add_parser("centre", help="coarse deskew code from a training run")
-    centre.add_argument("--waves", required=True)
-    centre.add_argument("--stop-ps", type=float, required=True)
-    centre.add_argument("--skip-ps", type=float, default=0.0)
-    centre.add_argument("--ui-ps", type=float, default=125.0)
-    centre.add_argument("--table", required=True)
-    centre.add_argument("--anchor-code", type=int, required=True)
-    centre.add_argument("--vdd", type=float, required=True)
-    centre.set_defaults(run=command_centre)
+    phase = commands.add_parser("eye-phase", help="eye centre after a rising edge of the deskew input")
+    phase.add_argument("--waves", required=True)
+    phase.add_argument("--stop-ps", type=float, required=True)
+    phase.add_argument("--skip-ps", type=float, default=0.0)
+    phase.add_argument("--ui-ps", type=float, default=125.0)
+    phase.add_argument("--vdd", type=float, required=True)
+    phase.add_argument("--plus", required=True, help="slicer input, positive")
+    phase.add_argument("--minus", required=True, help="slicer input, negative")
+    phase.add_argument("--clock", required=True, help="deskew input")
+    phase.set_defaults(run=command_eye_phase)
+
+    first = commands.add_parser("first-edge", help="first rising edge of a clock after a time")
+    first.add_argument("--waves", required=True)
+    first.add_argument("--stop-ps", type=float, required=True)
+    first.add_argument("--clock", required=True)
+    first.add_argument("--after-ps", type=float, required=True)
+    first.add_argument("--vdd", type=float, required=True)
+    first.set_defaults(run=command_first_edge)
+
+    sampling = commands.add_parser("sampling", help="sampling instants of both slicers")
+    sampling.add_argument("--waves", required=True)
+    sampling.add_argument("--stop-ps", type=float, required=True)
+    sampling.add_argument("--from-ps", type=float, required=True)
+    sampling.add_argument("--ui-ps", type=float, default=125.0)
+    sampling.add_argument("--vdd", type=float, required=True)
+    sampling.add_argument("--prefix", default="xrx.", help="hierarchy of the slicers' nets")
+    sampling.set_defaults(run=command_sampling)
+
+    swing = commands.add_parser("swing", help="far-end swing after the longest runs")
+    swing.add_argument("--waves", required=True)
+    swing.add_argument("--stop-ps", type=float, required=True)
+    swing.add_argument("--plus", required=True)
+    swing.add_argument("--minus", required=True)
+    swing.add_argument("--from-ps", type=float, required=True)
+    swing.add_argument("--bits", type=int, required=True)
+    swing.add_argument("--window", type=int, default=32)
+    swing.add_argument("--ui-ps", type=float, default=125.0)
+    swing.set_defaults(run=command_swing)
 
     args = parser.parse_args(argv)
     try:

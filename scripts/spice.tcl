@@ -88,16 +88,16 @@ proc spice::header {corner {temp ""}} {
 # ------------------------------------------------------------------------------
 
 # Leaf cells with estimated wire loads, and optional seeded mismatch, written
-# to DIR/cells.sp. Returns the path. Stand-alone, the blocks named in
-# STANDINS are taken from benches/standins/ instead, for bring-up only.
-proc spice::cells {dir {seed ""} {standins ""}} {
+# to DIR/cells.sp. Returns the path. Under signoff the cells come from
+# SIGNOFF_NETLIST; with COMPLETE set, a leaf block of circuits/ that the
+# bench's cell list leaves out fails the bench, otherwise it is taken from
+# circuits/ of the same copy of the project.
+proc spice::cells {dir {seed ""} {complete 0}} {
     global env
     variable root
     file mkdir $dir
     set raw [file join $dir cells_raw.sp]
     if {[info exists env(SIGNOFF_NETLIST)] && $env(SIGNOFF_NETLIST) ne ""} {
-        # signoff hands over the bench's own cell; the other leaf blocks of
-        # the lane come from circuits/ of the same copy of the project.
         set text [spice::read_file $env(SIGNOFF_NETLIST)]
         set given [regexp -all -inline -nocase -line {^\.subckt\s+(\S+)} $text]
         set names {}
@@ -105,21 +105,18 @@ proc spice::cells {dir {seed ""} {standins ""}} {
         if {[llength $names] == 0} { spice::fail "no subcircuit in $env(SIGNOFF_NETLIST)" }
         append text "\n"
         foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
-            if {[string tolower [file rootname [file tail $path]]] in $names} continue
+            set cell [string tolower [file rootname [file tail $path]]]
+            if {$cell in $names} continue
+            if {$complete} { spice::fail "cell $cell is missing from the bench's netlist" }
             append text [spice::read_file $path] "\n"
         }
-        spice::write_file $raw $text
     } else {
         set text ""
         foreach path [lsort [glob -directory [file join $root circuits] *.sp]] {
-            if {[file rootname [file tail $path]] in $standins} continue
             append text [spice::read_file $path] "\n"
         }
-        foreach block $standins {
-            append text [spice::read_file [file join $root benches standins $block.sp]] "\n"
-        }
-        spice::write_file $raw $text
     }
+    spice::write_file $raw $text
     set annotated [file join $dir cells.sp]
     spice::tcl annotate.tcl $raw $annotated
     if {$seed ne ""} {
@@ -164,10 +161,19 @@ proc spice::run {deck log} {
     if {![file exists [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
         spice::fail "no .spiceinit in $env(SPICE_USERINIT_DIR) (run make spiceinit)"
     }
-    set status [catch {exec ngspice -b $deck -o $log 2>@1} message]
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $log.cpu ngspice -b $deck -o $log 2>@1} message]
     if {$status} { spice::fail "ngspice failed on $deck: $message (see $log)" }
     spice::python logcheck $log
     return [spice::read_file $log]
+}
+
+# User and system CPU seconds of the ngspice run that wrote LOG.
+proc spice::cpu_seconds {log} {
+    set text [string trim [spice::read_file $log.cpu]]
+    if {![regexp {^([0-9.]+) ([0-9.]+)$} [lindex [split $text \n] end] -> user system]} {
+        spice::fail "no CPU time in $log.cpu: $text"
+    }
+    return [expr {$user + $system}]
 }
 
 # ------------------------------------------------------------------------------

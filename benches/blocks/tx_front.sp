@@ -77,7 +77,7 @@ Xmux        d0 d1 d2 d3 ck0 ck90 ck180 ck270 ser serb vdd_mux 0                 
 Xpre        ser serb pre_sp_p pre_sp_n pre_sn_p pre_sn_n vdd_pre 0               tx_predriver
 Xload       pre_sp_p pre_sp_n pre_sn_p pre_sn_n iref vref padp padn vdd_drv 0    bridge_load
 
-Xmux_clock  vdd_clock 0 vdd_clock 0 ck0 ck90 ck180 ck270 clock clockb vdd_clock 0 tx_mux4
+Xmux_clock  vdd_clock 0 vdd_clock 0 ck0 ck90 ck180 ck270 clock clockb vdd_clock 0 tx_mux4_clock
 Xpre_clock  clock clockb clock_sp_p clock_sp_n clock_sn_p clock_sn_n vdd_clock 0 tx_predriver
 Xload_clock clock_sp_p clock_sp_n clock_sn_p clock_sn_n iref_clock vref
 +           clock_padp clock_padn vdd_drv 0                                    bridge_load
@@ -97,6 +97,7 @@ set wr_vecnames
 option numdgt=7
 tran 0.5p @STOP@p 0 1p uic
 wrdata @WAVES@ @PROBES@
+rusage time
 let last = time[length(time)-1]
 if last ge @LAST@p
   echo LOBVANE RUN COMPLETE

@@ -2,7 +2,7 @@
 # tx_front.tcl               Serialiser and pre-driver block bench
 # ==============================================================================
 #
-# usage: tclsh benches/blocks/tx_front.tcl --corner tt --dir DIR [--bits 48] [--remeasure]
+# usage: tclsh benches/blocks/tx_front.tcl --corner tt --dir DIR [--temp -40] [--bits 48] [--remeasure]
 #        tclsh benches/blocks/tx_front.tcl --selftest
 
 source [file join [file dirname [info script]] .. .. scripts spice.tcl]
@@ -11,16 +11,19 @@ source [file join [file dirname [info script]] .. .. scripts spice.tcl]
 # Settings
 # ------------------------------------------------------------------------------
 
-set ui_ps          125.0
-set first_edge_ps  100.0
-set clock_edge_ps  15.0
-set data_edge_ps   20.0
-set bit_count      48
-set settle_ps      2500.0
-set corner         tt
-set dir            ""
-set selftest       0
-set measure_only   0
+set ui_ps           125.0
+set first_edge_ps   100.0
+set clock_edge_ps   15.0
+set data_edge_ps    20.0
+set bit_count       48
+set settle_ps       2500.0
+set align_limit_ps  2.0
+set margin_limit_ps 50.0
+set corner          tt
+set temp            ""
+set dir             ""
+set selftest        0
+set measure_only    0
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -295,6 +298,24 @@ proc edges {times values from to span} {
     return [list $rises $falls]
 }
 
+# Setup and hold of changes around edges: each edge minus the last change
+# before it, and the first change after it minus the edge, as two lists
+proc margins {edges changes} {
+    set changes [lsort -real $changes]
+    set setups {}
+    set holds {}
+    foreach edge $edges {
+        set last ""
+        set next ""
+        foreach c $changes {
+            if {$c <= $edge} { set last $c } elseif {$next eq ""} { set next $c }
+        }
+        if {$last ne ""} { lappend setups [expr {$edge - $last}] }
+        if {$next ne ""} { lappend holds [expr {$next - $edge}] }
+    }
+    return [list $setups $holds]
+}
+
 proc nearest {list t} {
     set best ""
     foreach u $list {
@@ -411,6 +432,15 @@ proc selftest {} {
     set o [overlaps $grid $off_v $on_v 0.5 1 0 400e-12 50e-12]
     check "swapped gates give -4 ps" [lindex $o 0] -4e-12 0.05e-12
 
+    # margins: edges at 100 and 200 ps, changes at 70, 130 and 260 ps
+    lassign [margins {200e-12 100e-12} {260e-12 70e-12 130e-12}] setups holds
+    check "least setup 30 ps" [tcl::mathfunc::min {*}$setups] 30e-12 0.01e-12
+    check "greatest setup 70 ps" [tcl::mathfunc::max {*}$setups] 70e-12 0.01e-12
+    check "least hold 30 ps" [tcl::mathfunc::min {*}$holds] 30e-12 0.01e-12
+    check "greatest hold 60 ps" [tcl::mathfunc::max {*}$holds] 60e-12 0.01e-12
+    lassign [margins {100e-12} {}] setups holds
+    if {[llength $setups] + [llength $holds] != 0} { puts "FAIL margins without changes"; incr failures } else { puts "pass margins without changes" }
+
     # average of a 0..1 ramp over its second half
     check "average 0.75" [average {0 1 2} {0 0.5 1} 1 2] 0.75 1e-9
 
@@ -440,6 +470,7 @@ while {[llength $arguments] > 0} {
     set arguments [lassign $arguments key]
     switch -- $key {
         --corner    { set arguments [lassign $arguments corner] }
+        --temp      { set arguments [lassign $arguments temp] }
         --dir       { set arguments [lassign $arguments dir] }
         --bits      { set arguments [lassign $arguments bit_count] }
         --selftest  { set selftest 1 }
@@ -456,7 +487,7 @@ if {$selftest} { selftest }
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corner $env(SIGNOFF_CORNER) }
 if {$dir eq ""} { spice::fail "give a run folder with --dir" }
 file mkdir $dir
-set header [spice::header $corner]
+set header [spice::header $corner $temp]
 regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd
 if {![info exists vdd]} { spice::fail "the corner header has no vdd" }
 
@@ -483,8 +514,12 @@ set probes {
     v(ck0) v(ck90) v(ck180) v(ck270) v(ck_launch) v(d0) v(d1) v(d2) v(d3) v(ser) v(serb) v(clock)
     v(xload.sp_p) v(xload.sp_n) v(xload.sn_p) v(xload.sn_n) v(padp) v(padn)
     v(xmux.select0) v(xmux.select90) v(xmux.select180) v(xmux.select270)
-    v(xmux.capture0) v(xmux.delay1) v(xmux.delay2b) v(xmux.delay3c) v(xmux.pick_n)
-    v(xmux.retime180) i(vmux) i(vpre) i(vclock) i(vdrv)
+    v(xmux.window0) v(xmux.window1) v(xmux.window2) v(xmux.window3)
+    v(xmux.drive0) v(xmux.drive1) v(xmux.drive2) v(xmux.drive3)
+    v(xmux.drive0_n) v(xmux.drive1_n) v(xmux.drive2_n) v(xmux.drive3_n)
+    v(xmux.store0a) v(xmux.store1a) v(xmux.store1b) v(xmux.store2a) v(xmux.store2b)
+    v(xmux.store3a) v(xmux.store3b) v(xmux.store3c) v(xmux.pick_n)
+    v(clock_padp) v(clock_padn) i(vmux) i(vpre) i(vclock) i(vdrv)
 }
 foreach node $bridge_nodes { lappend probes "v(xload.xdrv.$node)" }
 
@@ -511,7 +546,7 @@ set half [expr {$vdd / 2.0}]
 set from [expr {$first_bit_ps * 1e-12}]
 set to   [expr {$from + $bit_count * $ui}]
 
-puts "tx_front, corner $corner"
+puts "tx_front, corner $corner[expr {$temp eq {} ? {} : " at $temp C"}]"
 report bits_sent $bit_count
 
 # bench phases at the mux inputs, offset from their nominal place
@@ -647,25 +682,49 @@ foreach i {0 1 2 3} {
 }
 report_spread flop_clock_to_q $delays
 
-# capture on ck180: last input change before the master latch closes
-set captures [crossing_times [crossings $times [column $table xmux.retime180] $half] 1]
-set margins {}
-foreach i {0 1 2 3} {
-    foreach t [crossing_times [crossings $times [column $table d$i] $half]] {
-        if {$t < $from - 4 * $ui || $t > $to} continue
-        set next ""
-        foreach c $captures {
-            if {$c > $t && ($next eq "" || $c < $next)} { set next $c }
-        }
-        if {$next ne ""} { lappend margins [expr {$next - $t}] }
+# first latch of each input: the launch edge against the window that takes it
+set latch_setups {}
+set latch_holds {}
+foreach i {0 1 2 3} window {2 1 2 2} {
+    set closes {}
+    foreach t [crossing_times [crossings $times [column $table xmux.window$window] $half] -1] {
+        if {$t >= $from - 4 * $ui && $t <= $to} { lappend closes $t }
+    }
+    lassign [margins $closes [crossing_times [crossings $times [column $table d$i] $half]]] setups holds
+    lappend latch_setups {*}$setups
+    lappend latch_holds {*}$holds
+}
+report latch_setup_ps [ps [tcl::mathfunc::min {*}$latch_setups]]
+report latch_hold_ps  [ps [tcl::mathfunc::min {*}$latch_holds]]
+
+# Storage nodes float while their window is low: change from 30 ps after the
+# close to 10 ps before the next open, so the clock feedthrough stays out.
+set droops {}
+foreach node {store0a store1a store1b store2a store2b store3a store3b store3c} \
+        window {2 1 3 2 0 2 0 1} {
+    set level  [column $table xmux.window$window]
+    set values [column $table xmux.$node]
+    set opens  [crossing_times [crossings $times $level $half] 1]
+    foreach close [crossing_times [crossings $times $level $half] -1] {
+        if {$close < $from || $close > $to - 4 * $ui} continue
+        set open [nearest $opens [expr {$close + 3 * $ui}]]
+        set start [value_at $times $values [expr {$close + 30e-12}]]
+        set end   [value_at $times $values [expr {$open - 10e-12}]]
+        lappend droops [expr {abs($end - $start)}]
     }
 }
-report capture_setup_ps [ps [tcl::mathfunc::min {*}$margins]]
-# each slot's select input, settled before its window opens and held after
-foreach slot {0 1 2 3} phase {0 90 180 270} next {90 180 270 0} node {capture0 delay1 delay2b delay3c} {
-    set opens  [crossing_times [crossings $times [column $table xmux.select$phase] $half] 1]
-    set closes [crossing_times [crossings $times [column $table xmux.select$next] $half] 1]
-    set changes [crossing_times [crossings $times [column $table xmux.$node] $half]]
+report store_droop_max_mv [format %.1f [expr {[tcl::mathfunc::max {*}$droops] * 1e3}]]
+
+# each slot's pass-gate inputs, settled before its window opens and held after
+set slot_setups {}
+set slot_holds {}
+foreach slot {0 1 2 3} {
+    set level [column $table xmux.window$slot]
+    set opens  [crossing_times [crossings $times $level $half] 1]
+    set closes [crossing_times [crossings $times $level $half] -1]
+    set changes [lsort -real [concat \
+        [crossing_times [crossings $times [column $table xmux.drive$slot] $half]] \
+        [crossing_times [crossings $times [column $table xmux.drive${slot}_n] $half]]]]
     set before {}
     set after {}
     foreach t $opens {
@@ -685,6 +744,28 @@ foreach slot {0 1 2 3} phase {0 90 180 270} next {90 180 270 0} node {capture0 d
     }
     report slot${slot}_setup_ps [ps [tcl::mathfunc::min {*}$before]]
     report slot${slot}_hold_ps  [ps [tcl::mathfunc::min {*}$after]]
+    lappend slot_setups {*}$before
+    lappend slot_holds {*}$after
+}
+report slot_margin_ps [ps [tcl::mathfunc::min {*}$slot_setups {*}$slot_holds]]
+
+# forwarded clock at the pads against the data pad crossings
+set clock_pad {}
+foreach p [column $table clock_padp] n [column $table clock_padn] { lappend clock_pad [expr {$p - $n}] }
+set pad_grid [expr {[dict get $pad_eye phase] + [dict get $pad_eye centre]}]
+set pad_offsets {}
+foreach t [crossing_times [crossings $times $clock_pad 0.0]] {
+    if {$t < $pad_start || $t > $to} continue
+    lappend pad_offsets [expr {fmod($t - $pad_grid + 1.5 * $ui, $ui) - 0.5 * $ui}]
+}
+report_spread clock_pad_to_data $pad_offsets
+
+# simulation cost
+if {!$measure_only} {
+    set log [spice::read_file [file join $dir tx_front_$corner.log]]
+    if {[regexp {Total analysis time \(seconds\) = ([0-9.]+)} $log -> analysis]} {
+        report cpu_s $analysis
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -702,5 +783,13 @@ foreach list [list $pmos $nmos] name {pmos nmos} {
 }
 if {$mux_mw + $pre_mw > 0.5} { lappend misses "data lane [format %.3f [expr {$mux_mw + $pre_mw}]] mW, budget 0.5 mW" }
 if {$clock_mw > 0.5} { lappend misses "clock lane [format %.3f $clock_mw] mW, budget 0.5 mW" }
+foreach offset [concat $offsets $pad_offsets] {
+    if {abs($offset) > $align_limit_ps * 1e-12} {
+        lappend misses "the forwarded clock crosses [ps $offset] ps from the data grid, limit $align_limit_ps ps"
+        break
+    }
+}
+set margin [tcl::mathfunc::min {*}$latch_setups {*}$latch_holds {*}$slot_setups {*}$slot_holds]
+if {$margin < $margin_limit_ps * 1e-12} { lappend misses "retiming margin [ps $margin] ps, limit $margin_limit_ps ps" }
 foreach miss $misses { puts stderr "tx_front: $miss" }
 exit [expr {[llength $misses] > 0}]

@@ -13,7 +13,7 @@
 Xtx       d0 d1 d2 d3 ck0 ck90 ck180 ck270 iref_tx_data vref tx_dp tx_dn
 +         vdd_tx vss  lane_tx
 Xtx_clock vdd_tx vss vdd_tx vss ck0 ck90 ck180 ck270 iref_tx_clock vref
-+         tx_cp tx_cn vdd_tx vss  lane_tx
++         tx_cp tx_cn vdd_tx vss  lane_tx_clock
 
 * receiving die
 Xrx_clock rx_cp rx_cn vss iref_rx_clock ck_b0 vdd_rx vss  clock_rx

@@ -1,0 +1,18 @@
+* ==============================================================================
+* deskew_bench.sp            Deskew line with its slicer clock loads
+* ==============================================================================
+
+.subckt deskew_bench ck_in en code0 code1 code2 code3 code4 code5 code6 code7
++ dcd0 dcd1 dcd2 dcd3 inp inn ck ckb vdd vss
+
+* deskew line
+Xdeskew   ck_in en code0 code1 code2 code3 code4 code5 code6 code7
++         dcd0 dcd1 dcd2 dcd3 ck_line ckb_line vdd vss  rx_deskew
+Xw_ck     ck_line   ck   rcwire  len=20  layer=M4  tracks=2
+Xw_ckb    ckb_line  ckb  rcwire  len=20  layer=M4  tracks=2
+
+* slicers, trim at zero
+Xslicer_a inp inn ck  vss vss vss vss vss vss vss  qa qa_b vdd vss  rx_slicer
+Xslicer_b inp inn ckb vss vss vss vss vss vss vss  qb qb_b vdd vss  rx_slicer
+
+.ends deskew_bench
