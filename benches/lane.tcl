@@ -17,7 +17,7 @@ proc measure::fail {message} { spice::fail "measure: $message" }
 # ------------------------------------------------------------------------------
 
 set ui_ps            125.0
-set startup_bits     32
+set startup_bits     16
 set compare_bits     256
 set train_bits       24
 set wire_scale       1
@@ -27,7 +27,7 @@ set edge_clock_ps    15
 set edge_data_ps     20
 set neighbour_swing  0.150
 set line_cm          0.350
-set step_ps          3
+set step_ps          4
 set first_edge_ps    100.0
 set probe_swing      0.075
 set codes_only       0
@@ -53,8 +53,9 @@ if {![regexp -line {^\.param vdd\s*=\s*([0-9.]+)} $header -> vdd]} { spice::fail
 
 set half_vdd [expr {0.5 * $vdd}]
 
-# At fast process and -40 C a 3 ps maximum step stops the receiver decks on a
-# spine edge with "Timestep too small", so such corners take 2 ps.
+# A 4 ps maximum step costs 10 % less than 3 ps at tt. At fast process and
+# -40 C a 3 ps step stops the receiver decks on a spine edge with "Timestep
+# too small", so such corners take 2 ps.
 if {[regexp -line {7nm_FF\.pm} $header] && [regexp -line {^\.temp\s+(-?[0-9.]+)} $header -> temp] && $temp < 0} {
     set step_ps 2
 }
@@ -380,6 +381,21 @@ proc lane_deck {tag bits codes stop_ps probes} {
     return $text
 }
 
+# Slicer clocks ck and ckb at 4 GHz, each through two bench inverters
+proc slicer_clocks {} {
+    global ui_ps edge_clock_ps first_edge_ps
+    set period [expr {2 * $ui_ps}]
+    set width [expr {$ui_ps - $edge_clock_ps}]
+    set text ""
+    foreach name {ck ckb} shift {0 1} {
+        set edge [expr {$first_edge_ps + $shift * $ui_ps - $edge_clock_ps / 2.0}]
+        append text "V$name ${name}_s 0 pulse(0 {vdd} ${edge}p ${edge_clock_ps}p ${edge_clock_ps}p ${width}p ${period}p)\n"
+        append text "X${name}_1 vss vdd_bench ${name}_s ${name}_m INVx2_ASAP7_75t_R\n"
+        append text "X${name}_2 vss vdd_bench ${name}_m $name INVx2_ASAP7_75t_R\n"
+    }
+    return $text
+}
+
 # ------------------------------------------------------------------------------
 # Eye deck
 # ------------------------------------------------------------------------------
@@ -409,14 +425,7 @@ proc eye_deck {tag bits stop_ps probes} {
     append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
     append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
-    set period [expr {2 * $ui_ps}]
-    set width [expr {$ui_ps - $edge_clock_ps}]
-    foreach name {ck ckb} shift {0 1} {
-        set edge [expr {$first_edge_ps + $shift * $ui_ps - $edge_clock_ps / 2.0}]
-        append text "V$name ${name}_s 0 pulse(0 {vdd} ${edge}p ${edge_clock_ps}p ${edge_clock_ps}p ${width}p ${period}p)\n"
-        append text "X${name}_1 vss vdd_bench ${name}_s ${name}_m INVx2_ASAP7_75t_R\n"
-        append text "X${name}_2 vss vdd_bench ${name}_m $name INVx2_ASAP7_75t_R\n"
-    }
+    append text [slicer_clocks]
     foreach slicer {a b} clock {ck ckb} {
         append text "Xslicer_$slicer slp sln $clock trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
     }
@@ -506,14 +515,7 @@ proc front_deck {title codes cal input control} {
     append text "\nVrx     vdd_rx     0   {vdd}\nVbench  vdd_bench  0   {vdd}\nVbias   vdd_bias   0   {vdd}\nVss vss 0 0\n"
     append text "Iref_rx_data   vdd_bias  iref_rx_data   100u\n"
     append text $input
-    set period [expr {2 * $ui_ps}]
-    set width [expr {$ui_ps - $edge_clock_ps}]
-    foreach name {ck ckb} shift {0 1} {
-        set edge [expr {$first_edge_ps + $shift * $ui_ps - $edge_clock_ps / 2.0}]
-        append text "V$name ${name}_s 0 pulse(0 {vdd} ${edge}p ${edge_clock_ps}p ${edge_clock_ps}p ${width}p ${period}p)\n"
-        append text "X${name}_1 vss vdd_bench ${name}_s ${name}_m INVx2_ASAP7_75t_R\n"
-        append text "X${name}_2 vss vdd_bench ${name}_m $name INVx2_ASAP7_75t_R\n"
-    }
+    append text [slicer_clocks]
     append text [code_sources trim_a [trim_word [dict get $codes trim_a]] 7]
     append text [code_sources trim_b [trim_word [dict get $codes trim_b]] 7]
     append text "Vcal cal_s 0 [expr {$cal ? "{vdd}" : 0}]\nRcal cal_s cal_en 1k\n"
@@ -740,18 +742,30 @@ dict set codes code [spice::figure $out deskew_code]
 dict set codes dcd [spice::figure $out dcd_code]
 set target [spice::figure $out deskew_target_ps]
 
-# the chosen codes on the clock path, moved once by the local slope when the
-# curve's interpolation missed by more than most of a step
+# The chosen codes on the clock path, each moved by its local slope while the
+# interpolation misses by more than most of a step: the dcd curve bends at
+# slow_hot, and the spacing also moves with the deskew code.
+set spacing_target [spice::figure $out spacing_target_ps]
 set slope [expr {([lindex $grid_rows 2 2] - [lindex $grid_rows 0 2]) / 255.0}]
-set rows [clock_sweep check $codes [list [dict get $codes code] [dict get $codes dcd]] $en_ps]
-lassign [lindex $rows 0] - - delay spacing
-set move [expr {round(($delay - $target) / $slope)}]
-if {$move != 0} {
-    dict set codes code [expr {min(255, max(0, [dict get $codes code] - $move))}]
-    set rows [clock_sweep recheck $codes [list [dict get $codes code] [dict get $codes dcd]] $en_ps]
+foreach {dcd_low dcd_high} {0 8 8 15} {
+    set low_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] $dcd_low]
+    set high_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] $dcd_high]
+    set dcd_slope($dcd_low) [expr {([lindex $high_row 3] - [lindex $low_row 3]) / double($dcd_high - $dcd_low)}]
+}
+for {set pass 0} {$pass < 3} {incr pass} {
+    set rows [clock_sweep check$pass $codes [list [dict get $codes code] [dict get $codes dcd]] $en_ps]
     lassign [lindex $rows 0] - - delay spacing
+    set dcd [dict get $codes dcd]
+    set local [expr {$dcd >= 8 ? $dcd_slope(8) : $dcd_slope(0)}]
+    set move_code [expr {round(($delay - $target) / $slope)}]
+    set move_dcd [expr {$local > 0 ? round(($spacing_target - $spacing) / $local) : 0}]
+    set next_dcd [expr {min(15, max(0, $dcd + $move_dcd))}]
+    if {$pass == 2 || ($move_code == 0 && $next_dcd == $dcd)} break
+    dict set codes code [expr {min(255, max(0, [dict get $codes code] - $move_code))}]
+    dict set codes dcd $next_dcd
 }
 puts "deskew_code_final = [dict get $codes code]"
+puts "dcd_code_final = [dict get $codes dcd]"
 puts "deskew_delay_ps = $delay"
 puts "ck_to_ckb_ps = $spacing"
 puts "deskew_error_ps = [format %.2f [expr {$delay - $target}]]"
