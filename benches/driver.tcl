@@ -240,7 +240,7 @@ proc figure {name value {format %.4g}} {
 foreach state {1 0} {
     set nodes [file join $dir nominal_$state.ic]
     set text [deck nominal_$state $state $driver $feed_dc $nodeset_generic \
-        [string map [list @SAVE@ "wrnodev $nodes"] $control_static]]
+        [string map [list @SAVE@ "wrnodev [file tail $nodes]"] $control_static]]
     foreach name {vod_far vcm i_source i_supply r_ch} {
         set nominal($state,$name) [measure::value $text $name]
     }

@@ -276,7 +276,7 @@ proc start_deck {} {
     append text "\n.nodeset [join $nodeset { }]\n"
     append text ".options klu rshunt=1e9\n.control\nop\n"
     append text "let vod_far = v(rx_p) - v(rx_n)\nprint vod_far\n"
-    append text "wrnodev [file join $dir start.ic]\necho LOBVANE RUN COMPLETE\n.endc\n.end\n"
+    append text "wrnodev start.ic\necho LOBVANE RUN COMPLETE\n.endc\n.end\n"
     return $text
 }
 

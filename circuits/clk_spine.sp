@@ -8,7 +8,8 @@
 * Bits sit at 50 um pitch with the receiver between bits 7 and 8. Each branch
 * has a buffer at the centre and one at bits 6, 4 and 2 (9, 11 and 13), so no
 * wire runs more than 100 um unrepeated. Every buffer is two inverters, so all
-* taps carry ck in phase.
+* taps carry ck in phase. Each M6 wire is one pi section of 11.86 ohm and
+* 0.176 fF per um, written out so the block needs no annotation of its own.
 
 * ------------------------------------------------------------------------------
 * Branch to bits 7 .. 0
@@ -19,32 +20,48 @@ Npl0a  l0_b     ck       vdd      vdd  pmos_lvt  l=20n  nfin=4      $ clk_rx dri
 Nnl0a  l0_b     ck       vss      vss  nmos_lvt  l=20n  nfin=4
 Npl0b  l0       l0_b     vdd      vdd  pmos_lvt  l=20n  nfin=16     $ 75 um of M6, two taps and a repeater
 Nnl0b  l0       l0_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b7  l0       ck_b7    rcwire  len=25   layer=M6
-Xw_b6  ck_b7    ck_b6    rcwire  len=50   layer=M6
+Rw_b7  l0       ck_b7    {296.5*wire_scale}
+Cw_b7_a l0       vss      {2.2f*wire_scale*cspread}
+Cw_b7_b ck_b7    vss      {2.2f*wire_scale*cspread}
+Rw_b6  ck_b7    ck_b6    {593*wire_scale}
+Cw_b6_a ck_b7    vss      {4.4f*wire_scale*cspread}
+Cw_b6_b ck_b6    vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 6
 Npl1a  l1_b     ck_b6    vdd      vdd  pmos_lvt  l=20n  nfin=4      $ light load on the wire end
 Nnl1a  l1_b     ck_b6    vss      vss  nmos_lvt  l=20n  nfin=4
 Npl1b  l1       l1_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnl1b  l1       l1_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b5  l1       ck_b5    rcwire  len=50   layer=M6
-Xw_b4  ck_b5    ck_b4    rcwire  len=50   layer=M6
+Rw_b5  l1       ck_b5    {593*wire_scale}
+Cw_b5_a l1       vss      {4.4f*wire_scale*cspread}
+Cw_b5_b ck_b5    vss      {4.4f*wire_scale*cspread}
+Rw_b4  ck_b5    ck_b4    {593*wire_scale}
+Cw_b4_a ck_b5    vss      {4.4f*wire_scale*cspread}
+Cw_b4_b ck_b4    vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 4
 Npl2a  l2_b     ck_b4    vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnl2a  l2_b     ck_b4    vss      vss  nmos_lvt  l=20n  nfin=4
 Npl2b  l2       l2_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnl2b  l2       l2_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b3  l2       ck_b3    rcwire  len=50   layer=M6
-Xw_b2  ck_b3    ck_b2    rcwire  len=50   layer=M6
+Rw_b3  l2       ck_b3    {593*wire_scale}
+Cw_b3_a l2       vss      {4.4f*wire_scale*cspread}
+Cw_b3_b ck_b3    vss      {4.4f*wire_scale*cspread}
+Rw_b2  ck_b3    ck_b2    {593*wire_scale}
+Cw_b2_a ck_b3    vss      {4.4f*wire_scale*cspread}
+Cw_b2_b ck_b2    vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 2
 Npl3a  l3_b     ck_b2    vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnl3a  l3_b     ck_b2    vss      vss  nmos_lvt  l=20n  nfin=4
 Npl3b  l3       l3_b     vdd      vdd  pmos_lvt  l=20n  nfin=16     $ full swing at ck_b0 at slow_hot
 Nnl3b  l3       l3_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b1  l3       ck_b1    rcwire  len=50   layer=M6
-Xw_b0  ck_b1    ck_b0    rcwire  len=50   layer=M6
+Rw_b1  l3       ck_b1    {593*wire_scale}
+Cw_b1_a l3       vss      {4.4f*wire_scale*cspread}
+Cw_b1_b ck_b1    vss      {4.4f*wire_scale*cspread}
+Rw_b0  ck_b1    ck_b0    {593*wire_scale}
+Cw_b0_a ck_b1    vss      {4.4f*wire_scale*cspread}
+Cw_b0_b ck_b0    vss      {4.4f*wire_scale*cspread}
 
 * ------------------------------------------------------------------------------
 * Branch to bits 8 .. 15
@@ -55,31 +72,46 @@ Nph0a  h0_b     ck       vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnh0a  h0_b     ck       vss      vss  nmos_lvt  l=20n  nfin=4
 Nph0b  h0       h0_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnh0b  h0       h0_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b8  h0       ck_b8    rcwire  len=25   layer=M6
-Xw_b9  ck_b8    ck_b9    rcwire  len=50   layer=M6
+Rw_b8  h0       ck_b8    {296.5*wire_scale}
+Cw_b8_a h0       vss      {2.2f*wire_scale*cspread}
+Cw_b8_b ck_b8    vss      {2.2f*wire_scale*cspread}
+Rw_b9  ck_b8    ck_b9    {593*wire_scale}
+Cw_b9_a ck_b8    vss      {4.4f*wire_scale*cspread}
+Cw_b9_b ck_b9    vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 9
 Nph1a  h1_b     ck_b9    vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnh1a  h1_b     ck_b9    vss      vss  nmos_lvt  l=20n  nfin=4
 Nph1b  h1       h1_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnh1b  h1       h1_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b10 h1       ck_b10   rcwire  len=50   layer=M6
-Xw_b11 ck_b10   ck_b11   rcwire  len=50   layer=M6
+Rw_b10 h1       ck_b10   {593*wire_scale}
+Cw_b10_a h1       vss      {4.4f*wire_scale*cspread}
+Cw_b10_b ck_b10   vss      {4.4f*wire_scale*cspread}
+Rw_b11 ck_b10   ck_b11   {593*wire_scale}
+Cw_b11_a ck_b10   vss      {4.4f*wire_scale*cspread}
+Cw_b11_b ck_b11   vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 11
 Nph2a  h2_b     ck_b11   vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnh2a  h2_b     ck_b11   vss      vss  nmos_lvt  l=20n  nfin=4
 Nph2b  h2       h2_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnh2b  h2       h2_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b12 h2       ck_b12   rcwire  len=50   layer=M6
-Xw_b13 ck_b12   ck_b13   rcwire  len=50   layer=M6
+Rw_b12 h2       ck_b12   {593*wire_scale}
+Cw_b12_a h2       vss      {4.4f*wire_scale*cspread}
+Cw_b12_b ck_b12   vss      {4.4f*wire_scale*cspread}
+Rw_b13 ck_b12   ck_b13   {593*wire_scale}
+Cw_b13_a ck_b12   vss      {4.4f*wire_scale*cspread}
+Cw_b13_b ck_b13   vss      {4.4f*wire_scale*cspread}
 
 * repeater at bit 13
 Nph3a  h3_b     ck_b13   vdd      vdd  pmos_lvt  l=20n  nfin=4
 Nnh3a  h3_b     ck_b13   vss      vss  nmos_lvt  l=20n  nfin=4
 Nph3b  h3       h3_b     vdd      vdd  pmos_lvt  l=20n  nfin=16
 Nnh3b  h3       h3_b     vss      vss  nmos_lvt  l=20n  nfin=16
-Xw_b14 h3       ck_b14   rcwire  len=50   layer=M6
-Xw_b15 ck_b14   ck_b15   rcwire  len=50   layer=M6
-
+Rw_b14 h3       ck_b14   {593*wire_scale}
+Cw_b14_a h3       vss      {4.4f*wire_scale*cspread}
+Cw_b14_b ck_b14   vss      {4.4f*wire_scale*cspread}
+Rw_b15 ck_b14   ck_b15   {593*wire_scale}
+Cw_b15_a ck_b14   vss      {4.4f*wire_scale*cspread}
+Cw_b15_b ck_b15   vss      {4.4f*wire_scale*cspread}
 .ends clk_spine

@@ -150,8 +150,10 @@ proc spice::tcl {script args} {
 # Running ngspice
 # ------------------------------------------------------------------------------
 
-# Runs one deck in batch mode. A run that prints an error or stops short fails,
-# because ngspice can abort an analysis and still exit 0.
+# Runs one deck in batch mode, in the deck's own folder. A run that prints an
+# error or stops short fails, because ngspice can abort an analysis and still
+# exit 0. ngspice lower-cases the file name of wrnodev, so decks name its file
+# relative to their folder.
 proc spice::run {deck log} {
     global env
     variable root
@@ -161,7 +163,12 @@ proc spice::run {deck log} {
     if {![file exists [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
         spice::fail "no .spiceinit in $env(SPICE_USERINIT_DIR) (run make spiceinit)"
     }
+    set deck [file normalize $deck]
+    set log [file normalize $log]
+    set here [pwd]
+    cd [file dirname $deck]
     set status [catch {exec /usr/bin/time -f "%U %S" -o $log.cpu ngspice -b $deck -o $log 2>@1} message]
+    cd $here
     if {$status} { spice::fail "ngspice failed on $deck: $message (see $log)" }
     spice::python logcheck $log
     return [spice::read_file $log]
