@@ -17,9 +17,9 @@ proc measure::fail {message} { spice::fail "measure: $message" }
 # ------------------------------------------------------------------------------
 
 set ui_ps            125.0
-set startup_bits     16
+set startup_bits     24
 set compare_bits     256
-set train_bits       24
+set train_bits       16
 set wire_scale       1
 set corner           tt
 set dir              ""
@@ -53,7 +53,8 @@ if {![regexp -line {^\.param vdd\s*=\s*([0-9.]+)} $header -> vdd]} { spice::fail
 
 set half_vdd [expr {0.5 * $vdd}]
 
-# A 4 ps maximum step costs 10 % less than 3 ps at tt. At fast process and
+# A 4 ps maximum step costs 10 % less than 3 ps at tt, and 5 ps stops the
+# trim deck at tt with "Timestep too small". At fast process and
 # -40 C a 3 ps step stops the receiver decks on a spine edge with "Timestep
 # too small", so such corners take 2 ps.
 if {[regexp -line {7nm_FF\.pm} $header] && [regexp -line {^\.temp\s+(-?[0-9.]+)} $header -> temp] && $temp < 0} {
@@ -600,12 +601,16 @@ proc input_phase {} {
     return [expr {$edge + 1.5 * $ui_ps}]
 }
 
-proc clock_sweep {tag codes points en_ps} {
+# The third ck edge after en comes about 560 ps plus the line's delay after
+# it, and ckb up to 150 ps later. Without a delay to go by, each point's stop
+# takes the slowest line, at slow_hot: about 200 ps plus 2.5 ps a code.
+proc clock_sweep {tag codes points en_ps {delay_ps ""}} {
     global half_vdd
-    set stop [expr {$en_ps + 1600}]
     set control ""
     set k 0
     foreach {code dcd} $points {
+        set delay [expr {$delay_ps eq "" ? 220 + 2.55 * $code : $delay_ps}]
+        set stop [expr {$en_ps + 750 + $delay}]
         foreach {name width value} [list code 8 $code dcd 4 $dcd] {
             for {set b 0} {$b < $width} {incr b} {
                 append control "alterparam ${name}_$b=[expr {($value >> $b) & 1}]\n"
@@ -699,7 +704,7 @@ set codes [trim_search [dict create code 128 dcd 8 trim_a 0 trim_b 0]]
 
 # clock path grid
 set en_ps [input_phase]
-set grid {0 8  128 8  255 8  128 0  128 15}
+set grid {0 8  128 8  255 8  128 15}
 set grid_rows [clock_sweep grid $codes $grid $en_ps]
 set grid_path [file join $dir clock_grid.txt]
 write_rows $grid_path $grid_rows
@@ -742,23 +747,24 @@ dict set codes code [spice::figure $out deskew_code]
 dict set codes dcd [spice::figure $out dcd_code]
 set target [spice::figure $out deskew_target_ps]
 
-# The chosen codes on the clock path, each moved by its local slope while the
+# The chosen codes on the clock path, each moved by its slope while the
 # interpolation misses by more than most of a step: the dcd curve bends at
 # slow_hot, and the spacing also moves with the deskew code.
 set spacing_target [spice::figure $out spacing_target_ps]
 set slope [expr {([lindex $grid_rows 2 2] - [lindex $grid_rows 0 2]) / 255.0}]
-foreach {dcd_low dcd_high} {0 8 8 15} {
-    set low_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] $dcd_low]
-    set high_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] $dcd_high]
-    set dcd_slope($dcd_low) [expr {([lindex $high_row 3] - [lindex $low_row 3]) / double($dcd_high - $dcd_low)}]
-}
+set low_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] 8]
+set high_row [lsearch -inline -index 1 [lsearch -all -inline -index 0 $grid_rows 128] 15]
+set dcd_slope [expr {([lindex $high_row 3] - [lindex $low_row 3]) / 7.0}]
 for {set pass 0} {$pass < 3} {incr pass} {
-    set rows [clock_sweep check$pass $codes [list [dict get $codes code] [dict get $codes dcd]] $en_ps]
+    set rows [clock_sweep check$pass $codes [list [dict get $codes code] [dict get $codes dcd]] $en_ps \
+        [expr {$target + 50}]]
     lassign [lindex $rows 0] - - delay spacing
     set dcd [dict get $codes dcd]
-    set local [expr {$dcd >= 8 ? $dcd_slope(8) : $dcd_slope(0)}]
+    set local $dcd_slope
     set move_code [expr {round(($delay - $target) / $slope)}]
+    if {abs($delay - $target) < 0.75 * $slope} { set move_code 0 }
     set move_dcd [expr {$local > 0 ? round(($spacing_target - $spacing) / $local) : 0}]
+    if {$local > 0 && abs($spacing_target - $spacing) < 0.75 * $local} { set move_dcd 0 }
     set next_dcd [expr {min(15, max(0, $dcd + $move_dcd))}]
     if {$pass == 2 || ($move_code == 0 && $next_dcd == $dcd)} break
     dict set codes code [expr {min(255, max(0, [dict get $codes code] - $move_code))}]
@@ -776,8 +782,11 @@ if {$codes_only} exit
 # PRBS run
 # ------------------------------------------------------------------------------
 
-set total [expr {$startup_bits + $compare_bits + 8}]
-set stop [expr {$first_edge_ps + ($total + 8) * $ui_ps}]
+# The first 16 to 20 bits go to the transmitter's pipeline filling from zero
+# (20 at fast_cold), and the demux delivers the last compared bits about 8 UI
+# after they are sent.
+set total [expr {$startup_bits + $compare_bits + 4}]
+set stop [expr {$first_edge_ps + ($total + 4) * $ui_ps}]
 set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
 set waves [file join $dir lane.txt]
 set cpu_before $cpu_total

@@ -367,3 +367,24 @@ gap at tt. Cause: a burst ends with one long ckb pulse of about 430 ps, longer
 than the window assumed. Fix: the gap window and the code change sit after the
 line delay plus 700 to 750 ps. Run: deskew block bench at tt, code-change
 deck.
+
+1.36 Lane start-up longer than its skipped bits
+-----------------------------------------------
+
+Symptom: the first whole-lane run of all three corners in one sign-off run
+showed one bit error at fast_cold, the first compared bit, with 16 bits
+skipped for start-up; tt and slow_hot were clean. Cause: every lane deck
+starts its transmitter's launch flops and latches from zero, and the received
+stream holds wrong bits until the pipeline has filled: the checker finds errors
+up to bit 15 at tt, bit 11 at slow_hot and bit 19 at fast_cold. Fix: 24 bits
+go to start-up, with the run's length unchanged. Run: lane bench at the three
+corners, checked again with 4 to 24 start-up bits.
+
+1.37 Maximum step of 5 ps
+-------------------------
+
+Symptom: with a 5 ps maximum step, to save CPU time, the trim deck at tt
+stopped at 130 ps with "Timestep too small" at the data amplifier's iref node.
+Cause: as in section 1.22, a step that crosses fast edges lands where Newton
+cannot converge. Fix: the lane bench keeps 4 ps, and 2 ps at fast process and
+-40 C. Run: lane bench characterisation at tt and slow_hot with 5 ps.
