@@ -32,8 +32,8 @@ bench exists.
      - Every mux input is retimed by latches opened by the slot windows, so
        each is stable over its whole slot.
      - Serialiser block bench with the DFFHQNx1 launch (slot margins at
-       every corner); lane bench, d[3:0] from the kit's DFFHQNx1 on ck0,
-       every corner.
+       every corner); lane bench of the sign-off run at tt, slow_hot and
+       fast_cold, d[3:0] from the kit's DFFHQNx1 on ck0, PRBS7 without error.
    * - R2
      - A deskew range of one UI splits the passing window into two pieces at
        fast_cold and the loop centres the wrong one.
@@ -63,7 +63,9 @@ bench exists.
      - Long nets are RC ladders of at most 50 um sections with wire_scale on
        R and C, the spine is repeated at least every 100 um, and the
        transistor lane's bit is at the far end.
-     - Clock-path block bench at slow_hot; lane bench; lane2x bench (future).
+     - Clock-path block bench at slow_hot (ck_b0 full swing); lane bench of
+       the sign-off run at tt, slow_hot and fast_cold, with bit 0 at the
+       spine's far end; lane2x bench (future).
    * - R6
      - Mirror mismatch of 10.7 % sigma moves the untrimmed swing to 105 mV
        at slow_hot.
@@ -131,7 +133,8 @@ bench exists.
      - Serious
      - One divider per bit: rx_demux2 takes both slicers, retimes slicer B's
        decisions onto ck and splits all four streams on one bclk.
-     - Receiver block bench, both divider start states; lane bench.
+     - Demux block bench, both divider start states at tt, slow_hot and
+       fast_cold (no error, four consecutive bits, oldest in q0); lane bench.
    * - S3
      - The line is longer than a clock period, so changing the code while
        only ck_in is low can still leave a 15 ps runt at ck.
@@ -139,7 +142,8 @@ bench exists.
      - rx_deskew has an enable with a latch-based gate that holds the line
        input low. The logic lowers it, waits until the whole line is low,
        changes the code, raises it and checks the order again.
-     - Clock-path block bench (gate); logic bench (future).
+     - Deskew block bench: a code change on transistors at tt, slow_hot and
+       fast_cold gives every edge and no runt; logic bench (future).
    * - S4
      - The two dies have no agreed way to start training, so a receiver can
        retrain during traffic or take PRBS as user data.

@@ -31,7 +31,96 @@ output common mode for an NMOS pair that sets only the bottom sink against a
 
 ## Results
 
-@RESULTS@
+Every figure below comes from the schematic with estimated wire loads (0.15 fF on every
+net, long nets as RC ladders, wire_scale 1), in the `signoff run signoff/lobvane.toml` of
+the clean-clone CI run of revision a96102d, which took 42 minutes of wall time on the
+8-core machine. None comes from the model, and no wire load was doubled.
+
+### Lane
+
+The lane bench measures its blocks on short decks, sets the codes from those figures
+with the first equations of the model (`model/codes.py`), and then sends PRBS7 at 8 Gb/s
+through the data lane and the clock lane, each through its own channel with both
+neighbour pairs switching. Table 1 lists what it printed at each corner. The bits are
+compared after 24 start-up bits; a run this short proves no low error rate.
+
+| Figure (Table 1, lane) | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 268 |
+| Eye height at the slicer input, worse slicer (mV) | 179.2 | 139.2 | 174.1 |
+| Eye height, slicer A / B (mV) | 179.2 / 181.4 | 158.3 / 139.2 | 177.6 / 174.1 |
+| Eye width at the slicer input (ps) | 110.9 | 109.5 | 109.6 |
+| Energy, data and clock lane (pJ/bit) | 0.70445 | 0.66996 | 0.74428 |
+| Power of both dies (mW) | 5.6356 | 5.3597 | 5.9542 |
+| Far-end VOD at the operating point (mV) | 145.72 | 122.60 | 168.05 |
+| Far-end swing after the longest run, first / last 32 bits (mV) | 138.75 / 136.41 | 110.35 / 114.78 | 159.99 / 157.85 |
+| Trim codes A / B (cal_en search) | 15 / 15 | -15 / -15 | -7 / -7 |
+| Sampling instant after the clock edge, A / B (ps) | 3.24 / 3.79 | 8.03 / 9.24 | 3.08 / 3.76 |
+| Eye centre after the deskew input edge (ps) | 39.31 | 105.24 | 78.22 |
+| Deskew target / measured delay (ps) | 411.07 / 410.974 | 472.21 / 473.431 | 200.14 / 200.244 |
+| Deskew code / dcd code | 165 / 8 | 109 / 15 | 92 / 7 |
+| ck to ckb spacing, target / measured (ps) | 124.45 / 124.042 | 123.79 / 112.518 | 124.32 / 123.694 |
+| Transistor instances in the lane deck | 991 | 991 | 991 |
+| CPU-s a simulated bit, lane deck | 4.068 | 3.731 | 6.415 |
+| Block decks, CPU-s | 290.9 | 286.4 | 510.4 |
+| Whole bench, CPU-s | 1446.2 | 1346.1 | 2332.2 |
+
+The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
+`lobvane/eye.py` in the lane bench of that run).
+
+![Eye at the slicer input, tt](doc/img/eye_tt.png)
+
+Each deck starts from the operating point of the analog blocks, and the far-end swing
+after the longest runs of equal bits agrees within 5 mV between the first and the last
+32 compared bits at every corner. It sits 7 to 13 mV under the driver's static VOD,
+because after 5 to 7 UI the channel's skin-effect tail has not reached its DC level and
+the neighbours' crosstalk adds up to about 10 mV. At slow_hot the dcd trim reaches its
+end (code 15) before the ck to ckb spacing reaches its target, so slicer B samples about
+11 ps early there. The tt lane transient was 288 bit times long in this run and in the
+previous clean-clone run (revision 8b02e3a), with 54,377 and 54,376 Newton iterations,
+and took 4.07 and 3.50 CPU-s a bit, so the figure moves with the machine's load by about
+15 %. The whole bench took 24.1 and 21.8 CPU-minutes. The budget of 3.5 CPU-s a bit was
+met in the earlier run only, and the budget of 20 CPU-minutes in neither. These three stand in `signoff/pending`.
+
+Table 2 gives the CPU time of every bench in that run.
+
+| Bench (Table 2, CPU) | Runs | CPU-s a run |
+|---|---|---|
+| lane, tt / slow_hot / fast_cold | 3 | 1446 / 1346 / 2332 |
+| driver, three corners at both temperature ends | 9 | 29 to 33 |
+| fault driver_reference_doubled, row vod | 3 | about 30 |
+
+### Driver and channel
+
+The driver's levels are given in Table 3 for each corner and both ends of the
+temperature range (bench `driver`: far end through the channel into the receiver
+termination, both states, 20 mismatch seeds for each run). The channel's DC resistance
+R_ch is 6.45 ohm.
+
+| Run (Table 3, driver) | VOD far (mV) | VCM (mV) | Seed VCM (mV) | Seed VOD (mV) | Return loss (dB) |
+|---|---|---|---|---|---|
+| tt, -40 C | 145.6 | 350.3 | 343.8 to 380.6 | 129.3 to 175.3 | 13.90 |
+| tt, 25 C | 145.7 | 349.4 | 343.3 to 379.5 | 132.2 to 173.2 | 13.94 |
+| tt, 125 C | 146.1 | 346.4 | 339.8 to 376.3 | 132.8 to 171.8 | 13.89 |
+| slow_hot, -40 C | 123.0 | 351.5 | 345.6 to 381.8 | 111.3 to 145.7 | 12.79 |
+| slow_hot, 125 C | 122.6 | 349.0 | 342.6 to 378.9 | 110.8 to 136.0 | 12.44 |
+| fast_cold, -40 C | 168.1 | 349.1 | 342.1 to 379.3 | 141.8 to 212.1 | 14.66 |
+| fast_cold, 125 C | 168.7 | 343.5 | 336.7 to 373.1 | 153.3 to 200.5 | 14.95 |
+
+The seed VOD at fast_cold exceeds the 190 mV of the stretch row vod_mismatch; every
+binding driver row is met.
+
+The channel model is given in Table 4, from ngspice .ac and transient runs of the
+generated netlist (channel checks of the test suite).
+
+| Figure (Table 4, channel) | Value |
+|---|---|
+| Victim SDD21 at 4 GHz | -4.00 dB |
+| Far-end crosstalk at 4 GHz, each neighbour pair | -30.00 dB |
+| Differential impedance at 4 GHz | 100 ohm |
+| Differential DC resistance R_ch | 6.45 ohm |
+| Pulse response against the inverse FFT of SDD21 | 0.3 % of the peak |
+| Length, sections | 15 mm, 32 |
 
 ## Commands
 
