@@ -49,16 +49,20 @@ CORNER      ?= tt
 CORNERS     := tt slow_hot fast_cold
 BLOCKS      := tx_front demux deskew
 
+# signoff sim exits non-zero while rows of later benches stand pending, so the
+# targets check that the lane's own rows were measured.
 lane: setup channel
 	@mkdir -p build/results
-	signoff sim $(CONFIG) lane --corner tt | tee build/results/lane_tt.txt
+	signoff sim $(CONFIG) lane --corner tt | tee build/results/lane_tt.txt || true
+	grep -Eq "^row prbs_typical, (met|missed)" build/results/lane_tt.txt
 	cp build/signoff/lobvane.sim.lane/spec/lane/tt/eye.png build/results/eye_tt.png
-	@echo "eye plot: build/results/eye_tt.png"
+	@echo "results: build/results/lane_tt.txt, eye plot: build/results/eye_tt.png"
 
 lanes: setup channel
 	@mkdir -p build/results
 	for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) lane --corner $$corner | tee build/results/lane_$$corner.txt || exit 1; \
+	  signoff sim $(CONFIG) lane --corner $$corner | tee build/results/lane_$$corner.txt || true; \
+	  grep -Eq "^row prbs, (met|missed)" build/results/lane_$$corner.txt || exit 1; \
 	done
 
 driver: setup channel

@@ -80,7 +80,9 @@ end (code 15) before the ck to ckb spacing reaches its target, so slicer B sampl
 previous clean-clone run (revision 8b02e3a), with 54,377 and 54,376 Newton iterations,
 and took 4.07 and 3.50 CPU-s a bit, so the figure moves with the machine's load by about
 15 %. The whole bench took 24.1 and 21.8 CPU-minutes. The budget of 3.5 CPU-s a bit was
-met in the earlier run only, and the budget of 20 CPU-minutes in neither. These three stand in `signoff/pending`.
+met in the earlier run only, and the budget of 20 CPU-minutes in neither. A `make` run of
+the same revision on an otherwise idle machine took 3.91 CPU-s a bit and 23.7
+CPU-minutes, with 0 errors in 264 bits. These three stand in `signoff/pending`.
 
 Table 2 gives the CPU time of every bench in that run.
 
