@@ -45,6 +45,7 @@ foreach {key value} $argv {
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corner $env(SIGNOFF_CORNER) }
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} { set dir $env(SIGNOFF_DIR) }
 if {$dir eq ""} { set dir [file join $spice::root build driver $corner[expr {$temp eq "" ? "" : "_$temp"}]] }
+set dir [file normalize $dir]
 file mkdir $dir
 
 set header [spice::header $corner $temp]

@@ -46,6 +46,7 @@ if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corne
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} { set dir $env(SIGNOFF_DIR) }
 if {[info exists env(SIGNOFF_WIRE_SCALE)] && $env(SIGNOFF_WIRE_SCALE) ne ""} { set wire_scale $env(SIGNOFF_WIRE_SCALE) }
 if {$dir eq ""} { set dir [file join $spice::root build lane $corner] }
+set dir [file normalize $dir]
 file mkdir $dir
 
 set header [spice::header $corner]

@@ -56,6 +56,7 @@ if {$bit_count < 64 + 4 * ceil($settle_ps / (2 * $period_ps))} {
 # Deck
 # ------------------------------------------------------------------------------
 
+set dir [file normalize $dir]
 file mkdir $dir
 set header [spice::header $corner $temp]
 regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd

@@ -47,6 +47,7 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} { set dir $env(SI
 if {$dir eq ""} { set dir [file join $spice::root build deskew $corner] }
 if {$sweep eq ""} { set sweep [expr {$corner in {fast_cold slow_hot} ? "all" : "major"}] }
 if {$sweep ni {all major}} { spice::fail "--sweep takes all or major, not $sweep" }
+set dir [file normalize $dir]
 file mkdir $dir
 
 set header [spice::header $corner $temp]

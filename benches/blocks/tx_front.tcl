@@ -486,6 +486,7 @@ if {$selftest} { selftest }
 
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corner $env(SIGNOFF_CORNER) }
 if {$dir eq ""} { spice::fail "give a run folder with --dir" }
+set dir [file normalize $dir]
 file mkdir $dir
 set header [spice::header $corner $temp]
 regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd
