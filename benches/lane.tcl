@@ -69,7 +69,7 @@ if {[regexp -line {7nm_FF\.pm} $header] && [regexp -line {^\.temp\s+(-?[0-9.]+)}
 set cells   [spice::cells $dir "" 1]
 set levels  [spice::levels $dir {lane_tx lane_rx clock_rx lane}]
 set kit     [file join $dir kitcells.sp]
-spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R
 set channel [file join $spice::root channel channel.sp]
 if {![file exists $channel]} { spice::fail "no channel model at $channel" }
 
@@ -124,9 +124,13 @@ proc code_sources {name value width {sweep 0}} {
     return $text
 }
 
-# Sign-magnitude 7-bit trim word from a signed value
-proc trim_word {value} {
-    return [expr {$value < 0 ? (64 | (-$value)) : $value}]
+# Leg enables of a signed trim code, active low: a positive code turns on the
+# legs on the slicer's xn side, a negative one those on its xp side.
+proc trim_sources {slicer value {sweep 0}} {
+    set word [expr {(~abs($value)) & 63}]
+    set text [code_sources trp_$slicer [expr {$value < 0 ? $word : 63}] 6 $sweep]
+    append text [code_sources trn_$slicer [expr {$value > 0 ? $word : 63}] 6 $sweep]
+    return $text
 }
 
 # en is high throughout, or rises at EN_PS with a 20 ps edge while the
@@ -134,8 +138,8 @@ proc trim_word {value} {
 proc receiver_codes {codes {sweep 0} {en_ps ""}} {
     set text [code_sources code [dict get $codes code] 8 $sweep]
     append text [code_sources dcd [dict get $codes dcd] 4 $sweep]
-    append text [code_sources trim_a [trim_word [dict get $codes trim_a]] 7 $sweep]
-    append text [code_sources trim_b [trim_word [dict get $codes trim_b]] 7 $sweep]
+    append text [trim_sources a [dict get $codes trim_a] $sweep]
+    append text [trim_sources b [dict get $codes trim_b] $sweep]
     if {$en_ps eq ""} {
         append text "Ven     en_s  0  {vdd}\n"
     } else {
@@ -145,7 +149,7 @@ proc receiver_codes {codes {sweep 0} {en_ps ""}} {
     return $text
 }
 
-# Four 2 GHz phases through bench inverters, and the launch flops of d[3:0]
+# Four 2 GHz phases and the data words d[3:0] through bench inverters
 proc transmit_sources {folder tag bits} {
     global ui_ps edge_clock_ps edge_data_ps first_edge_ps vdd
     set text "\n* four 2 GHz phases through bench inverters\n"
@@ -162,15 +166,16 @@ proc transmit_sources {folder tag bits} {
         }
         append text "Xck$phase vss vdd_bench ck${phase}_s ck$phase INVx2_ASAP7_75t_R\n"
     }
-    append text "Xck_launch vss vdd_bench ck0_s ck_launch INVx2_ASAP7_75t_R\n"
 
-    append text "\n* launch flops on ck0, data inverted for QN\n"
+    # Each word bit changes 20 ps after ck0 rises, as from a launch flop's
+    # clock-to-output, and the serialiser captures it on ck180.
+    append text "\n* data words through bench inverters, inverted at the source\n"
     set groups [expr {($bits + 3) / 4}]
     for {set i 0} {$i < 4} {incr i} {
         append text [pwl_source "Vd$i d${i}_s 0" [file join $folder ${tag}_d$i.pwl] \
             --count $groups --period [expr {4 * $ui_ps}]p --edge ${edge_data_ps}p --low 0 --high $vdd \
-            --delay [expr {$first_edge_ps + 2 * $ui_ps}]p --every 4 --phase $i --invert]
-        append text "Xlaunch$i vss vdd_bench ck_launch d${i}_s d$i DFFHQNx1_ASAP7_75t_R\n"
+            --delay [expr {$first_edge_ps + 4 * $ui_ps + 20}]p --every 4 --phase $i --invert]
+        append text "Xd$i vss vdd_bench d${i}_s d$i INVx2_ASAP7_75t_R\n"
     }
     return $text
 }
@@ -264,12 +269,12 @@ proc start_deck {} {
     }
 
     append text "\n* receiving front end, cal_en low, slicer clocks low\n"
-    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_zero trim_zero 0 0\n"
+    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_off trim_off 0 {vdd}\n"
     append text "Xpad_rx_p rx_p vdd_rx 0 pad\nXpad_rx_n rx_n vdd_rx 0 pad\n"
     append text "Xterm rx_p rx_n ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_p rx_n ct cal_en iref_rx out_p out_n vdd_rx 0 rx_amp\n"
     foreach slicer {a b} {
-        append text "Xslicer_$slicer out_p out_n ck_low trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
+        append text "Xslicer_$slicer out_p out_n ck_low trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
     }
     append text "Xclk out_p out_n ck_clock vdd_rx 0 clk_rx\n"
 
@@ -320,10 +325,24 @@ proc supply_lines {names} {
 
 # .ic lines of the start state. Lane names are used as they are, or RENAME
 # maps lane prefixes to another deck's hierarchy and drops every other node.
-proc start_lines {{rename {}}} {
+# The operating point has every trim leg off, so the gates of the legs that
+# CODES turns on start at the slicer's common mode. Charging them from zero
+# would pull vcm down for a few nanoseconds.
+proc start_lines {{rename {}} {codes {}}} {
     global start_nodes start_map
+    set nodes $start_nodes
+    if {[dict size $codes] > 0} {
+        foreach slicer {a b} {
+            set value [dict get $codes trim_$slicer]
+            set side [expr {$value < 0 ? "p" : "n"}]
+            set vcm [dict get $start_nodes xslicer_$slicer.vcm]
+            for {set bit 0} {$bit < 6} {incr bit} {
+                if {(abs($value) >> $bit) & 1} { dict set nodes xslicer_$slicer.gate_$side$bit $vcm }
+            }
+        }
+    }
     set lines {}
-    dict for {node value} $start_nodes {
+    dict for {node value} $nodes {
         set names {}
         foreach {from targets} $start_map {
             set length [string length $from]
@@ -369,8 +388,8 @@ proc lane_deck {tag bits codes stop_ps probes} {
     append text "Xlane d0 d1 d2 d3 ck0 ck90 ck180 ck270 iref_tx_data iref_tx_clock vref\n"
     append text "+ tx_dp tx_dn tx_cp tx_cn rx_dp rx_dn rx_cp rx_cn\n"
     append text "+ en code0 code1 code2 code3 code4 code5 code6 code7 dcd0 dcd1 dcd2 dcd3\n"
-    append text "+ trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6\n"
-    append text "+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6\n"
+    append text "+ trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5\n"
+    append text "+ trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5\n"
     append text "+ cal_en iref_rx_data iref_rx_clock q0 q1 q2 q3 bclk vdd_tx vdd_rx 0 lane\n"
 
     append text "\n* channels, victim pair in the middle\n"
@@ -378,7 +397,7 @@ proc lane_deck {tag bits codes stop_ps probes} {
     append text "Xch_clock nl_cp nl_cn tx_cp tx_cn nr_cp nr_cn fl_cp fl_cn rx_cp rx_cn fr_cp fr_cn 0 channel\n"
     append text [neighbour_sources $dir $tag $bits]
 
-    append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}][start_lines]"
+    append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}][start_lines {} $codes]"
     append text [transient $stop_ps [file join $dir $tag.txt] $probes]
     return $text
 }
@@ -412,7 +431,7 @@ proc eye_deck {tag bits stop_ps probes} {
     append text "\nVtx     vdd_tx     0   {vdd}\nVrx     vdd_rx     0   {vdd}\nVbench  vdd_bench  0   {vdd}\nVss vss 0 0\n"
     append text [transmit_sources $dir $tag $bits]
     append text [references]
-    append text "Vcal    cal_en 0  0\nVtrim_zero trim_zero 0 0\n"
+    append text "Vcal    cal_en 0  0\nVtrim_off trim_off 0 {vdd}\n"
 
     append text "\n* transmitters and channels\n"
     append text "Xtx       d0 d1 d2 d3 ck0 ck90 ck180 ck270 iref_tx_data vref tx_dp tx_dn vdd_tx 0 lane_tx\n"
@@ -429,7 +448,7 @@ proc eye_deck {tag bits stop_ps probes} {
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
     append text [slicer_clocks]
     foreach slicer {a b} clock {ck ckb} {
-        append text "Xslicer_$slicer slp sln $clock trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero trim_zero q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
+        append text "Xslicer_$slicer slp sln $clock trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
     }
 
     append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}]"
@@ -470,11 +489,11 @@ proc receiver_deck {title codes cal input en_ps control} {
     append text "Vcal cal_s 0 [expr {$cal ? "{vdd}" : 0}]\nRcal cal_s cal_en 1k\n"
     append text "Xrx_clock rx_cp rx_cn 0 iref_rx_clock ck_b0 vdd_rx 0 clock_rx\n"
     append text "Xrx rx_dp rx_dn ck_b0 en code0 code1 code2 code3 code4 code5 code6 code7\n"
-    append text "+ dcd0 dcd1 dcd2 dcd3 trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6\n"
-    append text "+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 cal_en iref_rx_data\n"
+    append text "+ dcd0 dcd1 dcd2 dcd3\n+ trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5\n"
+    append text "+ trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 cal_en iref_rx_data\n"
     append text "+ q0 q1 q2 q3 bclk vdd_rx 0 lane_rx\n"
     append text "\n* start state\n[supply_lines {vdd_rx vdd_bias}]"
-    append text [start_lines {xlane.xrx. xrx. xlane.xrx_clock. xrx_clock. iref_rx iref_rx}]
+    append text [start_lines {xlane.xrx. xrx. xlane.xrx_clock. xrx_clock. iref_rx iref_rx} $codes]
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "$control\nrusage everything\n.endc\n.end\n"
     return $text
@@ -518,16 +537,16 @@ proc front_deck {title codes cal input control} {
     append text "Iref_rx_data   vdd_bias  iref_rx_data   100u\n"
     append text $input
     append text [slicer_clocks]
-    append text [code_sources trim_a [trim_word [dict get $codes trim_a]] 7]
-    append text [code_sources trim_b [trim_word [dict get $codes trim_b]] 7]
+    append text [trim_sources a [dict get $codes trim_a]]
+    append text [trim_sources b [dict get $codes trim_b]]
     append text "Vcal cal_s 0 [expr {$cal ? "{vdd}" : 0}]\nRcal cal_s cal_en 1k\n"
     append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
     append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
-    append text "Xslicer_a slp sln ck trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6 qa qa_b vdd_rx 0 rx_slicer\n"
-    append text "Xslicer_b slp sln ckb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 qb qb_b vdd_rx 0 rx_slicer\n"
+    append text "Xslicer_a slp sln ck trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5 qa qa_b vdd_rx 0 rx_slicer\n"
+    append text "Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 qb qb_b vdd_rx 0 rx_slicer\n"
     append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
-    append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl iref_rx_data iref_rx_data}]"
+    append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "$control\nrusage everything\n.endc\n.end\n"
     return $text
@@ -551,16 +570,16 @@ proc trim_shares {codes tag} {
     return [list [spice::figure $out share_a] [spice::figure $out share_b]]
 }
 
+# A higher code turns on more legs on the xn side, which raises the threshold,
+# so the share of ones falls as the code rises. The search therefore starts
+# from the middle without runs at the range ends, and a slicer whose runs
+# never fall on both sides of one half has its offset outside the range.
 proc trim_search {codes} {
-    lassign [trim_shares [dict replace $codes trim_a -63 trim_b -63] low] low(a) low(b)
-    lassign [trim_shares [dict replace $codes trim_a 63 trim_b 63] high] high(a) high(b)
     foreach slicer {a b} {
-        if {abs($high($slicer) - $low($slicer)) < 0.5} {
-            spice::fail "slicer $slicer: the trim range does not cross its offset (share of ones $low($slicer) at -63, $high($slicer) at 63)"
-        }
-        set rising($slicer) [expr {$high($slicer) > $low($slicer)}]
         set lo($slicer) -63
         set hi($slicer) 63
+        set above($slicer) 0
+        set below($slicer) 0
     }
     for {set step 0} {$step < 7} {incr step} {
         foreach slicer {a b} {
@@ -569,13 +588,20 @@ proc trim_search {codes} {
         lassign [trim_shares $codes step$step] share(a) share(b)
         foreach slicer {a b} {
             set code [dict get $codes trim_$slicer]
-            if {($share($slicer) > 0.5) == $rising($slicer)} { set hi($slicer) $code } else { set lo($slicer) $code }
+            if {$share($slicer) > 0.5} {
+                set lo($slicer) $code
+                incr above($slicer)
+            } else {
+                set hi($slicer) $code
+                incr below($slicer)
+            }
         }
     }
     foreach slicer {a b} {
+        if {!$above($slicer) || !$below($slicer)} {
+            spice::fail "slicer $slicer: the trim range does not cross its offset (search ended at $hi($slicer))"
+        }
         puts "trim_${slicer}_code = $hi($slicer)"
-        puts "trim_${slicer}_share_low = [format %.2f $low($slicer)]"
-        puts "trim_${slicer}_share_high = [format %.2f $high($slicer)]"
     }
     return [dict replace $codes trim_a $hi(a) trim_b $hi(b)]
 }
@@ -717,7 +743,7 @@ foreach row $grid_rows {
 
 # sampling instants, the first clock edge taken from a trim run
 set trim_stop [expr {$first_edge_ps + 150 + ($trim_decisions + 1) * 2 * $ui_ps}]
-set out [spice::python lane first-edge --waves [file join $dir trim_low.txt] --stop-ps $trim_stop \
+set out [spice::python lane first-edge --waves [file join $dir trim_step0.txt] --stop-ps $trim_stop \
     --clock v(ck) --after-ps 0 --vdd $vdd]
 set ck_ps [expr {[spice::figure $out edge_ps] + 2 * 2 * $ui_ps}]
 set out [sampling_run $codes $ck_ps]

@@ -34,13 +34,13 @@ VICTIM         = 1
 LENGTH         = 15.0e-3       # m
 WIDTH          = 8.0e-6        # m
 THICKNESS      = 10.0e-6       # m
-GAP            = 9.83e-6       # m, edge to edge, every two neighbours
-HEIGHT         = 9.16e-6       # m, equivalent height of the wire model
+GAP            = 9.84e-6       # m, edge to edge, every two neighbours
+HEIGHT         = 9.17e-6       # m, equivalent height of the wire model
 EPS_GROUND     = 3.1           # trace to plane, build-up film
 EPS_MUTUAL     = 2.9           # trace to trace, film and solder resist
 LOSS_TANGENT   = 0.02
 RESISTIVITY    = 1.72e-8       # ohm m, copper at 20 C
-SKIN_CORNER    = 11.61e6       # Hz
+SKIN_CORNER    = 11.67e6       # Hz
 
 # L and C come from round wires of the trace's geometric mean radius over the
 # plane. HEIGHT is that model's height, not the drawn dielectric thickness,
@@ -56,8 +56,11 @@ EPS0           = 8.8541878128e-12
 # Ladder
 # ------------------------------------------------------------------------------
 
+# Ten sections a wavelength at 16 GHz keep SDD21 within 0.02 dB and 0.2 degrees
+# of a 256-section ladder at 4 GHz (0.4 dB and 8 degrees at 16 GHz). Twenty
+# cost 2.6 times the transient time in the channel's own PRBS deck.
 F_MAX            = 16e9        # shortest wavelength resolved
-SEGMENTS_WAVE    = 20          # sections per wavelength at F_MAX
+SEGMENTS_WAVE    = 10          # sections per wavelength at F_MAX
 SKIN_RUNGS       = 5
 SKIN_SPAN        = 2600        # rungs fitted up to 2600 skin corners
 DIELECTRIC_POLES = (1e9, 15e9)
@@ -79,13 +82,13 @@ REFERENCE      = 50.0
 # victim per mm, recomputed by --check
 PER_MM = {
     "r_dc_ohm":       0.2150,
-    "r_4g_ohm":       2.793,
-    "l_self_nh":      0.3032,
-    "c_ground_pf":    0.06665,
-    "c_pair_pf":      0.02569,
-    "c_neighbour_pf": 0.02571,
-    "g_4g_us":        53.76,
-    "delay_ps":       7.307,
+    "r_4g_ohm":       2.785,
+    "l_self_nh":      0.3034,
+    "c_ground_pf":    0.06660,
+    "c_pair_pf":      0.02567,
+    "c_neighbour_pf": 0.02569,
+    "g_4g_us":        53.72,
+    "delay_ps":       7.302,
 }
 
 

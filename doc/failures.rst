@@ -388,3 +388,63 @@ stopped at 130 ps with "Timestep too small" at the data amplifier's iref node.
 Cause: as in section 1.22, a step that crosses fast edges lands where Newton
 cannot converge. Fix: the lane bench keeps 4 ps, and 2 ps at fast process and
 -40 C. Run: lane bench characterisation at tt and slow_hot with 5 ps.
+
+1.38 Lane bench over its CPU budget
+-----------------------------------
+
+Symptom: the lane bench at tt took 3.50 to 4.07 CPU-s a simulated bit and 21.8
+to 24.1 CPU-minutes in all, against 3.5 and 20. Cause: every BSIM-CMG instance
+costs about 12 us per Newton iteration whether it switches or not (a deck of
+2000 static devices took 340 s of device loading for 14,500 iterations).
+Halving the two channels' 32 sections alone saved 11 % of a 4 ns lane deck.
+The slicers' trim decode (124 instances) and the bench's launch flops (96)
+never decide anything in the lane. Fix: the trim decode moved into the logic
+(24 instances a slicer), the words come from PWL sources through bench
+inverters, and the channel has ten sections a wavelength at 16 GHz (16
+sections). Run: a 4 ns copy of the lane deck at tt with each change, then the
+lane bench at tt (1.96 CPU-s a bit, 12.6 CPU-minutes).
+
+1.39 Trim legs starved by their own hold capacitors
+---------------------------------------------------
+
+Symptom: in the lane bench's trim decks the slicer at code -63 gave no ones at
+all, the opposite of the sign the legs give, and the search ended at small
+codes (-7 to 15) at every corner. Cause: the start state had every leg gate at
+0 V, so the legs turned on by the code charged up to 63 fF of hold capacitance
+from the slicer's 10 fF common-mode node, which sat near 0.28 V instead of
+0.53 V for the whole 1.5 ns deck (the 32-fin leg's gate reached only 0.07 V).
+Fix: the start state puts the gates of the legs that the code turns on at the
+slicer's common mode, and the search uses the sign the circuit gives (the
+share of ones falls as the code rises). Run: the trim deck at -63 of the lane
+bench at tt, rerun with the common mode and leg gates probed.
+
+1.40 Trim step at the 32-fin leg
+--------------------------------
+
+Symptom: with one-fin pull-ups on every leg gate, the trim curve stepped 7.4 mV
+from code 31 to 32 and 5.8 mV from 15 to 16 at tt, against an LSB of at most
+6 mV. Cause: the precharge edge kicks the on-leg gates up through the legs'
+gate-drain capacitance, and a one-fin pull-up left the 32-fin gate 4.7 mV
+above the common mode at evaluation, so the large legs were stronger per fin.
+Fix: pull-ups of 1, 1, 2, 4, 8 and 16 fins for the 1- to 32-fin legs, which
+gave 3.6 and 3.2 mV. Pull-ups as wide as their legs gave 3.2 and 2.6 mV but
+only 146.7 mV of range. Run: slicer trim sweep of the receiver front-end block
+bench at tt.
+
+1.41 Raw-offset search against a zero decision level
+----------------------------------------------------
+
+Symptom: the mismatch part of the receiver front-end block bench stopped with
+"the search never saw both decisions" at tt and slow_hot. Cause: a decision
+counted as a one above 0 V, so a low output of a few microvolts counted as a
+one. Fix: the decision level is half the supply. Run: receiver front-end block
+bench, mismatch part, at tt and slow_hot.
+
+1.42 Trim legs without hold capacitors
+--------------------------------------
+
+Symptom: without the leg gates' hold capacitors, code 16 fell below code 15 and
+code 32 below code 31 at tt. Cause: the clock kick on an undamped gate grows
+with the leg, so the larger legs lost strength per fin. Fix: the hold
+capacitors of 1 fF a fin stay; 4 fF a fin gave 3.8 mV steps but a smaller
+range. Run: slicer trim sweep at tt without the hold capacitors.

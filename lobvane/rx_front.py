@@ -255,11 +255,16 @@ def code_search_update(state, code, decision):
 
 
 def code_bits(code):
-    """trim0..trim6 of a signed code: trim6 is the sign, trim0 the LSB."""
-    if not isinstance(code, int) or not -63 <= code <= 63:
+    """Line levels trp0..trp5 then trn0..trn5 of a signed code, 1 (high) for a
+    leg that is off. A positive code turns on the trn legs of its magnitude's
+    bits, a negative one the trp legs."""
+    if not isinstance(code, int) or isinstance(code, bool) or not -63 <= code <= 63:
         raise MeasureError(f"trim code {code!r} is outside -63..63")
     magnitude = abs(code)
-    return [(magnitude >> k) & 1 for k in range(6)] + [1 if code < 0 else 0]
+    legs = [(magnitude >> k) & 1 for k in range(6)]
+    negative = [1 - bit if code < 0 else 1 for bit in legs]
+    positive = [1 - bit if code > 0 else 1 for bit in legs]
+    return negative + positive
 
 
 def dac_summary(codes, thresholds):

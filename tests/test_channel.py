@@ -52,7 +52,7 @@ def test_segments_resolve_sixteen_gigahertz():
     series, shunt = build_channel.per_metre(16e9, build_channel.HEIGHT, build_channel.GAP,
                                             build_channel.SKIN_CORNER)
     wavelength = 2 * np.pi / np.sqrt(np.linalg.eigvals(series @ shunt)).imag.max()
-    assert build_channel.LENGTH / result["segments"] <= wavelength / 20
+    assert build_channel.LENGTH / result["segments"] <= wavelength / 10
 
 
 def test_skin_resistance_rises_as_root_frequency():

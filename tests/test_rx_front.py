@@ -175,12 +175,38 @@ def test_code_search_reports_no_crossing():
         run_code_search(-400.0)
 
 
-def test_code_bits_sign_magnitude():
-    assert rx_front.code_bits(5) == [1, 0, 1, 0, 0, 0, 0]
-    assert rx_front.code_bits(-5) == [1, 0, 1, 0, 0, 0, 1]
-    assert rx_front.code_bits(-63) == [1, 1, 1, 1, 1, 1, 1]
+OFF = [1] * 6
+
+
+def test_code_bits_least_significant_leg():
+    assert rx_front.code_bits(1) == OFF + [0, 1, 1, 1, 1, 1]
+    assert rx_front.code_bits(-1) == [0, 1, 1, 1, 1, 1] + OFF
+
+
+def test_code_bits_full_scale():
+    assert rx_front.code_bits(63) == OFF + [0] * 6
+    assert rx_front.code_bits(-63) == [0] * 6 + OFF
+
+
+def test_code_bits_zero_turns_every_leg_off():
+    assert rx_front.code_bits(0) == [1] * 12
+
+
+def test_code_bits_magnitude_order():
+    assert rx_front.code_bits(34) == OFF + [1, 0, 1, 1, 1, 0]
+    assert rx_front.code_bits(-34) == [1, 0, 1, 1, 1, 0] + OFF
+
+
+@pytest.mark.parametrize("code", [64, -64, 100, 2.0, True])
+def test_code_bits_out_of_range_fails(code):
     with pytest.raises(MeasureError):
-        rx_front.code_bits(64)
+        rx_front.code_bits(code)
+
+
+def test_code_bits_command(capsys):
+    assert rx_front.main(["code-bits", "-2"]) == 0
+    assert capsys.readouterr().out.split() == ["1", "0", "1", "1", "1", "1"] + ["1"] * 6
+    assert rx_front.main(["code-bits", "64"]) == 1
 
 
 def test_dac_summary_known_steps():

@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # usage: tclsh benches/blocks/rx_front.tcl -dir RUNDIR ?-corner tt? ?-temp T?
-#            ?-only ac,dac,prbs,sensitivity,mismatch? ?-seeds 1,2,3?
+#            ?-only ac,dac,prbs,sensitivity,mismatch? ?-seeds 1,2,3? ?-codes all|C1,C2,..?
 
 set bench_dir [file dirname [file normalize [info script]]]
 source [file join $bench_dir .. .. scripts spice.tcl]
@@ -17,14 +17,21 @@ set temp    ""
 set dir     ""
 set parts   {ac dac prbs sensitivity mismatch}
 set seeds   {1 2 3}
+set codes   some
 foreach {flag value} $argv {
-    switch -- $flag {
-        -corner { set corner $value }
-        -temp   { set temp $value }
-        -dir    { set dir [file normalize $value] }
-        -only   { set parts [split $value ,] }
-        -seeds  { set seeds [split $value ,] }
+    switch -- [string trimleft $flag -] {
+        corner  { set corner $value }
+        temp    { set temp $value }
+        dir     { set dir [file normalize $value] }
+        only    { set parts [split $value ,] }
+        seeds   { set seeds [split $value ,] }
+        codes   { set codes $value }
         default { spice::fail "unknown option $flag" }
+    }
+}
+foreach code [split $codes ,] {
+    if {$code ni {some all} && !([string is integer -strict $code] && abs($code) <= 63)} {
+        spice::fail "-codes takes some, all or a list of codes from -63 to 63, not $codes"
     }
 }
 if {$dir eq "" && [info exists env(SIGNOFF_DIR)]} { set dir $env(SIGNOFF_DIR) }
@@ -121,9 +128,10 @@ proc clock_pwl {count high_first} {
     return "PWL([join $points { }])"
 }
 
+# Leg enables trp0..5 and trn0..5 from the logic, high for a leg that is off
 proc trim_nets {code} {
     set nets {}
-    foreach bit [measure code-bits $code] { lappend nets [expr {$bit ? "vdd" : "vss"}] }
+    foreach high [measure code-bits $code] { lappend nets [expr {$high ? "vdd" : "vss"}] }
     return [join $nets " "]
 }
 
@@ -168,7 +176,7 @@ proc copy {args} {
 
 # Every run starts from the settled state of copy 0, so no operating point is
 # solved: the latches and the divider would otherwise need gmin stepping. The
-# trim logic of each copy starts at its own code.
+# trim leg gates of each copy start at vcm or 0 from its own code.
 proc start_state {copies {divider ""}} {
     global settled vdd
     set lines {}
@@ -181,16 +189,13 @@ proc start_state {copies {divider ""}} {
             dict set nodes $local $value
         }
         foreach side {a b} slicer {xsla xslb} {
-            set bits [measure code-bits [dict get $copy code_$side]]
-            set sign [lindex $bits 6]
-            set vcm  [dict get $nodes $slicer\_$k.vcm]
-            dict set nodes $slicer\_$k.sign_b [expr {$sign ? 0 : $vdd}]
-            for {set i 0} {$i < 6} {incr i} {
-                set on [lindex $bits $i]
-                dict set nodes $slicer\_$k.trim_b$i [expr {$on ? 0 : $vdd}]
-                dict set nodes $slicer\_$k.level$i [expr {$on ? $vcm : 0}]
-                dict set nodes $slicer\_$k.gate_n$i [expr {$on && !$sign ? $vcm : 0}]
-                dict set nodes $slicer\_$k.gate_p$i [expr {$on && $sign ? $vcm : 0}]
+            set levels [measure code-bits [dict get $copy code_$side]]
+            set vcm [dict get $nodes $slicer\_$k.vcm]
+            foreach leg {p n} first {0 6} {
+                for {set i 0} {$i < 6} {incr i} {
+                    set off [lindex $levels [expr {$first + $i}]]
+                    dict set nodes $slicer\_$k.gate_$leg$i [expr {$off ? 0 : $vcm}]
+                }
             }
         }
         dict for {name value} $nodes { lappend lines ".ic v($name)=$value" }
@@ -295,26 +300,40 @@ if {"ac" in $parts} {
 # ------------------------------------------------------------------------------
 
 set dac_codes {-63 -32 -31 -1 0 1 2 15 16 31 32 63}
+if {$codes eq "all"} {
+    set dac_codes {}
+    for {set code -63} {$code <= 63} {incr code} { lappend dac_codes $code }
+} elseif {$codes ne "some"} {
+    set dac_codes [lsort -integer -unique [split $codes ,]]
+}
+set dac_chunk 32
 set zero_current ""
 if {"dac" in $parts || "sensitivity" in $parts} {
-    set copies {}
-    set lows {}
-    set highs {}
-    foreach code $dac_codes {
-        lappend copies [copy code_a $code]
-        set guess [expected_current $code]
-        set margin [expr {abs($guess) * 0.35 + 25e-3 / (2 * $output_ohm)}]
-        lappend lows [expr {$guess - $margin}]
-        lappend highs [expr {$guess + $margin}]
+    set thresholds {}
+    set applied {}
+    for {set first 0} {$first < [llength $dac_codes]} {incr first $dac_chunk} {
+        set copies {}
+        set lows {}
+        set highs {}
+        foreach code [lrange $dac_codes $first [expr {$first + $dac_chunk - 1}]] {
+            lappend copies [copy code_a $code]
+            set guess [expected_current $code]
+            set margin [expr {abs($guess) * 0.35 + 25e-3 / (2 * $output_ohm)}]
+            lappend lows [expr {$guess - $margin}]
+            lappend highs [expr {$guess + $margin}]
+        }
+        set name dac_$tag[expr {[llength $dac_codes] > $dac_chunk ? "_[expr {$first / $dac_chunk}]" : ""}]
+        lassign [threshold_search $name $copies $lows $highs 9] found current
+        lappend thresholds {*}$found
+        lappend applied {*}$current
     }
-    lassign [threshold_search dac_$tag $copies $lows $highs 9] thresholds applied
     set table ""
     foreach code $dac_codes value $thresholds current $applied {
         append table "$code [expr {1e3 * $value}]\n"
         if {$code == 0} { set offset_mv [expr {1e3 * $value}]; set zero_current $current }
     }
     spice::write_file [file join $dir dac_$tag.txt] $table
-    report slicer_offset_mv $offset_mv
+    if {[info exists offset_mv]} { report slicer_offset_mv $offset_mv }
     set dac [figures [measure dac [file join $dir dac_$tag.txt]]]
     foreach name {step_max step_min step_mean range_low range_high monotonic} {
         report trim_$name [dict get $dac $name]
@@ -326,6 +345,7 @@ if {"dac" in $parts || "sensitivity" in $parts} {
 # ------------------------------------------------------------------------------
 
 if {"sensitivity" in $parts} {
+    if {$zero_current eq ""} { spice::fail "the sensitivity run needs code 0 in the trim sweep" }
     set state [file join $dir sense_$tag.json]
     set cycles 8
     measure bisect-init $state 1 --low=0 --high=4e-6
@@ -427,7 +447,7 @@ if {"mismatch" in $parts} {
             set run [list [copy inject "dc $current"] [copy code_a $code code_b $code]]
             set log [deck ${name}_search "seed $seed, search step $step" $run probe 3 \
                 [start_state $run] [search_control 2] $seeded]
-            measure bisect-update $raw [file join $dir ${name}_search.log] 0 --decision d --measured m
+            measure bisect-update $raw [file join $dir ${name}_search.log] $level --decision d --measured m
             if {[catch {measure_or_error code-update $search $code [file join $dir ${name}_search.log] d1 $level} message]} {
                 puts stderr $message
                 break

@@ -3,8 +3,9 @@
 * ==============================================================================
 
 .subckt lane_rx padp padn ck_in en code0 code1 code2 code3 code4 code5 code6 code7
-+ dcd0 dcd1 dcd2 dcd3 trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6
-+ trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6 cal_en iref
++ dcd0 dcd1 dcd2 dcd3
++ trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5
++ trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 cal_en iref
 + q0 q1 q2 q3 bclk vdd vss
 
 * pads and termination
@@ -24,9 +25,9 @@ Xw_ck     ck_line   ck   rcwire  len=20  layer=M4  tracks=2
 Xw_ckb    ckb_line  ckb  rcwire  len=20  layer=M4  tracks=2
 
 * slicers
-Xslicer_a slp sln ck  trim_a0 trim_a1 trim_a2 trim_a3 trim_a4 trim_a5 trim_a6
+Xslicer_a slp sln ck  trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5
 +         qa qa_b vdd vss  rx_slicer
-Xslicer_b slp sln ckb trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 trim_b5 trim_b6
+Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5
 +         qb qb_b vdd vss  rx_slicer
 
 * demux

@@ -18,6 +18,12 @@ swing carries the full resistor spread, and a high-value divider senses the
 output common mode for an NMOS pair that sets only the bottom sink against a
 350 mV reference.
 
+Each slicer's offset trim has six binary legs on either side of its input pair, whose
+gates sit at the slicer's own common mode when on. Twelve active-low enables (trp[5:0]
+and trn[5:0]) select them, and the logic decodes the 7-bit sign-magnitude trim code
+into these lines, so the slicer holds no decode of its own. A positive code turns on
+trn legs and raises the threshold.
+
 ```
  word 16b @500 MHz   ck0/90/180/270 @2 GHz
   ser 16:4 --d[3:0] on ck0--> tx_mux4 --> tx_predriver --> tx_driver --> pad ==+
@@ -121,8 +127,8 @@ generated netlist (channel checks of the test suite).
 | Far-end crosstalk at 4 GHz, each neighbour pair | -30.00 dB |
 | Differential impedance at 4 GHz | 100 ohm |
 | Differential DC resistance R_ch | 6.45 ohm |
-| Pulse response against the inverse FFT of SDD21 | 0.3 % of the peak |
-| Length, sections | 15 mm, 32 |
+| Pulse response against the inverse FFT of SDD21 | 0.2 % of the peak |
+| Length, sections | 15 mm, 16 (ten a wavelength at 16 GHz) |
 
 ## Commands
 
