@@ -448,3 +448,25 @@ code 32 below code 31 at tt. Cause: the clock kick on an undamped gate grows
 with the leg, so the larger legs lost strength per fin. Fix: the hold
 capacitors of 1 fF a fin stay; 4 fF a fin gave 3.8 mV steps but a smaller
 range. Run: slicer trim sweep at tt without the hold capacitors.
+
+1.43 ck to ckb spacing falls with the deskew code
+-------------------------------------------------
+
+Symptom: at slow_hot the lane chose deskew code 109 and dcd 15, which gave a ck
+to ckb spacing of 112.5 ps against a target of 128.3 ps, so slicer B samples
+about 16 ps early. On the clock path the spacing at dcd 8 fell from 117.9 ps at
+code 0 to 101.7 ps at code 255, and the dcd steps were 1.9 ps at slow_hot and
+1.8 ps at fast_cold against 2.6 ps at tt. Cause: the delay branch of every
+coarse section loses 1.1 ps (tt) to 2.3 ps (slow_hot) more high time than its
+bypass, because the two branches start and end on different loads, and the
+merge NAND's one-fin PMOS into six fins loses 3 to 4.5 ps a section. The dcd
+step follows gate delay, so it shrinks at the fast corner and the range no
+longer covers the spine's loss at slow_hot. Fix: none landed. Matching unit
+inverters in the bypass branch, two-fin merge PMOS and RC edge stages on ck and
+ckb held the spacing within 3.2 ps over codes 0, 109 and 255 and gave 105 to
+108 ps at dcd 0 and 142 to 147 ps at dcd 15 at slow_hot and fast_cold, but the
+middle dcd step grew to 3.6 to 3.9 ps, the fine range fell to 0.95 of the
+largest coarse step at slow_hot, and the block bench's operating point failed
+for 2 of 68 codes at slow_hot and about 10 at fast_cold. Run: deskew block
+bench and test decks with the bench loads at tt, slow_hot and fast_cold; lane
+bench at slow_hot.
