@@ -33,7 +33,8 @@ bench exists.
        each is stable over its whole slot.
      - Serialiser block bench with the DFFHQNx1 launch (slot margins at
        every corner); lane bench of the sign-off run at tt, slow_hot and
-       fast_cold, d[3:0] from the kit's DFFHQNx1 on ck0, PRBS7 without error.
+       fast_cold, each word bit changing 20 ps after ck0 rises, as from a
+       launch flop, PRBS7 without error.
    * - R2
      - A deskew range of one UI splits the passing window into two pieces at
        fast_cold and the loop centres the wrong one.

@@ -39,7 +39,7 @@ trn legs and raises the threshold.
 
 Every figure below comes from the schematic with estimated wire loads (0.15 fF on every
 net, long nets as RC ladders, wire_scale 1), in the `signoff run signoff/lobvane.toml` of
-the clean-clone CI run of revision a96102d, which took 42 minutes of wall time on the
+the clean-clone CI run of revision 0a826dc, which took 24 minutes of wall time on the
 8-core machine. None comes from the model, and no wire load was doubled.
 
 ### Lane
@@ -53,23 +53,23 @@ compared after 24 start-up bits; a run this short proves no low error rate.
 | Figure (Table 1, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 268 |
-| Eye height at the slicer input, worse slicer (mV) | 179.2 | 139.2 | 174.1 |
-| Eye height, slicer A / B (mV) | 179.2 / 181.4 | 158.3 / 139.2 | 177.6 / 174.1 |
-| Eye width at the slicer input (ps) | 110.9 | 109.5 | 109.6 |
-| Energy, data and clock lane (pJ/bit) | 0.70445 | 0.66996 | 0.74428 |
-| Power of both dies (mW) | 5.6356 | 5.3597 | 5.9542 |
-| Far-end VOD at the operating point (mV) | 145.72 | 122.60 | 168.05 |
-| Far-end swing after the longest run, first / last 32 bits (mV) | 138.75 / 136.41 | 110.35 / 114.78 | 159.99 / 157.85 |
-| Trim codes A / B (cal_en search) | 15 / 15 | -15 / -15 | -7 / -7 |
-| Sampling instant after the clock edge, A / B (ps) | 3.24 / 3.79 | 8.03 / 9.24 | 3.08 / 3.76 |
-| Eye centre after the deskew input edge (ps) | 39.31 | 105.24 | 78.22 |
-| Deskew target / measured delay (ps) | 411.07 / 410.974 | 472.21 / 473.431 | 200.14 / 200.244 |
+| Eye height at the slicer input, worse slicer (mV) | 180.9 | 140.2 | 174 |
+| Eye height, slicer A / B (mV) | 180.9 / 181.3 | 159.1 / 140.2 | 177.7 / 174 |
+| Eye width at the slicer input (ps) | 111.6 | 109.6 | 110.5 |
+| Energy, data and clock lane (pJ/bit) | 0.7043 | 0.66985 | 0.74415 |
+| Power of both dies (mW) | 5.6344 | 5.3588 | 5.9532 |
+| Far-end VOD at the operating point (mV) | 145.72 | 122.60 | 168.06 |
+| Far-end swing after the longest run, first / last 32 bits (mV) | 138.07 / 136.16 | 109.85 / 114.25 | 159.71 / 157.55 |
+| Trim codes A / B (cal_en search) | 1 / 1 | 1 / 1 | 1 / 1 |
+| Sampling instant after the clock edge, A / B (ps) | 3.25 / 3.83 | 8.01 / 4.75 | 3.30 / 3.50 |
+| Eye centre after the deskew input edge (ps) | 39.28 | 105.27 | 77.87 |
+| Deskew target / measured delay (ps) | 411.03 / 410.975 | 472.26 / 473.431 | 199.57 / 200.244 |
 | Deskew code / dcd code | 165 / 8 | 109 / 15 | 92 / 7 |
-| ck to ckb spacing, target / measured (ps) | 124.45 / 124.042 | 123.79 / 112.518 | 124.32 / 123.694 |
-| Transistor instances in the lane deck | 991 | 991 | 991 |
-| CPU-s a simulated bit, lane deck | 4.068 | 3.731 | 6.415 |
-| Block decks, CPU-s | 290.9 | 286.4 | 510.4 |
-| Whole bench, CPU-s | 1446.2 | 1346.1 | 2332.2 |
+| ck to ckb spacing, target / measured (ps) | 124.42 / 124.039 | 128.26 / 112.518 | 124.80 / 123.693 |
+| Transistor instances in the lane deck | 831 | 831 | 831 |
+| CPU-s a simulated bit, lane deck | 2.358 | 2.076 | 3.616 |
+| Block decks, CPU-s | 160.3 | 154.9 | 284.8 |
+| Whole bench, CPU-s | 830.1 | 744.6 | 1311.8 |
 
 The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
 `lobvane/eye.py` in the lane bench of that run).
@@ -78,25 +78,32 @@ The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written 
 
 Each deck starts from the operating point of the analog blocks, and the far-end swing
 after the longest runs of equal bits agrees within 5 mV between the first and the last
-32 compared bits at every corner. It sits 7 to 13 mV under the driver's static VOD,
-because after 5 to 7 UI the channel's skin-effect tail has not reached its DC level and
-the neighbours' crosstalk adds up to about 10 mV. At slow_hot the dcd trim reaches its
-end (code 15) before the ck to ckb spacing reaches its target, so slicer B samples about
-11 ps early there. The tt lane transient was 288 bit times long in this run and in the
-previous clean-clone run (revision 8b02e3a), with 54,377 and 54,376 Newton iterations,
-and took 4.07 and 3.50 CPU-s a bit, so the figure moves with the machine's load by about
-15 %. The whole bench took 24.1 and 21.8 CPU-minutes. The budget of 3.5 CPU-s a bit was
-met in the earlier run only, and the budget of 20 CPU-minutes in neither. A `make` run of
-the same revision on an otherwise idle machine took 3.91 CPU-s a bit and 23.7
-CPU-minutes, with 0 errors in 264 bits. These three stand in `signoff/pending`.
+32 compared bits at every corner. It sits 8 to 13 mV under the driver's static VOD,
+because the channel's step response reaches only 0.956 of its DC value 7 UI after the
+crossing, so a 7-bit run that follows the opposite level ends near 0.91 of the static
+VOD. At slow_hot the dcd trim reaches its end (code 15) before the ck to ckb spacing
+reaches its target, so slicer B samples about 16 ps early there and its eye is 19 mV
+lower than slicer A's. Both stand in `signoff/pending`.
+
+The lane deck holds 831 transistor instances with the bench's own cells, and at tt the
+lane transient took 2.36 CPU-s a simulated bit and the whole bench 13.8 CPU-minutes,
+within the budgets of 3.5 CPU-s a bit and 20 CPU-minutes. An earlier run at tt, with
+the slicers' leg pull-ups still one fin each and fewer runs beside it, took 1.96 CPU-s a
+bit and 12.6 CPU-minutes, so the figure moves with the machine's load. Every BSIM-CMG instance costs about the same per Newton
+iteration whether it switches or not, so the slicers' trim legs are enabled by the
+logic rather than decoded in the slicer, the bench's word bits come through bench
+inverters instead of launch flops, and the channel has ten sections a wavelength at
+16 GHz.
 
 Table 2 gives the CPU time of every bench in that run.
 
 | Bench (Table 2, CPU) | Runs | CPU-s a run |
 |---|---|---|
-| lane, tt / slow_hot / fast_cold | 3 | 1446 / 1346 / 2332 |
-| driver, three corners at both temperature ends | 9 | 29 to 33 |
-| fault driver_reference_doubled, row vod | 3 | about 30 |
+| lane, tt / slow_hot / fast_cold | 3 | 830 / 745 / 1312 |
+| driver, three corners at both temperature ends | 9 | 10 to 13 |
+| fault driver_reference_doubled, row vod | 6 | 10 to 13 |
+
+The driver and fault figures are the ngspice CPU time of each run.
 
 ### Driver and channel
 
