@@ -124,12 +124,29 @@ proc code_sources {name value width {sweep 0}} {
     return $text
 }
 
-# Leg enables of a signed trim code, active low: a positive code turns on the
-# legs on the slicer's xn side, a negative one those on its xp side.
+# Leg enable levels of a signed trim code, trp0..5 then trn0..5, 1 for a leg
+# that is off, from the measurement package's decode of the logic's code.
+set leg_levels [dict create]
+proc trim_levels {value} {
+    global leg_levels
+    if {![dict exists $leg_levels $value]} {
+        set levels [spice::python rx_front code-bits -- $value]
+        if {[llength $levels] != 12} { spice::fail "code-bits $value gave '$levels'" }
+        dict set leg_levels $value $levels
+    }
+    return [dict get $leg_levels $value]
+}
+
 proc trim_sources {slicer value {sweep 0}} {
-    set word [expr {(~abs($value)) & 63}]
-    set text [code_sources trp_$slicer [expr {$value < 0 ? $word : 63}] 6 $sweep]
-    append text [code_sources trn_$slicer [expr {$value > 0 ? $word : 63}] 6 $sweep]
+    set levels [trim_levels $value]
+    set text ""
+    foreach leg {trp trn} first {0 6} {
+        set word 0
+        for {set bit 0} {$bit < 6} {incr bit} {
+            set word [expr {$word | ([lindex $levels [expr {$first + $bit}]] << $bit)}]
+        }
+        append text [code_sources ${leg}_$slicer $word 6 $sweep]
+    }
     return $text
 }
 
@@ -333,11 +350,12 @@ proc start_lines {{rename {}} {codes {}}} {
     set nodes $start_nodes
     if {[dict size $codes] > 0} {
         foreach slicer {a b} {
-            set value [dict get $codes trim_$slicer]
-            set side [expr {$value < 0 ? "p" : "n"}]
+            set levels [trim_levels [dict get $codes trim_$slicer]]
             set vcm [dict get $start_nodes xslicer_$slicer.vcm]
-            for {set bit 0} {$bit < 6} {incr bit} {
-                if {(abs($value) >> $bit) & 1} { dict set nodes xslicer_$slicer.gate_$side$bit $vcm }
+            foreach leg {p n} first {0 6} {
+                for {set bit 0} {$bit < 6} {incr bit} {
+                    if {![lindex $levels [expr {$first + $bit}]]} { dict set nodes xslicer_$slicer.gate_$leg$bit $vcm }
+                }
             }
         }
     }
