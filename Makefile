@@ -43,7 +43,7 @@ clean:
 # Main job: the transistor lane at the typical corner
 # ------------------------------------------------------------------------------
 
-.PHONY: lane lanes driver blocks channel tests signoff
+.PHONY: lane lanes driver model slicer blocks channel tests signoff
 
 CORNER      ?= tt
 CORNERS     := tt slow_hot fast_cold
@@ -67,6 +67,39 @@ lanes: setup channel
 
 driver: setup channel
 	signoff sim $(CONFIG) driver --corner $(CORNER)
+
+model: setup channel
+	@mkdir -p build/results
+	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/results/model_$(CORNER).txt || true
+	grep -Eq "^row margin_left, (met|missed)" build/results/model_$(CORNER).txt
+
+slicer: setup
+	@mkdir -p build/results
+	signoff sim $(CONFIG) slicer --corner $(CORNER) | tee build/results/slicer_$(CORNER).txt || true
+	grep -Eq "^row slicer_offset, (met|missed)" build/results/slicer_$(CORNER).txt
+
+# ------------------------------------------------------------------------------
+# Longer sweeps outside CI, results kept in build/results
+# ------------------------------------------------------------------------------
+
+.PHONY: crossed clock-seeds slicer-trim
+
+crossed: setup channel
+	tclsh benches/crossed.tcl --dir build/crossed
+
+clock-seeds: setup
+	@mkdir -p build/results
+	for corner in $(CORNERS); do \
+	  tclsh benches/blocks/clock_seeds.tcl --corner $$corner --dir build/clock_seeds/$$corner \
+	    | tee build/results/clock_seeds_$$corner.txt || exit 1; \
+	done
+
+slicer-trim: setup
+	@mkdir -p build/results
+	for corner in $(CORNERS); do for temp in -40 125; do \
+	  tclsh benches/blocks/rx_front.tcl -dir build/slicer_trim/$${corner}_$$temp -corner $$corner -temp $$temp -only dac \
+	    | tee build/results/slicer_trim_$${corner}_$$temp.txt || exit 1; \
+	done; done
 
 blocks: setup
 	@mkdir -p build/results

@@ -163,8 +163,8 @@ set nodeset_generic [join {
     ".nodeset v(padp)=0.35 v(padn)=0.35 v(line_p)=0.35 v(line_n)=0.35"
     ".nodeset v(far_p)=0.35 v(far_n)=0.35 v(centre)=0.35 v(iref)=0.35"
     ".nodeset v(xdriver.cm_sense)=0.35 v(xdriver.top)=0.47 v(xdriver.bottom)=0.22"
-    ".nodeset v(xdriver.ref_drain)=0.47 v(xdriver.ref_tap)=0.42 v(xdriver.mirror)=0.2"
-    ".nodeset v(xdriver.cm_out)=0.35 v(xdriver.servo_mid)=0.43 v(xdriver.servo_load)=0.4"
+    ".nodeset v(xdriver.ref_drain)=0.47 v(xdriver.ref_tap)=0.42 v(xdriver.mirror)=0.15"
+    ".nodeset v(xdriver.cm_out)=0.35 v(xdriver.servo_mid)=0.37 v(xdriver.servo_load)=0.4"
     ".nodeset v(xdriver.servo_tail)=0.1 v(xdriver.cm_load)=0.33 v(xdriver.cm_tail)=0.12"
     ".nodeset v(xdriver.bias)=0.3"
 } "\n"]

@@ -129,7 +129,7 @@ Nnu8_7   d8_7       d8_6       vss        vss  nmos_lvt  l=20n  nfin=1
 Cu8_7    d8_7       vss        {0.53f*cspread}
 Npu8_8   back8      d8_7       vdd        vdd  pmos_lvt  l=20n  nfin=1
 Nnu8_8   back8      d8_7       vss        vss  nmos_lvt  l=20n  nfin=1
-Cu8_8    back8      vss        {0.53f*cspread}
+Cu8_8    back8      vss        {0.52f*cspread}                                      $ trims the carries into codes 64 and 192
 Npm8a    line8      back8      vdd        vdd  pmos_lvt  l=20n  nfin=1
 Npm8b    line8      bypass8    vdd        vdd  pmos_lvt  l=20n  nfin=1
 Nnm8a    line8      back8      line8_a    vss  nmos_lvt  l=20n  nfin=1
@@ -195,7 +195,7 @@ Nnu16_15 d16_15     d16_14     vss        vss  nmos_lvt  l=20n  nfin=1
 Cu16_15  d16_15     vss        {0.53f*cspread}
 Npu16_16 back16     d16_15     vdd        vdd  pmos_lvt  l=20n  nfin=1
 Nnu16_16 back16     d16_15     vss        vss  nmos_lvt  l=20n  nfin=1
-Cu16_16  back16     vss        {0.53f*cspread}
+Cu16_16  back16     vss        {0.50f*cspread}                                      $ trims the carry into code 128
 Npm16a   line16     back16     vdd        vdd  pmos_lvt  l=20n  nfin=1
 Npm16b   line16     bypass16   vdd        vdd  pmos_lvt  l=20n  nfin=1
 Nnm16a   line16     back16     line16_a   vss  nmos_lvt  l=20n  nfin=1
@@ -225,30 +225,30 @@ Nnfb     fine_b     fine_a     vss        vss  nmos_lvt  l=20n  nfin=4
 * steps on fine_a
 Nfa0     fa0        code0      vss        vss  nmos_lvt  l=20n  nfin=1
 Nva0     fa0        fine_a     fa0        vss  nmos_lvt  l=20n  nfin=1              $ gate share of the step, as in a unit's load
-Cfa0     fine_a     fa0        {0.3f*cspread}
+Cfa0     fine_a     fa0        {0.325f*cspread}
 Nfa1     fa1        code1      vss        vss  nmos_lvt  l=20n  nfin=2
 Nva1     fa1        fine_a     fa1        vss  nmos_lvt  l=20n  nfin=2
-Cfa1     fine_a     fa1        {0.502f*cspread}
+Cfa1     fine_a     fa1        {0.544f*cspread}
 Nfa2     fa2        code2      vss        vss  nmos_lvt  l=20n  nfin=4
 Nva2     fa2        fine_a     fa2        vss  nmos_lvt  l=20n  nfin=4
-Cfa2     fine_a     fa2        {0.887f*cspread}
+Cfa2     fine_a     fa2        {0.961f*cspread}
 Nfa3     fa3        code3      vss        vss  nmos_lvt  l=20n  nfin=8
 Nva3     fa3        fine_a     fa3        vss  nmos_lvt  l=20n  nfin=8
-Cfa3     fine_a     fa3        {1.517f*cspread}                                     $ code3, one unit
+Cfa3     fine_a     fa3        {1.58f*cspread}                                      $ code3, one unit
 
 * steps on fine_b
 Nfb0     fb0        code0      vss        vss  nmos_lvt  l=20n  nfin=1
 Nvb0     fb0        fine_b     fb0        vss  nmos_lvt  l=20n  nfin=1
-Cfb0     fine_b     fb0        {0.3f*cspread}
+Cfb0     fine_b     fb0        {0.325f*cspread}
 Nfb1     fb1        code1      vss        vss  nmos_lvt  l=20n  nfin=2
 Nvb1     fb1        fine_b     fb1        vss  nmos_lvt  l=20n  nfin=2
-Cfb1     fine_b     fb1        {0.502f*cspread}
+Cfb1     fine_b     fb1        {0.544f*cspread}
 Nfb2     fb2        code2      vss        vss  nmos_lvt  l=20n  nfin=4
 Nvb2     fb2        fine_b     fb2        vss  nmos_lvt  l=20n  nfin=4
-Cfb2     fine_b     fb2        {0.887f*cspread}
+Cfb2     fine_b     fb2        {0.961f*cspread}
 Nfb3     fb3        code3      vss        vss  nmos_lvt  l=20n  nfin=8
 Nvb3     fb3        fine_b     fb3        vss  nmos_lvt  l=20n  nfin=8
-Cfb3     fine_b     fb3        {1.517f*cspread}
+Cfb3     fine_b     fb3        {1.58f*cspread}
 
 * ------------------------------------------------------------------------------
 * Clock outputs
@@ -257,27 +257,28 @@ Cfb3     fine_b     fb3        {1.517f*cspread}
 * ck branch
 Npc1     ck_a       fine_b     vdd        vdd  pmos_lvt  l=20n  nfin=2
 Nnc1     ck_a       fine_b     vss        vss  nmos_lvt  l=20n  nfin=2
-Cck_a    ck_a       vss        {2.5f*cspread}                                       $ puts ckb 125 ps after ck at dcd 8, tt
-Npc2     ck_b       ck_a       vdd        vdd  pmos_lvt  l=20n  nfin=3
-Nnc2     ck_b       ck_a       vss        vss  nmos_lvt  l=20n  nfin=3
+Rck      ck_a       ck_r       {5k*rspread}                                         $ an RC delays ck about twice as much at fast_cold as at slow_hot
+Cck      ck_r       vss        {3f*cspread}
+Npc2     ck_b       ck_r       vdd        vdd  pmos_lvt  l=20n  nfin=3
+Nnc2     ck_b       ck_r       vss        vss  nmos_lvt  l=20n  nfin=3
 Npc3     ck_c       ck_b       vdd        vdd  pmos_lvt  l=20n  nfin=6
 Nnc3     ck_c       ck_b       vss        vss  nmos_lvt  l=20n  nfin=6
 Npc4     ck         ck_c       vdd        vdd  pmos_lvt  l=20n  nfin=16             $ slicer clock through 20 um of M4, 16 ps edge at slow_hot
 Nnc4     ck         ck_c       vss        vss  nmos_lvt  l=20n  nfin=16
 
 * ckb branch
-Npk1     ckb_a      fine_b     vdd        vdd  pmos_lvt  l=20n  nfin=4              $ drives the dcd steps, about 3 ps a step at tt
+Npk1     ckb_a      fine_b     vdd        vdd  pmos_lvt  l=20n  nfin=2              $ weak rise, so a dcd step is about 2.7 ps at slow_hot
 Nnk1     ckb_a      fine_b     vss        vss  nmos_lvt  l=20n  nfin=4
 
 * dcd steps
-Nd0      dd0        dcd0       vss        vss  nmos_lvt  l=20n  nfin=2
-Nd1      dd1        dcd1       vss        vss  nmos_lvt  l=20n  nfin=4
-Nd2      dd2        dcd2       vss        vss  nmos_lvt  l=20n  nfin=8
-Nd3      dd3        dcd3       vss        vss  nmos_lvt  l=20n  nfin=16
-Cd0      ckb_a      dd0        {1.1f*cspread}
-Cd1      ckb_a      dd1        {2.2f*cspread}
-Cd2      ckb_a      dd2        {4.4f*cspread}
-Cd3      ckb_a      dd3        {8.8f*cspread}
+* Each step is a PMOS capacitor with its source and drain on the dcd line. A
+* high line gives a channel over the lower half of the ckb_a rise, and a low
+* line leaves only the overlap. Switched capacitors are not used here, because
+* their floating bottom plates made a step depend on the codes held before it.
+Nd0      dcd0       ckb_a      dcd0       vdd  pmos_lvt  l=20n  nfin=12
+Nd1      dcd1       ckb_a      dcd1       vdd  pmos_lvt  l=20n  nfin=24
+Nd2      dcd2       ckb_a      dcd2       vdd  pmos_lvt  l=20n  nfin=48
+Nd3      dcd3       ckb_a      dcd3       vdd  pmos_lvt  l=20n  nfin=96
 
 Npk2     ckb_b      ckb_a      vdd        vdd  pmos_lvt  l=20n  nfin=6
 Nnk2     ckb_b      ckb_a      vss        vss  nmos_lvt  l=20n  nfin=6

@@ -48,18 +48,22 @@ Nearly_nn_d  stack_nn  in         vdd       vdd  pmos_lvt  l=20n  nfin=4
 * ------------------------------------------------------------------------------
 
 * The turn-off side of each final stage is the weaker one. The switch that
-* turns off sets the pad edge, so its strength is sized for 20 to 35 ps at the
-* pads, while the turn-on side stays fast.
+* turns off sets the pad edge, while the turn-on side stays fast. The PMOS
+* switch gates are released through a resistor, because a transistor alone
+* gave pad edges from 13 ps at fast_cold to 28 ps at slow_hot, and the RC
+* holds them within 20 to 35 ps at the three sign-off corners.
 
 * PMOS switch gates
 Nsp_p_n      sp_p      early_pp   vss       vss  nmos_lvt  l=20n  nfin=24   $ turn-on: fast fall into 45 fF
-Nsp_p_p      sp_p      early_pp   vdd       vdd  pmos_lvt  l=20n  nfin=18   $ turn-off: sets the pad edge
+Nsp_p_p      sp_p_off  early_pp   vdd       vdd  pmos_lvt  l=20n  nfin=36   $ turn-off: strong, so Rsp_p_off sets the pad edge
+Rsp_p_off    sp_p_off  sp_p       {1200*rspread}                            $ 24-32 ps at the pads over the corners
 Nsp_n_n      sp_n      early_pn   vss       vss  nmos_lvt  l=20n  nfin=24
-Nsp_n_p      sp_n      early_pn   vdd       vdd  pmos_lvt  l=20n  nfin=18
+Nsp_n_p      sp_n_off  early_pn   vdd       vdd  pmos_lvt  l=20n  nfin=36
+Rsp_n_off    sp_n_off  sp_n       {1200*rspread}
 
 * NMOS switch gates
 Nsn_p_p      sn_p      early_np   vdd       vdd  pmos_lvt  l=20n  nfin=14   $ turn-on: fast rise into 25 fF
-Nsn_p_n      sn_p      early_np   vss       vss  nmos_lvt  l=20n  nfin=12   $ turn-off: sets the pad edge
+Nsn_p_n      sn_p      early_np   vss       vss  nmos_lvt  l=20n  nfin=12   $ turn-off: faster than the PMOS side
 Nsn_n_p      sn_n      early_nn   vdd       vdd  pmos_lvt  l=20n  nfin=14
 Nsn_n_n      sn_n      early_nn   vss       vss  nmos_lvt  l=20n  nfin=12
 

@@ -302,7 +302,9 @@ and -40 C, below the pre-driver's 20 ps budget, with the new serialiser and
 19.1 to 20.2 ps with the old one. Cause: the pre-driver and driver at the
 highest thresholds and the lowest pad swing, not the serialiser. Fix: none
 yet; it is a crossed corner outside the three sign-off corners. Run: serialiser
-block bench at slow_hot process and supply, -40 C.
+block bench at slow_hot process and supply, -40 C. These figures came from a
+bench whose pad routes and gate wires were single-track (section 1.48), so they
+do not describe the lane's wiring.
 
 1.30 Driver swing high in the lane
 ----------------------------------
@@ -470,3 +472,330 @@ largest coarse step at slow_hot, and the block bench's operating point failed
 for 2 of 68 codes at slow_hot and about 10 at fast_cold. Run: deskew block
 bench and test decks with the bench loads at tt, slow_hot and fast_cold; lane
 bench at slow_hot.
+
+1.44 Eye deck with too few data crossings
+-----------------------------------------
+
+Symptom: the model bench's eye deck at tt stopped with too few data crossings
+(5). Cause: the transmitter spends 16 to 20 bits filling its pipeline from
+zero, so 24 PRBS bits before the long low run left about 8 crossings. Fix: 32
+PRBS bits, and crossings taken up to 2 UI before the step's own crossing. Run:
+model bench, eye deck, tt.
+
+1.45 Data step record short of 24 UI
+------------------------------------
+
+Symptom: the far-end step record ended before 24 UI after its crossing. Cause:
+the pad crossing comes 676 ps (tt) to 705 ps (slow_hot) after the word change,
+more than the 4 UI the record allowed. Fix: 6 UI allowed. Run: model bench, eye
+deck, tt and slow_hot.
+
+1.46 Spine figures taken before clk_rx settled
+----------------------------------------------
+
+Symptom: the spine's branch delays and high-time losses moved between runs of 1
+ns. Cause: clk_rx's period reads 246 to 248 ps until about 1.5 ns after a start
+from zero. Fix: the figures come from the last two periods of the 2.1 ns
+nominal drift deck. Run: model bench, receiver decks, tt.
+
+1.47 dcd table by superposition
+-------------------------------
+
+Symptom: superposing the four dcd bits missed the measured spacing at dcd 15 by
+3.1 ps. Cause: the dcd steps are not independent. Fix: the table is
+interpolated between the measured dcd codes 0, 1, 2, 4, 8 and 15. Run: model
+bench, clock decks, tt.
+
+1.48 Slicer residual of one LSB after the trim search
+-----------------------------------------------------
+
+Symptom: the residual offset after the trim search is about one LSB rather than
+half, and at slow_hot slicer A's residual (5.1 mV) exceeds the LSB (3.4 mV).
+Cause: the search keeps the upper code of its final bracket, and the 4-decision
+runs with cal_en and the slow pad ramp with cal_en released differ by about 1.7
+mV at the slicer input. Fix: none; the residual stays inside the 12 mV of the
+voltage budget and the model takes the measured value. Run: model bench, tt,
+slow_hot and fast_cold.
+
+1.49 Settled start of the clock decks withdrawn
+-----------------------------------------------
+
+Symptom: receiver decks started from the end state of a short settling deck
+cost 330 CPU-s at tt instead of 409, but moved the clock delays by up to 1.3 ps
+and the ck to ckb spacing by about -1.7 ps against decks started from the
+operating point, and the first ck_b0 pulse came out 173 ps high. Cause: not
+found; the OSDI devices' internal nodes are not written by wrnodev, and the
+deskew input carries another load with en low than with en high. Fix:
+withdrawn, the decks start from the operating point. The settling deck first
+stopped with a time step too small at node code0, because the code and en nets
+driven through 1 kohm had only gate capacitance; 0.15 fF on each, as inside
+lane_rx, fixed that. Run: model bench at tt, with and without the settled
+start.
+
+1.50 Slow settling of clk_rx from a preset start
+------------------------------------------------
+
+Symptom: clk_rx needs about 1.5 ns after a start from zero before its period
+settles within 0.5 ps. Cause: the clock amplifier's outputs start from the data
+lane's operating point with the driver held in one state (0.596 and 0.470 V
+against 0.5415 V under a clock), which leaves the 4 fF coupling capacitors
+about 55 mV off, and the quiet lead-in before the first pad edge charges the
+inverter's input by about 30 mV through the 240 kohm feedback resistor. Fix:
+none landed; presetting the cycle means alone still moved the period by about 4
+ps. Run: settling decks s1 and s2, tt.
+
+1.51 Driver swing spread over mismatch seeds
+--------------------------------------------
+
+Symptom: the bench's 20 seeds gave far-end VOD of 141.8 to 212.1 mV at
+fast_cold -40 C and down to 110.8 mV at slow_hot. Cause: the plain PMOS mirror
+ran at a gm/Id near 7.8 /V at fast_cold, and the servo's pair and loads added
+about 2 % per 10 mV at slow_hot. Fix: a resistor-degenerated mirror (55 and
+1650 ohm, m=300 and m=10), degenerated servo loads and a 2-fin servo drive;
+every seed now lands within 114.0 to 184.0 mV at every corner and both
+temperature ends. Run: driver bench, fast_cold -40 C and slow_hot 125 C, then
+all nine runs.
+
+1.52 Mirror source starved by degeneration
+------------------------------------------
+
+Symptom: with m=300 and 65 ohm, and with m=360 and 70 ohm, the source current
+error was -7.9 % at slow_hot and the bench stopped with a loop gain below 1 at
+1 kHz. Cause: the resistor's drop left the source no drain voltage with its
+gate at vss. Fix: 55 ohm, which leaves 90 mV of gate room. Run: driver bench,
+slow_hot.
+
+1.53 Servo systematic error with degenerated loads
+--------------------------------------------------
+
+Symptom: with 80 kohm servo loads and the 8-fin drive the current error was
+-1.06 % at slow_hot, and -2.80 % with 160 kohm. Cause: servo_mid sat 95 mV
+above servo_load and squeezed the output load's drain. Fix: a 2-fin servo
+drive. Run: driver bench, slow_hot.
+
+1.54 Driver operating point at slow process and -40 C
+-----------------------------------------------------
+
+Symptom: the first static run stopped with a time step too small at node iref.
+Cause: the bench's starting guesses for the mirror and servo_mid were far from
+the new design's values. Fix: 0.15 V and 0.37 V. Run: driver bench, slow_hot
+process at -40 C.
+
+1.55 Serialiser bench wiring not that of the lane
+-------------------------------------------------
+
+Symptom: the pad swing in the serialiser block bench read 51 to 62 mV against
+about 120 to 146 mV in the lane. Cause: the bench used single-track pad routes
+(125 ohm) and gate wires (304.5 ohm), while lane_tx uses 8 and 2 tracks. Fix:
+the bench's wires match lane_tx, and its bridges start from their own operating
+point. Every earlier pad-edge figure came from the old wiring. Run: serialiser
+block bench at SS, 0.665 V, -40 C, before and after.
+
+1.56 Pad edges over the corners with a transistor turn-off
+----------------------------------------------------------
+
+Symptom: on the corrected bench the pad edges ran from 12.7 ps at fast_cold to
+28.7 ps at slow_hot. Cause: the switch gates' turn-off followed transistor
+drive alone. Fix: a strong turn-off device through 1200 ohm x rspread, which
+gives 24.4 to 31.4 ps over the three sign-off corners. At SS, 0.665 V, -40 C
+the edges are 16.4 to 18.3 ps, below the 20 ps budget, and a resistor that
+meets it there (1500 ohm) breaks 35 ps at slow_hot, so the miss stands in the
+pending list. A current-starved pull-up made the edges depend on the pattern
+(18.9 to 26.5 ps) and was not landed. Run: serialiser block bench at tt,
+slow_hot, fast_cold and SS -40 C.
+
+1.57 Overlap pairing window of the serialiser bench
+---------------------------------------------------
+
+Symptom: at fast_cold the bench stopped with no turn-off edge within 62.5 ps,
+because the PMOS overlap reached 57 to 64 ps. Fix: a one-UI window, since the
+previous turn-off is always at least two UI away. Run: serialiser block bench,
+fast_cold.
+
+1.58 Pad edges set by temperature at the crossed corners
+--------------------------------------------------------
+
+Symptom: pad edges of 18.8 to 21.1 ps cold and 34.1 to 35.5 ps hot at the
+crossed corners (ss_passives_fast 35.2 to 35.5 ps against 35 ps). Cause:
+temperature sets the edge, and its spread over the crossings is wider than the
+20 to 35 ps window, so re-centring cannot fix it. Fix: open, listed. Run:
+crossed-corner sweep, serialiser block bench.
+
+1.59 Driver swing over seeds at crossed fast corners
+----------------------------------------------------
+
+Symptom: seed VOD of 151.2 to 205.0 mV at FF, 0.665 V, 125 C with rspread 1.15,
+and 102.8 to 157.3 mV at FF, 0.735 V, -40 C with rspread 0.85. Cause: the plain
+mirror of the committed driver, as in the swing spread above. Fix: the
+degenerated mirror; the crossed corners are to be rerun on it. Run: crossed-
+corner sweep, driver bench, committed driver.
+
+1.60 Deskew carries with larger fine capacitors
+-----------------------------------------------
+
+Symptom: steps of -0.06 to -0.41 ps at codes 8 and 24 at three crossed corners
+with 0.327 fF fine capacitors. Cause: monotonicity needs the span of fine codes
+0 to 7 below the smallest coarse step, while the fine range must exceed the
+largest, and the taps differ by about 4 % along the line. Fix: the 0.319 fF
+version is monotonic at both hot crossings. Run: crossed-corner sweep, deskew
+block bench.
+
+1.61 Clock path start at a crossed corner
+-----------------------------------------
+
+Symptom: the clock-path block bench at FF, 0.735 V, -40 C with rspread 0.85
+stopped at 38.6 ps with a time step too small at node dpad_p, with both
+slicers' latches balanced at the operating point. Cause: not found; the same
+bench passed after the amplifier and deskew changes. Run: crossed-corner sweep,
+clock-path block bench.
+
+1.62 Trim range short at slow process and -40 C
+-----------------------------------------------
+
+Symptom: the slicer's trim range was +-141.8 mV at SS, 0.665 V, -40 C against
++-150 mV. Cause: with 24 input fins the legs' current relative to the pair's gm
+is lowest cold. Fix: a 22-fin input pair, which gives +-154.3 mV there,
+monotonic, with steps of 1.73 to 3.73 mV. Run: receiver front-end block bench,
+trim sweep, slow_hot process at -40 C.
+
+1.63 Comparison in an ngspice control line
+------------------------------------------
+
+Symptom: in the slicer bench the operating point failed after the first step.
+Cause: let positive = code > 0 redirected the output to a file named 0, so the
+leg levels became tens of volts. Fix: gt and lt. Run: slicer bench development
+deck, tt, 2 seeds.
+
+1.64 Operating point of each trim step
+--------------------------------------
+
+Symptom: 300 to 800 iterations for the operating point of every step of the
+slicer bench. Cause: the SR latches of the nominal solution sit at their
+balanced point, and trim-line nodesets that disagree with the code send the
+solver back to gmin stepping. Fix: each seed's own operating point as nodesets,
+trim lines left out, leg gates set for each code. Run: slicer bench, tt, 20
+seeds.
+
+1.65 Amplifier start-up kick half on
+------------------------------------
+
+Symptom: seeds 3, 6 and 14 had the amplifier's detect node at 0.33 to 0.38 V
+and its kick gate at 0.18 to 0.23 V, and needed gmin stepping. Cause: the
+12-fin sense device beat the 2 uA sink only about 2x in weak inversion. Fix: 36
+fins cleared seeds 6 and 14. Seed 3 remained, because its constant-gm cell was
+nearly off. Run: one-seed operating-point decks, tt.
+
+1.66 Amplifier gain spread over mismatch seeds
+----------------------------------------------
+
+Symptom: twice the line-to-slicer-input DC slope ranged 0.26 to 2.36 over 20
+seeds at tt (13 below 1.5) and 0.25 to 2.03 at SS, 0.665 V, -40 C (19 below
+1.5). Cause: the constant-gm cell set gm from a delta-Vgs of only about 36 mV,
+so 10 mV on each device moved the cell current by tens of percent, and the one-
+fin replica tail moved the tail current too. Fix: see the amplifier bias
+section that follows. Run: slicer bench records, tt and SS -40 C.
+
+1.67 Trim DNL under mismatch
+----------------------------
+
+Symptom: the step from code 3 to 4 of seed 4 slicer A is about 7.4 mV, 2 to 3
+LSB, so residuals reach 8 to 9.8 mV. Cause: each binary leg carries its own 10
+mV of mismatch. Fix: none needed; the residual stays within 12 mV at every
+corner and both temperature ends. Run: slicer bench, tt.
+
+1.68 Slicer bench step at fast_cold
+-----------------------------------
+
+Symptom: with a 2 ps maximum step the slicer bench stopped with a time step too
+small during slicer A's decision at fast_cold. Fix: 1 ps at fast process below
+0 C. Run: slicer bench, fast_cold.
+
+1.69 dcd steps that depend on earlier codes
+-------------------------------------------
+
+Symptom: at slow_hot, code 0, with a bench clock of 112 ps high time, dcd 15
+gave 131.3 ps when set first and 138.5 ps after dcd 0, and dcd 8 gave 116.5
+then 113.6 ps. Cause: a switched-off dcd capacitor's bottom plate floats, and
+the clock pumps it to a level that depends on the codes held before; the same
+plates sent operating points to gmin stepping. Fix: PMOS capacitors of 12, 24,
+48 and 96 fins with source and drain on the dcd line. Run: deskew test deck
+with its slicer loads, dcd stepped in windows, slow_hot.
+
+1.70 dcd range on the real clock path
+-------------------------------------
+
+Symptom: with the landed line, code 255 at dcd 15 gave 112.4 ps against 128.3
+ps at slow_hot, with steps from 6 ps down to 1.4 ps. Cause: the spine loses
+about 13 ps of high time and the line 10 to 16 ps more over the codes, while
+the switched capacitors lost effect as more were switched in. Fix: the PMOS-
+capacitor steps, a 2-fin ckb pull-up and an RC in the ck branch; at slow_hot
+code 255 dcd 0 to 15 now spans 95.1 to 134.8 ps, and at fast_cold code 0 116.6
+to 150.1 ps. Run: clock-lane seed bench without seeds, slow_hot and fast_cold.
+
+1.71 RC in the ck branch shrinks the capacitor steps
+----------------------------------------------------
+
+Symptom: after the RC was added the fine range fell to 0.953 of the largest
+coarse step at tt and 0.898 at fast_cold. Cause: the fine steps and the 8-unit
+section reach ck through the slope of the first ck stage, which the RC
+isolates. Fix: larger fine and 8-unit capacitors; the first try overshot and
+left a -0.36 ps step at code 240 at slow_hot. Run: deskew block bench at tt,
+fast_cold and slow_hot.
+
+1.72 Restart from saved node voltages drops a clock pulse
+---------------------------------------------------------
+
+Symptom: a clock-lane seed deck started from saved node voltages dropped one
+clock pulse about 1 ns in. Cause: wrnodev writes no internal nodes of the OSDI
+devices, so they start from zero. Fix: every deck starts from zero with the
+centre tap preset. Run: clock-lane seed bench, slow_hot.
+
+1.73 Amplifier bias against mismatch
+------------------------------------
+
+Symptom: the amplifier's gain over 20 seeds spread from 0.26 to 2.45 at tt and
+0.28 to 2.30 at SS, 0.665 V, -40 C (section 1.66). Cause: a 36 mV delta-Vgs in
+the constant-gm cell and a one-fin replica tail. Fix: each half of the pair has
+its own triode tail and a 2.0 kohm x rspread resistor joins the sources, so a
+bias error reaches the gain about 2.3 times smaller; the constant-gm cell has a
+fin ratio of 64 (about 115 mV across its resistor), its PMOS mirror is
+degenerated, and a one-third replica sets the tails. The gain over 20 seeds is
+now 1.74 to 2.19 at tt, 1.68 to 1.83 at slow_hot, 1.59 to 2.42 at fast_cold and
+1.74 to 2.30 at SS -40 C. It costs 84 against 62 uA at tt, the bandwidth falls
+from 16.8 to 13.3 GHz, and the offset at the slicer input grows to about 25 mV
+rms, still well inside the trim range. Run: amplifier gain deck with two
+slicers as load and 20 seeds at the four conditions; receiver front-end block
+bench, ac and prbs, tt.
+
+1.74 Low tail gate in the first amplifier redesign
+--------------------------------------------------
+
+Symptom: a seed at tt had a gain of 2.50 with the replica tail's node at -32
+mV. Cause: 8-fin triode tails left the tail gate near 0.34 V. Fix: 6-fin tails
+and a one-third replica. Run: amplifier gain deck, tt, 20 seeds.
+
+1.75 Amplifier start-up kick at fast_cold
+-----------------------------------------
+
+Symptom: a seed at fast_cold had the kick gate at 0.25 V and a gain of 2.95.
+Cause: the cell's 1.4 uA copy at -40 C with rspread 1.15 against a 1 uA sink
+that varies by +-40 % over seeds. Fix: a 0.5 uA sink and a doubled sense
+device; supply ramps from zero bring every seed up in the working state at SS
+-40 C and fast_cold. Run: amplifier gain deck and start-up deck, fast_cold, 21
+copies.
+
+1.76 Deskew line non-monotonic after the dcd rework
+---------------------------------------------------
+
+Symptom: a step of -0.356 ps at code 240 at slow_hot, and -0.039 ps at code 192
+after a first correction. Cause: the 8-unit section's capacitor step (21.1 ps)
+was longer than a real unit (19.9 ps), and larger fine capacitors brought the
+fine span within 0.02 ps of it. A 0.3 fF trim of the 16-unit section's last
+unit, as first planned, would have shortened the carry into code 128 by about
+6.7 ps. Fix: 1.58 fF on the 8-unit step, fine capacitors 2 % up, 0.03 fF off
+the last unit of the 16-unit section and 0.01 fF off the 8-unit section's;
+monotonic at tt (0.321 ps smallest step), slow_hot (0.036 ps) and fast_cold
+(0.281 ps), fine range 1.003 to 1.087 of the largest coarse step. At SS, 0.665
+V, -40 C the carries into codes 48 to 240 still step back by up to 0.089 ps,
+listed. Run: deskew block bench at the three corners and at slow_hot process,
+-40 C.

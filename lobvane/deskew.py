@@ -180,6 +180,66 @@ def gap_level(waves, vdd, start, stop):
 
 
 # ------------------------------------------------------------------------------
+# Spacing against dcd
+# ------------------------------------------------------------------------------
+
+def window_spacings(time, ck, ckb, vdd, start, window, count, guard=None):
+    """ck to ckb spacing (s) in each of count windows from start.
+
+    dcd changes at the start of every window. The last ckb rise of a window,
+    at least guard (half a window if not given) after its start, is taken
+    against the last ck rise before it.
+    """
+    time = np.asarray(time, dtype=float)
+    guard = 0.5 * window if guard is None else guard
+    if window <= 0 or count < 1 or not 0 <= guard < window:
+        raise DeskewError("the windows need a positive width and count, and a guard inside them")
+    if time[-1] < start + count * window * 0.999:
+        raise DeskewError("the run ends before the last window")
+    ck_rises = crossings(time, ck, 0.5 * vdd, +1)
+    ckb_rises = crossings(time, ckb, 0.5 * vdd, +1)
+    spacings = []
+    for k in range(count):
+        low = start + k * window
+        inside = ckb_rises[(ckb_rises >= low + guard) & (ckb_rises < low + window)]
+        if not len(inside):
+            raise DeskewError(f"window {k}: no ckb rise after its guard")
+        earlier = ck_rises[ck_rises < inside[-1]]
+        if not len(earlier):
+            raise DeskewError(f"window {k}: no ck rise before ckb")
+        spacings.append(inside[-1] - earlier[-1])
+    return spacings
+
+
+def best_dcd(spacings, target):
+    """dcd code whose spacing is nearest the target, the lower code on a tie.
+
+    spacings: dict of dcd code to spacing (s). Errors are compared to 0.01 ps.
+    """
+    if not spacings:
+        raise DeskewError("no spacing to choose from")
+    return min(spacings, key=lambda dcd: (round(abs(spacings[dcd] - target) * 1e14), dcd))
+
+
+def spacing_figures(waves, vdd, start, window, order, target, guard=None):
+    if len(set(order)) != len(order):
+        raise DeskewError("a dcd code is given twice")
+    values = window_spacings(waves.time, column(waves, "ck"), column(waves, "ckb"), vdd,
+                             start, window, len(order), guard)
+    spacings = dict(zip(order, values))
+    figures = {f"spacing_dcd{dcd}_ps": spacings[dcd] * 1e12 for dcd in sorted(spacings)}
+    ordered = [spacings[dcd] for dcd in sorted(spacings)]
+    figures["dcd_monotonic"] = int(all(later > earlier for earlier, later in zip(ordered, ordered[1:])))
+    steps = np.diff(ordered) * 1e12
+    figures["largest_dcd_step_ps"] = float(steps.max()) if len(steps) else 0.0
+    chosen = best_dcd(spacings, target)
+    figures["best_dcd"] = chosen
+    figures["best_spacing_ps"] = spacings[chosen] * 1e12
+    figures["best_error_ps"] = (spacings[chosen] - target) * 1e12
+    return figures
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -196,6 +256,21 @@ def command_change(args):
     figures = change_figures(waves, args.vdd, args.settle)
     figures["gap_level"] = gap_level(waves, args.vdd, args.gap_start, args.gap_stop)
     return figures
+
+
+def dcd_list(text):
+    try:
+        codes = [int(field) for field in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of dcd codes: '{text}'") from None
+    if any(not 0 <= code <= 15 for code in codes):
+        raise argparse.ArgumentTypeError(f"a dcd code is outside 0..15: '{text}'")
+    return codes
+
+
+def command_spacing(args):
+    waves = read_wrdata(args.waves, args.stop)
+    return spacing_figures(waves, args.vdd, args.start, args.window, args.dcd, args.target, args.guard)
 
 
 def main(argv=None):
@@ -216,6 +291,17 @@ def main(argv=None):
     change.add_argument("--gap-start", type=quantity, required=True, help="start of the quiet gap, s")
     change.add_argument("--gap-stop", type=quantity, required=True, help="end of the quiet gap, s")
     change.set_defaults(run=command_change)
+
+    spacing = commands.add_parser("spacing", help="ck to ckb spacing in windows of stepped dcd")
+    spacing.add_argument("--waves", required=True, help="wrdata table of ck and ckb")
+    spacing.add_argument("--stop", type=quantity, required=True, help="stop time of the run, s")
+    spacing.add_argument("--vdd", type=float, required=True)
+    spacing.add_argument("--start", type=quantity, required=True, help="start of the first window, s")
+    spacing.add_argument("--window", type=quantity, required=True, help="width of each window, s")
+    spacing.add_argument("--dcd", type=dcd_list, required=True, help="dcd code of each window, comma separated")
+    spacing.add_argument("--target", type=quantity, required=True, help="spacing to aim at, s")
+    spacing.add_argument("--guard", type=quantity, help="time after a dcd change before its ckb rise, s")
+    spacing.set_defaults(run=command_spacing)
 
     args = parser.parse_args(argv)
     try:

@@ -7,6 +7,7 @@ import sys
 
 import numpy as np
 
+from lobvane.prbs import PERIOD, align, prbs7
 from lobvane.waves import WaveError, read_wrdata, rising_edges, crossings
 
 
@@ -46,13 +47,13 @@ def circular_mean(phases, period):
     return (mean * period / (2 * np.pi)) % period
 
 
-def eye_phase(time, data, clock_in, skip, ui, vdd):
+def eye_phase(time, data, clock_in, skip, ui, vdd, until=np.inf):
     """Phase of the eye centre after a rising edge of the deskew input, folded
-    onto one UI, from the zero crossings of the data."""
+    onto one UI, from the zero crossings of the data between skip and until."""
     edges = rising_edges(time, clock_in, 0.5 * vdd)
     edges = edges[edges > skip]
     zeros = crossings(time, data, 0.0)
-    zeros = zeros[zeros > skip]
+    zeros = zeros[(zeros > skip) & (zeros < until)]
     if len(edges) < 4 or len(zeros) < 8:
         raise LaneError(f"too few clock edges ({len(edges)}) or data crossings ({len(zeros)}) to place the eye")
     reference = edges[0]
@@ -124,6 +125,50 @@ def settled_swing(time, value, start, stop, ui):
 
 
 # ------------------------------------------------------------------------------
+# Bits as sent, for the model's comparison
+# ------------------------------------------------------------------------------
+
+def first_bit_time(time, value, start, count, ui, earliest):
+    """Start of bit 0 of the PRBS7 stream (seed 0x7F) at a pad pair: the bit
+    boundaries' phase from the crossings after start, the offset into the
+    PRBS7 period from COUNT bits sampled at their centres, and the period
+    taken so that bit 0 starts at or after EARLIEST."""
+    zeros = crossings(time, value, 0.0)
+    zeros = zeros[zeros > start]
+    if zeros.size < 8:
+        raise LaneError(f"only {zeros.size} crossings after {start * 1e12:.0f} ps")
+    boundary = zeros[0] + ui * np.angle(np.mean(np.exp(2j * np.pi * (zeros - zeros[0]) / ui))) / (2 * np.pi)
+    centres = boundary + ui * (np.arange(count) + 0.5)
+    if centres[-1] > time[-1]:
+        raise LaneError(f"the record ends before {count} bits after {start * 1e12:.0f} ps")
+    decisions = (np.interp(centres, time, value) > 0).astype(np.int8)
+    offset, errors = align(decisions)
+    if errors > 0:
+        raise LaneError(f"the pads do not carry PRBS7: {errors} of {count} bits differ at the best offset")
+    first = boundary - offset * ui
+    return first + PERIOD * ui * np.ceil((earliest - first) / (PERIOD * ui) - 1e-9)
+
+
+def sampling_offsets(time, value, clocks, start, ui, vdd):
+    """Each clock's rising edges against the eye centre (the data's zero
+    crossings' circular mean plus half a UI), folded into +-UI/2."""
+    zeros = crossings(time, value, 0.0)
+    zeros = zeros[zeros > start]
+    if zeros.size < 8:
+        raise LaneError(f"only {zeros.size} data crossings after {start * 1e12:.0f} ps")
+    centre = circular_mean(zeros, ui) + ui / 2
+    offsets = []
+    for clock in clocks:
+        edges = rising_edges(time, clock, 0.5 * vdd)
+        edges = edges[edges > start]
+        if edges.size < 4:
+            raise LaneError(f"only {edges.size} clock edges after {start * 1e12:.0f} ps")
+        offset = (circular_mean(edges - centre, ui) + ui / 2) % ui - ui / 2
+        offsets.append(float(offset))
+    return offsets
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -139,7 +184,8 @@ def command_eye_phase(args):
     waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
     ui = args.ui_ps * 1e-12
     data = waves[args.plus] - waves[args.minus]
-    phase, _ = eye_phase(waves.time, data, waves[args.clock], args.skip_ps * 1e-12, ui, args.vdd)
+    until = np.inf if args.until_ps is None else args.until_ps * 1e-12
+    phase, _ = eye_phase(waves.time, data, waves[args.clock], args.skip_ps * 1e-12, ui, args.vdd, until)
     print(f"eye_phase_ps = {phase * 1e12:.2f}")
 
 
@@ -176,6 +222,30 @@ def command_swing(args):
     print(f"last_mv = {last * 1e3:.2f}")
 
 
+def command_first_bit(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    value = waves[args.plus] - waves[args.minus]
+    first = first_bit_time(waves.time, value, args.from_ps * 1e-12, args.count, args.ui_ps * 1e-12,
+                           args.earliest_ps * 1e-12)
+    print(f"first_bit_ps = {first * 1e12:.2f}")
+
+
+def command_sent_bits(args):
+    for path, state in ((args.victim, 0x7F), (args.left, 0x35), (args.right, 0x4B)):
+        with open(path, "w") as handle:
+            handle.write("".join(f"{bit}\n" for bit in prbs7(args.count, state)))
+    print(f"bits = {args.count}")
+
+
+def command_sampling_offsets(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    value = waves[args.plus] - waves[args.minus]
+    offsets = sampling_offsets(waves.time, value, [waves[args.clock], waves[args.clock_b]],
+                               args.from_ps * 1e-12, args.ui_ps * 1e-12, args.vdd)
+    print(f"offset_a_ps = {offsets[0] * 1e12:.2f}")
+    print(f"offset_b_ps = {offsets[1] * 1e12:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lobvane.lane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -192,6 +262,7 @@ def main(argv=None):
     phase.add_argument("--waves", required=True)
     phase.add_argument("--stop-ps", type=float, required=True)
     phase.add_argument("--skip-ps", type=float, default=0.0)
+    phase.add_argument("--until-ps", type=float, help="last data crossing taken, ps")
     phase.add_argument("--ui-ps", type=float, default=125.0)
     phase.add_argument("--vdd", type=float, required=True)
     phase.add_argument("--plus", required=True, help="slicer input, positive")
@@ -227,10 +298,40 @@ def main(argv=None):
     swing.add_argument("--ui-ps", type=float, default=125.0)
     swing.set_defaults(run=command_swing)
 
+    first_bit = commands.add_parser("first-bit", help="start of PRBS7 bit 0 at a pad pair")
+    first_bit.add_argument("--waves", required=True)
+    first_bit.add_argument("--stop-ps", type=float, required=True)
+    first_bit.add_argument("--plus", required=True)
+    first_bit.add_argument("--minus", required=True)
+    first_bit.add_argument("--from-ps", type=float, required=True)
+    first_bit.add_argument("--count", type=int, default=64)
+    first_bit.add_argument("--earliest-ps", type=float, default=0.0)
+    first_bit.add_argument("--ui-ps", type=float, default=125.0)
+    first_bit.set_defaults(run=command_first_bit)
+
+    sent = commands.add_parser("sent-bits", help="bits files of the victim and the data neighbours")
+    sent.add_argument("--count", type=int, required=True)
+    sent.add_argument("--victim", required=True)
+    sent.add_argument("--left", required=True)
+    sent.add_argument("--right", required=True)
+    sent.set_defaults(run=command_sent_bits)
+
+    offsets = commands.add_parser("sampling-offsets", help="slicer clock edges against the eye centre")
+    offsets.add_argument("--waves", required=True)
+    offsets.add_argument("--stop-ps", type=float, required=True)
+    offsets.add_argument("--plus", required=True)
+    offsets.add_argument("--minus", required=True)
+    offsets.add_argument("--clock", required=True)
+    offsets.add_argument("--clock-b", required=True)
+    offsets.add_argument("--from-ps", type=float, required=True)
+    offsets.add_argument("--ui-ps", type=float, default=125.0)
+    offsets.add_argument("--vdd", type=float, required=True)
+    offsets.set_defaults(run=command_sampling_offsets)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
-    except (LaneError, WaveError, OSError) as error:
+    except (LaneError, WaveError, OSError, ValueError) as error:
         print(f"lobvane.lane: {error}", file=sys.stderr)
         return 1
     return 0

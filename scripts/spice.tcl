@@ -60,6 +60,37 @@ proc spice::corners {} {
     return $corners
 }
 
+# Crossed corners of benches/crossed_corners.tcl, as a dict of dicts. They are
+# never part of spice::corners, so sign-off keeps the locked set, and none may
+# reuse a locked name.
+proc spice::crossed_corners {} {
+    variable root
+    set path [file join $root benches crossed_corners.tcl]
+    if {![file exists $path]} { return [dict create] }
+    source $path
+    if {![info exists crossed_corners]} { spice::fail "$path sets no crossed_corners" }
+    set locked [spice::corners]
+    dict for {name c} $crossed_corners {
+        if {[dict exists $locked $name]} { spice::fail "crossed corner $name reuses a locked name" }
+        if {[dict get $c process] ni {tt ss ff}} { spice::fail "crossed corner $name: process [dict get $c process]" }
+        foreach key {vdd temp rspread cspread} {
+            if {![string is double -strict [dict get $c $key]]} { spice::fail "crossed corner $name: $key [dict get $c $key]" }
+        }
+        dict set c name $name
+        dict set crossed_corners $name $c
+    }
+    return $crossed_corners
+}
+
+# One corner by name, locked or crossed.
+proc spice::corner {name} {
+    set corners [spice::corners]
+    if {[dict exists $corners $name]} { return [dict get $corners $name] }
+    set crossed [spice::crossed_corners]
+    if {[dict exists $crossed $name]} { return [dict get $crossed $name] }
+    spice::fail "no corner named $name"
+}
+
 # Header lines for one corner: model card, temperature and parameters. Under
 # signoff its own header is used, so the two can never disagree.
 proc spice::header {corner {temp ""}} {
@@ -69,9 +100,7 @@ proc spice::header {corner {temp ""}} {
         if {$temp ne ""} { regsub -line {^\.temp .*$} $text ".temp $temp" text }
         return $text
     }
-    set corners [spice::corners]
-    if {![dict exists $corners $corner]} { spice::fail "no corner named $corner" }
-    set c [dict get $corners $corner]
+    set c [spice::corner $corner]
     set card [dict get {tt TT ss SS ff FF} [dict get $c process]]
     if {$temp eq ""} { set temp [dict get $c temp] }
     set lines [list "* $corner" \

@@ -155,3 +155,84 @@ def test_change_without_enabled_edges_fails():
     waves = make_waves(time, {"ck_in": clock(time, [100e-12], [125e-12]), "en": zero, "ck": zero, "ckb": zero})
     with pytest.raises(deskew.DeskewError, match="no enabled"):
         deskew.change_figures(waves, VDD, settle=100e-12)
+
+
+# ------------------------------------------------------------------------------
+# Spacing against dcd
+# ------------------------------------------------------------------------------
+
+def stepped_clocks(spacings, start=600e-12, window=500e-12, period=250e-12, shift=40e-12):
+    """ck every period; ckb after each ck by the spacing of its window."""
+    stop = start + len(spacings) * window
+    time = np.arange(0, stop + 1e-12, 0.5e-12)
+    rises = np.arange(shift, stop - 150e-12, period)
+    gaps = []
+    for rise in rises:
+        k = int((rise + 130e-12 - start) // window)
+        gaps.append(spacings[min(max(k, 0), len(spacings) - 1)])
+    ck = clock(time, rises, [100e-12] * len(rises))
+    ckb = clock(time, rises + np.array(gaps), [100e-12] * len(rises))
+    return make_waves(time, {"ck": ck, "ckb": ckb}), start, window
+
+
+def test_spacing_in_each_window():
+    values = [118e-12, 96e-12, 131e-12]
+    waves, start, window = stepped_clocks(values)
+    spacings = deskew.window_spacings(waves.time, waves["v(ck)"], waves["v(ckb)"], VDD, start, window, 3)
+    assert spacings == pytest.approx(values, abs=0.1e-12)
+    # a 100 ps guard in windows of 350 ps still finds one ckb rise in each
+    waves, start, window = stepped_clocks(values, window=350e-12)
+    spacings = deskew.window_spacings(waves.time, waves["v(ck)"], waves["v(ckb)"], VDD, start, window, 3,
+                                      guard=100e-12)
+    assert spacings == pytest.approx(values, abs=0.1e-12)
+    with pytest.raises(deskew.DeskewError, match="guard"):
+        deskew.window_spacings(waves.time, waves["v(ck)"], waves["v(ckb)"], VDD, start, window, 3,
+                               guard=400e-12)
+
+
+def test_best_dcd_in_both_orders():
+    assert deskew.best_dcd({8: 118e-12, 0: 96e-12, 15: 131e-12}, 125e-12) == 15
+    assert deskew.best_dcd({8: 131e-12, 0: 96e-12, 15: 118e-12}, 125e-12) == 8
+    # a tie takes the lower code
+    assert deskew.best_dcd({9: 127e-12, 8: 123e-12}, 125e-12) == 8
+
+
+def test_spacing_figures_and_error_sign():
+    waves, start, window = stepped_clocks([118e-12, 96e-12, 121e-12])
+    figures = deskew.spacing_figures(waves, VDD, start, window, [8, 0, 15], 125e-12)
+    assert figures["spacing_dcd8_ps"] == pytest.approx(118, abs=0.1)
+    assert figures["best_dcd"] == 15
+    assert figures["best_error_ps"] == pytest.approx(-4, abs=0.1)
+    assert figures["dcd_monotonic"] == 1
+    assert figures["largest_dcd_step_ps"] == pytest.approx(22, abs=0.1)
+    reversed_waves, _, _ = stepped_clocks([118e-12, 130e-12, 121e-12])
+    figures = deskew.spacing_figures(reversed_waves, VDD, start, window, [8, 0, 15], 125e-12)
+    assert figures["dcd_monotonic"] == 0
+
+
+def test_spacing_fails_on_a_missing_or_short_wave():
+    waves, start, window = stepped_clocks([118e-12, 96e-12])
+    with pytest.raises(deskew.DeskewError, match="ends before"):
+        deskew.spacing_figures(waves, VDD, start, window, [8, 0, 15], 125e-12)
+    flat = make_waves(waves.time, {"ck": waves["v(ck)"], "ckb": np.zeros_like(waves.time)})
+    with pytest.raises(deskew.DeskewError, match="no ckb rise after"):
+        deskew.spacing_figures(flat, VDD, start, window, [8, 0], 125e-12)
+    with pytest.raises(deskew.DeskewError, match="twice"):
+        deskew.spacing_figures(waves, VDD, start, window, [8, 8], 125e-12)
+
+
+def test_spacing_command_line(tmp_path, capsys):
+    waves, start, window = stepped_clocks([118e-12, 131e-12])
+    path = tmp_path / "waves.txt"
+    table = np.column_stack([waves.time, waves["v(ck)"], waves["v(ckb)"]])
+    np.savetxt(path, table, header="time v(ck) v(ckb)", comments="")
+    stop = f"{waves.time[-1]:.6e}"
+    arguments = ["spacing", "--waves", str(path), "--stop", stop, "--vdd", str(VDD), "--start", "600p",
+                 "--window", "500p", "--target", "125p"]
+    assert deskew.main(arguments + ["--dcd", "8,15"]) == 0
+    out = capsys.readouterr().out
+    assert "best_dcd = 15" in out
+    assert "spacing_dcd8_ps = 118" in out
+    assert deskew.main(arguments + ["--dcd", "8,15", "--waves", str(tmp_path / "none.txt")]) == 1
+    with pytest.raises(SystemExit):
+        deskew.main(arguments + ["--dcd", "8,16"])

@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 from lobvane import lane  # noqa: E402
 from lobvane.lane import LaneError  # noqa: E402
+from lobvane.prbs import prbs7  # noqa: E402
 
 PS = 1e-12
 UI = 125 * PS
@@ -148,3 +149,59 @@ def test_eye_phase_known_answer():
     phase, _ = lane.eye_phase(time, data, clock, 0.0, UI, VDD)
     # crossings sit 30 ps after each clock edge, the centre half a UI later
     assert phase == pytest.approx(92.5 * PS, abs=1 * PS)
+
+
+def test_eye_phase_stops_at_until():
+    # six late crossings 30 ps off the bit grid move the phase unless cut
+    time = np.arange(0, 40 * UI, 0.5 * PS)
+    clock = square_clock(time, 10 * PS, 2 * UI)
+    data = np.ones(time.size)
+    for k, bit in enumerate([1, 0] * 6):
+        data[(time >= 40 * PS + k * UI) & (time < 40 * PS + (k + 1) * UI)] = 1 if bit else -1
+    for k, bit in enumerate([1, 0] * 3):
+        start = 70 * PS + (12 + k) * UI
+        data[(time >= start) & (time < start + UI)] = 1 if bit else -1
+    cut, _ = lane.eye_phase(time, data, clock, 0.0, UI, VDD, until=40 * PS + 12.5 * UI)
+    whole, _ = lane.eye_phase(time, data, clock, 0.0, UI, VDD)
+    assert cut == pytest.approx(92.5 * PS, abs=1 * PS)
+    assert whole > cut + 4 * PS
+
+
+# ------------------------------------------------------------------------------
+# Bits as sent
+# ------------------------------------------------------------------------------
+
+def stream_wave(bits, first, time):
+    index = np.floor((time - first) / UI).astype(int)
+    value = np.where((index >= 0) & (index < len(bits)), np.take(bits, np.clip(index, 0, len(bits) - 1)), 0)
+    return np.where(value > 0, 0.1, -0.1)
+
+
+def test_first_bit_known_answer():
+    bits = prbs7(300)
+    time = np.arange(0, 320 * UI, 1 * PS)
+    first = 1234 * PS
+    value = stream_wave(bits, first, time)
+    found = lane.first_bit_time(time, value, 30 * UI, 64, UI, 1000 * PS)
+    assert found == pytest.approx(first, abs=1 * PS)
+    # a later earliest moves the answer by whole PRBS7 periods
+    later = lane.first_bit_time(time, value, 30 * UI, 64, UI, 1300 * PS)
+    assert later == pytest.approx(first + 127 * UI, abs=1 * PS)
+
+
+def test_first_bit_fails_on_inverted_pads():
+    bits = prbs7(300)
+    time = np.arange(0, 320 * UI, 1 * PS)
+    with pytest.raises(LaneError):
+        lane.first_bit_time(time, -stream_wave(bits, 1234 * PS, time), 30 * UI, 64, UI, 0)
+
+
+def test_sampling_offsets_sign_and_size():
+    time = np.arange(0, 64 * UI, 0.5 * PS)
+    value = stream_wave(prbs7(64), 40 * PS, time)
+    # eye centre at 40 + 62.5 ps; ck rises 10 ps early, ckb 7 ps late
+    ck = square_clock(time, 92.5 * PS, 2 * UI)
+    ckb = square_clock(time, 109.5 * PS + UI, 2 * UI)
+    for clocks, expected in (([ck, ckb], (-10, 7)), ([ckb, ck], (7, -10))):
+        offsets = lane.sampling_offsets(time, value, clocks, 2 * UI, UI, VDD)
+        assert np.array(offsets) / PS == pytest.approx(expected, abs=0.5)

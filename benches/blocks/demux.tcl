@@ -47,7 +47,12 @@ while {[llength $arguments] > 0} {
 }
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corner $env(SIGNOFF_CORNER) }
 if {$dir eq ""} { spice::fail "give a run folder with --dir" }
-if {![dict exists $slicer_delays $corner]} { spice::fail "no slicer clock-to-q for corner $corner" }
+# A crossed corner has no slicer timing of its own here, so it takes the
+# widest bracket of the three sign-off corners.
+if {![dict exists $slicer_delays $corner]} {
+    spice::corner $corner
+    dict set slicer_delays $corner {19.0 47.0}
+}
 if {$bit_count < 64 + 4 * ceil($settle_ps / (2 * $period_ps))} {
     spice::fail "$bit_count bits leave fewer than 64 to compare after the settling time"
 }

@@ -41,12 +41,12 @@ file mkdir $dir
 if {[info exists env(SIGNOFF_VDD)]} {
     set vdd $env(SIGNOFF_VDD)
 } else {
-    set vdd [dict get [dict get [spice::corners] $corner] vdd]
+    set vdd [dict get [spice::corner $corner] vdd]
 }
 if {[info exists env(SIGNOFF_RSPREAD)]} {
     set rspread $env(SIGNOFF_RSPREAD)
 } else {
-    set rspread [dict get [dict get [spice::corners] $corner] rspread]
+    set rspread [dict get [spice::corner $corner] rspread]
 }
 set tag $corner[expr {$temp eq "" ? "" : "_t$temp"}]
 set level [expr {$vdd / 2.0}]
@@ -66,7 +66,7 @@ set data_lead   100e-12
 set prbs_bits   72
 set skip_bits   12
 set deadline    100e-12
-set output_ohm  [expr {2.25e3 * $rspread}]
+set output_ohm  [expr {4.0e3 * $rspread}]
 
 set template [spice::read_file [file join $bench_dir rx_front.sp.in]]
 set header   [spice::header $corner $temp]
@@ -338,6 +338,10 @@ if {"dac" in $parts || "sensitivity" in $parts} {
     foreach name {step_max step_min step_mean range_low range_high monotonic} {
         report trim_$name [dict get $dac $name]
     }
+    report trim_range_pos_mv [dict get $dac range_high]
+    report trim_range_neg_mv [expr {-[dict get $dac range_low]}]
+    report trim_lsb_max_mv [dict get $dac step_max]
+    report trim_monotonic [dict get $dac monotonic] %d
 }
 
 # ------------------------------------------------------------------------------

@@ -36,29 +36,29 @@ Rvref       vref_s      vref     1k
 
 .subckt bridge_load pre_sp_p pre_sp_n pre_sn_p pre_sn_n iref vref padp padn vdd vss
 
-* gate wires, 15 um of M4 as one pi section
-Rw_sp_p     pre_sp_p    sp_p     {304.5*wire_scale}
-Rw_sp_n     pre_sp_n    sp_n     {304.5*wire_scale}
-Rw_sn_p     pre_sn_p    sn_p     {304.5*wire_scale}
-Rw_sn_n     pre_sn_n    sn_n     {304.5*wire_scale}
-Cw_sp_p1    pre_sp_p    vss      {1.418f*wire_scale*cspread}
-Cw_sp_p2    sp_p        vss      {1.418f*wire_scale*cspread}
-Cw_sp_n1    pre_sp_n    vss      {1.418f*wire_scale*cspread}
-Cw_sp_n2    sp_n        vss      {1.418f*wire_scale*cspread}
-Cw_sn_p1    pre_sn_p    vss      {1.418f*wire_scale*cspread}
-Cw_sn_p2    sn_p        vss      {1.418f*wire_scale*cspread}
-Cw_sn_n1    pre_sn_n    vss      {1.418f*wire_scale*cspread}
-Cw_sn_n2    sn_n        vss      {1.418f*wire_scale*cspread}
+* gate wires, 15 um of M4 in 2 tracks as one pi section, as in lane_tx
+Rw_sp_p     pre_sp_p    sp_p     {152.2*wire_scale}
+Rw_sp_n     pre_sp_n    sp_n     {152.2*wire_scale}
+Rw_sn_p     pre_sn_p    sn_p     {152.2*wire_scale}
+Rw_sn_n     pre_sn_n    sn_n     {152.2*wire_scale}
+Cw_sp_p1    pre_sp_p    vss      {2.835f*wire_scale*cspread}
+Cw_sp_p2    sp_p        vss      {2.835f*wire_scale*cspread}
+Cw_sp_n1    pre_sp_n    vss      {2.835f*wire_scale*cspread}
+Cw_sp_n2    sp_n        vss      {2.835f*wire_scale*cspread}
+Cw_sn_p1    pre_sn_p    vss      {2.835f*wire_scale*cspread}
+Cw_sn_p2    sn_p        vss      {2.835f*wire_scale*cspread}
+Cw_sn_n1    pre_sn_n    vss      {2.835f*wire_scale*cspread}
+Cw_sn_n2    sn_n        vss      {2.835f*wire_scale*cspread}
 
 Xdrv        sp_p sp_n sn_p sn_n iref vref outp outn vdd vss  tx_driver
 
-* pad routes, 10 um of M7 as one pi section
-Rw_padp     outp        padp     {125*wire_scale}
-Rw_padn     outn        padn     {125*wire_scale}
-Cw_padp1    outp        vss      {0.735f*wire_scale*cspread}
-Cw_padp2    padp        vss      {0.735f*wire_scale*cspread}
-Cw_padn1    outn        vss      {0.735f*wire_scale*cspread}
-Cw_padn2    padn        vss      {0.735f*wire_scale*cspread}
+* pad routes, 10 um of M7 in 8 tracks as one pi section, as in lane_tx
+Rw_padp     outp        padp     {15.62*wire_scale}
+Rw_padn     outn        padn     {15.62*wire_scale}
+Cw_padp1    outp        vss      {5.88f*wire_scale*cspread}
+Cw_padp2    padp        vss      {5.88f*wire_scale*cspread}
+Cw_padn1    outn        vss      {5.88f*wire_scale*cspread}
+Cw_padn2    padn        vss      {5.88f*wire_scale*cspread}
 
 * pads and the line's 100 ohm
 Xpadp       padp        vdd      vss      pad
@@ -85,6 +85,9 @@ Xload_clock clock_sp_p clock_sp_n clock_sn_p clock_sn_n iref_clock vref
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
+
+* bridges from their operating point
+@PRESET@
 
 * KLU from a zero start: the operating point under KLU reports a singular
 * matrix on OSDI internal nodes, and under SPARSE it fails at fast_cold and

@@ -156,6 +156,49 @@ proc column {table name} {
 }
 
 # ------------------------------------------------------------------------------
+# Bridge operating point
+# ------------------------------------------------------------------------------
+
+# Node voltages of a wrnodev file, as a dict
+proc read_operating_point {path} {
+    set nodes [dict create]
+    foreach line [split [spice::read_file $path] "\n"] {
+        if {[string match "\\**" $line] || [string trim $line] eq ""} continue
+        if {![regexp {^\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*$} $line -> node value]
+                || ![string is double -strict $value]} {
+            spice::fail "$path: garbled line '$line'"
+        }
+        dict set nodes $node $value
+    }
+    if {[dict size $nodes] == 0} { spice::fail "$path: no node voltage" }
+    return $nodes
+}
+
+# .ic lines for the nodes of one bridge, copied to each lane. Each pair of
+# renames maps a node (or, ending in a dot, every node under an instance) of
+# the operating-point deck to the lane's own name.
+proc preset_lines {nodes renames} {
+    set lines {}
+    foreach {from to} $renames {
+        set found 0
+        dict for {node value} $nodes {
+            if {[string index $from end] eq "."} {
+                if {![string match $from* $node]} continue
+                set name $to[string range $node [string length $from] end]
+            } elseif {$node eq $from} {
+                set name $to
+            } else {
+                continue
+            }
+            lappend lines ".ic v($name)=$value"
+            incr found
+        }
+        if {$found == 0} { spice::fail "the bridge operating point has no node $from" }
+    }
+    return [join $lines "\n"]
+}
+
+# ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
 
@@ -444,6 +487,17 @@ proc selftest {} {
     # average of a 0..1 ramp over its second half
     check "average 0.75" [average {0 1 2} {0 0.5 1} 1 2] 0.75 1e-9
 
+    # preset: a prefix and a single node, each copied to two lanes
+    set nodes [dict create xload.xdrv.mirror 0.09 xload.xdrv.top 0.47 xload.line_ct 0.35 iref 0.34 padp 0.42]
+    set text [preset_lines $nodes {xload.xdrv. xload.xdrv. xload.xdrv. xload_clock.xdrv. iref iref_clock}]
+    foreach {line want} {
+        0 ".ic v(xload.xdrv.mirror)=0.09" 2 ".ic v(xload_clock.xdrv.mirror)=0.09"
+        3 ".ic v(xload_clock.xdrv.top)=0.47" 4 ".ic v(iref_clock)=0.34"
+    } {
+        if {[lindex [split $text "\n"] $line] ne $want} { puts "FAIL preset line $line: [lindex [split $text \n] $line]"; incr failures } else { puts "pass preset line $line" }
+    }
+    if {[llength [split $text "\n"]] != 5} { puts "FAIL preset takes [llength [split $text \n]] lines, want 5"; incr failures } else { puts "pass preset leaves the pads" }
+
     # a garbled table must fail
     set channel [file tempfile path tx_front_garbled.txt]
     puts -nonewline $channel "time v(out)\n0 0.1\n1e-12 x\n2e-12\n"
@@ -461,6 +515,10 @@ proc selftest {} {
 # Options
 # ------------------------------------------------------------------------------
 
+if {[lindex $argv 0] eq "--op-check"} {
+    puts [dict size [read_operating_point [lindex $argv 1]]]
+    exit 0
+}
 if {[lindex $argv 0] eq "--table-check"} {
     read_table [lindex $argv 1]
     exit 0
@@ -506,6 +564,33 @@ foreach node {top bottom} {
     if {[regexp -line "^N\\S+\\s.*\\s$node\\s" $body]} { lappend bridge_nodes $node }
 }
 
+# The bridges start from their own operating point, padp high, so the
+# reference servo and the common-mode loop are settled from the first bit.
+set template [spice::read_file [file join [file dirname [info script]] tx_front.sp]]
+if {![regexp {\n(\.subckt bridge_load .*?\n\.ends bridge_load)} $template -> bridge]} {
+    spice::fail "no bridge_load in the deck template"
+}
+set op_deck [file join $dir bridge_op.sp]
+spice::write_file $op_deck [join [list \
+    "Lobvane transmitter front end, bridge operating point" [string trimright $header] \
+    ".param wire_scale=1" ".include $cells" $bridge \
+    "Vdrv        vdd_drv     0        {vdd}" \
+    "Iref_data   iref        0        100u" \
+    "Vvref       vref_s      0        0.35" \
+    "Rvref       vref_s      vref     1k" \
+    "Vsp_p       pre_sp_p    0        0" \
+    "Vsp_n       pre_sp_n    0        {vdd}" \
+    "Vsn_p       pre_sn_p    0        0" \
+    "Vsn_n       pre_sn_n    0        {vdd}" \
+    "Xload       pre_sp_p pre_sp_n pre_sn_p pre_sn_n iref vref padp padn vdd_drv 0  bridge_load" \
+    ".nodeset v(padp)=0.42 v(padn)=0.28 v(iref)=0.35 v(xload.line_ct)=0.35" \
+    ".options klu" ".control" "op" "wrnodev bridge_op.ic" "echo LOBVANE RUN COMPLETE" ".endc" ".end" ""] "\n"]
+if {!$measure_only} { spice::run $op_deck [file join $dir bridge_op.log] }
+set preset [preset_lines [read_operating_point [file join $dir bridge_op.ic]] {
+    xload.  xload.        iref  iref        padp  padp        padn  padn
+    xload.  xload_clock.  iref  iref_clock  padp  clock_padp  padn  clock_padn
+}]
+
 set bits [prbs7 $bit_count]
 check_coverage $bits
 set first_bit_ps [expr {$first_edge_ps + 4 * $ui_ps}]
@@ -524,12 +609,11 @@ set probes {
 }
 foreach node $bridge_nodes { lappend probes "v(xload.xdrv.$node)" }
 
-set template [spice::read_file [file join [file dirname [info script]] tx_front.sp]]
 set deck [string map [list \
     @HEADER@ [string trimright $header] @CELLS@ $cells @KIT@ $kit \
     @CLOCKS@ [clock_text $stop_ps] @DATA@ [data_text $bits] \
     @STOP@ [format %.1f $stop_ps] @LAST@ [format %.1f [expr {$stop_ps * 0.999}]] \
-    @WAVES@ $waves @PROBES@ [join $probes] ] $template]
+    @WAVES@ $waves @PROBES@ [join $probes] @PRESET@ $preset] $template]
 set deck_path [file join $dir tx_front_$corner.sp]
 if {!$measure_only} {
     spice::write_file $deck_path $deck
@@ -633,7 +717,9 @@ set sp_p [column $table xload.sp_p]
 set sp_n [column $table xload.sp_n]
 set sn_p [column $table xload.sn_p]
 set sn_n [column $table xload.sn_n]
-set window [expr {0.5 * $ui}]
+# One UI: the other gate's previous turn-off lies at least two UI before a
+# turn-on, so the nearest edge stays unambiguous for overlaps up to one UI.
+set window $ui
 set pmos [concat [overlaps $times $sp_p $sp_n $half -1 $from $to $window] \
                  [overlaps $times $sp_n $sp_p $half -1 $from $to $window]]
 set nmos [concat [overlaps $times $sn_p $sn_n $half 1 $from $to $window] \

@@ -1,0 +1,114 @@
+# ==============================================================================
+# make_cases.py              Synthetic characterisation files of the model
+# ==============================================================================
+# The files beside this script are written by it and are not measured. Rerun
+# with /work/main/.venv/bin/python tests/cases/model/make_cases.py.
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+UI_PS = 125.0
+DT_PS = 1.0
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def single_pole_step(amplitude, tau_ps, lead_ps=200.0, length_ui=26, slow_share=0.0, slow_tau_ps=300.0):
+    """Step from -amplitude to +amplitude, sample 0 lead_ps before its 50 %
+    crossing. slow_share of the swing settles with slow_tau_ps."""
+    time = np.arange(0.0, lead_ps + length_ui * UI_PS, DT_PS)
+    fine = np.arange(0.0, 20 * tau_ps + 20 * slow_tau_ps, 0.01)
+    rise = (1 - slow_share) * (1 - np.exp(-fine / tau_ps)) + slow_share * (1 - np.exp(-fine / slow_tau_ps))
+    half = fine[np.argmax(rise >= 0.5)]
+    elapsed = np.clip(time - lead_ps + half, 0.0, None)
+    rise = (1 - slow_share) * (1 - np.exp(-elapsed / tau_ps)) + slow_share * (1 - np.exp(-elapsed / slow_tau_ps))
+    return amplitude * (2 * rise - 1)
+
+
+def crosstalk_step(peak_v, width_ps, lead_ps=200.0, length_ui=26):
+    time = np.arange(0.0, lead_ps + length_ui * UI_PS, DT_PS)
+    return peak_v * np.exp(-0.5 * ((time - lead_ps - 10.0) / width_ps) ** 2)
+
+
+def clock_wave(amplitude, sharpness=3.0, periods=3):
+    time = np.arange(0.0, periods * 2 * UI_PS, DT_PS)
+    return amplitude * np.tanh(sharpness * np.sin(np.pi * time / UI_PS)) / np.tanh(sharpness)
+
+
+def amplifier(gain=2.0, limit_v=0.137, pole_hz=8e9, delay_ps=8.0, linear=False, top_hz=4e10):
+    in_v = np.round(np.arange(-0.4, 0.4001, 0.005), 6)
+    out_v = gain * in_v if linear else limit_v * np.tanh(gain * in_v / limit_v)
+    freq = np.logspace(7, np.log10(top_hz), 61)
+    response = gain * np.exp(-2j * np.pi * freq * delay_ps * 1e-12)
+    if pole_hz:
+        response = response / (1 + 1j * freq / pole_hz)
+    return ({"in_v": in_v.tolist(), "out_v": out_v.tolist()},
+            {"freq_hz": freq.tolist(), "gain_re": response.real.tolist(), "gain_im": response.imag.tolist()})
+
+
+def deskew_table(base_ps=60.0, tap_ps=10.5, fine_ps=1.4):
+    codes = np.arange(256)
+    return (base_ps + tap_ps * (codes // 8) + fine_ps * (codes % 8)).tolist()
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def characterisation(step=None, fext_peak_v=0.004, amp=None, eye_vs_supply=True):
+    """A characterisation with tt-like figures; every field can be replaced."""
+    step = single_pole_step(0.2, 30.0, slow_share=0.1) if step is None else step
+    amp_dc, amp_ac = amplifier() if amp is None else amp
+    record = {
+        "corner": "tt", "process": "tt",
+        "vdd_v": 0.7, "temp_c": 25.0, "rspread": 1.0, "cspread": 1.0, "wire_scale": 1.0,
+        "ui_ps": UI_PS, "dt_ps": DT_PS,
+        "data_step_v": list(map(float, step)),
+        "data_step_lead_ps": 200.0,
+        "data_static_v": 0.2,
+        "fext_step_v": {"left": crosstalk_step(fext_peak_v, 12.0).tolist(),
+                        "right": crosstalk_step(-fext_peak_v, 12.0).tolist()},
+        "fext_step_lead_ps": 200.0,
+        "neighbour_swing_v": 0.15,
+        "clock_wave_v": clock_wave(0.2).tolist(),
+        "amp_dc": amp_dc,
+        "amp_ac": amp_ac,
+        "trim_code_a": 5, "trim_code_b": -3,
+        "residual_offset_mv": {"a": 1.5, "b": -2.0},
+        "trim_lsb_mv": 3.5,
+        "sensitivity_mv": 5.0,
+        "aperture_ps": 5.0,
+        "sampling_ps": {"a": 12.0, "b": 11.0},
+        "eye_phase_ps": 40.0,
+        "deskew_delay_ps": deskew_table(),
+        "deskew_measured_codes": [0, 7, 8, 128, 248, 255],
+        "deskew_method": "synthetic: 32 taps of 10.5 ps and 8 fine steps of 1.4 ps",
+        "dcd_spacing_ps": (121.0 + 2.6 * (np.arange(16) - 8)).tolist(),
+        "dcd_code_measured": 128,
+        "spine_delay_ps": (30.0 + 4.0 * (15 - np.arange(16))).tolist(),
+        "spine_high_loss_ps": (4.0 * (16 - np.arange(16)) / 16).tolist(),
+        "clk_rx_high_ps": 125.0,
+        "skew_vs_supply": {"vdd_v": [0.665, 0.7, 0.735], "skew_ps": [8.0, 0.0, -6.0]},
+        "skew_vs_temp": {"temp_c": [-40.0, 25.0, 125.0], "skew_ps": [-10.0, 0.0, 18.0]},
+    }
+    if eye_vs_supply:
+        record["eye_vs_supply"] = {"vdd_v": [0.665, 0.7, 0.735], "data_static_v": [0.19, 0.2, 0.21],
+                                   "amp_limit_v": [0.128, 0.137, 0.145]}
+    return record
+
+
+def main():
+    folder = Path(__file__).resolve().parent
+    (folder / "nominal.json").write_text(json.dumps(characterisation()))
+    victim = (np.arange(300) * 7 % 11 > 4).astype(int)
+    (folder / "bits_victim.txt").write_text("\n".join(map(str, victim)) + "\n")
+    (folder / "bits_left.txt").write_text("\n".join(map(str, np.roll(victim, 17))) + "\n")
+    (folder / "bits_right.txt").write_text("\n".join(map(str, np.roll(victim, 41))) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,288 @@
+# ==============================================================================
+# test_model.py              Tests of the peak-distortion link model
+# ==============================================================================
+
+import copy
+import json
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import make_cases  # noqa: E402
+from model import __main__ as cli  # noqa: E402
+from model import budget, compare, pda, training  # noqa: E402
+from model.characterisation import CharacterisationError, parse  # noqa: E402
+from model.response import Amplifier, filter_linear, pulse  # noqa: E402
+
+UI = 125.0
+TAU = 80.0
+AMPLITUDE = 0.1
+GAIN = 2.0
+
+
+@pytest.fixture(scope="module")
+def nominal():
+    return make_cases.characterisation()
+
+
+@pytest.fixture(scope="module")
+def single_pole():
+    """Single-pole step, flat linear amplifier of gain 2, no crosstalk."""
+    record = make_cases.characterisation(step=make_cases.single_pole_step(AMPLITUDE, TAU), fext_peak_v=0.0,
+                                         amp=make_cases.amplifier(gain=GAIN, pole_hz=None, delay_ps=0.0, linear=True,
+                                                                 top_hz=2e11))
+    return parse(record)
+
+
+# ------------------------------------------------------------------------------
+# Eye of a known pulse
+# ------------------------------------------------------------------------------
+
+def test_single_pole_eye(single_pole):
+    eye = training.responses(single_pole).eye
+    decay = np.exp(-UI / TAU)
+    height = GAIN * 2 * AMPLITUDE * (1 - 2 * decay)
+    width = UI + TAU * np.log(1 - decay)
+    assert eye.height_v(np.linspace(-20, 20, 401)).max() == pytest.approx(height, rel=0.01)
+    assert eye.width_ps(0.0) == pytest.approx(width, abs=0.5)
+
+
+def test_band_narrows_eye(single_pole):
+    eye = training.responses(single_pole).eye
+    assert eye.width_ps(0.02) < eye.width_ps(0.0) - 5
+    assert eye.window(1.0) is None
+
+
+def test_pulse_of_step():
+    step = np.array([-1.0, -1.0, 1.0, 1.0, 1.0, 1.0])
+    assert pulse(step, 2).tolist() == [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 0.0, 0.0]
+
+
+def test_sequence_matches_peak_distortion(single_pole):
+    from lobvane.prbs import prbs7
+    bits = prbs7(320)
+    quiet = np.zeros(320, dtype=int)
+    wave = compare.sequence_wave(single_pole, bits, {"left": quiet, "right": quiet}, 0.0)
+    eye = compare.eye_figures(single_pole, wave, bits, (0.0, 0.0), skip=32)
+    decay = np.exp(-UI / TAU)
+    assert eye.width_ps == pytest.approx(UI + TAU * np.log(1 - decay), abs=1.0)
+    # sampled at the middle of the zero-threshold eye, short of the pulse corner
+    centre = 0.5 * (TAU * np.log(2) + UI + TAU * np.log(2 * (1 - decay)))
+    height = GAIN * 2 * AMPLITUDE * (1 - 2 * np.exp(-centre / TAU))
+    assert eye.height_mv == pytest.approx(height * 1e3, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Amplifier
+# ------------------------------------------------------------------------------
+
+def test_linear_stage_single_pole():
+    pole = 4e9
+    freq = np.logspace(7, np.log10(4e10), 61)
+    gain = 3.0 / (1 + 1j * freq / pole)
+    signal = np.zeros(3000)
+    signal[500:] = 1.0
+    out = filter_linear(signal, 1.0, freq, gain)
+    tau = 1e12 / (2 * np.pi * pole)
+    assert out[2900] == pytest.approx(1.0, abs=0.01)
+    assert out[500 + int(round(tau))] == pytest.approx(1 - np.exp(-1), abs=0.02)
+    assert abs(out[400]) < 0.01
+
+
+def test_wiener_curve_limits(nominal):
+    c = parse(nominal)
+    amplifier = Amplifier.from_characterisation(c)
+    low, high = amplifier.limits()
+    assert high == pytest.approx(0.137, rel=0.02) and low == pytest.approx(-0.137, rel=0.02)
+    assert amplifier.static(0.01) == pytest.approx(0.02, rel=0.02)
+    assert amplifier.static(0.3) == pytest.approx(amplifier.static(0.4), abs=0.003)
+
+    louder = copy.deepcopy(nominal)
+    louder["data_step_v"] = (np.array(nominal["data_step_v"]) * 4).tolist()
+    eye = training.responses(parse(louder)).eye
+    assert 2 * 0.13 < eye.height_v(0.0) <= 2 * high + 1e-9
+
+
+# ------------------------------------------------------------------------------
+# Crosstalk and clock edge
+# ------------------------------------------------------------------------------
+
+def test_clock_slope_and_shift():
+    amplitude, sharpness = 0.2, 3.0
+    wave = make_cases.clock_wave(amplitude, sharpness)
+    slope = pda.clock_slope_v_per_ps(wave, 1.0)
+    assert slope == pytest.approx(amplitude * sharpness * np.pi / UI / np.tanh(sharpness), rel=0.01)
+    assert pda.clock_crosstalk_shift_ps(0.006, slope) == pytest.approx(0.006 / slope)
+
+
+def test_crosstalk_peak_and_shift_size(nominal):
+    c = parse(nominal)
+    pulses = [pulse(c.fext_step_v[side], c.samples_per_ui) for side in ("left", "right")]
+    total = sum(pda.crosstalk_peak(each, c.samples_per_ui) for each in pulses)
+    # each Gaussian bump of 4 mV appears as +2 mV and -2 mV one UI apart
+    assert total == pytest.approx(2 * 0.004, rel=0.01)
+    assert training.clock_shift_ps(c) == pytest.approx(total / pda.clock_slope_v_per_ps(c.clock_wave_v, 1.0))
+
+
+def test_clock_shift_comes_off_both_sides(nominal):
+    c = parse(nominal)
+    bit = training.population(c)[0]
+    state = training.Slice(c, bit, training.responses(c).eye)
+    code, dcd = state.train()
+    left, right, _ = state.margins(code, dcd, 0.0, 0.0)
+    shifted_left, shifted_right, _ = state.margins(code, dcd, 0.0, 3.0)
+    assert shifted_left == pytest.approx(left - 3.0)
+    assert shifted_right == pytest.approx(right - 3.0)
+
+
+# ------------------------------------------------------------------------------
+# Training
+# ------------------------------------------------------------------------------
+
+def test_window_touching_an_end_is_rejected():
+    delays = np.arange(256) * 1.3
+    passes = np.zeros(256, dtype=bool)
+    passes[0:90] = True
+    passes[180:230] = True
+    assert training.centre_code(passes, delays) == (205, (180, 229))
+    passes[180:256] = True
+    with pytest.raises(training.TrainingError):
+        training.centre_code(passes, delays)
+
+
+def test_window_nearest_the_middle_then_the_present_code():
+    delays = np.arange(256) * 1.3
+    passes = np.zeros(256, dtype=bool)
+    passes[10:40] = True
+    passes[110:140] = True
+    passes[210:240] = True
+    assert training.centre_code(passes, delays)[0] == 125
+    assert training.centre_code(passes, delays, present=230)[0] == 225
+    assert training.centre_code(passes, delays, present=12)[0] == 25
+
+
+def test_trained_code_on_the_centre(nominal):
+    c = parse(nominal)
+    eye = training.responses(c).eye
+    bit = training.population(c)[0]
+    line_start = c.deskew_delay_ps[0] + c.sampling_ps["a"]
+    for place in [0.0, 10.0, 115.0, 240.0] + list(range(0, 125, 5)):
+        bit.centre_ps = line_start + place
+        state = training.Slice(c, bit, eye)
+        code, _ = state.train()
+        middle = 0.5 * sum(state.window["a"])
+        assert 0 < code < 255
+        assert abs(state.offset_a(code) - middle) <= training.local_step(c.deskew_delay_ps, code) + 1e-9
+
+
+def test_ramp_moves_by_one_ui(nominal):
+    record = copy.deepcopy(nominal)
+    record["skew_vs_temp"] = {"temp_c": [-40.0, 25.0, 125.0], "skew_ps": [-150.0, 0.0, 180.0]}
+    c = parse(record)
+    bit = training.population(c)[0]
+    trace = training.ramp(c, bit, training.responses(c).eye, c.vdd_v, 0.0, 0.0)
+    jumps = np.abs(np.diff(c.deskew_delay_ps[trace.codes]))
+    assert trace.moves >= 1
+    assert trace.moves == np.count_nonzero(jumps > 0.5 * UI)
+    assert jumps.max() == pytest.approx(UI, abs=15)
+
+
+def test_dcd_centres_slicer_b(nominal):
+    c = parse(nominal)
+    bit = training.population(c)[0]
+    state = training.Slice(c, bit, training.responses(c).eye)
+    code, dcd = state.train()
+    window = state.window["b"]
+    middle = 0.5 * (window[0] + window[1])
+    assert abs(state.offset_b(code, dcd) - middle) <= 0.5 * training.local_step(bit.spacing_ps, dcd) + 1e-9
+
+
+def test_worst_bit_in_both_orders(nominal):
+    c = parse(nominal)
+    bits = training.population(c)[:2]
+    bits[1].offset_mv = {"a": 60.0, "b": -60.0}
+    first = training.evaluate(c, bits=[bits[1], bits[0]])
+    last = training.evaluate(c, bits=[bits[0], bits[1]])
+    alone = training.evaluate(c, bits=[bits[1]])
+    good = training.evaluate(c, bits=[bits[0]])
+    assert alone.left < good.left - 3 and alone.right < good.right - 3
+    assert first.left == last.left == alone.left
+    assert first.right == last.right == alone.right
+
+
+def test_band_and_budget_items():
+    assert budget.band_mv(-2.0, 5.0) == pytest.approx(2.0 + 5.0 + 8.28)
+    items = budget.timing_items(5.0, 3.0, 2.0, 0.3, 0.5)
+    assert items.total_a == pytest.approx(8.28 * 0.8 + 2.5 + 1.5 + 0.3 + 0.5)
+    assert items.total_b == pytest.approx(items.total_a + 1.0)
+    assert budget.margins_ps(4.0, (-50.0, 40.0), 10.0) == (44.0, 26.0)
+
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.pop("eye_phase_ps"), "eye_phase_ps"),
+    (lambda r: r["deskew_delay_ps"].pop(), "deskew_delay_ps"),
+    (lambda r: r["spine_delay_ps"].__setitem__(3, float("nan")), "spine_delay_ps"),
+    (lambda r: r["amp_dc"]["out_v"].__setitem__(100, -0.5), "amp_dc.out_v"),
+    (lambda r: r["residual_offset_mv"].pop("b"), "residual_offset_mv.b"),
+    (lambda r: r.__setitem__("data_step_v", r["data_step_v"][:500]), "data_step_v"),
+])
+def test_bad_input_fails(nominal, change, message):
+    record = copy.deepcopy(nominal)
+    change(record)
+    with pytest.raises(CharacterisationError, match=message.replace(".", r"\.")):
+        parse(record)
+
+
+def test_command_line_bad_file(tmp_path, nominal, capsys):
+    record = copy.deepcopy(nominal)
+    record["amp_dc"]["out_v"][120] = 0.0
+    path = tmp_path / "bad.json"
+    path.write_text(json.dumps(record))
+    assert cli.main(["run", "--characterisation", str(path), "--dir", str(tmp_path / "out")]) == 1
+    assert "not monotonic" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def test_command_line_run(tmp_path, capsys):
+    status = cli.main(["run", "--characterisation", str(CASES / "nominal.json"), "--dir", str(tmp_path)])
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert status == 0
+    for name in ("margin_left_ui", "margin_right_ui", "margin_supply_step_ui", "deskew_step_ps", "deskew_range_ps",
+                 "clock_xtalk_shift_ps", "eye_height_mv", "eye_width_ps", "deskew_code", "dcd_code",
+                 "trim_a_code", "trim_b_code", "ramp_ui_moves", "band_mv", "timing_budget_ps"):
+        assert name in figures
+    assert float(figures["deskew_range_ps"]) == pytest.approx(335.3)
+    assert 0 < float(figures["margin_left_ui"]) < 0.5
+    assert (tmp_path / "margin.png").stat().st_size > 0
+    assert (tmp_path / "training.png").stat().st_size > 0
+    table = np.loadtxt(tmp_path / "tables" / "deskew_bit15.txt")
+    assert table.shape == (256, 4)
+    ones = np.loadtxt(tmp_path / "tables" / "trim_bit00.txt")
+    assert ones[0, 1] == pytest.approx(1.0) and ones[-1, 1] == pytest.approx(0.0)
+
+
+def test_command_line_compare(capsys):
+    files = ["--victim", str(CASES / "bits_victim.txt"), "--left", str(CASES / "bits_left.txt"),
+             "--right", str(CASES / "bits_right.txt")]
+    base = ["compare", "--characterisation", str(CASES / "nominal.json")] + files
+    assert cli.main(base + ["--sampling-offset-ps", "0", "0"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 100 < float(figures["eye_width_ps"]) <= UI
+    assert float(figures["eye_height_mv"]) > 0
+    assert cli.main(base) == 1
+    assert "--sampling-offset-ps" in capsys.readouterr().err
