@@ -691,9 +691,9 @@ nearly off. Run: one-seed operating-point decks, tt.
 Symptom: twice the line-to-slicer-input DC slope ranged 0.26 to 2.36 over 20
 seeds at tt (13 below 1.5) and 0.25 to 2.03 at SS, 0.665 V, -40 C (19 below
 1.5). Cause: the constant-gm cell set gm from a delta-Vgs of only about 36 mV,
-so 10 mV on each device moved the cell current by tens of percent, and the one-
-fin replica tail moved the tail current too. Fix: see the amplifier bias
-section that follows. Run: slicer bench records, tt and SS -40 C.
+so 10 mV on each device moved the cell current by tens of percent, and the
+one-fin replica tail moved the tail current too. Fix: section 1.73. Run: slicer
+bench records, tt and SS -40 C.
 
 1.67 Trim DNL under mismatch
 ----------------------------
@@ -799,3 +799,16 @@ monotonic at tt (0.321 ps smallest step), slow_hot (0.036 ps) and fast_cold
 V, -40 C the carries into codes 48 to 240 still step back by up to 0.089 ps,
 listed. Run: deskew block bench at the three corners and at slow_hot process,
 -40 C.
+
+1.77 Model training on a sliver window
+--------------------------------------
+
+Symptom: the model bench at slow_hot printed a late margin of -0.130 UI while
+every other bit held about 0.19 UI or more. Cause: the deskew table built by
+superposition steps back by about 1 ps at three carries at slow_hot, so for bit
+9 a single code (128) passed beside the full window, and training took that
+sliver because it lay nearest the middle of the line. Fix: only windows at
+least half as wide as the widest are candidates, which gives 0.188 UI on the
+same characterisation. The logic's deskew loop must apply the same rule. Run:
+model and lane benches at slow_hot in the clean-clone CI run of revision
+5105a20.

@@ -107,7 +107,8 @@ def centre_code(passes, delays, present=None):
     """Code at the middle of a passing window of slicer A.
 
     A window that touches either end of the line is rejected, because its
-    true middle may lie beyond the line. The first training takes the window
+    true middle may lie beyond the line, and so is a sliver narrower than
+    half the widest window. The first training takes the window
     nearest the middle of the line, and a retrain the one nearest the
     present code. Returns (code, window).
     """
@@ -115,6 +116,12 @@ def centre_code(passes, delays, present=None):
     valid = [(first, end) for first, end in runs(passes) if first > 0 and end < last]
     if not valid:
         raise TrainingError("no passing window of the deskew line clears both ends")
+
+    # A step back in the line at a carry can leave a sliver of one or two
+    # passing codes beside a full window, so only windows at least half as
+    # wide as the widest are candidates.
+    widest = max(end - first for first, end in valid)
+    valid = [(first, end) for first, end in valid if end - first >= 0.5 * widest]
     anchor = delays[last // 2] if present is None else delays[present]
     middle = [int(np.floor(0.5 * (first + end) + 0.5)) for first, end in valid]
     choice = int(np.argmin([abs(delays[code] - anchor) for code in middle]))

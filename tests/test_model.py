@@ -157,6 +157,18 @@ def test_window_touching_an_end_is_rejected():
         training.centre_code(passes, delays)
 
 
+def test_sliver_beside_a_window_is_not_taken():
+    delays = np.arange(256) * 2.5
+    passes = np.zeros(256, dtype=bool)
+    passes[92:127] = True
+    passes[128] = True
+    passes[142:178] = True
+    assert training.centre_code(passes, delays)[0] == 109
+    passes[128] = False
+    passes[129:131] = True
+    assert training.centre_code(passes, delays)[0] == 109
+
+
 def test_window_nearest_the_middle_then_the_present_code():
     delays = np.arange(256) * 1.3
     passes = np.zeros(256, dtype=bool)
