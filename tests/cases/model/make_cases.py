@@ -2,7 +2,7 @@
 # make_cases.py              Synthetic characterisation files of the model
 # ==============================================================================
 # The files beside this script are written by it and are not measured. Rerun
-# with /work/main/.venv/bin/python tests/cases/model/make_cases.py.
+# with .venv/bin/python tests/cases/model/make_cases.py from the repository root.
 
 import json
 from pathlib import Path
