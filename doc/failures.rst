@@ -812,3 +812,18 @@ least half as wide as the widest are candidates, which gives 0.188 UI on the
 same characterisation. The logic's deskew loop must apply the same rule. Run:
 model and lane benches at slow_hot in the clean-clone CI run of revision
 5105a20.
+
+1.78 Planted driver fault that stopped its bench
+------------------------------------------------
+
+Symptom: in the clean-clone CI run of revision b0a03d6 the planted fault that
+doubles the driver's mirror reference was not counted as caught, because at
+slow_hot 125 C the patched driver bench stopped with a servo loop gain below 1
+at 1 kHz before it printed a swing, so one run of the row gave no value. Cause:
+with the degenerated mirror at half current the servo leaves its working range
+there, and the bench rightly fails a run whose loop it cannot measure. Fix: the
+driver's planted fault is now a back termination of 200 ohm instead of 100 ohm,
+a slip of the two 50 ohm halves, which leaves every loop working and gives a
+far-end swing of 218.8 mV at fast_cold -40 C against 190 mV (157.1 mV at
+slow_hot 125 C, 187.2 mV at tt). Run: driver bench on a patched copy at tt,
+slow_hot at both temperature ends and fast_cold -40 C.

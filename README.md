@@ -212,7 +212,7 @@ bench in the CI run named above.
 | model, block decks, tt / slow_hot / fast_cold | 3 | 346 / 386 / 649 |
 | slicer, three corners at their own temperature and both ends | 9 | 250 to 397 |
 | driver, three corners at both temperature ends | 9 | not printed; 17 to 19 in runs outside CI |
-| fault driver_reference_doubled, row vod | 6 | not reached in that run |
+| fault driver_termination_doubled, row vod | 6 | not reached in that run |
 | fault predriver_turnoff_slow, rows of the model | 3 | not reached in that run |
 
 The model bench's block decks take 346 to 649 CPU-s a corner against the 4 CPU-minutes
