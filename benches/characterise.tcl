@@ -189,21 +189,8 @@ proc code_sources {name value width {sweep 0}} {
     return $text
 }
 
-# Leg enable levels of a signed trim code, trp0..5 then trn0..5, 1 for a leg
-# that is off, from the measurement package's decode of the logic's code.
-set leg_levels [dict create]
-proc trim_levels {value} {
-    global leg_levels
-    if {![dict exists $leg_levels $value]} {
-        set levels [spice::python rx_front code-bits -- $value]
-        if {[llength $levels] != 12} { spice::fail "code-bits $value gave '$levels'" }
-        dict set leg_levels $value $levels
-    }
-    return [dict get $leg_levels $value]
-}
-
 proc trim_sources {slicer value {sweep 0}} {
-    set levels [trim_levels $value]
+    set levels [spice::trim_levels $value]
     set text ""
     foreach leg {trp trn} first {0 6} {
         set word 0
@@ -415,7 +402,7 @@ proc start_lines {{rename {}} {codes {}}} {
     set nodes $start_nodes
     if {[dict size $codes] > 0} {
         foreach slicer {a b} {
-            set levels [trim_levels [dict get $codes trim_$slicer]]
+            set levels [spice::trim_levels [dict get $codes trim_$slicer]]
             set vcm [dict get $start_nodes xslicer_$slicer.vcm]
             foreach leg {p n} first {0 6} {
                 for {set bit 0} {$bit < 6} {incr bit} {

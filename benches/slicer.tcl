@@ -150,7 +150,7 @@ proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
     append text "Xamp_$s  padp_$s padn_$s ct_$s cal_en iref_$s slp_$s sln_$s vdd vss rx_amp$suffix\n"
     foreach side {a b} clock [list ck_$s ckb_$s] code $codes {
         set nets {}
-        foreach leg $legs off [trim_levels $code] {
+        foreach leg $legs off [spice::trim_levels $code] {
             append text "V${leg}_$s$side ${leg}_$s${side}_s 0 [expr {$off ? "{vdd}" : 0}]\n"
             append text "R${leg}_$s$side ${leg}_$s${side}_s ${leg}_$s$side 1k\n"
             lappend nets ${leg}_$s$side
@@ -164,19 +164,6 @@ proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
     append text "Nla_n_$s la_$s q_${s}a vss vss nmos_lvt l=20n nfin=2\nNla_p_$s la_$s q_${s}a vdd vdd pmos_lvt l=20n nfin=2\n"
     append text "Nlb_n_$s lb_$s q_${s}b vss vss nmos_lvt l=20n nfin=1\nNlb_p_$s lb_$s q_${s}b vdd vdd pmos_lvt l=20n nfin=1\n"
     return $text
-}
-
-# Leg line levels of a signed code, trp0..5 then trn0..5, 1 for a leg that
-# is off, from the measurement package's decode of the logic's code.
-set leg_levels [dict create]
-proc trim_levels {code} {
-    global leg_levels
-    if {![dict exists $leg_levels $code]} {
-        set levels [spice::python rx_front code-bits -- $code]
-        if {[llength $levels] != 12} { spice::fail "code-bits $code gave '$levels'" }
-        dict set leg_levels $code $levels
-    }
-    return [dict get $leg_levels $code]
 }
 
 # ------------------------------------------------------------------------------
@@ -269,7 +256,7 @@ proc step {name cal codes lines} {
         append deck [front_copy $s _s$s $pair [dict get $lines $s]]
         lappend saved v(slp_$s) v(sln_$s) v(q_${s}a) v(q_${s}b)
         foreach side {a b} code $pair {
-            foreach leg $legs off [trim_levels $code] {
+            foreach leg $legs off [spice::trim_levels $code] {
                 set gate xsl_$s$side.gate_[string index $leg 2][string index $leg 3]
                 lappend gates ".nodeset v($gate)=[expr {$off ? 0 : $slicer_cm}]"
             }

@@ -237,3 +237,21 @@ proc spice::figure {output name} {
     }
     return $value
 }
+
+# ------------------------------------------------------------------------------
+# Slicer trim lines
+# ------------------------------------------------------------------------------
+# Leg enable levels of a signed trim code, trp0..5 then trn0..5, 1 for a leg
+# that is off, from the measurement package's decode of the logic's code.
+
+namespace eval spice { variable leg_levels [dict create] }
+
+proc spice::trim_levels {code} {
+    variable leg_levels
+    if {![dict exists $leg_levels $code]} {
+        set levels [spice::python rx_front code-bits -- $code]
+        if {[llength $levels] != 12} { spice::fail "code-bits $code gave '$levels'" }
+        dict set leg_levels $code $levels
+    }
+    return [dict get $leg_levels $code]
+}
