@@ -24,6 +24,8 @@ set step_ps          4
 set first_edge_ps    100.0
 set probe_swing      0.075
 set condition_header ""
+set supply_points_v  {0.665 0.700 0.735}
+set temp_ends_c      {-40 125}
 
 # Options of both benches. OPTIONS maps each bench's own options to variables.
 proc bench_setup {default_folder {options {}}} {
@@ -93,6 +95,7 @@ set slots       2
 set queue       {}
 set running     [dict create]
 set finished    [dict create]
+set fallbacks   [dict create]
 
 proc deck_cost {name} {
     global dir cpu_total
@@ -101,20 +104,54 @@ proc deck_cost {name} {
     puts "cpu_s_$name = [format %.1f $cpu]"
 }
 
-proc run_deck {name text} {
-    global dir
+# What went wrong with a finished run, or nothing
+proc deck_problem {name status message} {
+    global dir env
+    set log [file join $dir $name.log]
+    if {$status} { return "ngspice failed on $name.sp: $message (see $log)" }
+    set env(PYTHONPATH) $spice::root
+    if {[catch {exec [file join $spice::root .venv bin python] -m lobvane.logcheck $log 2>@1} out]} {
+        return "lobvane.logcheck: $out"
+    }
+    return ""
+}
+
+# A deck with a FALLBACK (the same deck at a shorter maximum step) that stops
+# with "Timestep too small" or another logged failure runs once more as
+# NAME_fine, and its log then stands for NAME's.
+proc run_deck {name text {fallback ""}} {
+    global dir env
     queue_service 1
     set deck [file join $dir $name.sp]
     spice::write_file $deck $text
-    set log [spice::run $deck [file join $dir $name.log]]
-    deck_cost $name
+    if {$fallback eq ""} {
+        set log [spice::run $deck [file join $dir $name.log]]
+        deck_cost $name
+    } else {
+        if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit] }
+        set here [pwd]
+        cd $dir
+        set status [catch {exec /usr/bin/time -f "%U %S" -o $name.log.cpu ngspice -b $name.sp -o $name.log 2>@1} message]
+        cd $here
+        set problem [deck_problem $name $status $message]
+        deck_cost $name
+        if {$problem ne ""} {
+            puts "deck_retried_$name = 1"
+            spice::write_file [file join $dir ${name}_fine.sp] $fallback
+            set log [spice::run [file join $dir ${name}_fine.sp] [file join $dir ${name}_fine.log]]
+            deck_cost ${name}_fine
+        } else {
+            set log [spice::read_file [file join $dir $name.log]]
+        }
+    }
     queue_service 0
     return $log
 }
 
-proc submit_deck {name text} {
-    global dir queue
+proc submit_deck {name text {fallback ""}} {
+    global dir queue fallbacks
     spice::write_file [file join $dir $name.sp] $text
+    if {$fallback ne ""} { dict set fallbacks $name $fallback }
     lappend queue $name
     queue_service 0
 }
@@ -122,18 +159,26 @@ proc submit_deck {name text} {
 # Launches queued decks while slots are free, FOREGROUND counting as one, and
 # checks every run that has ended as spice::run does.
 proc queue_service {foreground} {
-    global dir queue running finished slots env
+    global dir queue running finished slots env fallbacks
     dict for {name channel} $running {
         read $channel
         if {![eof $channel]} continue
         fconfigure $channel -blocking 1
         set status [catch {close $channel} message]
         dict unset running $name
-        set log [file join $dir $name.log]
-        if {$status} { spice::fail "ngspice failed on $name.sp: $message (see $log)" }
-        spice::python logcheck $log
+        set problem [deck_problem $name $status $message]
         deck_cost $name
-        dict set finished $name [spice::read_file $log]
+        if {$problem ne "" && [dict exists $fallbacks $name]} {
+            puts "deck_retried_$name = 1"
+            spice::write_file [file join $dir ${name}_fine.sp] [dict get $fallbacks $name]
+            dict unset fallbacks $name
+            set queue [linsert $queue 0 ${name}_fine]
+            continue
+        }
+        if {$problem ne ""} { spice::fail $problem }
+        set log [spice::read_file [file join $dir $name.log]]
+        if {[string match *_fine $name]} { set name [string range $name 0 end-5] }
+        dict set finished $name $log
     }
     if {![info exists env(SPICE_USERINIT_DIR)]} {
         set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit]
@@ -154,11 +199,25 @@ proc queue_service {foreground} {
 proc collect_deck {name} {
     global finished running queue
     while {![dict exists $finished $name]} {
-        if {![dict exists $running $name] && $name ni $queue} { spice::fail "deck $name was never queued" }
+        if {![dict exists $running $name] && ![dict exists $running ${name}_fine] && $name ni $queue
+                && "${name}_fine" ni $queue} {
+            spice::fail "deck $name was never queued"
+        }
         after 250
         queue_service 0
     }
     return [dict get $finished $name]
+}
+
+# Text of a deck made by SCRIPT at the next shorter maximum step, for a
+# second run after a failed one
+proc finer {script} {
+    global step_ps
+    set saved $step_ps
+    set step_ps [expr {$step_ps > 2 ? 2 : 1}]
+    set status [catch {uplevel 1 $script} result]
+    set step_ps $saved
+    return -code $status $result
 }
 
 # A PRBS7 PWL source written by the measurement package, so the bench and the
@@ -315,7 +374,7 @@ set driver_nodeset {
     xdrv.bias 0.3
 }
 
-proc start_deck {} {
+proc start_deck {{ic start.ic}} {
     global line_cm driver_nodeset dir
     set text [deck_head "operating point of the analog blocks"]
     append text "\nVtx     vdd_tx     0   {vdd}\nVrx     vdd_rx     0   {vdd}\n"
@@ -352,7 +411,7 @@ proc start_deck {} {
     append text "\n.nodeset [join $nodeset { }]\n"
     append text ".options klu rshunt=1e9\n.control\nop\n"
     append text "let vod_far = v(rx_p) - v(rx_n)\nprint vod_far\n"
-    append text "wrnodev start.ic\necho LOBVANE RUN COMPLETE\n.endc\n.end\n"
+    append text "wrnodev $ic\necho LOBVANE RUN COMPLETE\n.endc\n.end\n"
     return $text
 }
 
@@ -486,9 +545,9 @@ proc word_time {group} {
     return [expr {$first_edge_ps + 4 * $ui_ps + 20 + $group * 4 * $ui_ps}]
 }
 
-proc eye_deck {tag bits low_groups stop_ps probes} {
+proc eye_deck {tag bits low_groups stop_ps probes {clock_lane 1}} {
     global dir ui_ps edge_clock_ps first_edge_ps edge_data_ps vdd
-    set text [deck_head "eye position and data step"]
+    set text [deck_head [expr {$clock_lane ? "eye position and data step" : "data step"}]]
     append text "\nVtx     vdd_tx     0   {vdd}\nVrx     vdd_rx     0   {vdd}\nVbench  vdd_bench  0   {vdd}\nVss vss 0 0\n"
     append text [transmit_sources $dir $tag $bits]
     set first [expr {($bits + 3) / 4}]
@@ -500,14 +559,18 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
 
     append text "\n* transmitters and channels\n"
     append text "Xtx       d0 d1 d2 d3 ck0 ck90 ck180 ck270 iref_tx_data vref tx_dp tx_dn vdd_tx 0 lane_tx\n"
-    append text "Xtx_clock vdd_tx 0 vdd_tx 0 ck0 ck90 ck180 ck270 iref_tx_clock vref tx_cp tx_cn vdd_tx 0 lane_tx_clock\n"
     append text "Xch_data  nl_dp nl_dn tx_dp tx_dn nr_dp nr_dn fl_dp fl_dn rx_dp rx_dn fr_dp fr_dn 0 channel\n"
-    append text "Xch_clock nl_cp nl_cn tx_cp tx_cn nr_cp nr_cn fl_cp fl_cn rx_cp rx_cn fr_cp fr_cn 0 channel\n"
+    if {$clock_lane} {
+        append text "Xtx_clock vdd_tx 0 vdd_tx 0 ck0 ck90 ck180 ck270 iref_tx_clock vref tx_cp tx_cn vdd_tx 0 lane_tx_clock\n"
+        append text "Xch_clock nl_cp nl_cn tx_cp tx_cn nr_cp nr_cn fl_cp fl_cn rx_cp rx_cn fr_cp fr_cn 0 channel\n"
+    }
     append text [neighbour_sources $dir $tag $bits]
 
     append text "\n* clock receiver, and the data front end with bench-clocked slicers\n"
-    append text "Xrx_clock rx_cp rx_cn 0 iref_rx_clock ck_b0 vdd_rx 0 clock_rx\n"
-    append text "Xload ck_b0 vdd_rx 0 deskew_load\n"
+    if {$clock_lane} {
+        append text "Xrx_clock rx_cp rx_cn 0 iref_rx_clock ck_b0 vdd_rx 0 clock_rx\n"
+        append text "Xload ck_b0 vdd_rx 0 deskew_load\n"
+    }
     append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
     append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
@@ -517,9 +580,15 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
     }
 
     append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}]"
-    append text [start_lines {xlane.xtx. xtx. xlane.xtx_clock. xtx_clock. xlane.xrx_clock. xrx_clock.
-        xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl
-        xch_ xch_ tx_ tx_ rx_ rx_ nl_ nl_ nr_ nr_ fl_ fl_ fr_ fr_ iref_ iref_ vref vref}]
+    if {$clock_lane} {
+        append text [start_lines {xlane.xtx. xtx. xlane.xtx_clock. xtx_clock. xlane.xrx_clock. xrx_clock.
+            xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl
+            xch_ xch_ tx_ tx_ rx_ rx_ nl_ nl_ nr_ nr_ fl_ fl_ fr_ fr_ iref_ iref_ vref vref}]
+    } else {
+        append text [start_lines {xlane.xtx. xtx. xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer
+            xlane.xrx.ct ct xlane.xrx.sl sl xch_data. xch_data. tx_d tx_d rx_d rx_d nl_d nl_d nr_d nr_d
+            fl_d fl_d fr_d fr_d iref_tx_data iref_tx_data iref_rx_data iref_rx_data vref vref}]
+    }
     append text [transient $stop_ps [file join $dir $tag.txt] $probes]
     return $text
 }
@@ -757,16 +826,28 @@ proc write_rows {path rows} {
 
 set sampling_offsets {-30 -22 -16 -11 -7 -3 1 5 9 14 20 28}
 
-proc sampling_run {codes ck_ps} {
+# Offsets in 1 ps steps around an instant found on the coarse offsets, with
+# the pads-to-slicer latency taken off and two guards a side, so an instant
+# that moves at another condition is still bracketed, if coarsely.
+proc fine_offsets {instant latency_ps} {
+    set middle [expr {round($instant - $latency_ps)}]
+    set offsets [list [expr {$middle - 30}] [expr {$middle - 18}]]
+    for {set step -7} {$step <= 7} {incr step} { lappend offsets [expr {$middle + $step}] }
+    return [concat $offsets [list [expr {$middle + 18}] [expr {$middle + 30}]]]
+}
+
+# OFFSETS maps each slicer to its offsets, the coarse list by default
+proc sampling_run {codes ck_ps {tag sampling} {offsets {}} {retry 0}} {
     global dir ui_ps line_cm probe_swing edge_data_ps vdd sampling_offsets
+    if {[dict size $offsets] == 0} { set offsets [dict create a $sampling_offsets b $sampling_offsets] }
     set high [expr {$line_cm + $probe_swing}]
     set low  [expr {$line_cm - $probe_swing}]
     set points_p "0 $high"
     set points_n "0 $low"
     set level 1
     set k 0
-    foreach offset $sampling_offsets {
-        foreach slicer {a b} {
+    foreach offset_a [dict get $offsets a] offset_b [dict get $offsets b] {
+        foreach slicer {a b} offset [list $offset_a $offset_b] {
             set edge [expr {$ck_ps + $k * 2 * $ui_ps + ($slicer eq "b" ? $ui_ps : 0)}]
             set t0 [expr {$edge + $offset - $edge_data_ps / 2.0}]
             set t1 [expr {$edge + $offset + $edge_data_ps / 2.0}]
@@ -781,10 +862,11 @@ proc sampling_run {codes ck_ps} {
     set input "Vdata_p data_p_s 0 pwl($points_p)\nVdata_n data_n_s 0 pwl($points_n)\n"
     append input "Rdata_p data_p_s rx_dp 50\nRdata_n data_n_s rx_dn 50\n"
     set stop [expr {$ck_ps + ($k + 1) * 2 * $ui_ps}]
-    set waves [file join $dir sampling.txt]
+    set waves [file join $dir $tag.txt]
     set control "[tran_line $stop]wrdata $waves v(slp) v(sln) v(ck) v(ckb) v(qa) v(qb)\n"
     append control [complete_check $stop]
-    run_deck sampling [front_deck "sampling instants" $codes 0 $input $control]
+    set text [front_deck "sampling instants" $codes 0 $input $control]
+    run_deck $tag $text [expr {$retry ? [finer { front_deck "sampling instants" $codes 0 $input "[tran_line $stop]wrdata $waves v(slp) v(sln) v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]" }] : ""}]
     return [spice::python lane sampling --waves $waves --stop-ps $stop --vdd $vdd \
         --from-ps [expr {$ck_ps - $ui_ps}] --ui-ps $ui_ps --prefix ""]
 }
@@ -847,7 +929,7 @@ proc fext_deck {side step_ps stop_ps waves} {
 # differential alone. The .ac gain is the slicer input over the pad
 # differential at zero input.
 
-proc amp_deck {} {
+proc amp_deck {{tag amp}} {
     global dir line_cm
     set text [deck_head "amplifier transfer"]
     append text "\nVrx     vdd_rx     0   {vdd}\nVbias   vdd_bias   0   {vdd}\n"
@@ -868,11 +950,11 @@ proc amp_deck {} {
 
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "dc Vdiff -0.5 0.5 0.005\n"
-    append text "wrdata [file join $dir amp_dc.txt] v(rx_p) v(rx_n) v(slp) v(sln)\n"
+    append text "wrdata [file join $dir ${tag}_dc.txt] v(rx_p) v(rx_n) v(slp) v(sln)\n"
     append text "ac dec 20 10meg 50g\n"
     append text "let gain = (v(slp) - v(sln)) / (v(rx_p) - v(rx_n))\n"
     append text "let gain_re = real(gain)\nlet gain_im = imag(gain)\n"
-    append text "wrdata [file join $dir amp_ac.txt] gain_re gain_im\n"
+    append text "wrdata [file join $dir ${tag}_ac.txt] gain_re gain_im\n"
     append text "echo LOBVANE RUN COMPLETE\nrusage everything\n.endc\n.end\n"
     return $text
 }
@@ -949,6 +1031,104 @@ proc skew_deck {tag} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicer aperture
+# ------------------------------------------------------------------------------
+# Both slicers and the demux, their inputs driven from 50 ohm bench sources at
+# the amplifier's output common mode. The amplifier's own pole is in the eye
+# already, and through it no pulse would be shorter than the aperture, so the
+# pulse is applied where the slicers see it. It rides on a background a few mV
+# below both slicers' thresholds and comes once near every clock edge of
+# either slicer, moved by 1 ps against the slicer's sampling instant from one
+# edge to the next. The measurement reads the true offset at the slicer input.
+
+set aperture_reach_ps    12
+set aperture_below_v     0.004
+set aperture_peak_v      0.060
+
+proc aperture_run {codes ck_ps instants thresholds_v} {
+    global dir ui_ps vdd start_nodes aperture_reach_ps aperture_below_v aperture_peak_v
+    set mid [expr {0.5 * ([dict get $start_nodes out_p] + [dict get $start_nodes out_n])}]
+    set background [expr {min([lindex $thresholds_v 0], [lindex $thresholds_v 1]) - $aperture_below_v}]
+    set peak [expr {$background + $aperture_peak_v}]
+    set points_p "0 [expr {$mid + $background / 2.0}]"
+    set points_n "0 [expr {$mid - $background / 2.0}]"
+    set k 0
+    for {set offset -$aperture_reach_ps} {$offset <= $aperture_reach_ps} {incr offset} {
+        foreach slicer {a b} instant $instants {
+            set centre [expr {$ck_ps + $k * 2 * $ui_ps + ($slicer eq "b" ? $ui_ps : 0) + $instant + $offset}]
+            foreach shift {-2 -0.5 0.5 2} level [list $background $peak $peak $background] {
+                set time [format %.2f [expr {$centre + $shift}]]
+                append points_p " ${time}p [expr {$mid + $level / 2.0}]"
+                append points_n " ${time}p [expr {$mid - $level / 2.0}]"
+            }
+        }
+        incr k
+    }
+    set stop [expr {$ck_ps + ($k + 1) * 2 * $ui_ps}]
+    set waves [file join $dir aperture.txt]
+
+    set text [deck_head "slicer aperture"]
+    append text "\nVrx     vdd_rx     0   {vdd}\nVbench  vdd_bench  0   {vdd}\nVss vss 0 0\n"
+    append text "\n* slicer inputs from 50 ohm bench sources\n"
+    append text "Vin_p in_p_s 0 pwl($points_p)\nVin_n in_n_s 0 pwl($points_n)\n"
+    append text "Rin_p in_p_s slp 50\nRin_n in_n_s sln 50\n"
+    append text [slicer_clocks]
+    append text [trim_sources a [dict get $codes trim_a]]
+    append text [trim_sources b [dict get $codes trim_b]]
+    append text "Xslicer_a slp sln ck trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5 qa qa_b vdd_rx 0 rx_slicer\n"
+    append text "Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 qb qb_b vdd_rx 0 rx_slicer\n"
+    append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
+    append text "\n* start state\n[supply_lines {vdd_rx vdd_bench}][start_lines {xlane.xrx.xslicer xslicer xlane.xrx.sl sl} $codes]"
+    append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
+    append text "[tran_line $stop]wrdata $waves v(slp) v(sln) v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
+    append text "rusage everything\n.endc\n.end\n"
+    run_deck aperture $text
+    return [spice::python characterisation aperture --waves $waves --stop-ps $stop --vdd $vdd \
+        --from-ps [expr {$ck_ps - $ui_ps}] --ui-ps $ui_ps \
+        --threshold-a-mv [expr {1e3 * [lindex $thresholds_v 0]}] --threshold-b-mv [expr {1e3 * [lindex $thresholds_v 1]}]]
+}
+
+# ------------------------------------------------------------------------------
+# Supply and temperature conditions
+# ------------------------------------------------------------------------------
+# The margin cases need the blocks at each supply point at the corner's
+# temperature and at both temperature ends at the corner's supply, always at
+# the corner's process and spreads. The corner's own condition is left out,
+# because the nominal decks cover it.
+
+proc margin_conditions {nominal_vdd nominal_temp} {
+    global supply_points_v temp_ends_c
+    set conditions {}
+    foreach value $supply_points_v {
+        if {abs($value - $nominal_vdd) > 1e-6} {
+            lappend conditions vdd[string map {. p} [format %.3f $value]] $value $nominal_temp
+        }
+    }
+    foreach value $temp_ends_c {
+        if {$value != $nominal_temp} {
+            lappend conditions temp_[string map {- m} $value] $nominal_vdd $value
+        }
+    }
+    return $conditions
+}
+
+# Evaluates SCRIPT in the caller with the deck globals of one condition: its
+# header, its supply for levels and decision thresholds, and its own start
+# state once that is known.
+proc at_condition {tag condition_vdd condition_temp script} {
+    global condition_header vdd half_vdd start_nodes condition_nodes
+    set saved [list $vdd $half_vdd $start_nodes]
+    set condition_header [condition_text $condition_vdd $condition_temp]
+    set vdd $condition_vdd
+    set half_vdd [expr {0.5 * $condition_vdd}]
+    if {[info exists condition_nodes($tag)]} { set start_nodes $condition_nodes($tag) }
+    set status [catch {uplevel 1 $script} result]
+    lassign $saved vdd half_vdd start_nodes
+    set condition_header ""
+    return -code $status $result
+}
+
+# ------------------------------------------------------------------------------
 # Characterisation
 # ------------------------------------------------------------------------------
 
@@ -958,6 +1138,9 @@ set step_after_ps    [expr {24 * $ui_ps + 100}]
 # by 0.3 ps over its range at tt, so the single-bit deskew codes also carry
 # the dcd sweep, near code 0 where the spacing moves least with the code.
 set clock_decks      {deskew_a {0 8 1 0 2 1 4 2 8 4 16 15 32 8} deskew_b {64 8 128 8 255 8}}
+# Points of each supply and temperature condition, which scale the nominal
+# tables
+set condition_points {0 0 0 15 255 8}
 
 # Corner conditions read back from the header, so a crossed corner is
 # described as it was run.
@@ -987,10 +1170,10 @@ proc field {name args} {
     }
 }
 
-proc characterise {} {
+proc characterise {{cases 1}} {
     global dir ui_ps vdd header corner wire_scale condition_header fields cpu_total start_nodes
     global train_bits first_edge_ps trim_decisions step_lead_ps step_after_ps clock_decks
-    global skew_code neighbour_swing line_cm
+    global skew_code neighbour_swing line_cm condition_nodes condition_points
     set fields ""
     set conditions [header_conditions]
     set nominal_temp [dict get $conditions temp]
@@ -1002,30 +1185,43 @@ proc characterise {} {
     if {$vod_op eq ""} { spice::fail "the start deck printed no far-end swing" }
     puts "vod_far_op_mv = [format %.2f [expr {abs($vod_op) * 1e3}]]"
 
+    # Supply and temperature conditions of the margin cases, model bench
+    # only, each started from its own operating point
+    set margin [expr {$cases ? [margin_conditions $vdd $nominal_temp] : {}}]
+    foreach {tag condition_vdd condition_temp} $margin {
+        set log [at_condition $tag $condition_vdd $condition_temp { run_deck start_$tag [start_deck start_$tag.ic] }]
+        set condition_nodes($tag) [measure::operating_point [file join $dir start_$tag.ic]]
+        set value [lindex [printed $log vod_far] 0]
+        if {$value eq ""} { spice::fail "the start deck at $tag printed no far-end swing" }
+        set static($tag) [expr {abs($value)}]
+        puts "vod_far_op_mv_$tag = [format %.2f [expr {abs($value) * 1e3}]]"
+    }
+
     # The nominal drift run goes first, because the clock sweeps take the
     # deskew input's phase from it.
-    set vdd_points [lmap scale {0.95 1 1.05} { format %.4f [expr {$scale * $vdd}] }]
-    set temp_points [lsort -real -unique [list -40 $nominal_temp 125]]
-    set skew_conditions [list nominal $vdd $nominal_temp]
-    foreach value $vdd_points tag {vdd_low - vdd_high} {
-        if {$tag ne "-"} { lappend skew_conditions $tag $value $nominal_temp }
-    }
-    foreach value $temp_points {
-        if {$value != $nominal_temp} { lappend skew_conditions temp_[string map {- m} $value] $vdd $value }
-    }
-    foreach {tag condition_vdd condition_temp} $skew_conditions {
-        set condition_header [condition_text $condition_vdd $condition_temp]
-        lassign [skew_deck $tag] text skew_stop skew_step
-        set condition_header ""
-        submit_deck skew_$tag $text
-        if {$tag eq "nominal"} {
-            submit_deck amp [amp_deck]
-            set low_groups 3
-            set prbs_bits [expr {16 + $train_bits}]
-            set step_word [word_time [expr {($prbs_bits + 3) / 4 + $low_groups}]]
-            set eye_stop [expr {$step_word + 6 * $ui_ps + $step_after_ps}]
-            submit_deck eye [eye_deck eye $prbs_bits $low_groups $eye_stop \
-                "v(slp) v(sln) v(ck_b0) v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn)"]
+    lassign [skew_deck nominal] text skew_stop skew_step
+    submit_deck skew_nominal $text
+    submit_deck amp [amp_deck]
+    set low_groups 3
+    set prbs_bits [expr {16 + $train_bits}]
+    set step_word [word_time [expr {($prbs_bits + 3) / 4 + $low_groups}]]
+    set eye_stop [expr {$step_word + 6 * $ui_ps + $step_after_ps}]
+    submit_deck eye [eye_deck eye $prbs_bits $low_groups $eye_stop \
+        "v(slp) v(sln) v(ck_b0) v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn)"]
+
+    # At the conditions the data step comes from a deck without the clock
+    # lane, and the eye's place against the deskew input from the drift deck.
+    # The transmitter fills its pipeline in 16 to 20 bits, and the step
+    # follows 12 settled zeros.
+    set condition_word [word_time 7]
+    set condition_stop [expr {$condition_word + 6 * $ui_ps + $step_after_ps}]
+    foreach {tag condition_vdd condition_temp} $margin {
+        at_condition $tag $condition_vdd $condition_temp {
+            submit_deck skew_$tag [lindex [skew_deck $tag] 0] [finer { lindex [skew_deck $tag] 0 }]
+            submit_deck amp_$tag [amp_deck amp_$tag]
+            set probes "v(slp) v(sln) v(rx_dp) v(rx_dn)"
+            submit_deck step_$tag [eye_deck step_$tag 4 6 $condition_stop $probes 0] \
+                [finer { eye_deck step_$tag 4 6 $condition_stop $probes 0 }]
         }
     }
     set fext_step 400.0
@@ -1043,20 +1239,47 @@ proc characterise {} {
     foreach {tag points} $clock_decks {
         submit_deck clock_$tag [clock_sweep_deck $tag $points $en_ps]
     }
+    foreach {tag condition_vdd condition_temp} $margin {
+        collect_deck skew_$tag
+        at_condition $tag $condition_vdd $condition_temp {
+            set condition_en($tag) [input_phase [file join $dir skew_$tag.txt] $skew_stop]
+            submit_deck clock_$tag [clock_sweep_deck $tag $condition_points $condition_en($tag)] \
+                [finer { clock_sweep_deck $tag $condition_points $condition_en($tag) }]
+        }
+    }
+
+    # data path from the pads to the slicer input
+    set out [spice::python characterisation skew --waves [file join $dir skew_nominal.txt] \
+        --stop-ps $skew_stop --step-ps $skew_step --vdd $vdd --period-ps [expr {2 * $ui_ps}] --expect-ps 0]
+    set data_path [spice::figure $out data_ps]
 
     # Sampling instants, the first clock edge taken from a trim run. The
-    # aperture is bounded from above by the bracket of each instant, the
-    # spacing of the probe offsets around it.
+    # coarse offsets find each instant, and 1 ps steps around it give the
+    # instant at every condition, because the coarse bracket of about 4 ps
+    # would show as a drift between conditions.
     set trim_stop [expr {$first_edge_ps + 150 + ($trim_decisions + 1) * 2 * $ui_ps}]
     set out [spice::python lane first-edge --waves [file join $dir trim_step0.txt] --stop-ps $trim_stop \
         --clock v(ck) --after-ps 0 --vdd $vdd]
     set ck_ps [expr {[spice::figure $out edge_ps] + 2 * 2 * $ui_ps}]
     set out [sampling_run $codes $ck_ps]
-    set sampling(a) [spice::figure $out instant_a_ps]
-    set sampling(b) [spice::figure $out instant_b_ps]
-    set aperture [expr {max([spice::figure $out bracket_a_ps], [spice::figure $out bracket_b_ps])}]
-    puts "sampling_a_ps = $sampling(a)"
-    puts "sampling_b_ps = $sampling(b)"
+    set offsets [dict create a [fine_offsets [spice::figure $out instant_a_ps] $data_path] \
+        b [fine_offsets [spice::figure $out instant_b_ps] $data_path]]
+    set runs [concat [list nominal $vdd $nominal_temp] $margin]
+    foreach {tag condition_vdd condition_temp} $runs {
+        set out [at_condition $tag $condition_vdd $condition_temp { sampling_run $codes $ck_ps sampling_at_$tag $offsets 1 }]
+        foreach slicer {a b} {
+            set instant [spice::figure $out instant_${slicer}_ps]
+            set bracket [spice::figure $out bracket_${slicer}_ps]
+            if {$bracket > 2.5} { spice::fail "slicer $slicer at $tag: sampling instant $instant ps outside the 1 ps offsets (bracket $bracket ps)" }
+            if {$tag eq "nominal"} {
+                set sampling($slicer) $instant
+                puts "sampling_${slicer}_ps = $instant"
+            } else {
+                set condition_sampling($tag,$slicer) $instant
+                puts "sampling_${slicer}_ps_$tag = $instant"
+            }
+        }
+    }
 
     # amplifier
     collect_deck amp
@@ -1066,6 +1289,15 @@ proc characterise {} {
     puts "amp_gain_dc = [spice::figure $out pad_gain]"
     set out [spice::python characterisation amp-ac --table [file join $dir amp_ac.txt] --out [file join $dir amp_ac]]
     puts "amp_bandwidth_ghz = [spice::figure $out bandwidth_ghz]"
+    foreach {tag condition_vdd condition_temp} $margin {
+        collect_deck amp_$tag
+        set out [spice::python characterisation amp-dc --table [file join $dir amp_${tag}_dc.txt] \
+            --in-out [file join $dir amp_${tag}_dc_in.txt] --out-out [file join $dir amp_${tag}_dc_out.txt]]
+        puts "amp_gain_dc_$tag = [spice::figure $out pad_gain]"
+        set out [spice::python characterisation amp-ac --table [file join $dir amp_${tag}_ac.txt] \
+            --out [file join $dir amp_${tag}_ac]]
+        puts "amp_bandwidth_ghz_$tag = [spice::figure $out bandwidth_ghz]"
+    }
 
     # slicer thresholds at the found codes and one code up
     set next [dict create code 128 dcd 8 trim_a [expr {min(63, [dict get $codes trim_a] + 1)}] \
@@ -1104,6 +1336,13 @@ proc characterise {} {
     puts "eye_phase_ps = $eye_phase"
     spice::python characterisation clock-wave --waves $eye_waves --stop-ps $eye_stop \
         --plus v(rx_cp) --minus v(rx_cn) --span-ps [expr {4 * $ui_ps}] --out [file join $dir clock_wave.txt]
+    foreach {tag condition_vdd condition_temp} $margin {
+        collect_deck step_$tag
+        set out [spice::python characterisation step --waves [file join $dir step_$tag.txt] --stop-ps $condition_stop \
+            --plus v(rx_dp) --minus v(rx_dn) --after-ps [expr {$condition_word - 100}] \
+            --lead-ps $step_lead_ps --length-ps $step_after_ps --out [file join $dir data_step_$tag.txt]]
+        puts "data_step_high_mv_$tag = [format %.2f [expr {1e3 * [spice::figure $out high_v]}]]"
+    }
 
     # far-end crosstalk
     foreach side {left right} {
@@ -1134,19 +1373,44 @@ proc characterise {} {
     set nominal_delay [spice::figure $out delay_at_$skew_code]
     puts "deskew_check_error_ps = $deskew_check"
 
-    # drift
-    foreach {tag condition_vdd condition_temp} $skew_conditions {
-        collect_deck skew_$tag
-        set out [spice::python characterisation skew --waves [file join $dir skew_$tag.txt] \
-            --stop-ps $skew_stop --step-ps $skew_step --vdd $condition_vdd --period-ps [expr {2 * $ui_ps}] \
-            --expect-ps [expr {$root_delay + $nominal_delay}]]
-        set skew($tag) [spice::figure $out skew_ps]
-        puts "skew_${tag}_ps = $skew($tag)"
+    # clock minus data path, nominal
+    set out [spice::python characterisation skew --waves [file join $dir skew_nominal.txt] \
+        --stop-ps $skew_stop --step-ps $skew_step --vdd $vdd --period-ps [expr {2 * $ui_ps}] \
+        --expect-ps [expr {$root_delay + $nominal_delay}]]
+    puts "skew_nominal_ps = [spice::figure $out skew_ps]"
+
+    # the same at each condition, with its own clock tables
+    foreach {tag condition_vdd condition_temp} $margin {
+        at_condition $tag $condition_vdd $condition_temp {
+            set out [spice::python characterisation spine --waves [file join $dir skew_$tag.txt] \
+                --stop-ps $skew_stop --vdd $vdd --period-ps [expr {2 * $ui_ps}] \
+                --delay-out [file join $dir spine_delay_$tag.txt] --loss-out [file join $dir spine_loss_$tag.txt]]
+            set condition_root($tag) [spice::figure $out pad_to_root_ps]
+            set out [spice::python characterisation skew --waves [file join $dir skew_$tag.txt] \
+                --stop-ps $skew_stop --step-ps $skew_step --vdd $vdd --period-ps [expr {2 * $ui_ps}] \
+                --expect-ps [expr {$condition_root($tag) + $nominal_delay}]]
+            set condition_data($tag) [spice::figure $out data_ps]
+            puts "skew_${tag}_ps = [spice::figure $out skew_ps]"
+        }
+        set condition_rows [clock_sweep_rows $tag $condition_points [collect_deck clock_$tag]]
+        write_rows [file join $dir clock_rows_$tag.txt] $condition_rows
+        set out [spice::python characterisation scaled-tables --rows [file join $dir clock_rows_$tag.txt] \
+            --deskew [file join $dir deskew_table.txt] --dcd [file join $dir dcd_table.txt] \
+            --deskew-out [file join $dir deskew_table_$tag.txt] --dcd-out [file join $dir dcd_table_$tag.txt]]
+        puts "deskew_scale_$tag = [spice::figure $out deskew_scale]"
+        puts "dcd_scale_$tag = [spice::figure $out dcd_scale]"
     }
-    set supply_skews [list $skew(vdd_low) $skew(nominal) $skew(vdd_high)]
-    set temp_skews {}
-    foreach value $temp_points {
-        lappend temp_skews [expr {$value == $nominal_temp ? $skew(nominal) : $skew(temp_[string map {- m} $value])}]
+
+    # aperture of each slicer, model bench only
+    if {$cases} {
+        set out [aperture_run $codes $ck_ps [list $sampling(a) $sampling(b)] \
+            [list [expr {1e-3 * $threshold(found,a)}] [expr {1e-3 * $threshold(found,b)}]]]
+        foreach slicer {a b} {
+            set aperture($slicer) [spice::figure $out aperture_${slicer}_ps]
+            puts "aperture_${slicer}_ps = $aperture($slicer)"
+            puts "aperture_centre_${slicer}_ps = [spice::figure $out centre_${slicer}_ps]"
+        }
+        puts "aperture_pulse_width_ps = [spice::figure $out pulse_width_ps]"
     }
 
     # fields
@@ -1176,7 +1440,6 @@ proc characterise {} {
     field residual_offset_mv.b $threshold(found,b)
     field trim_lsb_mv $lsb
     field sensitivity_mv $sensitivity
-    field aperture_ps $aperture
     field sampling_ps.a $sampling(a)
     field sampling_ps.b $sampling(b)
     field eye_phase_ps $eye_phase
@@ -1188,10 +1451,32 @@ proc characterise {} {
     field spine_delay_ps @ [file join $dir spine_delay.txt]
     field spine_high_loss_ps @ [file join $dir spine_loss.txt]
     field clk_rx_high_ps $clk_rx_high
-    field skew_vs_supply.vdd_v = {*}$vdd_points
-    field skew_vs_supply.skew_ps = {*}$supply_skews
-    field skew_vs_temp.temp_c = {*}$temp_points
-    field skew_vs_temp.skew_ps = {*}$temp_skews
+    field clock_root_ps $root_delay
+    field data_path_ps $data_path
+    if {$cases} {
+        field aperture_ps.a $aperture(a)
+        field aperture_ps.b $aperture(b)
+        field condition_method "\"Each condition runs the nominal decks' circuits at its own supply and temperature from its own operating point. The data step comes from a deck without the clock lane. The deskew table is the nominal one with its steps scaled to the delays measured at codes 0 and 255, and the dcd table the nominal one scaled to the spacings measured at dcd 0 and 15 on code 0. The eye moves against the deskew input by the change of the data path less that of the clock path from the pads to the deskew input.\""
+    }
+    foreach {tag condition_vdd condition_temp} $margin {
+        field condition.$tag.vdd_v $condition_vdd
+        field condition.$tag.temp_c $condition_temp
+        field condition.$tag.data_step_v @ [file join $dir data_step_$tag.txt]
+        field condition.$tag.data_static_v $static($tag)
+        field condition.$tag.amp_dc.in_v @ [file join $dir amp_${tag}_dc_in.txt]
+        field condition.$tag.amp_dc.out_v @ [file join $dir amp_${tag}_dc_out.txt]
+        foreach part {freq_hz gain_re gain_im} {
+            field condition.$tag.amp_ac.$part @ [file join $dir amp_${tag}_ac_$part.txt]
+        }
+        field condition.$tag.sampling_ps.a $condition_sampling($tag,a)
+        field condition.$tag.sampling_ps.b $condition_sampling($tag,b)
+        field condition.$tag.clock_root_ps $condition_root($tag)
+        field condition.$tag.data_path_ps $condition_data($tag)
+        field condition.$tag.deskew_delay_ps @ [file join $dir deskew_table_$tag.txt]
+        field condition.$tag.dcd_spacing_ps @ [file join $dir dcd_table_$tag.txt]
+        field condition.$tag.spine_delay_ps @ [file join $dir spine_delay_$tag.txt]
+        field condition.$tag.spine_high_loss_ps @ [file join $dir spine_loss_$tag.txt]
+    }
 
     set fields_path [file join $dir characterisation.fields]
     spice::write_file $fields_path $fields
@@ -1207,12 +1492,13 @@ proc characterise {} {
 
 # Runs the model on the characterisation, echoes its figures and returns them
 # PREFIX goes before every printed name, so a bench that prints figures of
-# its own under the same names (the lane's eye) keeps them apart.
-proc run_model {{prefix ""}} {
+# its own under the same names (the lane's eye) keeps them apart. COMMAND run
+# gives every margin case, and codes only the nominal training of bit 0.
+proc run_model {{prefix ""} {command run}} {
     global dir env
     set python [file join $spice::root .venv bin python]
     set env(PYTHONPATH) $spice::root
-    if {[catch {exec $python -m model run --characterisation [file join $dir characterisation.json] \
+    if {[catch {exec $python -m model $command --characterisation [file join $dir characterisation.json] \
             --dir [file join $dir model] 2>@1} out]} {
         spice::fail "model: $out"
     }

@@ -52,9 +52,10 @@ proc lane_deck {tag bits codes stop_ps probes} {
 # Flow
 # ------------------------------------------------------------------------------
 
-# block decks and the model, as the model bench runs them
-set result [characterise]
-set figures [run_model model_]
+# nominal block decks and the model's codes; the supply and temperature
+# cases belong to the model bench
+set result [characterise 0]
+set figures [run_model model_ codes]
 set codes [dict get $result codes]
 foreach {key name} {code deskew_code dcd dcd_code trim_a trim_a_code trim_b trim_b_code} {
     dict set codes $key [spice::figure $figures $name]

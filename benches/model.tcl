@@ -10,4 +10,5 @@ source [file join [file dirname [info script]] characterise.tcl]
 
 bench_setup model
 characterise
-run_model
+set figures [run_model]
+puts "bench_cpu_s = [format %.1f [expr {$cpu_total + [spice::figure $figures model_cpu_s]}]]"

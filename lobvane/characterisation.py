@@ -298,6 +298,106 @@ def clock_tables(rows, middle_dcd=8):
     return delays, spacings
 
 
+def scaled_tables(rows, deskew, dcd):
+    """Deskew and dcd tables at another condition from a few measured points.
+
+    rows hold code, dcd, delay and spacing at codes 0 and 255 and at dcd 0 and
+    15 on code 0. Every step of the nominal deskew table is scaled by the
+    ratio of the measured span from code 0 to 255 to the nominal span, and
+    every dcd step by the same ratio over dcd 0 to 15. Returns both tables
+    and the two scales."""
+    rows = np.asarray(rows, dtype=float)
+    deskew = np.asarray(deskew, dtype=float)
+    dcd = np.asarray(dcd, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 4:
+        raise CharacterisationError("rows need code, dcd, delay and spacing")
+    last_code, last_dcd = deskew.size - 1, dcd.size - 1
+
+    def point(code, dcd_code, column):
+        match = rows[(rows[:, 0] == code) & (rows[:, 1] == dcd_code)]
+        if match.shape[0] != 1:
+            raise CharacterisationError(f"code {code} at dcd {dcd_code} is measured {match.shape[0]} times, "
+                                        "expected once")
+        return float(match[0, column])
+
+    starts = rows[rows[:, 0] == 0]
+    if starts.shape[0] < 1:
+        raise CharacterisationError("code 0 is not measured")
+    start = float(np.mean(starts[:, 2]))
+    end = float(rows[rows[:, 0] == last_code][:, 2].mean()) if np.any(rows[:, 0] == last_code) else None
+    if end is None:
+        raise CharacterisationError(f"code {last_code} is not measured")
+    nominal_span = deskew[-1] - deskew[0]
+    if nominal_span <= 0 or end <= start:
+        raise CharacterisationError("the deskew span does not rise from code 0 to the last code")
+    deskew_scale = (end - start) / nominal_span
+    low, high = point(0, 0, 3), point(0, last_dcd, 3)
+    nominal_range = dcd[-1] - dcd[0]
+    if nominal_range == 0 or (high - low) * nominal_range <= 0:
+        raise CharacterisationError("the dcd range does not run the nominal way")
+    dcd_scale = (high - low) / nominal_range
+    return start + (deskew - deskew[0]) * deskew_scale, low + (dcd - dcd[0]) * dcd_scale, deskew_scale, dcd_scale
+
+
+# ------------------------------------------------------------------------------
+# Slicer aperture
+# ------------------------------------------------------------------------------
+
+def aperture(time, data, clock, output, start, threshold, ui, vdd):
+    """Aperture of a slicer from a pulse swept against its clock.
+
+    Near each rising clock edge after start the slicer input carries one
+    pulse above threshold. Its offset is the middle of the time it spends
+    above threshold, less the edge's 50 % crossing, and its decision is the
+    output one UI after the edge. The decisions must read 0, then 1, then 0
+    over the offsets. An ideal sampler would decide 1 over exactly the
+    pulse's width above threshold, so the aperture is the span of ones less
+    that width. Returns (aperture, centre of the span, pulse width), s."""
+    edges = crossings(time, clock, 0.5 * vdd, +1)
+    edges = edges[edges > start]
+    rises = crossings(time, data, threshold, +1)
+    falls = crossings(time, data, threshold, -1)
+    if rises.size == 0:
+        raise CharacterisationError("the input never rises through the threshold")
+    edges = edges[(edges > rises[0] - 0.45 * ui) & (edges < rises[-1] + 0.45 * ui)]
+    offsets, decisions, widths = [], [], []
+    for edge in edges:
+        if edge + ui > time[-1]:
+            break
+        near = rises[np.abs(rises - edge) < 0.45 * ui]
+        if near.size != 1:
+            raise CharacterisationError(f"{near.size} pulses rise through the threshold near the edge at "
+                                        f"{edge / PS:.1f} ps, expected one")
+        later = falls[falls > near[0]]
+        if later.size == 0 or later[0] - near[0] > 0.45 * ui:
+            raise CharacterisationError(f"the pulse near the edge at {edge / PS:.1f} ps does not fall back")
+        level = float(np.interp(edge + ui, time, output))
+        if 0.2 * vdd < level < 0.8 * vdd:
+            raise CharacterisationError(f"decision after {edge / PS:.0f} ps not resolved ({level:.3f} V)")
+        offsets.append(0.5 * (near[0] + later[0]) - edge)
+        widths.append(later[0] - near[0])
+        decisions.append(int(level > 0.5 * vdd))
+    if len(decisions) < 8:
+        raise CharacterisationError(f"only {len(decisions)} pulses near clock edges after {start / PS:.0f} ps")
+    order = np.argsort(offsets)
+    offsets = np.asarray(offsets)[order]
+    decisions = np.asarray(decisions)[order]
+    ones = np.flatnonzero(decisions)
+    pattern = "".join(map(str, decisions))
+    if ones.size == 0 or ones[0] == 0 or ones[-1] == decisions.size - 1 or ones.size != ones[-1] - ones[0] + 1:
+        raise CharacterisationError(f"decisions over the offsets are not 0, then 1, then 0: {pattern}")
+    left = 0.5 * (offsets[ones[0] - 1] + offsets[ones[0]])
+    right = 0.5 * (offsets[ones[-1]] + offsets[ones[-1] + 1])
+    width = float(np.mean(widths))
+    if np.ptp(widths) > 0.1 * width:
+        raise CharacterisationError(f"the pulse widths spread over {np.ptp(widths) / PS:.1f} ps")
+    span = right - left
+    if span <= width:
+        raise CharacterisationError(f"the span of ones ({span / PS:.1f} ps) is not wider than the pulse "
+                                    f"({width / PS:.1f} ps)")
+    return span - width, 0.5 * (left + right), width
+
+
 # ------------------------------------------------------------------------------
 # Fields file to JSON
 # ------------------------------------------------------------------------------
@@ -469,6 +569,31 @@ def command_clock_tables(args):
     print(f"dcd_codes = {len(spacings)}")
 
 
+def command_scaled_tables(args):
+    try:
+        rows = np.loadtxt(args.rows, ndmin=2)
+    except (ValueError, OSError):
+        raise CharacterisationError(f"{args.rows}: not a table of numbers") from None
+    deskew, dcd, deskew_scale, dcd_scale = scaled_tables(rows, read_list(args.deskew), read_list(args.dcd))
+    write_list(args.deskew_out, deskew)
+    write_list(args.dcd_out, dcd)
+    print(f"deskew_scale = {deskew_scale:.4f}")
+    print(f"dcd_scale = {dcd_scale:.4f}")
+
+
+def command_aperture(args):
+    waves = read_wrdata(args.waves, args.stop_ps * PS)
+    data = waves["v(slp)"] - waves["v(sln)"]
+    ui = args.ui_ps * PS
+    for slicer, clock, level in (("a", "v(ck)", args.threshold_a_mv), ("b", "v(ckb)", args.threshold_b_mv)):
+        size, centre, width = aperture(waves.time, data, waves[clock], waves[f"v(q{slicer})"],
+                                       args.from_ps * PS, level * 1e-3, ui, args.vdd)
+        print(f"aperture_{slicer}_ps = {size / PS:.2f}")
+        print(f"centre_{slicer}_ps = {centre / PS:.2f}")
+        print(f"pulse_width_{slicer}_ps = {width / PS:.2f}")
+    print(f"pulse_width_ps = {width / PS:.2f}")
+
+
 def command_assemble(args):
     fields = Path(args.fields)
     if not fields.is_file():
@@ -539,6 +664,21 @@ def main(argv=None):
     table.add_argument("--deskew-out", required=True)
     table.add_argument("--dcd-out", required=True)
     table.set_defaults(run=command_clock_tables)
+
+    scaled = commands.add_parser("scaled-tables", help="deskew and dcd tables at another condition")
+    scaled.add_argument("--rows", required=True, help="rows of code, dcd, delay and spacing")
+    scaled.add_argument("--deskew", required=True, help="nominal deskew table")
+    scaled.add_argument("--dcd", required=True, help="nominal dcd table")
+    scaled.add_argument("--deskew-out", required=True)
+    scaled.add_argument("--dcd-out", required=True)
+    scaled.set_defaults(run=command_scaled_tables)
+
+    opening = waves_command("aperture", command_aperture, "aperture of both slicers from a swept pulse")
+    opening.add_argument("--from-ps", type=float, required=True)
+    opening.add_argument("--ui-ps", type=float, default=125.0)
+    opening.add_argument("--vdd", type=float, required=True)
+    opening.add_argument("--threshold-a-mv", type=float, required=True)
+    opening.add_argument("--threshold-b-mv", type=float, required=True)
 
     fields = commands.add_parser("assemble", help="characterisation JSON from a fields file")
     fields.add_argument("--fields", required=True)

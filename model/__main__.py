@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ from model.characterisation import CharacterisationError, load
 # ------------------------------------------------------------------------------
 
 def command_run(args):
+    started = time.process_time()
     c = load(args.characterisation)
     result = training.evaluate(c)
     directory = Path(args.dir)
@@ -39,14 +41,18 @@ def command_run(args):
     deskew_range = c.deskew_delay_ps[-1] - c.deskew_delay_ps[0]
 
     plots.plot_margin(directory / "margin.png", state, code, dcd, result.drift_ps_per_c, result.clock_shift_ps, ui)
-    nominal_supply = {index: trace for (index, vdd), trace in result.ramps.items() if vdd == c.skew_supply_vdd_v[1]}
-    plots.plot_training(directory / "training.png", training.RAMP_TEMPS_C, nominal_supply)
+    plots.plot_training(directory / "training.png", training.RAMP_TEMPS_C[:-1], result.ramps)
     tables.write_tables(directory / "tables", c, result)
 
     # every margin here is an estimate with the assumed noise, jitter and Q
     figures = [
         ("margin_left_ui",        result.left / ui,                      "{:.4f}"),
         ("margin_right_ui",       result.right / ui,                     "{:.4f}"),
+    ]
+    for name, (left, right) in result.cases.items():
+        figures.append((f"margin_left_ui_{name}", left / ui, "{:.4f}"))
+        figures.append((f"margin_right_ui_{name}", right / ui, "{:.4f}"))
+    figures += [
         ("margin_supply_step_ui", step / ui,                             "{:.4f}"),
         ("deskew_step_ps",        deskew_step,                           "{:.3f}"),
         ("deskew_range_ps",       deskew_range,                          "{:.2f}"),
@@ -63,14 +69,32 @@ def command_run(args):
         ("band_mv",               band,                                  "{:.2f}"),
         ("timing_budget_ps",      losses.total_b,                        "{:.2f}"),
         ("random_jitter_ps",      losses.b["random_jitter_ps"],          "{:.2f}"),
+        ("aperture_half_a_ps",    losses.a["aperture_half_ps"],          "{:.2f}"),
+        ("aperture_half_b_ps",    losses.b["aperture_half_ps"],          "{:.2f}"),
         ("temp_drift_ps",         losses.b["temp_drift_ps"],             "{:.3f}"),
-        ("supply_eye_from_table", int(result.eye_from_table),            "{:d}"),
         ("q_estimate",            budget.Q_ESTIMATE,                     "{:.2f}"),
+        ("model_cpu_s",           time.process_time() - started,         "{:.1f}"),
     ]
     for name, value, form in figures:
         print(f"{name} = {form.format(value)}")
-    if not result.eye_from_table:
-        print("the eye at -5 % and +5 % supply is the nominal one (no eye_vs_supply in the file)", file=sys.stderr)
+    return 0
+
+
+# ------------------------------------------------------------------------------
+# codes
+# ------------------------------------------------------------------------------
+
+def command_codes(args):
+    c = load(args.characterisation, cases=False)
+    bit = training.population(c)[0]
+    code, dcd, state = training.train_nominal(c, bit)
+    height = min(state.eye.height_v(float(state.offset_a(code))), state.eye.height_v(float(state.offset_b(code, dcd))))
+    print(f"deskew_code = {code:d}")
+    print(f"dcd_code = {dcd:d}")
+    print(f"trim_a_code = {c.trim_code_a:d}")
+    print(f"trim_b_code = {c.trim_code_b:d}")
+    print(f"eye_height_mv = {1e3 * height:.2f}")
+    print(f"eye_width_ps = {state.eye.width_ps(0.0):.2f}")
     return 0
 
 
@@ -79,7 +103,7 @@ def command_run(args):
 # ------------------------------------------------------------------------------
 
 def command_compare(args):
-    c = load(args.characterisation)
+    c = load(args.characterisation, cases=False)
     victim = compare.read_bits(args.victim)
     neighbours = {"left": compare.read_bits(args.left), "right": compare.read_bits(args.right)}
     if args.sampling_offset_ps is not None:
@@ -113,6 +137,9 @@ def main(argv=None):
     run.add_argument("--characterisation", required=True)
     run.add_argument("--dir", required=True)
 
+    codes = commands.add_parser("codes", help="bit 0's codes at the nominal condition alone")
+    codes.add_argument("--characterisation", required=True)
+
     check = commands.add_parser("compare", help="eye of the lane's own sequences")
     check.add_argument("--characterisation", required=True)
     check.add_argument("--victim", required=True, help="bits file, one 0 or 1 a line")
@@ -128,7 +155,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        return command_run(args) if args.command == "run" else command_compare(args)
+        run = {"run": command_run, "codes": command_codes, "compare": command_compare}[args.command]
+        return run(args)
     except (CharacterisationError, training.TrainingError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -30,21 +30,20 @@ def band_mv(residual_offset_mv, sensitivity_mv):
 # Timing items per side
 # ------------------------------------------------------------------------------
 
-def timing_items(aperture_ps, deskew_step_ps, dcd_step_ps, drift_ps_per_c, clock_shift_ps):
+def timing_items(aperture_a_ps, aperture_b_ps, deskew_step_ps, dcd_step_ps, drift_ps_per_c, clock_shift_ps):
     """Estimated timing losses per side, ps, for slicer A and slicer B.
 
-    Slicer A's clock does not pass the dcd trim, so only slicer B carries the
-    dcd step.
+    Each slicer loses half its own measured aperture. Slicer A's clock does
+    not pass the dcd trim, so only slicer B carries the dcd step.
     """
     common = {
         "random_jitter_ps":    Q_ESTIMATE * JITTER_RMS_PS,
-        "aperture_half_ps":    0.5 * aperture_ps,
         "deskew_half_step_ps": 0.5 * deskew_step_ps,
         "temp_drift_ps":       abs(drift_ps_per_c) * RAMP_C_PER_MS * RETRAIN_MS,
         "clock_xtalk_ps":      abs(clock_shift_ps),
     }
-    slicer_a = dict(common, dcd_half_step_ps=0.0)
-    slicer_b = dict(common, dcd_half_step_ps=0.5 * dcd_step_ps)
+    slicer_a = dict(common, aperture_half_ps=0.5 * aperture_a_ps, dcd_half_step_ps=0.0)
+    slicer_b = dict(common, aperture_half_ps=0.5 * aperture_b_ps, dcd_half_step_ps=0.5 * dcd_step_ps)
     return SimpleNamespace(a=slicer_a, b=slicer_b, total_a=sum(slicer_a.values()), total_b=sum(slicer_b.values()))
 
 

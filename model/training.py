@@ -18,62 +18,111 @@ class TrainingError(ValueError):
 # ------------------------------------------------------------------------------
 # Bits 1 to 15
 # ------------------------------------------------------------------------------
-# Bit 0 is the transistor lane. The others draw their offsets, trace skews and
-# the deskew line's own duty error from a fixed seed, so every run of a
-# characterisation gives the same margins.
+# Bit 0 is the transistor lane. The others draw their trace skews, the
+# deskew line's own duty error and the signs of their residual offsets from a
+# fixed seed, so every run of a characterisation gives the same margins. Their
+# residual offsets sit at the bound of the specification's slicer offset row,
+# so the margins hold for a die whose slicers all just meet it.
 
 SEED               = 20160
 BITS               = 16
 TRACE_SKEW_PS      = 10.0    # uniform +-
 LOCAL_DUTY_PS      = 2.0     # uniform +-, on top of the spine's high-time loss
+RESIDUAL_BOUND_MV  = 12.0
 TRIM_CODES         = np.arange(-63, 64)
 RAMP_TEMPS_C       = np.arange(-40.0, 126.0, budget.RAMP_C_PER_MS * budget.RETRAIN_MS)
 
 
 def population(c, seed=SEED):
     rng = np.random.default_rng(seed)
-    spread = max(abs(c.residual_offset_mv["a"]), abs(c.residual_offset_mv["b"]), 0.5 * c.trim_lsb_mv)
     bits = []
     for index in range(BITS):
         if index == 0:
             skew, offsets, duty = 0.0, dict(c.residual_offset_mv), 0.0
         else:
             skew = rng.uniform(-TRACE_SKEW_PS, TRACE_SKEW_PS)
-            offsets = {"a": rng.uniform(-spread, spread), "b": rng.uniform(-spread, spread)}
+            offsets = {side: RESIDUAL_BOUND_MV * rng.choice([-1.0, 1.0]) for side in "ab"}
             duty = rng.uniform(-LOCAL_DUTY_PS, LOCAL_DUTY_PS)
-        # eye centre after this bit's own deskew input edge
-        centre = c.eye_phase_ps - (c.spine_delay_ps[index] - c.spine_delay_ps[0]) + skew
-        # ck to ckb spacing of this bit: less high time lost is a later ckb
-        spacing = c.dcd_spacing_ps + (c.spine_high_loss_ps[0] - c.spine_high_loss_ps[index]) - duty
-        bits.append(SimpleNamespace(index=index, skew_ps=skew, offset_mv=offsets, duty_ps=duty,
-                                    centre_ps=centre, spacing_ps=spacing))
+        bits.append(SimpleNamespace(index=index, skew_ps=skew, offset_mv=offsets, duty_ps=duty))
     return bits
 
 
 # ------------------------------------------------------------------------------
-# Eye at a supply
+# Conditions
 # ------------------------------------------------------------------------------
 
-def supply_scales(c, vdd_v):
-    """Pulse and amplifier-output scale at vdd_v, and whether a table gave them."""
-    table = c.eye_vs_supply
-    if table is None:
-        return 1.0, 1.0, False
-    swing = np.interp(vdd_v, table.vdd_v, table.data_static_v) / np.interp(c.vdd_v, table.vdd_v, table.data_static_v)
-    limit = np.interp(vdd_v, table.vdd_v, table.amp_limit_v) / np.interp(c.vdd_v, table.vdd_v, table.amp_limit_v)
-    return swing, limit, True
+def amplifier(c, condition):
+    return Amplifier(condition.amp_freq_hz, condition.amp_gain, condition.amp_in_v, condition.amp_out_v, c.dt_ps)
 
 
-def responses(c, vdd_v=None):
-    """Eye, linear-stage crosstalk and amplifier at one static supply."""
-    swing, limit, _ = supply_scales(c, c.vdd_v if vdd_v is None else vdd_v)
-    amplifier = Amplifier.from_characterisation(c, out_scale=limit)
+def responses(c, condition=None):
+    """Eye, linear-stage crosstalk and amplifier at one condition.
+
+    The channel and the pads are passive and do not move with supply or
+    temperature, so the crosstalk steps are the nominal ones at every
+    condition; the amplifier after them is the condition's own.
+    """
+    condition = c.conditions[0] if condition is None else condition
+    stage = amplifier(c, condition)
     spu = c.samples_per_ui
-    victim = amplifier.linear(swing * pulse(c.data_step_v, spu))
-    crosstalk = sum(pda.crosstalk_peak(amplifier.linear(swing * pulse(c.fext_step_v[side], spu)), spu)
+    victim = stage.linear(pulse(condition.data_step_v, spu))
+    crosstalk = sum(pda.crosstalk_peak(stage.linear(pulse(c.fext_step_v[side], spu)), spu)
                     for side in ("left", "right"))
-    eye = pda.contours(victim, crosstalk, amplifier, spu, c.dt_ps)
-    return SimpleNamespace(eye=eye, amplifier=amplifier, victim=victim, crosstalk_v=crosstalk)
+    eye = pda.contours(victim, crosstalk, stage, spu, c.dt_ps)
+    return SimpleNamespace(eye=eye, amplifier=stage, victim=victim, crosstalk_v=crosstalk)
+
+
+def eye_phase(c, condition):
+    """Eye centre after the deskew input's rising edge at a condition.
+
+    The eye moves against the deskew input by the change of the data path
+    (pads to slicer input) less the change of the clock path (pads to the
+    deskew input), both against the nominal run. The transmitters of the data
+    and clock lanes are alike, so their own drift cancels.
+    """
+    return (c.eye_phase_ps + (condition.data_path_ps - c.data_path_ps)
+            - (condition.clock_root_ps - c.conditions[0].clock_root_ps))
+
+
+def blend(first, second, share):
+    """Condition between two simulated ones, share of the way to the second."""
+    def mix(a, b):
+        return (1.0 - share) * a + share * b
+
+    result = SimpleNamespace(tag=f"{first.tag}-{second.tag}", vdd_v=mix(first.vdd_v, second.vdd_v),
+                             temp_c=mix(first.temp_c, second.temp_c))
+    size = min(first.data_step_v.size, second.data_step_v.size)
+    result.data_step_v = mix(first.data_step_v[:size], second.data_step_v[:size])
+    result.data_static_v = mix(first.data_static_v, second.data_static_v)
+    result.amp_in_v = first.amp_in_v
+    result.amp_out_v = mix(first.amp_out_v, np.interp(first.amp_in_v, second.amp_in_v, second.amp_out_v))
+    result.amp_freq_hz = first.amp_freq_hz
+    other = (np.interp(first.amp_freq_hz, second.amp_freq_hz, second.amp_gain.real)
+             + 1j * np.interp(first.amp_freq_hz, second.amp_freq_hz, second.amp_gain.imag))
+    result.amp_gain = mix(first.amp_gain, other)
+    result.sampling_ps = {side: mix(first.sampling_ps[side], second.sampling_ps[side]) for side in "ab"}
+    for name in ("clock_root_ps", "data_path_ps", "deskew_delay_ps", "dcd_spacing_ps", "spine_delay_ps",
+                 "spine_high_loss_ps"):
+        setattr(result, name, mix(getattr(first, name), getattr(second, name)))
+    return result
+
+
+def at_temperature(ends, temp_c):
+    """Condition at temp_c, linear between the simulated temperatures."""
+    temps = [each.temp_c for each in ends]
+    if temp_c <= temps[0]:
+        return ends[0]
+    if temp_c >= temps[-1]:
+        return ends[-1]
+    upper = int(np.searchsorted(temps, temp_c, side="right"))
+    first, second = ends[upper - 1], ends[upper]
+    return blend(first, second, (temp_c - first.temp_c) / (second.temp_c - first.temp_c))
+
+
+def ramp_conditions(c):
+    """Simulated conditions at the corner's supply, by temperature."""
+    ends = [each for each in c.conditions if abs(each.vdd_v - c.vdd_v) < 1e-6]
+    return sorted(ends, key=lambda each: each.temp_c)
 
 
 def clock_shift_ps(c):
@@ -141,46 +190,49 @@ def local_step(table, code):
 
 
 # ------------------------------------------------------------------------------
-# One bit at one state
+# One bit at one condition
 # ------------------------------------------------------------------------------
 
 class Slice:
-    """Training and margins of one bit at one eye and clock drift.
+    """Training and margins of one bit at one condition.
 
-    The ck to ckb spacing is taken from the dcd sweep at its one measured
-    deskew code and is used unchanged at every other code.
+    The condition gives the eye, the deskew and dcd tables, the sampling
+    instants and the spine. The ck to ckb spacing is taken from the dcd table
+    at its one deskew code and is used unchanged at every other code.
     """
 
-    def __init__(self, c, bit, eye, shift_ps=0.0):
+    def __init__(self, c, bit, condition=None, eye=None):
         self.c = c
         self.bit = bit
-        self.eye = eye
+        self.condition = c.conditions[0] if condition is None else condition
+        self.eye = responses(c, self.condition).eye if eye is None else eye
         self.ui = c.ui_ps
+        self.deskew = self.condition.deskew_delay_ps
+        spine = self.condition.spine_delay_ps
+        loss = self.condition.spine_high_loss_ps
+        self.centre_ps = eye_phase(c, self.condition) - (spine[bit.index] - spine[0]) + bit.skew_ps
+        self.spacing_ps = self.condition.dcd_spacing_ps + (loss[0] - loss[bit.index]) - bit.duty_ps
         self.band_mv = {side: budget.band_mv(bit.offset_mv[side], c.sensitivity_mv) for side in "ab"}
-        self.window = {side: eye.window(self.band_mv[side] * 1e-3) for side in "ab"}
-        self.move(shift_ps)
-
-    def move(self, shift_ps):
-        """Clock path later than the data by shift_ps moves the eye earlier."""
-        self.centre_ps = self.bit.centre_ps - shift_ps
+        self.window = {side: self.eye.window(self.band_mv[side] * 1e-3) for side in "ab"}
 
     def offset_a(self, codes):
-        return fold(self.c.deskew_delay_ps[codes] + self.c.sampling_ps["a"] - self.centre_ps, self.ui)
+        return fold(self.deskew[codes] + self.condition.sampling_ps["a"] - self.centre_ps, self.ui)
 
     def offset_b(self, code, dcd=None):
-        spacing = self.bit.spacing_ps if dcd is None else self.bit.spacing_ps[dcd]
-        return fold(self.c.deskew_delay_ps[code] + spacing + self.c.sampling_ps["b"] - self.centre_ps, self.ui)
+        spacing = self.spacing_ps if dcd is None else self.spacing_ps[dcd]
+        return fold(self.deskew[code] + spacing + self.condition.sampling_ps["b"] - self.centre_ps, self.ui)
 
     def train(self, present=None):
-        codes = np.arange(self.c.deskew_delay_ps.size)
+        codes = np.arange(self.deskew.size)
         passes = passing(self.offset_a(codes), self.window["a"])
-        code, _ = centre_code(passes, self.c.deskew_delay_ps, present)
+        code, _ = centre_code(passes, self.deskew, present)
         return code, dcd_code(self.offset_b(code), self.window["b"])
 
     def margins(self, code, dcd, drift_ps_per_c, clock_shift):
         """Estimated (left, right) margins of both slicers, ps."""
-        losses = budget.timing_items(self.c.aperture_ps, local_step(self.c.deskew_delay_ps, code),
-                                     local_step(self.bit.spacing_ps, dcd), drift_ps_per_c, clock_shift)
+        aperture = self.c.aperture_ps or {"a": 0.0, "b": 0.0}
+        losses = budget.timing_items(aperture["a"], aperture["b"], local_step(self.deskew, code),
+                                     local_step(self.spacing_ps, dcd), drift_ps_per_c, clock_shift)
         left_a, right_a = budget.margins_ps(float(self.offset_a(code)), self.window["a"], losses.total_a)
         left_b, right_b = budget.margins_ps(float(self.offset_b(code, dcd)), self.window["b"], losses.total_b)
         return min(left_a, left_b), min(right_a, right_b), losses
@@ -190,38 +242,46 @@ class Slice:
 # Cases
 # ------------------------------------------------------------------------------
 
-def skew_at(c, temp_c=None, vdd_v=None):
-    """Clock-minus-data skew against the corner's own temperature and supply."""
-    shift = 0.0
-    if temp_c is not None:
-        shift += np.interp(temp_c, c.skew_temp_c, c.skew_temp_ps) - np.interp(c.temp_c, c.skew_temp_c, c.skew_temp_ps)
-    if vdd_v is not None:
-        shift += np.interp(vdd_v, c.skew_supply_vdd_v, c.skew_supply_ps) - np.interp(c.vdd_v, c.skew_supply_vdd_v,
-                                                                                       c.skew_supply_ps)
-    return float(shift)
-
-
-def drift_slope(c):
-    return float(np.max(np.abs(np.diff(c.skew_temp_ps) / np.diff(c.skew_temp_c))))
-
-
-def ramp(c, bit, eye, vdd_v, drift, clock_shift):
-    """Temperature ramp with a retrain at every step; codes, moves and the
-    worst margins. A move of the code by about one UI slips the bit's
-    deserialiser by one bit."""
-    state = Slice(c, bit, eye, skew_at(c, RAMP_TEMPS_C[0], vdd_v))
+def ramp(c, bit, states, clock_shift):
+    """Temperature ramp with a retrain at every step, each judged one step
+    later at the next temperature. states maps each ramp temperature to a
+    function that gives the bit's Slice there. Returns the codes, the one-UI
+    moves, the worst margins and the largest move of either slicer's sampling
+    point over one step at a fixed code. A move of the code by about one UI
+    slips the bit's deserialiser by one bit."""
+    temps = RAMP_TEMPS_C
+    state = states(temps[0])
     code, dcd = state.train()
-    trace, moves, left, right = [], 0, np.inf, np.inf
-    for temp in RAMP_TEMPS_C:
-        state.move(skew_at(c, temp, vdd_v))
+    trace, moves, left, right, drift = [], 0, np.inf, np.inf, 0.0
+    for temp, later in zip(temps[:-1], temps[1:]):
+        state = states(temp)
         new_code, dcd = state.train(present=code)
-        if abs(c.deskew_delay_ps[new_code] - c.deskew_delay_ps[code]) > 0.5 * c.ui_ps:
+        if abs(state.deskew[new_code] - state.deskew[code]) > 0.5 * c.ui_ps:
             moves += 1
         code = new_code
-        margin_left, margin_right, _ = state.margins(code, dcd, drift, clock_shift)
+        judged = states(later)
+        margin_left, margin_right, _ = judged.margins(code, dcd, 0.0, clock_shift)
         left, right = min(left, margin_left), min(right, margin_right)
+        moved = max(abs(float(fold(judged.offset_a(code) - state.offset_a(code), c.ui_ps))),
+                    abs(float(fold(judged.offset_b(code, dcd) - state.offset_b(code, dcd), c.ui_ps))))
+        drift = max(drift, moved / (later - temp))
         trace.append(code)
-    return SimpleNamespace(codes=np.array(trace), moves=moves, left=left, right=right)
+    return SimpleNamespace(codes=np.array(trace), moves=moves, left=left, right=right, drift_ps_per_c=drift)
+
+
+def ramp_states(c, bit, cache=None):
+    """Function of temperature that gives the bit's Slice on the ramp. The
+    conditions and eyes go in cache, which bits may share."""
+    cache = {} if cache is None else cache
+    ends = ramp_conditions(c)
+
+    def state(temp):
+        if temp not in cache:
+            condition = at_temperature(ends, temp)
+            cache[temp] = (condition, responses(c, condition).eye)
+        condition, eye = cache[temp]
+        return Slice(c, bit, condition, eye)
+    return state
 
 
 def error_probability(state, offsets_ps, offset_mv):
@@ -248,67 +308,96 @@ def ones_share(c, offset_mv, found_code):
     return 0.5 * erfc(threshold / (budget.NOISE_RMS_MV * np.sqrt(2.0)))
 
 
+def case_name(condition, kind):
+    if kind == "supply":
+        return "vdd" + f"{condition.vdd_v:.3f}".replace(".", "p")
+    return "temp_" + f"{condition.temp_c:g}".replace("-", "m")
+
+
+def train_nominal(c, bit, eye=None):
+    state = Slice(c, bit, eye=eye)
+    code, dcd = state.train()
+    return code, dcd, state
+
+
 def evaluate(c, bits=None):
     """Every case of the link; returns the figures and the traces to plot.
 
-    A bit whose training finds no window is counted in failures and given a
-    margin of minus half a UI, so the figures still print.
+    The cases are each static supply point at the corner's temperature and
+    each end of the temperature range at the corner's supply, every one
+    trained and judged on its own simulated condition, and the temperature
+    ramp at the corner's supply, trained at each temperature and judged 1 C
+    later. The supply step (stretch) trains at one supply point and judges at
+    the next one up or down. A bit whose training finds no window is counted
+    in failures and given a margin of minus half a UI, so the figures still
+    print.
     """
     bits = population(c) if bits is None else bits
-    drift = drift_slope(c)
     shift = clock_shift_ps(c)
-    supplies = c.skew_supply_vdd_v
-    eyes = {float(vdd): responses(c, vdd).eye for vdd in supplies}
-    nominal = responses(c)
     failed = -0.5 * c.ui_ps
+    eyes = {id(each): responses(c, each).eye for each in c.conditions}
+    ramp_eyes = {}
 
-    result = SimpleNamespace(bits=bits, eye=nominal.eye, clock_shift_ps=shift, drift_ps_per_c=drift,
-                             left=np.inf, right=np.inf, step_left=np.inf, step_right=np.inf,
-                             moves=0, failures=0, ramps={}, codes={},
-                             eye_from_table=supply_scales(c, supplies[0])[2])
+    statics = [(case_name(each, "supply"), each) for each in c.supply_conditions]
+    statics += [(case_name(each, "temp"), each) for each in c.temp_conditions]
+    cases = {name: [np.inf, np.inf] for name, _ in statics}
+    cases["ramp"] = [np.inf, np.inf]
+    result = SimpleNamespace(bits=bits, eye=eyes[id(c.conditions[0])], clock_shift_ps=shift, drift_ps_per_c=0.0,
+                             step_left=np.inf, step_right=np.inf, moves=0, failures=0, ramps={}, codes={},
+                             cases=cases)
 
-    def take(left, right, step=False):
-        if step:
-            result.step_left, result.step_right = min(result.step_left, left), min(result.step_right, right)
-        else:
-            result.left, result.right = min(result.left, left), min(result.right, right)
+    def take(name, left, right):
+        cases[name][0] = min(cases[name][0], left)
+        cases[name][1] = min(cases[name][1], right)
+
+    def take_step(left, right):
+        result.step_left, result.step_right = min(result.step_left, left), min(result.step_right, right)
 
     for bit in bits:
-        # trained at the corner temperature and supply
-        state = Slice(c, bit, nominal.eye)
+        # nominal training, whose codes the lane and the tables use
         try:
-            code, dcd = state.train()
+            result.codes[bit.index] = train_nominal(c, bit, eyes[id(c.conditions[0])])
         except TrainingError:
             result.failures += 1
-            take(failed, failed)
-            take(failed, failed, step=True)
-            continue
-        result.codes[bit.index] = (code, dcd, state)
-        take(*state.margins(code, dcd, drift, shift)[:2])
 
-        # static supplies, each with a ramp under retraining
-        for vdd in supplies:
-            try:
-                trace = ramp(c, bit, eyes[float(vdd)], vdd, drift, shift)
-            except TrainingError:
-                result.failures += 1
-                take(failed, failed)
-                continue
-            result.ramps[(bit.index, float(vdd))] = trace
+        # temperature ramp at the corner's supply
+        try:
+            trace = ramp(c, bit, ramp_states(c, bit, ramp_eyes), shift)
+            result.ramps[bit.index] = trace
             result.moves += trace.moves
-            take(trace.left, trace.right)
+            take("ramp", trace.left, trace.right)
+            drift = trace.drift_ps_per_c
+        except TrainingError:
+            result.failures += 1
+            take("ramp", failed, failed)
+            drift = 0.0
+        result.drift_ps_per_c = max(result.drift_ps_per_c, drift)
 
-        # supply steps between retrains
-        for trained in supplies:
-            state = Slice(c, bit, eyes[float(trained)], skew_at(c, vdd_v=trained))
+        # static conditions, with the ramp's drift between retrains
+        trained = {}
+        for name, condition in statics:
+            state = Slice(c, bit, condition, eyes[id(condition)])
             try:
                 code, dcd = state.train()
             except TrainingError:
                 result.failures += 1
-                take(failed, failed, step=True)
+                take(name, failed, failed)
                 continue
-            for stepped in supplies:
-                if stepped != trained:
-                    after = Slice(c, bit, eyes[float(stepped)], skew_at(c, vdd_v=stepped))
-                    take(*after.margins(code, dcd, drift, shift)[:2], step=True)
+            trained[id(condition)] = (code, dcd)
+            take(name, *state.margins(code, dcd, drift, shift)[:2])
+
+        # supply steps of 5 % between retrains
+        supplies = c.supply_conditions
+        for index, condition in enumerate(supplies):
+            if id(condition) not in trained:
+                take_step(failed, failed)
+                continue
+            code, dcd = trained[id(condition)]
+            for other in (index - 1, index + 1):
+                if 0 <= other < len(supplies):
+                    after = Slice(c, bit, supplies[other], eyes[id(supplies[other])])
+                    take_step(*after.margins(code, dcd, drift, shift)[:2])
+
+    result.left = min(left for left, _ in cases.values())
+    result.right = min(right for _, right in cases.values())
     return result

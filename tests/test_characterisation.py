@@ -246,3 +246,81 @@ def test_clock_tables_move_spacings_to_code_zero():
 def test_clock_tables_fail_on_a_repeated_code():
     with pytest.raises(CharacterisationError):
         ch.clock_tables([(0, 8, 140.0, 126.0), (0, 0, 140.0, 101.0), (32, 8, 190.0, 125.0)])
+
+
+# ------------------------------------------------------------------------------
+# Tables at another condition
+# ------------------------------------------------------------------------------
+
+def test_scaled_tables_known_answer():
+    deskew = 50.0 + 2.0 * np.arange(256)
+    dcd = 110.0 + 3.0 * np.arange(16)
+    rows = [[0, 0, 55.0, 100.0], [0, 15, 55.3, 145.0], [255, 8, 55.15 + 1.1 * 510.0, 120.0]]
+    table, spacing, deskew_scale, dcd_scale = ch.scaled_tables(rows, deskew, dcd)
+    assert deskew_scale == pytest.approx(1.1)
+    assert table[0] == pytest.approx(55.15)
+    assert table[128] - table[0] == pytest.approx(1.1 * 256.0)
+    assert dcd_scale == pytest.approx(1.0)
+    assert spacing[0] == pytest.approx(100.0) and spacing[15] == pytest.approx(145.0)
+
+
+def test_scaled_tables_fail_without_a_point():
+    deskew = 50.0 + 2.0 * np.arange(256)
+    dcd = 110.0 + 3.0 * np.arange(16)
+    with pytest.raises(CharacterisationError, match="code 255"):
+        ch.scaled_tables([[0, 0, 55.0, 100.0], [0, 15, 55.3, 145.0]], deskew, dcd)
+    with pytest.raises(CharacterisationError, match="dcd 15"):
+        ch.scaled_tables([[0, 0, 55.0, 100.0], [255, 8, 600.0, 120.0]], deskew, dcd)
+    with pytest.raises(CharacterisationError, match="nominal way"):
+        ch.scaled_tables([[0, 0, 55.0, 145.0], [0, 15, 55.3, 100.0], [255, 8, 600.0, 120.0]], deskew, dcd)
+
+
+# ------------------------------------------------------------------------------
+# Slicer aperture
+# ------------------------------------------------------------------------------
+
+def swept_pulses(aperture, instant=6 * PS, width=20 * PS, shift=0.0, skip=None):
+    """Clock edges every 250 ps, one triangular pulse of 42 mV near each,
+    moved 1 ps an edge from -30 to 30 ps on -2 mV, and a slicer that decides 1 when
+    the input is above 5 mV anywhere in its window of `aperture` around
+    `instant` after the edge. The pulse is above 5 mV for `width`."""
+    dt = 0.25 * PS
+    period, first = 250 * PS, 400 * PS
+    offsets = np.arange(-30, 31) * PS
+    if skip is not None:
+        offsets = offsets[offsets != skip]
+    time = np.arange(0, first + (offsets.size + 1) * period, dt)
+    base = width / (1 - 7.0 / 42.0)
+    data = np.zeros_like(time) - 0.002
+    output = np.zeros_like(time)
+    for k, offset in enumerate(offsets):
+        edge = first + k * period
+        centre = edge + instant + offset + shift
+        data += 0.042 * np.clip(1 - np.abs(time - centre) / (0.5 * base), 0, None)
+        window = (time >= edge + instant - aperture / 2) & (time <= edge + instant + aperture / 2)
+        seen = np.any(data[window] > 0.005)
+        output[(time >= edge + 0.25 * period) & (time < edge + 1.25 * period)] = VDD if seen else 0.0
+    ticks = clock(time, first, period, 0.5 * period)
+    return time, data, ticks, output
+
+
+@pytest.mark.parametrize("size", [4.0, 9.0])
+def test_aperture_known_answer(size):
+    time, data, ticks, output = swept_pulses(size * PS)
+    aperture, centre, width = ch.aperture(time, data, ticks, output, 300 * PS, 0.005, 125 * PS, VDD)
+    assert width == pytest.approx(20 * PS, abs=0.3 * PS)
+    assert aperture == pytest.approx(size * PS, abs=1.0 * PS)
+    assert centre == pytest.approx(6 * PS, abs=0.6 * PS)
+
+
+def test_aperture_fails_when_the_sweep_misses_an_end():
+    time, data, ticks, output = swept_pulses(9 * PS, shift=-22 * PS)
+    with pytest.raises(CharacterisationError, match="not 0, then 1, then 0"):
+        ch.aperture(time, data, ticks, output, 300 * PS, 0.005, 125 * PS, VDD)
+
+
+def test_aperture_fails_on_an_unresolved_decision():
+    time, data, ticks, output = swept_pulses(6 * PS)
+    output[(time > 1000 * PS) & (time < 1300 * PS)] = 0.5 * VDD
+    with pytest.raises(CharacterisationError, match="not resolved"):
+        ch.aperture(time, data, ticks, output, 300 * PS, 0.005, 125 * PS, VDD)

@@ -134,7 +134,7 @@ def test_crosstalk_peak_and_shift_size(nominal):
 def test_clock_shift_comes_off_both_sides(nominal):
     c = parse(nominal)
     bit = training.population(c)[0]
-    state = training.Slice(c, bit, training.responses(c).eye)
+    state = training.Slice(c, bit)
     code, dcd = state.train()
     left, right, _ = state.margins(code, dcd, 0.0, 0.0)
     shifted_left, shifted_right, _ = state.margins(code, dcd, 0.0, 3.0)
@@ -186,8 +186,8 @@ def test_trained_code_on_the_centre(nominal):
     bit = training.population(c)[0]
     line_start = c.deskew_delay_ps[0] + c.sampling_ps["a"]
     for place in [0.0, 10.0, 115.0, 240.0] + list(range(0, 125, 5)):
-        bit.centre_ps = line_start + place
-        state = training.Slice(c, bit, eye)
+        bit.skew_ps = line_start + place - c.eye_phase_ps
+        state = training.Slice(c, bit, eye=eye)
         code, _ = state.train()
         middle = 0.5 * sum(state.window["a"])
         assert 0 < code < 255
@@ -196,24 +196,57 @@ def test_trained_code_on_the_centre(nominal):
 
 def test_ramp_moves_by_one_ui(nominal):
     record = copy.deepcopy(nominal)
-    record["skew_vs_temp"] = {"temp_c": [-40.0, 25.0, 125.0], "skew_ps": [-150.0, 0.0, 180.0]}
+    record["condition"]["temp_m40"]["data_path_ps"] += 150.0
+    record["condition"]["temp_125"]["data_path_ps"] -= 180.0
     c = parse(record)
     bit = training.population(c)[0]
-    trace = training.ramp(c, bit, training.responses(c).eye, c.vdd_v, 0.0, 0.0)
+    trace = training.ramp(c, bit, training.ramp_states(c, bit), 0.0)
     jumps = np.abs(np.diff(c.deskew_delay_ps[trace.codes]))
     assert trace.moves >= 1
     assert trace.moves == np.count_nonzero(jumps > 0.5 * UI)
     assert jumps.max() == pytest.approx(UI, abs=15)
 
 
+def test_ramp_blends_the_simulated_temperatures(nominal):
+    c = parse(nominal)
+    ends = training.ramp_conditions(c)
+    assert [each.temp_c for each in ends] == [-40.0, 25.0, 125.0]
+    middle = training.at_temperature(ends, 75.0)
+    hot = c.conditions[[each.tag for each in c.conditions].index("temp_125")]
+    assert middle.deskew_delay_ps[255] == pytest.approx(0.5 * (c.deskew_delay_ps[255] + hot.deskew_delay_ps[255]))
+    assert middle.sampling_ps["b"] == pytest.approx(0.5 * (c.sampling_ps["b"] + hot.sampling_ps["b"]))
+    assert training.at_temperature(ends, -40.0) is ends[0]
+
+
+def test_ramp_judged_one_step_later(nominal):
+    record = copy.deepcopy(nominal)
+    for tag in ("temp_m40", "temp_125"):
+        record["condition"][tag] = copy.deepcopy(record["condition"]["vdd0p665"])
+        record["condition"][tag].update(vdd_v=0.7, temp_c=-40.0 if tag == "temp_m40" else 125.0)
+        record["condition"][tag]["data_path_ps"] = 14.0
+        record["condition"][tag]["clock_root_ps"] = 180.0
+        record["condition"][tag]["deskew_delay_ps"] = record["deskew_delay_ps"]
+        record["condition"][tag]["sampling_ps"] = record["sampling_ps"]
+    still = parse(record)
+    record["condition"]["temp_125"]["data_path_ps"] += 100.0
+    moving = parse(record)
+    bit = training.population(still)[0]
+    steady = training.ramp(still, bit, training.ramp_states(still, bit), 0.0)
+    drifting = training.ramp(moving, bit, training.ramp_states(moving, bit), 0.0)
+    # 1 ps a degree above 25 C: the eye is 1 ps later when each retrain is judged
+    assert drifting.drift_ps_per_c == pytest.approx(1.0, abs=0.02)
+    assert steady.drift_ps_per_c < 0.3
+    assert drifting.left < steady.left - 0.5
+
+
 def test_dcd_centres_slicer_b(nominal):
     c = parse(nominal)
     bit = training.population(c)[0]
-    state = training.Slice(c, bit, training.responses(c).eye)
+    state = training.Slice(c, bit)
     code, dcd = state.train()
     window = state.window["b"]
     middle = 0.5 * (window[0] + window[1])
-    assert abs(state.offset_b(code, dcd) - middle) <= 0.5 * training.local_step(bit.spacing_ps, dcd) + 1e-9
+    assert abs(state.offset_b(code, dcd) - middle) <= 0.5 * training.local_step(state.spacing_ps, dcd) + 1e-9
 
 
 def test_worst_bit_in_both_orders(nominal):
@@ -231,10 +264,41 @@ def test_worst_bit_in_both_orders(nominal):
 
 def test_band_and_budget_items():
     assert budget.band_mv(-2.0, 5.0) == pytest.approx(2.0 + 5.0 + 8.28)
-    items = budget.timing_items(5.0, 3.0, 2.0, 0.3, 0.5)
+    items = budget.timing_items(5.0, 7.0, 3.0, 2.0, 0.3, 0.5)
     assert items.total_a == pytest.approx(8.28 * 0.8 + 2.5 + 1.5 + 0.3 + 0.5)
-    assert items.total_b == pytest.approx(items.total_a + 1.0)
+    assert items.total_b == pytest.approx(items.total_a + 1.0 + 1.0)
     assert budget.margins_ps(4.0, (-50.0, 40.0), 10.0) == (44.0, 26.0)
+
+
+def test_supply_step_known_answer(nominal):
+    record = copy.deepcopy(nominal)
+    for tag, move in (("vdd0p665", -8.0), ("vdd0p735", 20.0)):
+        condition = record["condition"][tag]
+        for name in ("data_step_v", "data_static_v", "amp_dc", "amp_ac", "sampling_ps", "clock_root_ps",
+                     "deskew_delay_ps", "dcd_spacing_ps", "spine_delay_ps", "spine_high_loss_ps"):
+            condition[name] = copy.deepcopy(record[name])
+        condition["data_path_ps"] = record["data_path_ps"] + move
+    c = parse(record)
+    result = training.evaluate(c, bits=training.population(c)[:1])
+    left_700, _ = result.cases["vdd0p700"]
+    _, right_735 = result.cases["vdd0p735"]
+    # 0.700 to 0.735 V samples 20 ps early, 0.735 back to 0.700 V 20 ps late
+    assert result.step_left == pytest.approx(left_700 - 20.0, abs=1e-6)
+    assert result.step_right == pytest.approx(right_735 - 20.0, abs=1e-6)
+
+
+def test_worst_supply_in_both_orders(nominal):
+    worse = []
+    for tag in ("vdd0p665", "vdd0p735"):
+        record = copy.deepcopy(nominal)
+        record["condition"][tag]["data_step_v"] = (np.array(record["condition"][tag]["data_step_v"]) * 0.15).tolist()
+        c = parse(record)
+        result = training.evaluate(c, bits=training.population(c)[:1])
+        assert result.left == min(left for left, _ in result.cases.values())
+        assert result.cases[tag][0] == result.left or result.cases[tag][1] == result.right
+        worse.append(min(result.cases[tag]))
+    good = training.evaluate(parse(nominal), bits=training.population(parse(nominal))[:1])
+    assert max(worse) < min(good.left, good.right) - 1.0
 
 
 # ------------------------------------------------------------------------------
@@ -248,6 +312,12 @@ def test_band_and_budget_items():
     (lambda r: r["amp_dc"]["out_v"].__setitem__(100, -0.5), "amp_dc.out_v"),
     (lambda r: r["residual_offset_mv"].pop("b"), "residual_offset_mv.b"),
     (lambda r: r.__setitem__("data_step_v", r["data_step_v"][:500]), "data_step_v"),
+    (lambda r: r["condition"].pop("vdd0p735"), "0.735 V and 25 C"),
+    (lambda r: r["condition"].pop("temp_m40"), "0.7 V and -40 C"),
+    (lambda r: r["condition"]["temp_125"].pop("deskew_delay_ps"), "condition.temp_125.deskew_delay_ps"),
+    (lambda r: r["condition"]["vdd0p665"]["amp_ac"].pop("gain_im"), "condition.vdd0p665.amp_ac.gain_im"),
+    (lambda r: r.pop("condition"), "condition"),
+    (lambda r: r["aperture_ps"].pop("a"), "aperture_ps.a"),
 ])
 def test_bad_input_fails(nominal, change, message):
     record = copy.deepcopy(nominal)
@@ -265,6 +335,71 @@ def test_command_line_bad_file(tmp_path, nominal, capsys):
     assert "not monotonic" in capsys.readouterr().err
 
 
+def test_command_line_without_a_condition(tmp_path, nominal, capsys):
+    record = copy.deepcopy(nominal)
+    record["condition"].pop("temp_125")
+    path = tmp_path / "short.json"
+    path.write_text(json.dumps(record))
+    assert cli.main(["run", "--characterisation", str(path), "--dir", str(tmp_path / "out")]) == 1
+    assert "125 C" in capsys.readouterr().err
+    assert cli.main(["codes", "--characterisation", str(path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(figures["deskew_code"]) in range(1, 255)
+
+
+# ------------------------------------------------------------------------------
+# Case shaped as the bench writes it
+# ------------------------------------------------------------------------------
+
+def leaf_paths(record, prefix=""):
+    paths = []
+    for key, value in record.items():
+        if isinstance(value, dict):
+            paths += leaf_paths(value, f"{prefix}{key}.")
+        else:
+            paths.append(prefix + key)
+    return paths
+
+
+def test_case_has_every_field_the_bench_writes(nominal):
+    import re
+    bench = (ROOT / "benches" / "characterise.tcl").read_text()
+    names = re.findall(r"(?:^|\{)\s*field\s+(\S+)", bench, flags=re.MULTILINE)
+    assert len(names) > 40
+    patterns = [re.compile(re.escape(name).replace(re.escape("$tag"), r"[a-z0-9_]+")
+                           .replace(re.escape("$part"), "(freq_hz|gain_re|gain_im)") + "$") for name in names]
+    paths = leaf_paths(json.loads((CASES / "nominal.json").read_text()))
+    assert not [path for path in paths if not any(pattern.match(path) for pattern in patterns)]
+    assert not [name for name, pattern in zip(names, patterns) if not any(pattern.match(path) for path in paths)]
+    assert set(nominal["condition"]) == {"vdd0p665", "vdd0p735", "temp_m40", "temp_125"}
+
+
+# ------------------------------------------------------------------------------
+# Neighbour at a known offset in the comparison
+# ------------------------------------------------------------------------------
+
+def test_neighbour_pulse_at_known_offset():
+    record = make_cases.characterisation(step=make_cases.single_pole_step(AMPLITUDE, TAU), fext_peak_v=0.004,
+                                         amp=make_cases.amplifier(gain=GAIN, pole_hz=None, delay_ps=0.0, linear=True,
+                                                                  top_hz=2e11))
+    c = parse(record)
+    count, k, offset = 160, 100, 37.0
+    victim = np.zeros(count, dtype=int)
+    quiet = np.zeros(count, dtype=int)
+    single = quiet.copy()
+    single[k] = 1
+    base = compare.sequence_wave(c, victim, {"left": quiet, "right": quiet}, offset)
+    wave = compare.sequence_wave(c, victim, {"left": single, "right": quiet}, offset)
+    crosstalk = wave.value_v - base.value_v
+    # the left bump peaks 10 ps after its lead, the symbol is k UI in, the
+    # neighbour offset adds, and the next UI carries the bump back negative
+    peak = wave.time_ps[np.argmax(crosstalk)]
+    trough = wave.time_ps[np.argmin(crosstalk)]
+    assert peak == pytest.approx(offset + k * UI + 210.0, abs=1.0)
+    assert trough == pytest.approx(peak + UI, abs=1.0)
+    assert crosstalk.max() == pytest.approx(GAIN * 0.004, rel=0.03)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -274,7 +409,9 @@ def test_command_line_run(tmp_path, capsys):
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines())
     assert status == 0
-    for name in ("margin_left_ui", "margin_right_ui", "margin_supply_step_ui", "deskew_step_ps", "deskew_range_ps",
+    for name in ("margin_left_ui", "margin_right_ui", "margin_left_ui_vdd0p665", "margin_right_ui_vdd0p735",
+                 "margin_left_ui_temp_m40", "margin_right_ui_temp_125", "margin_left_ui_ramp",
+                 "aperture_half_b_ps", "margin_supply_step_ui", "deskew_step_ps", "deskew_range_ps",
                  "clock_xtalk_shift_ps", "eye_height_mv", "eye_width_ps", "deskew_code", "dcd_code",
                  "trim_a_code", "trim_b_code", "ramp_ui_moves", "band_mv", "timing_budget_ps"):
         assert name in figures

@@ -3,6 +3,8 @@
 # ==============================================================================
 # The files beside this script are written by it and are not measured. Rerun
 # with .venv/bin/python tests/cases/model/make_cases.py from the repository root.
+# The fields follow the model bench's characterisation file, conditions
+# included; a test holds them against the bench's own field lines.
 
 import json
 from pathlib import Path
@@ -59,45 +61,70 @@ def deskew_table(base_ps=60.0, tap_ps=10.5, fine_ps=1.4):
 # Files
 # ------------------------------------------------------------------------------
 
-def characterisation(step=None, fext_peak_v=0.004, amp=None, eye_vs_supply=True):
-    """A characterisation with tt-like figures; every field can be replaced."""
+# Supply and temperature conditions beside the nominal one: tag, supply,
+# temperature, and the scales of the swing, the amplifier, the clock delays,
+# the clock root's and the data path's moves (ps) and the sampling instants'
+# move (ps)
+CONDITIONS = [
+    ("vdd0p665", 0.665, 25.0, 0.97, 0.95, 1.08, 14.0, 0.8, 0.6),
+    ("vdd0p735", 0.735, 25.0, 1.03, 1.04, 0.93, -11.0, -0.6, -0.5),
+    ("temp_m40", 0.700, -40.0, 1.01, 1.03, 0.91, -18.0, -0.4, -0.8),
+    ("temp_125", 0.700, 125.0, 0.98, 0.96, 1.12, 24.0, 0.9, 1.1),
+]
+
+
+def blocks(step, amp, swing=1.0, gain=1.0, clock=1.0, root_ps=0.0, data_ps=0.0, sampling_ps=0.0):
+    """Fields that the bench writes for every condition."""
+    amp_dc, amp_ac = amp
+    spine = 30.0 + 4.0 * (15 - np.arange(16))
+    return {
+        "data_step_v": [float(value) * swing for value in step],
+        "data_static_v": 0.2 * swing,
+        "amp_dc": {"in_v": amp_dc["in_v"], "out_v": [value * gain for value in amp_dc["out_v"]]},
+        "amp_ac": {name: [value * gain for value in values] if name != "freq_hz" else values
+                   for name, values in amp_ac.items()},
+        "sampling_ps": {"a": 12.0 + sampling_ps, "b": 11.0 + sampling_ps},
+        "clock_root_ps": 180.0 + root_ps,
+        "data_path_ps": 14.0 + data_ps,
+        "deskew_delay_ps": (60.0 * clock + (np.array(deskew_table()) - 60.0) * clock).tolist(),
+        "dcd_spacing_ps": (121.0 + 2.6 * clock * (np.arange(16) - 8)).tolist(),
+        "spine_delay_ps": (spine * clock).tolist(),
+        "spine_high_loss_ps": (4.0 * clock * (16 - np.arange(16)) / 16).tolist(),
+    }
+
+
+def characterisation(step=None, fext_peak_v=0.004, amp=None, conditions=CONDITIONS):
+    """A characterisation with tt-like figures, shaped as the model bench
+    writes it; every field can be replaced."""
     step = single_pole_step(0.2, 30.0, slow_share=0.1) if step is None else step
-    amp_dc, amp_ac = amplifier() if amp is None else amp
+    amp = amplifier() if amp is None else amp
     record = {
         "corner": "tt", "process": "tt",
         "vdd_v": 0.7, "temp_c": 25.0, "rspread": 1.0, "cspread": 1.0, "wire_scale": 1.0,
         "ui_ps": UI_PS, "dt_ps": DT_PS,
-        "data_step_v": list(map(float, step)),
         "data_step_lead_ps": 200.0,
-        "data_static_v": 0.2,
         "fext_step_v": {"left": crosstalk_step(fext_peak_v, 12.0).tolist(),
                         "right": crosstalk_step(-fext_peak_v, 12.0).tolist()},
         "fext_step_lead_ps": 200.0,
         "neighbour_swing_v": 0.15,
         "clock_wave_v": clock_wave(0.2).tolist(),
-        "amp_dc": amp_dc,
-        "amp_ac": amp_ac,
         "trim_code_a": 5, "trim_code_b": -3,
         "residual_offset_mv": {"a": 1.5, "b": -2.0},
         "trim_lsb_mv": 3.5,
         "sensitivity_mv": 5.0,
-        "aperture_ps": 5.0,
-        "sampling_ps": {"a": 12.0, "b": 11.0},
         "eye_phase_ps": 40.0,
-        "deskew_delay_ps": deskew_table(),
-        "deskew_measured_codes": [0, 7, 8, 128, 248, 255],
+        "deskew_measured_codes": [0, 1, 2, 4, 8, 16, 32, 64, 128, 255],
         "deskew_method": "synthetic: 32 taps of 10.5 ps and 8 fine steps of 1.4 ps",
-        "dcd_spacing_ps": (121.0 + 2.6 * (np.arange(16) - 8)).tolist(),
-        "dcd_code_measured": 128,
-        "spine_delay_ps": (30.0 + 4.0 * (15 - np.arange(16))).tolist(),
-        "spine_high_loss_ps": (4.0 * (16 - np.arange(16)) / 16).tolist(),
+        "dcd_code_measured": 0,
         "clk_rx_high_ps": 125.0,
-        "skew_vs_supply": {"vdd_v": [0.665, 0.7, 0.735], "skew_ps": [8.0, 0.0, -6.0]},
-        "skew_vs_temp": {"temp_c": [-40.0, 25.0, 125.0], "skew_ps": [-10.0, 0.0, 18.0]},
+        "aperture_ps": {"a": 5.0, "b": 6.0},
+        "condition_method": "synthetic: every condition scales the nominal blocks",
+        "condition": {},
     }
-    if eye_vs_supply:
-        record["eye_vs_supply"] = {"vdd_v": [0.665, 0.7, 0.735], "data_static_v": [0.19, 0.2, 0.21],
-                                   "amp_limit_v": [0.128, 0.137, 0.145]}
+    record.update(blocks(step, amp))
+    for tag, vdd, temp, swing, gain, clock, root, data, sampling in conditions:
+        record["condition"][tag] = dict(blocks(step, amp, swing, gain, clock, root, data, sampling),
+                                        vdd_v=vdd, temp_c=temp)
     return record
 
 
