@@ -1239,12 +1239,19 @@ proc characterise {{cases 1}} {
     foreach {tag points} $clock_decks {
         submit_deck clock_$tag [clock_sweep_deck $tag $points $en_ps]
     }
+    # The clock decks at a higher supply or a lower temperature than the
+    # corner's stop early at a 4 ps step, as the fast corner's do at 3 ps, so
+    # they start at the finer step.
     foreach {tag condition_vdd condition_temp} $margin {
         collect_deck skew_$tag
         at_condition $tag $condition_vdd $condition_temp {
             set condition_en($tag) [input_phase [file join $dir skew_$tag.txt] $skew_stop]
-            submit_deck clock_$tag [clock_sweep_deck $tag $condition_points $condition_en($tag)] \
-                [finer { clock_sweep_deck $tag $condition_points $condition_en($tag) }]
+            if {$condition_vdd > [dict get $conditions vdd] + 1e-6 || $condition_temp < $nominal_temp} {
+                submit_deck clock_$tag [finer { clock_sweep_deck $tag $condition_points $condition_en($tag) }]
+            } else {
+                submit_deck clock_$tag [clock_sweep_deck $tag $condition_points $condition_en($tag)] \
+                    [finer { clock_sweep_deck $tag $condition_points $condition_en($tag) }]
+            }
         }
     }
 

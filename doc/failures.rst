@@ -827,3 +827,44 @@ a slip of the two 50 ohm halves, which leaves every loop working and gives a
 far-end swing of 218.8 mV at fast_cold -40 C against 190 mV (157.1 mV at
 slow_hot 125 C, 187.2 mV at tt). Run: driver bench on a patched copy at tt,
 slow_hot at both temperature ends and fast_cold -40 C.
+
+1.89 Sampling instants quantised by the coarse offsets
+------------------------------------------------------
+
+Symptom: with the eye and tables simulated at every supply and temperature
+condition, slicer A's sampling instant at tt read 7.65 ps at the corner's own
+condition but 2.14 ps at 0.735 V and 2.46 ps at -40 C, a move the clock
+decks did not show. Cause: near the instant the typed offsets of the sampling
+deck are 4 ps apart, so each condition's instant jumped between two brackets,
+and the model took the jump for drift. Fix: the coarse deck finds the instant,
+then every condition runs offsets in 1 ps steps around it with two guards a
+side, and a bracket wider than 2.5 ps fails the bench. Slicer A then reads
+5.68 ps at the corner's condition and 4.87 to 6.09 ps at the others. Run:
+model bench at tt, first runs with the condition decks.
+
+1.90 Clock deck at 0.735 V stopped early
+----------------------------------------
+
+Symptom: the clock-path deck at 0.735 V and 25 C (tt process) stopped at 253
+ps with "Timestep too small" at node iref_rx_clock, after singular-matrix
+warnings at the clock receiver's input, while the drift deck of the same
+condition and the nominal clock decks ran. Cause: not found; it is the node
+named in the lane's stop at fast_cold in the review of the first lane. Fix: a
+condition deck that fails this way runs once more at a 2 ps maximum step (1 ps
+where the corner already uses 2 ps), and its cost is counted with the failed
+run's. Run: model bench at tt, first runs with the condition decks.
+
+1.91 Aperture pulse through the amplifier
+-----------------------------------------
+
+Symptom: a 20 ps pulse at the data pads reached the slicer input 61 ps wide at
+the slicer's threshold, 6 mV over its background, and the measurement stopped
+on a pulse that did not fall back within 0.45 UI. Cause: the amplifier's pole
+and the pads stretch any pulse to several times the slicer's aperture, and a
+symmetric window over a slope longer than itself decides as a point sampler
+would, so the decisions could not show the aperture. Fix: the aperture deck
+drives both slicers and the demux from 50 ohm bench sources at the amplifier's
+output common mode with a 3 ps pulse (1.5 ps edges), which reaches the slicer
+input 3.8 ps wide. The amplifier's bandwidth stays in the eye, where the model
+has it. Run: model bench at tt, first runs with the aperture deck; aperture
+deck alone at tt.
