@@ -62,7 +62,7 @@ proc bench_setup {default_folder {options {}}} {
 
     # netlists
     set cells   [spice::cells $dir "" 1]
-    set levels  [spice::levels $dir {lane_tx lane_rx clock_rx lane}]
+    set levels  [spice::levels $dir {tx_pin rx_pin lane_tx lane_rx clock_rx lane}]
     set kit     [file join $dir kitcells.sp]
     spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R
     set channel [file join $spice::root channel channel.sp]
@@ -249,7 +249,8 @@ proc transmit_sources {folder tag bits} {
     return $text
 }
 
-# Neighbour pairs: other PRBS7 phases through 50 ohm, pads and far terminations
+# Neighbour pairs: other PRBS7 phases through 50 ohm and pads, far ends on
+# receive pins
 proc neighbour_sources {folder tag bits} {
     global ui_ps edge_data_ps neighbour_swing line_cm first_edge_ps
     set text "\n* neighbour pairs\n"
@@ -265,9 +266,8 @@ proc neighbour_sources {folder tag bits} {
                 --delay ${start}p --state $state {*}$invert]
             append text "R$name$leg ${name}${leg}_s $name$leg 50\n"
             append text "Xpn$name$leg $name$leg vdd_tx 0 pad\n"
-            append text "Xpf$name$leg f${side}_${lane}$leg vdd_rx 0 pad\n"
         }
-        append text "Xtf$name f${side}_${lane}p f${side}_${lane}n ct_$name vdd_rx 0 rx_term\n"
+        append text "Xrf$name f${side}_${lane}p f${side}_${lane}n f${side}_${lane}_inp f${side}_${lane}_inn ct_$name vdd_rx 0 rx_pin\n"
     }
     return $text
 }
@@ -309,10 +309,27 @@ proc transient {stop_ps waves probes} {
 # few bits.
 
 set driver_nodeset {
-    xdrv.cm_sense 0.35 xdrv.top 0.47 xdrv.bottom 0.22 xdrv.ref_drain 0.47
-    xdrv.ref_tap 0.42 xdrv.mirror 0.2 xdrv.cm_out 0.35 xdrv.servo_mid 0.43
-    xdrv.servo_load 0.4 xdrv.servo_tail 0.1 xdrv.cm_load 0.33 xdrv.cm_tail 0.12
-    xdrv.bias 0.3
+    xtx.xdrv.cm_sense 0.35 xtx.xdrv.top 0.47 xtx.xdrv.bottom 0.22 xtx.xdrv.ref_drain 0.47
+    xtx.xdrv.ref_tap 0.42 xtx.xdrv.mirror 0.2 xtx.xdrv.cm_out 0.35 xtx.xdrv.servo_mid 0.43
+    xtx.xdrv.servo_load 0.4 xtx.xdrv.servo_tail 0.1 xtx.xdrv.cm_load 0.33 xtx.xdrv.cm_tail 0.12
+    xtx.xdrv.bias 0.3 xtx.outp 0.35 xtx.outn 0.35
+}
+
+# The bridge held in one state through the pre-driver's resistance
+proc held_bridge {} {
+    set text "\n* bridge held in one state through the pre-driver's resistance\n"
+    foreach {pin level} {sp_p 0 sp_n {vdd} sn_p 0 sn_n {vdd}} {
+        append text "Vg_$pin g_$pin 0 $level\nRg_$pin g_$pin $pin 200\n"
+    }
+    append text "Xtx sp_p sp_n sn_p sn_n iref_tx vref tx_p tx_n vdd_tx 0 tx_pin\n"
+    return $text
+}
+
+proc driver_nodesets {} {
+    global driver_nodeset
+    set nodeset {}
+    foreach {node value} $driver_nodeset { lappend nodeset "v($node)=$value" }
+    return "\n.nodeset [join $nodeset { }]\n"
 }
 
 proc start_deck {} {
@@ -322,34 +339,26 @@ proc start_deck {} {
     append text "Iref_tx   iref_tx   0  100u\nVbias   vdd_bias   0   {vdd}\nIref_rx   vdd_bias  iref_rx   100u\n"
     append text "Vvref   vref_s  0  0.35\nRvref   vref_s  vref  1k\n"
 
-    append text "\n* bridge held in one state through the pre-driver's resistance\n"
-    foreach {pin level} {sp_p 0 sp_n {vdd} sn_p 0 sn_n {vdd}} {
-        append text "Vg_$pin g_$pin 0 $level\nRg_$pin g_$pin $pin 200\n"
-    }
-    append text "Xdrv sp_p sp_n sn_p sn_n iref_tx vref tx_p tx_n vdd_tx 0 tx_driver\n"
-    append text "Xpad_tx_p tx_p vdd_tx 0 pad\nXpad_tx_n tx_n vdd_tx 0 pad\n"
+    append text [held_bridge]
 
     append text "\n* channel, neighbours idle at the line common mode\n"
     append text "Vcm_neighbour cm_neighbour 0 $line_cm\n"
     append text "Xch nl_p nl_n tx_p tx_n nr_p nr_n fl_p fl_n rx_p rx_n fr_p fr_n 0 channel\n"
     foreach name {nl_p nl_n nr_p nr_n} { append text "R$name cm_neighbour $name 50\n" }
     foreach side {l r} {
-        append text "Xtf_$side f${side}_p f${side}_n ct_$side vdd_rx 0 rx_term\n"
+        append text "Xrf_$side f${side}_p f${side}_n f${side}_inp f${side}_inn ct_$side vdd_rx 0 rx_pin\n"
     }
 
     append text "\n* receiving front end, cal_en low, slicer clocks low\n"
     append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_off trim_off 0 {vdd}\n"
-    append text "Xpad_rx_p rx_p vdd_rx 0 pad\nXpad_rx_n rx_n vdd_rx 0 pad\n"
-    append text "Xterm rx_p rx_n ct vdd_rx 0 rx_term\n"
-    append text "Xamp rx_p rx_n ct cal_en iref_rx out_p out_n vdd_rx 0 rx_amp\n"
+    append text "Xrx rx_p rx_n inp inn ct vdd_rx 0 rx_pin\n"
+    append text "Xamp inp inn ct cal_en iref_rx out_p out_n vdd_rx 0 rx_amp\n"
     foreach slicer {a b} {
         append text "Xslicer_$slicer out_p out_n ck_low trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
     }
     append text "Xclk out_p out_n ck_clock vdd_rx 0 clk_rx\n"
 
-    set nodeset {}
-    foreach {node value} $driver_nodeset { lappend nodeset "v($node)=$value" }
-    append text "\n.nodeset [join $nodeset { }]\n"
+    append text [driver_nodesets]
     append text ".options klu rshunt=1e9\n.control\nop\n"
     append text "let vod_far = v(rx_p) - v(rx_n)\nprint vod_far\n"
     append text "wrnodev start.ic\necho LOBVANE RUN COMPLETE\n.endc\n.end\n"
@@ -358,13 +367,15 @@ proc start_deck {} {
 
 # Node names of the start deck and what they are called in the lane deck
 set start_map {
-    xdrv.        {xlane.xtx.xdrv. xlane.xtx_clock.xdrv.}
+    xtx.         {xlane.xtx.xpin. xlane.xtx_clock.xpin.}
     xch.         {xch_data. xch_clock.}
     xamp.        {xlane.xrx.xamp. xlane.xrx_clock.xamp.}
     xslicer_a.   {xlane.xrx.xslicer_a.}
     xslicer_b.   {xlane.xrx.xslicer_b.}
     xclk.        {xlane.xrx_clock.xclk.}
     ct           {xlane.xrx.ct xlane.xrx_clock.ct}
+    inp          {xlane.xrx.inp xlane.xrx_clock.inp}
+    inn          {xlane.xrx.inn xlane.xrx_clock.inn}
     out_p        {xlane.xrx.slp xlane.xrx_clock.ckp}
     out_n        {xlane.xrx.sln xlane.xrx_clock.ckn}
     tx_p         {tx_dp tx_cp}
@@ -508,9 +519,8 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
     append text "\n* clock receiver, and the data front end with bench-clocked slicers\n"
     append text "Xrx_clock rx_cp rx_cn 0 iref_rx_clock ck_b0 vdd_rx 0 clock_rx\n"
     append text "Xload ck_b0 vdd_rx 0 deskew_load\n"
-    append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
-    append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
-    append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
+    append text "Xrx rx_dp rx_dn inp inn ct vdd_rx 0 rx_pin\n"
+    append text "Xamp inp inn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
     append text [slicer_clocks]
     foreach slicer {a b} clock {ck ckb} {
         append text "Xslicer_$slicer slp sln $clock trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
@@ -518,7 +528,7 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
 
     append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}]"
     append text [start_lines {xlane.xtx. xtx. xlane.xtx_clock. xtx_clock. xlane.xrx_clock. xrx_clock.
-        xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl
+        xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.in in xlane.xrx.sl sl
         xch_ xch_ tx_ tx_ rx_ rx_ nl_ nl_ nr_ nr_ fl_ fl_ fr_ fr_ iref_ iref_ vref vref}]
     append text [transient $stop_ps [file join $dir $tag.txt] $probes]
     return $text
@@ -590,7 +600,7 @@ proc printed {log name} {
 # ------------------------------------------------------------------------------
 # Front-end deck
 # ------------------------------------------------------------------------------
-# Termination, amplifier, both slicers and the demux, the slicers clocked at
+# Receive pins, amplifier, both slicers and the demux, the slicers clocked at
 # 4 GHz through two bench inverters each. With cal_en the amplifier's inputs
 # sit on the centre tap, so a slicer decides by its own offset and the
 # amplifier's.
@@ -605,13 +615,12 @@ proc front_deck {title codes cal input control} {
     append text [trim_sources a [dict get $codes trim_a]]
     append text [trim_sources b [dict get $codes trim_b]]
     append text "Vcal cal_s 0 [expr {$cal ? "{vdd}" : 0}]\nRcal cal_s cal_en 1k\n"
-    append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
-    append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
-    append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
+    append text "Xrx rx_dp rx_dn inp inn ct vdd_rx 0 rx_pin\n"
+    append text "Xamp inp inn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
     append text "Xslicer_a slp sln ck trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5 qa qa_b vdd_rx 0 rx_slicer\n"
     append text "Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 qb qb_b vdd_rx 0 rx_slicer\n"
     append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
-    append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
+    append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.in in xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "$control\nrusage everything\n.endc\n.end\n"
     return $text
@@ -794,20 +803,17 @@ proc sampling_run {codes ck_ps} {
 # ------------------------------------------------------------------------------
 # Far-end crosstalk
 # ------------------------------------------------------------------------------
-# The channel alone. The victim's near end sees the driver's 100 ohm across
-# its pads, centred on the line common mode, and every far end has pads and
-# rx_term. One neighbour pair's bench source steps at STEP_PS while the other
-# rests at the common mode. The channel is linear, so the operating point
-# starts the run.
+# The channel with the victim's transmit pin, its bridge held in one state,
+# and a receive pin at every far end. One neighbour pair's bench source steps
+# at STEP_PS while the other rests at the common mode. The bridge does not
+# switch, so the operating point starts the run.
 
 proc fext_deck {side step_ps stop_ps waves} {
     global line_cm neighbour_swing edge_data_ps
     set text [deck_head "far-end crosstalk from the $side neighbour"]
-    append text "\nVtx     vdd_tx     0   {vdd}\nVrx     vdd_rx     0   {vdd}\nVcm     cm         0   $line_cm\n"
-
-    append text "\n* victim near end\n"
-    append text "Rnear_p tx_p cm 50\nRnear_n tx_n cm 50\n"
-    append text "Xpad_tx_p tx_p vdd_tx 0 pad\nXpad_tx_n tx_n vdd_tx 0 pad\n"
+    append text "\nVtx     vdd_tx     0   {vdd}\nVrx     vdd_rx     0   {vdd}\n"
+    append text "Iref_tx   iref_tx   0  100u\nVvref   vref_s  0  0.35\nRvref   vref_s  vref  1k\n"
+    append text [held_bridge]
 
     append text "\n* neighbour sources\n"
     set high [expr {$line_cm + $neighbour_swing}]
@@ -829,9 +835,9 @@ proc fext_deck {side step_ps stop_ps waves} {
     append text "\n* channel and far ends\n"
     append text "Xch nl_p nl_n tx_p tx_n nr_p nr_n fl_p fl_n rx_p rx_n fr_p fr_n 0 channel\n"
     foreach pair {fl fr rx} {
-        append text "Xpad_${pair}_p ${pair}_p vdd_rx 0 pad\nXpad_${pair}_n ${pair}_n vdd_rx 0 pad\n"
-        append text "Xterm_$pair ${pair}_p ${pair}_n ct_$pair vdd_rx 0 rx_term\n"
+        append text "Xrx_$pair ${pair}_p ${pair}_n ${pair}_inp ${pair}_inn ct_$pair vdd_rx 0 rx_pin\n"
     }
+    append text [driver_nodesets]
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "tran 1p ${stop_ps}p 0 2p\nwrdata $waves v(rx_p) v(rx_n)\n[complete_check $stop_ps]"
     append text "rusage everything\n.endc\n.end\n"
@@ -841,7 +847,7 @@ proc fext_deck {side step_ps stop_ps waves} {
 # ------------------------------------------------------------------------------
 # Amplifier transfer
 # ------------------------------------------------------------------------------
-# Pads, rx_term, rx_amp and both slicers with their clocks held low. The bench
+# Receive pins, rx_amp and both slicers with their clocks held low. The bench
 # sources sit at the line common mode, each through 50 ohm, and the negative
 # one mirrors the positive one about it, so the sweep moves the pad
 # differential alone. The .ac gain is the slicer input over the pad
@@ -859,9 +865,8 @@ proc amp_deck {} {
     append text "Rp p_s rx_p 50\nRn n_s rx_n 50\n"
 
     append text "\n* front end\n"
-    append text "Xpad_p rx_p vdd_rx 0 pad\nXpad_n rx_n vdd_rx 0 pad\n"
-    append text "Xterm rx_p rx_n ct vdd_rx 0 rx_term\n"
-    append text "Xamp rx_p rx_n ct cal_en iref_rx slp sln vdd_rx 0 rx_amp\n"
+    append text "Xrx rx_p rx_n inp inn ct vdd_rx 0 rx_pin\n"
+    append text "Xamp inp inn ct cal_en iref_rx slp sln vdd_rx 0 rx_amp\n"
     foreach slicer {a b} {
         append text "Xslicer_$slicer slp sln ck_low [lrepeat 12 trim_off] q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
     }

@@ -78,13 +78,12 @@ proc subcircuits {path names} {
     return $text
 }
 
+set cells [spice::cells $dir]
 set driver [file join $dir driver.sp]
-spice::write_file $driver [subcircuits [spice::cells $dir] tx_driver]
-
-set passives_raw [file join $dir passives_raw.sp]
-set passives     [file join $dir passives.sp]
-spice::write_file $passives_raw "[spice::read_file [file join $spice::root circuits pad.sp]]\n[spice::read_file [file join $spice::root circuits rx_term.sp]]"
-spice::tcl annotate.tcl $passives_raw $passives
+spice::write_file $driver [subcircuits $cells tx_driver]
+set passives [file join $dir passives.sp]
+spice::write_file $passives [subcircuits $cells {pad rx_term}]
+set pins [spice::levels $dir {tx_pin rx_pin}]
 
 # The CM loop is broken at the gate of its sense device: 1 MH closes it for
 # the operating point and 1 F carries the injected signal.
@@ -162,20 +161,22 @@ Vport_n        port_source_n 0            dc 0 ac 1 180}
 set nodeset_generic [join {
     ".nodeset v(padp)=0.35 v(padn)=0.35 v(line_p)=0.35 v(line_n)=0.35"
     ".nodeset v(far_p)=0.35 v(far_n)=0.35 v(centre)=0.35 v(iref)=0.35"
-    ".nodeset v(xdriver.cm_sense)=0.35 v(xdriver.top)=0.47 v(xdriver.bottom)=0.22"
-    ".nodeset v(xdriver.ref_drain)=0.47 v(xdriver.ref_tap)=0.42 v(xdriver.mirror)=0.15"
-    ".nodeset v(xdriver.cm_out)=0.35 v(xdriver.servo_mid)=0.37 v(xdriver.servo_load)=0.4"
-    ".nodeset v(xdriver.servo_tail)=0.1 v(xdriver.cm_load)=0.33 v(xdriver.cm_tail)=0.12"
-    ".nodeset v(xdriver.bias)=0.3"
+    ".nodeset v(xtx.outp)=0.35 v(xtx.outn)=0.35 v(amp_p)=0.35 v(amp_n)=0.35"
+    ".nodeset v(xtx.xdrv.cm_sense)=0.35 v(xtx.xdrv.top)=0.47 v(xtx.xdrv.bottom)=0.22"
+    ".nodeset v(xtx.xdrv.ref_drain)=0.47 v(xtx.xdrv.ref_tap)=0.42 v(xtx.xdrv.mirror)=0.15"
+    ".nodeset v(xtx.xdrv.cm_out)=0.35 v(xtx.xdrv.servo_mid)=0.37 v(xtx.xdrv.servo_load)=0.4"
+    ".nodeset v(xtx.xdrv.servo_tail)=0.1 v(xtx.xdrv.cm_load)=0.33 v(xtx.xdrv.cm_tail)=0.12"
+    ".nodeset v(xtx.xdrv.bias)=0.3"
 } "\n"]
 
 proc deck {name state cells feed extra control} {
-    global template header passives channel gate_levels dir
+    global template header passives pins channel gate_levels dir
     set levels {}
     foreach level [dict get $gate_levels $state] { lappend levels [expr {$level ? "{vdd}" : "0"}] }
     lassign $levels sp_p sp_n sn_p sn_n
     set text [string map [list \
         @TITLE@ "$name, state $state" @HEADER@ $header @DRIVER@ $cells @PASSIVES@ $passives \
+        @TX_PIN@ [lindex $pins 0] @RX_PIN@ [lindex $pins 1] \
         @CHANNEL@ $channel @SP_P@ $sp_p @SP_N@ $sp_n @SN_P@ $sn_p @SN_N@ $sn_n \
         @FEED@ $feed @EXTRA@ $extra @CONTROL@ $control] $template]
     set path [file join $dir $name.sp]
@@ -187,7 +188,7 @@ set control_static {op
 @SAVE@
 let vod_far = v(far_p) - v(far_n)
 let vcm = (v(padp) + v(padn)) / 2
-let i_source = -@n.xdriver.nsource[ids] * @n.xdriver.nsource[m]
+let i_source = -@n.xtx.xdrv.nsource[ids] * @n.xtx.xdrv.nsource[m]
 let i_supply = -i(vsupply)
 let r_ch = (v(line_p) - v(line_n) - v(far_p) + v(far_n)) / i(vfeed_p)
 print vod_far vcm i_source i_supply r_ch
@@ -201,14 +202,14 @@ wrdata @FILE@ sdd
 echo LOBVANE RUN COMPLETE}
 
 set control_loop {ac dec 20 1k 20g
-let ratio = v(xdriver.cm_sense) / v(xdriver.cm_loop)
+let ratio = v(xtx.xdrv.cm_sense) / v(xtx.xdrv.cm_loop)
 set wr_singlescale
 set wr_vecnames
 wrdata @FILE@ ratio
 echo LOBVANE RUN COMPLETE}
 
 set control_servo {ac dec 20 1k 20g
-let tv = -v(xdriver.mirror_drive) / v(xdriver.mirror)
+let tv = -v(xtx.xdrv.mirror_drive) / v(xtx.xdrv.mirror)
 set wr_singlescale
 set wr_vecnames
 wrdata @VOLTAGE@ tv
@@ -216,7 +217,7 @@ alterparam injection_voltage = 0
 alterparam injection_current = 1
 reset
 ac dec 20 1k 20g
-let ti = i(v.xdriver.vbreak) / (1 - i(v.xdriver.vbreak))
+let ti = i(v.xtx.xdrv.vbreak) / (1 - i(v.xtx.xdrv.vbreak))
 wrdata @CURRENT@ ti
 echo LOBVANE RUN COMPLETE}
 
@@ -299,7 +300,8 @@ figure servo_phase_margin_deg [measure::phase_margin \
 # The run starts from the nominal state with the line, its sense node and the
 # CM amplifier output at a rail, and skips the operating point (uic), because
 # Newton finds no clean way from the nominal guess to a clamped line.
-set railed_nodes {padp padn line_p line_n far_p far_n centre xchannel.* xdriver.cm_sense xdriver.cm_out}
+set railed_nodes {padp padn xtx.outp xtx.outn line_p line_n far_p far_n amp_p amp_n centre xchannel.*
+    xtx.xdrv.cm_sense xtx.xdrv.cm_out}
 set start_point [measure::operating_point [file join $dir nominal_1.ic]]
 foreach {rail level} [list low 0 high $vdd] {
     set overrides {}

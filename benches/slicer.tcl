@@ -64,6 +64,7 @@ if {[regexp -line {7nm_FF\.pm} $header] && [regexp -line {^\.temp\s+(-?[0-9.]+)}
 
 set cells [spice::cells [file join $dir cells]]
 set cell_text [spice::read_file $cells]
+set pins [lindex [spice::levels [file join $dir cells] {rx_pin}] 0]
 
 proc subcircuit {text name} {
     if {![regexp -indices -nocase -line "^\\.subckt\\s+$name\\s" $text start]} {
@@ -122,8 +123,8 @@ proc line_pulse {from to} {
 set legs {trp0 trp1 trp2 trp3 trp4 trp5 trn0 trn1 trn2 trn3 trn4 trn5}
 
 proc bench_head {title {cal 1}} {
-    global header cells vdd edge_a_ps edge_b_ps
-    set text "* Lobvane slicer bench: $title\n$header\n.param wire_scale=1\n.include $cells\n"
+    global header cells pins vdd edge_a_ps edge_b_ps
+    set text "* Lobvane slicer bench: $title\n$header\n.param wire_scale=1\n.include $cells\n.include $pins\n"
     append text "\n* bench supplies, reference and calibration enable\n"
     append text "Vdd      vdd      0  {vdd}\nVss      vss      0  0\nVbench   vbench   0  {vdd}\nVbias    vbias    0  {vdd}\n"
     append text "Vcal     cal_s    0  [expr {$cal ? "{vdd}" : 0}]\nRcal     cal_s    cal_en  1k\n"
@@ -132,7 +133,7 @@ proc bench_head {title {cal 1}} {
     return $text
 }
 
-# Pads, termination, amplifier, both slicers with their trim lines, clock
+# Receive pins, amplifier, both slicers with their trim lines, clock
 # inverters and demux input gates of one seed. SUFFIX picks the seed's own
 # copies of the subcircuits, or the nominal cells when empty. CODES holds
 # the trim code of slicers a and b, LINE the line differential that each
@@ -144,10 +145,9 @@ proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
     append text "Vlp_$s   lp_$s   0  [line_pulse [expr {$line_cm + $x_a / 2}] [expr {$line_cm + $x_b / 2}]]\n"
     append text "Vln_$s   ln_$s   0  [line_pulse [expr {$line_cm - $x_a / 2}] [expr {$line_cm - $x_b / 2}]]\n"
     append text "Rlp_$s   lp_$s   padp_$s  50\nRln_$s   ln_$s   padn_$s  50\n"
-    append text "Xpadp_$s padp_$s vdd vss pad\nXpadn_$s padn_$s vdd vss pad\n"
-    append text "Xterm_$s padp_$s padn_$s ct_$s vdd vss rx_term\n"
+    append text "Xpin_$s  padp_$s padn_$s inp_$s inn_$s ct_$s vdd vss rx_pin\n"
     append text "Iref_$s  vbias   iref_$s  100u\n"
-    append text "Xamp_$s  padp_$s padn_$s ct_$s cal_en iref_$s slp_$s sln_$s vdd vss rx_amp$suffix\n"
+    append text "Xamp_$s  inp_$s inn_$s ct_$s cal_en iref_$s slp_$s sln_$s vdd vss rx_amp$suffix\n"
     foreach side {a b} clock [list ck_$s ckb_$s] code $codes {
         set nets {}
         foreach leg $legs off [spice::trim_levels $code] {

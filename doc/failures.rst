@@ -827,3 +827,43 @@ a slip of the two 50 ohm halves, which leaves every loop working and gives a
 far-end swing of 218.8 mV at fast_cold -40 C against 190 mV (157.1 mV at
 slow_hot 125 C, 187.2 mV at tt). Run: driver bench on a patched copy at tt,
 slow_hot at both temperature ends and fast_cold -40 C.
+
+1.79 Pins of the lane unlike those of every other deck
+------------------------------------------------------
+
+Symptom: the lane put 10 um of M7 in 8 tracks (15.6 ohm) between each pad and
+its termination or driver, while the driver bench, the start deck and the
+model's decks put rx_term straight on the pads. At slow_hot that left about
+90.7 mV across the far-end termination against the 110 mV vod row, while the
+driver bench read 123.2 mV. Cause: every deck built its own pins, so the pin
+that carried line current differed between them. Fix: one transmit-pin level
+(driver, route, pads and the back termination at the pad) and one receive-pin
+level (pads, rx_term at the pad, and a route to the amplifier that carries no
+DC), used by the lane, the driver bench, every model deck, the slicer bench and
+the block benches. The back termination moved out of tx_driver with its
+planted fault. The start deck now reads 122.72 mV across the far-end
+termination at slow_hot, the same figure as the driver bench (122.7 mV). Run:
+driver and model benches at slow_hot on the pin levels.
+
+1.80 Source current lost to the transmit route
+----------------------------------------------
+
+Symptom: with the transmit pin's route of 1.95 ohm per side between the bridge
+and the pad, the driver's source current at slow_hot fell from 3.012 to
+2.969 mA (error -1.02 %) and the far-end swing from 123.2 to 121.4 mV. Cause:
+the whole bridge current crosses the route, so the top of the bridge rises by
+about 6 mV while the reference's replica still copied the old load, and the
+source works in triode at slow_hot. Fix: Rreplica from 780 to 840 ohm, 30 times
+half the line load plus one route, which gives 3.001 mA (+0.04 %) and
+122.7 mV. Run: driver bench at slow_hot, before and after.
+
+1.81 Amplifier devices at a length the kit does not draw
+--------------------------------------------------------
+
+Symptom: nine devices of rx_amp (input pair, replica, feed, constant-gm cell
+and start-up sense) were netlisted at l=40n, which simulates but cannot be
+drawn, and the kit's cards are fitted at 21 nm. Fix: each is a series stack of
+two l=20n devices with the fins of one, and the wire-load annotation that every
+bench runs fails on any gate length other than 20n. The amplifier gives a gain
+of 1.661 and 11.18 GHz into both slicers at slow_hot (1.731 and 12.79 GHz as
+netlisted before). Run: model bench at slow_hot on the stacks.

@@ -82,6 +82,21 @@ proc element_nodes {tokens} {
 }
 
 # ------------------------------------------------------------------------------
+# Gate length of one device line
+# ------------------------------------------------------------------------------
+# The kit draws one gate length and its cards are fitted there, so a longer
+# channel must be written as a series stack of l=20n devices.
+
+proc check_length {tokens} {
+    set lengths [regexp -all -inline -nocase {\ml\s*=\s*[^\s=]+} [join [lrange $tokens 1 end]]]
+    set name [lindex $tokens 0]
+    if {[llength $lengths] == 0} { fail "$name: no gate length, every device is l=20n" }
+    if {[llength $lengths] > 1} { fail "$name: more than one gate length: [join $lengths]" }
+    set value [string tolower [string map {" " ""} [lindex $lengths 0]]]
+    if {$value ne "l=20n"} { fail "$name: gate length $value, every device is l=20n (a longer channel is a stack)" }
+}
+
+# ------------------------------------------------------------------------------
 # One rcwire instance as a ladder
 # ------------------------------------------------------------------------------
 
@@ -164,6 +179,7 @@ foreach line [read_lines $in_path] {
             continue
         }
         foreach node [element_nodes $tokens] { dict set nets $node 1 }
+        if {[string index $head 0] eq "n"} { check_length $tokens }
     } elseif {$inside eq "" && [string match "x*" $head] && [lsearch -nocase $tokens rcwire] >= 0} {
         fail "rcwire outside a subcircuit: $line"
     }

@@ -78,11 +78,11 @@ if {"front" in $only} {
     set front_from  2e-9
     set line_low    0.275
     set line_high   0.425
-    set level [lindex [spice::levels $run_dir {clock_rx}] 0]
+    lassign [spice::levels $run_dir {rx_pin clock_rx}] pin level
     foreach start {uic op} {
         set wave_path [file join $run_dir front_$start.txt]
         set log [deck clock_path_front.sp front_$start [list \
-            @LEVEL@ $level @LOW@ $line_low @HIGH@ $line_high \
+            @PIN@ $pin @LEVEL@ $level @LOW@ $line_low @HIGH@ $line_high \
             @START@ [expr {$start eq "uic" ? ".ic v(xclock.ct)=0.35 v(dct)=0.35" : ""}] \
             @UIC@ [expr {$start eq "uic" ? "uic" : ""}] \
             @STOP@ $front_stop @STOP_CHECK@ [expr {$front_stop * 0.999}] @WAVE@ $wave_path]]

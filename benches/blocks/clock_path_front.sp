@@ -6,6 +6,7 @@
 @HEADER@
 .param wire_scale = @WIRE_SCALE@
 .include @CELLS@
+.include @PIN@
 .include @LEVEL@
 
 * ------------------------------------------------------------------------------
@@ -34,20 +35,12 @@ Xclock    cpad_p cpad_n 0 iref_c ck_b0 vdd_rx 0 clock_rx
 Xload0    ck_b0     vdd_rx 0  deskew_load
 
 * ------------------------------------------------------------------------------
-* Data lane: pads, termination, amplifier and two clocked slicers
+* Data lane: receive pins, amplifier and two clocked slicers
 * ------------------------------------------------------------------------------
 
 Iref_d    vdd_bias  iref_d    100u
-Xpad_p    dpad_p    vdd_rx 0  pad
-Xpad_n    dpad_n    vdd_rx 0  pad
-Rwire_p   dpad_p    dterm_p   {15.62*wire_scale}                   $ 10 um of M7, eight tracks, as in lane_rx
-Cwire_pa  dpad_p    0         {5.88f*wire_scale*cspread}
-Cwire_pb  dterm_p   0         {5.88f*wire_scale*cspread}
-Rwire_n   dpad_n    dterm_n   {15.62*wire_scale}
-Cwire_na  dpad_n    0         {5.88f*wire_scale*cspread}
-Cwire_nb  dterm_n   0         {5.88f*wire_scale*cspread}
-Xterm     dterm_p dterm_n dct vdd_rx 0 rx_term
-Xamp      dterm_p dterm_n dct 0 iref_d slp sln vdd_rx 0 rx_amp
+Xpin      dpad_p dpad_n din_p din_n dct vdd_rx 0 rx_pin
+Xamp      din_p din_n dct 0 iref_d slp sln vdd_rx 0 rx_amp
 
 * The slicers sample at the middle of each half period, as in the lane.
 Vsample   sample_s  0         pulse(0 {vdd} 180p 15p 15p 110p 250p)
@@ -71,7 +64,7 @@ Nqb_p     qb_load   qb        vdd_rx    vdd_rx     pmos_lvt  l=20n  nfin=1
 .options klu rshunt=1e9
 .control
 tran 1p @STOP@ 0 2p @UIC@
-wrdata @WAVE@ v(xclock.termp) v(xclock.termn) v(xclock.ckp) v(xclock.ckn) v(dterm_p) v(dterm_n) v(slp) v(sln) v(xclock.ck) v(ck_b0)
+wrdata @WAVE@ v(xclock.inp) v(xclock.inn) v(xclock.ckp) v(xclock.ckn) v(din_p) v(din_n) v(slp) v(sln) v(xclock.ck) v(ck_b0)
 rusage time
 let last = time[length(time)-1]
 if last ge @STOP_CHECK@

@@ -6,6 +6,7 @@ Lobvane transmitter front end, tx_mux4 and tx_predriver
 @HEADER@
 .param wire_scale=1
 .include @CELLS@
+.include @PIN@
 .include @KIT@
 
 * ------------------------------------------------------------------------------
@@ -31,7 +32,7 @@ Rvref       vref_s      vref     1k
 @CLOCKS@
 @DATA@
 * ------------------------------------------------------------------------------
-* Bridge with its wires, pads and line
+* Bridge with its gate wires, pins and line
 * ------------------------------------------------------------------------------
 
 .subckt bridge_load pre_sp_p pre_sp_n pre_sn_p pre_sn_n iref vref padp padn vdd vss
@@ -50,19 +51,9 @@ Cw_sn_p2    sn_p        vss      {2.835f*wire_scale*cspread}
 Cw_sn_n1    pre_sn_n    vss      {2.835f*wire_scale*cspread}
 Cw_sn_n2    sn_n        vss      {2.835f*wire_scale*cspread}
 
-Xdrv        sp_p sp_n sn_p sn_n iref vref outp outn vdd vss  tx_driver
+Xpin        sp_p sp_n sn_p sn_n iref vref padp padn vdd vss  tx_pin
 
-* pad routes, 10 um of M7 in 8 tracks as one pi section, as in lane_tx
-Rw_padp     outp        padp     {15.62*wire_scale}
-Rw_padn     outn        padn     {15.62*wire_scale}
-Cw_padp1    outp        vss      {5.88f*wire_scale*cspread}
-Cw_padp2    padp        vss      {5.88f*wire_scale*cspread}
-Cw_padn1    outn        vss      {5.88f*wire_scale*cspread}
-Cw_padn2    padn        vss      {5.88f*wire_scale*cspread}
-
-* pads and the line's 100 ohm
-Xpadp       padp        vdd      vss      pad
-Xpadn       padn        vdd      vss      pad
+* the line's 100 ohm
 Rline_p     padp        line_ct  {50*rspread}
 Rline_n     padn        line_ct  {50*rspread}
 Cline_ct    line_ct     vss      {1p*cspread}

@@ -551,6 +551,7 @@ regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd
 if {![info exists vdd]} { spice::fail "the corner header has no vdd" }
 
 set cells [spice::cells $dir]
+set pin [lindex [spice::levels $dir {tx_pin}] 0]
 set kit [file join $dir kitcells.sp]
 spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R INVx1_ASAP7_75t_R
 
@@ -573,7 +574,7 @@ if {![regexp {\n(\.subckt bridge_load .*?\n\.ends bridge_load)} $template -> bri
 set op_deck [file join $dir bridge_op.sp]
 spice::write_file $op_deck [join [list \
     "Lobvane transmitter front end, bridge operating point" [string trimright $header] \
-    ".param wire_scale=1" ".include $cells" $bridge \
+    ".param wire_scale=1" ".include $cells" ".include $pin" $bridge \
     "Vdrv        vdd_drv     0        {vdd}" \
     "Iref_data   iref        0        100u" \
     "Vvref       vref_s      0        0.35" \
@@ -607,10 +608,10 @@ set probes {
     v(xmux.store3a) v(xmux.store3b) v(xmux.store3c) v(xmux.pick_n)
     v(clock_padp) v(clock_padn) i(vmux) i(vpre) i(vclock) i(vdrv)
 }
-foreach node $bridge_nodes { lappend probes "v(xload.xdrv.$node)" }
+foreach node $bridge_nodes { lappend probes "v(xload.xpin.xdrv.$node)" }
 
 set deck [string map [list \
-    @HEADER@ [string trimright $header] @CELLS@ $cells @KIT@ $kit \
+    @HEADER@ [string trimright $header] @CELLS@ $cells @PIN@ $pin @KIT@ $kit \
     @CLOCKS@ [clock_text $stop_ps] @DATA@ [data_text $bits] \
     @STOP@ [format %.1f $stop_ps] @LAST@ [format %.1f [expr {$stop_ps * 0.999}]] \
     @WAVES@ $waves @PROBES@ [join $probes] @PRESET@ $preset] $template]
@@ -701,7 +702,7 @@ report pad_jitter_pp_ps [ps [dict get $pad_eye jitter]]
 foreach node $bridge_nodes {
     set sign [expr {$node eq "top" ? 1 : -1}]
     set values {}
-    foreach time $times value [column $table xload.xdrv.$node] {
+    foreach time $times value [column $table xload.xpin.xdrv.$node] {
         if {$time >= $pad_start && $time <= $to} { lappend values $value }
     }
     set settled [lindex [lsort -real $values] [expr {[llength $values] / 2}]]

@@ -1,12 +1,14 @@
 * Lobvane driver testbench: @TITLE@
 * ==============================================================================
-* testbench.sp               Driver, pads, channel and far-end termination
+* testbench.sp               Driver pins, channel and far-end pins
 * ==============================================================================
 
 @HEADER@
 .param wire_scale = 1
 .include @DRIVER@
 .include @PASSIVES@
+.include @TX_PIN@
+.include @RX_PIN@
 .include @CHANNEL@
 .options klu
 
@@ -35,12 +37,10 @@ Rgate_sn_p     gate_sn_p    sn_p          200
 Rgate_sn_n     gate_sn_n    sn_n          200
 
 * ------------------------------------------------------------------------------
-* Driver and near-end pads
+* Driver with its pins
 * ------------------------------------------------------------------------------
 
-Xdriver        sp_p sp_n sn_p sn_n iref vref padp padn vdd vss   tx_driver
-Xpad_p         padp         vdd           vss    pad
-Xpad_n         padn         vdd           vss    pad
+Xtx            sp_p sp_n sn_p sn_n iref vref padp padn vdd vss   tx_pin
 
 * ------------------------------------------------------------------------------
 * Line feed
@@ -64,9 +64,8 @@ Rleft_bias     left_p_near  neighbour_cm  1meg
 Rright_bias    right_p_near neighbour_cm  1meg
 Vneighbour_cm  neighbour_cm 0             0.35
 
-Xfar_pad_p     far_p        vdd           vss    pad
-Xfar_pad_n     far_n        vdd           vss    pad
-Xtermination   far_p        far_n         centre  vdd  vss   rx_term
+* far-end pins, the amplifier left out, as its route carries no DC
+Xrx            far_p far_n amp_p amp_n centre vdd vss   rx_pin
 
 @EXTRA@
 

@@ -4,15 +4,11 @@
 
 .subckt clock_rx padp padn cal_en iref ck_b0 vdd vss
 
-* pads and termination
-Xpadp     padp  vdd vss  pad
-Xpadn     padn  vdd vss  pad
-Xw_padp   padp  termp  rcwire  len=10  layer=M7  tracks=8
-Xw_padn   padn  termn  rcwire  len=10  layer=M7  tracks=8
-Xterm     termp termn ct vdd vss  rx_term
+* pins
+Xpin      padp  padn  inp inn ct vdd vss  rx_pin
 
 * amplifier and clock receiver
-Xamp      termp termn ct cal_en iref ckp ckn vdd vss  rx_amp
+Xamp      inp   inn   ct cal_en iref ckp ckn vdd vss  rx_amp
 Xclk      ckp ckn ck vdd vss  clk_rx
 
 * spine, bit 0 at the far end

@@ -8,15 +8,11 @@
 + trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 cal_en iref
 + q0 q1 q2 q3 bclk vdd vss
 
-* pads and termination
-Xpadp     padp  vdd vss  pad
-Xpadn     padn  vdd vss  pad
-Xw_padp   padp  termp  rcwire  len=10  layer=M7  tracks=8
-Xw_padn   padn  termn  rcwire  len=10  layer=M7  tracks=8
-Xterm     termp termn ct vdd vss  rx_term
+* pins
+Xpin      padp  padn  inp inn ct vdd vss  rx_pin
 
 * amplifier
-Xamp      termp termn ct cal_en iref slp sln vdd vss  rx_amp
+Xamp      inp   inn   ct cal_en iref slp sln vdd vss  rx_amp
 
 * deskew line
 Xdeskew   ck_in en code0 code1 code2 code3 code4 code5 code6 code7

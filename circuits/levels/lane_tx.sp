@@ -14,14 +14,8 @@ Xw_sp_n   gate_sp_n  sp_n  rcwire  len=15  layer=M4  tracks=2
 Xw_sn_p   gate_sn_p  sn_p  rcwire  len=15  layer=M4  tracks=2
 Xw_sn_n   gate_sn_n  sn_n  rcwire  len=15  layer=M4  tracks=2
 
-* driver
-Xdrv      sp_p sp_n sn_p sn_n iref vref outp outn vdd vss           tx_driver
-
-* pad routes and pads
-Xw_padp   outp  padp  rcwire  len=10  layer=M7  tracks=8
-Xw_padn   outn  padn  rcwire  len=10  layer=M7  tracks=8
-Xpadp     padp  vdd vss  pad
-Xpadn     padn  vdd vss  pad
+* driver and pins
+Xpin      sp_p sp_n sn_p sn_n iref vref padp padn vdd vss           tx_pin
 
 .ends lane_tx
 
@@ -37,13 +31,7 @@ Xw_sp_n   gate_sp_n  sp_n  rcwire  len=15  layer=M4  tracks=2
 Xw_sn_p   gate_sn_p  sn_p  rcwire  len=15  layer=M4  tracks=2
 Xw_sn_n   gate_sn_n  sn_n  rcwire  len=15  layer=M4  tracks=2
 
-* driver
-Xdrv      sp_p sp_n sn_p sn_n iref vref outp outn vdd vss           tx_driver
-
-* pad routes and pads
-Xw_padp   outp  padp  rcwire  len=10  layer=M7  tracks=8
-Xw_padn   outn  padn  rcwire  len=10  layer=M7  tracks=8
-Xpadp     padp  vdd vss  pad
-Xpadn     padn  vdd vss  pad
+* driver and pins
+Xpin      sp_p sp_n sn_p sn_n iref vref padp padn vdd vss           tx_pin
 
 .ends lane_tx_clock
