@@ -24,8 +24,12 @@ set edge_b_ps        140
 set input_move_ps    55
 set input_edge_ps    20
 set sample_before_ps 2
-set stop_ps          200
 set step_max_ps      2
+
+# Decisions are read one UI after slicer B's edge, when it resets in the lane.
+# At slow_hot an input 1 to 4 mV past the threshold still leaves it between
+# the rails 60 ps after its edge.
+set stop_ps          265
 
 set corner tt
 set temp   ""
