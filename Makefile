@@ -82,7 +82,7 @@ slicer: setup
 # Longer sweeps outside CI, results kept in build/results
 # ------------------------------------------------------------------------------
 
-.PHONY: crossed clock-seeds slicer-trim
+.PHONY: crossed clock-seeds slicer-trim slicer-seeds
 
 crossed: setup channel
 	tclsh benches/crossed.tcl --dir build/crossed
@@ -100,6 +100,26 @@ slicer-trim: setup
 	  tclsh benches/blocks/rx_front.tcl -dir build/slicer_trim/$${corner}_$$temp -corner $$corner -temp $$temp -only dac \
 	    | tee build/results/slicer_trim_$${corner}_$$temp.txt || exit 1; \
 	done; done
+
+# 100 seeds a corner at both temperature ends, in runs of 20 seeds that the
+# sign-off bench never uses. Every run's figures and failures are kept, and a
+# run that fails does not stop the others. SEED_POINTS picks corner:temp pairs.
+SEED_POINTS ?= fast_cold:125 fast_cold:-40 slow_hot:125 slow_hot:-40 tt:125 tt:-40
+SEED_FIRST  ?= 1001
+SEED_RUNS   ?= 0 1 2 3 4
+SEED_COUNT  := 20
+
+slicer-seeds: setup
+	@mkdir -p build/results/slicer_seeds
+	for point in $(SEED_POINTS); do corner=$${point%:*}; temp=$${point#*:}; \
+	  for run in $(SEED_RUNS); do first=$$(( $(SEED_FIRST) + $(SEED_COUNT) * run )); \
+	    name=$${corner}_$${temp}_$$first; \
+	    tclsh benches/slicer.tcl --corner $$corner --temp $$temp --first $$first --seeds $(SEED_COUNT) \
+	      --dir build/slicer_seeds/$$name > build/results/slicer_seeds/$$name.txt 2>&1 \
+	      || echo "slicer: run $$name exited with an error" >> build/results/slicer_seeds/$$name.txt; \
+	  done; done
+	$(VENV_PY) -m lobvane.slicer seeds-summary build/results/slicer_seeds --seeds $(SEED_COUNT) \
+	  --limits signoff/lobvane.limits.toml --out build/results/slicer_seeds_summary.txt
 
 blocks: setup
 	@mkdir -p build/results

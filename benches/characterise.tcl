@@ -192,12 +192,12 @@ proc code_sources {name value width {sweep 0}} {
 proc trim_sources {slicer value {sweep 0}} {
     set levels [spice::trim_levels $value]
     set text ""
-    foreach leg {trp trn} first {0 6} {
+    foreach leg {tp tn} first {0 7} {
         set word 0
-        for {set bit 0} {$bit < 6} {incr bit} {
+        for {set bit 0} {$bit < 7} {incr bit} {
             set word [expr {$word | ([lindex $levels [expr {$first + $bit}]] << $bit)}]
         }
-        append text [code_sources ${leg}_$slicer $word 6 $sweep]
+        append text [code_sources ${leg}_$slicer $word 7 $sweep]
     }
     return $text
 }
@@ -338,12 +338,12 @@ proc start_deck {} {
     }
 
     append text "\n* receiving front end, cal_en low, slicer clocks low\n"
-    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_off trim_off 0 {vdd}\n"
+    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_high trim_high 0 {vdd}\n"
     append text "Xpad_rx_p rx_p vdd_rx 0 pad\nXpad_rx_n rx_n vdd_rx 0 pad\n"
     append text "Xterm rx_p rx_n ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_p rx_n ct cal_en iref_rx out_p out_n vdd_rx 0 rx_amp\n"
     foreach slicer {a b} {
-        append text "Xslicer_$slicer out_p out_n ck_low trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
+        append text "Xslicer_$slicer out_p out_n ck_low [spice::trim_nets 0 trim_high 0] q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
     }
     append text "Xclk out_p out_n ck_clock vdd_rx 0 clk_rx\n"
 
@@ -394,21 +394,17 @@ proc supply_lines {names} {
 
 # .ic lines of the start state. Lane names are used as they are, or RENAME
 # maps lane prefixes to another deck's hierarchy and drops every other node.
-# The operating point has every trim leg off, so the gates of the legs that
-# CODES turns on start at the slicer's common mode. Charging them from zero
-# would pull vcm down for a few nanoseconds.
+# The operating point has both slicers at code 0, so the trim DAC gates of
+# the slicers start at the levels of CODES. Charging them through the DAC
+# would take a few nanoseconds.
 proc start_lines {{rename {}} {codes {}}} {
-    global start_nodes start_map
+    global start_nodes start_map vdd
     set nodes $start_nodes
     if {[dict size $codes] > 0} {
         foreach slicer {a b} {
-            set levels [spice::trim_levels [dict get $codes trim_$slicer]]
-            set vcm [dict get $start_nodes xslicer_$slicer.vcm]
-            foreach leg {p n} first {0 6} {
-                for {set bit 0} {$bit < 6} {incr bit} {
-                    if {![lindex $levels [expr {$first + $bit}]]} { dict set nodes xslicer_$slicer.gate_$leg$bit $vcm }
-                }
-            }
+            lassign [spice::trim_gates [dict get $codes trim_$slicer] $vdd] gate_p gate_n
+            dict set nodes xslicer_$slicer.gate_p $gate_p
+            dict set nodes xslicer_$slicer.gate_n $gate_n
         }
     }
     set lines {}
@@ -496,7 +492,7 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
         extend_pwl [file join $dir ${tag}_d$i.pwl] [list [word_time $first] $vdd [word_time [expr {$first + $low_groups}]] 0] $edge_data_ps
     }
     append text [references]
-    append text "Vcal    cal_en 0  0\nVtrim_off trim_off 0 {vdd}\n"
+    append text "Vcal    cal_en 0  0\nVtrim_high trim_high 0 {vdd}\n"
 
     append text "\n* transmitters and channels\n"
     append text "Xtx       d0 d1 d2 d3 ck0 ck90 ck180 ck270 iref_tx_data vref tx_dp tx_dn vdd_tx 0 lane_tx\n"
@@ -513,7 +509,7 @@ proc eye_deck {tag bits low_groups stop_ps probes} {
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
     append text [slicer_clocks]
     foreach slicer {a b} clock {ck ckb} {
-        append text "Xslicer_$slicer slp sln $clock trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off trim_off q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
+        append text "Xslicer_$slicer slp sln $clock [spice::trim_nets 0 trim_high 0] q$slicer q${slicer}_b vdd_rx 0 rx_slicer\n"
     }
 
     append text "\n* start state\n[supply_lines {vdd_tx vdd_rx vdd_bench vdd_bias}]"
@@ -554,8 +550,8 @@ proc receiver_deck {title codes cal input en_ps control} {
     append text "Vcal cal_s 0 [expr {$cal ? "{vdd}" : 0}]\nRcal cal_s cal_en 1k\n"
     append text "Xrx_clock rx_cp rx_cn 0 iref_rx_clock ck_b0 vdd_rx 0 clock_rx\n"
     append text "Xrx rx_dp rx_dn ck_b0 en code0 code1 code2 code3 code4 code5 code6 code7\n"
-    append text "+ dcd0 dcd1 dcd2 dcd3\n+ trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5\n"
-    append text "+ trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 cal_en iref_rx_data\n"
+    append text "+ dcd0 dcd1 dcd2 dcd3\n+ tp_a0 tp_a1 tp_a2 tp_a3 tp_a4 tp_a5 tp_a6 tn_a0 tn_a1 tn_a2 tn_a3 tn_a4 tn_a5 tn_a6\n"
+    append text "+ tp_b0 tp_b1 tp_b2 tp_b3 tp_b4 tp_b5 tp_b6 tn_b0 tn_b1 tn_b2 tn_b3 tn_b4 tn_b5 tn_b6 cal_en iref_rx_data\n"
     append text "+ q0 q1 q2 q3 bclk vdd_rx 0 lane_rx\n"
     append text "\n* start state\n[supply_lines {vdd_rx vdd_bias}]"
     append text [start_lines {xlane.xrx. xrx. xlane.xrx_clock. xrx_clock. iref_rx iref_rx} $codes]
@@ -608,8 +604,8 @@ proc front_deck {title codes cal input control} {
     append text "Xpadp rx_dp vdd_rx 0 pad\nXpadn rx_dn vdd_rx 0 pad\n"
     append text "Xterm rx_dp rx_dn ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_dp rx_dn ct cal_en iref_rx_data slp sln vdd_rx 0 rx_amp\n"
-    append text "Xslicer_a slp sln ck trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5 qa qa_b vdd_rx 0 rx_slicer\n"
-    append text "Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 qb qb_b vdd_rx 0 rx_slicer\n"
+    append text "Xslicer_a slp sln ck tp_a0 tp_a1 tp_a2 tp_a3 tp_a4 tp_a5 tp_a6 tn_a0 tn_a1 tn_a2 tn_a3 tn_a4 tn_a5 tn_a6 qa qa_b vdd_rx 0 rx_slicer\n"
+    append text "Xslicer_b slp sln ckb tp_b0 tp_b1 tp_b2 tp_b3 tp_b4 tp_b5 tp_b6 tn_b0 tn_b1 tn_b2 tn_b3 tn_b4 tn_b5 tn_b6 qb qb_b vdd_rx 0 rx_slicer\n"
     append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
     append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
@@ -635,7 +631,7 @@ proc trim_shares {codes tag} {
     return [list [spice::figure $out share_a] [spice::figure $out share_b]]
 }
 
-# A higher code turns on more legs on the xn side, which raises the threshold,
+# A higher code raises the xn side's trim gate, which raises the threshold,
 # so the share of ones falls as the code rises. The search therefore starts
 # from the middle without runs at the range ends, and a slicer whose runs
 # never fall on both sides of one half has its offset outside the range.
@@ -666,8 +662,25 @@ proc trim_search {codes} {
         if {!$above($slicer) || !$below($slicer)} {
             spice::fail "slicer $slicer: the trim range does not cross its offset (search ended at $hi($slicer))"
         }
-        puts "trim_${slicer}_code = $hi($slicer)"
     }
+
+    # The codes beside the result are decided again. The one below must give
+    # more ones than zeros and the one above must not, or a step went the
+    # wrong way.
+    foreach side {below above} {
+        foreach slicer {a b} {
+            dict set codes trim_$slicer [expr {$side eq "below" ? $hi($slicer) - 1 : min($hi($slicer) + 1, 63)}]
+        }
+        lassign [trim_shares $codes $side] share(a) share(b)
+        foreach slicer {a b} {
+            set code [dict get $codes trim_$slicer]
+            puts "trim_${slicer}_share_$side = $share($slicer)"
+            if {($share($slicer) > 0.5) != ($side eq "below")} {
+                spice::fail "slicer $slicer: a trim step went the wrong way, code $code $side the result $hi($slicer) has a share of ones of $share($slicer)"
+            }
+        }
+    }
+    foreach slicer {a b} { puts "trim_${slicer}_code = $hi($slicer)" }
     return [dict replace $codes trim_a $hi(a) trim_b $hi(b)]
 }
 
@@ -852,7 +865,7 @@ proc amp_deck {} {
     set text [deck_head "amplifier transfer"]
     append text "\nVrx     vdd_rx     0   {vdd}\nVbias   vdd_bias   0   {vdd}\n"
     append text "Iref_rx   vdd_bias  iref_rx   100u\n"
-    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_off trim_off 0 {vdd}\n"
+    append text "Vcal cal_en 0 0\nVck_low ck_low 0 0\nVtrim_high trim_high 0 {vdd}\n"
 
     append text "\n* pad sources\n"
     append text "Vcm     cm   0    $line_cm\nVdiff   p_s  cm   dc 0 ac 0.5\nBmirror n_s  0    v=2*v(cm)-v(p_s)\n"
@@ -863,7 +876,7 @@ proc amp_deck {} {
     append text "Xterm rx_p rx_n ct vdd_rx 0 rx_term\n"
     append text "Xamp rx_p rx_n ct cal_en iref_rx slp sln vdd_rx 0 rx_amp\n"
     foreach slicer {a b} {
-        append text "Xslicer_$slicer slp sln ck_low [lrepeat 12 trim_off] q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
+        append text "Xslicer_$slicer slp sln ck_low [spice::trim_nets 0 trim_high 0] q_$slicer qb_$slicer vdd_rx 0 rx_slicer\n"
     }
 
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"

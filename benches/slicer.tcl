@@ -3,6 +3,7 @@
 # ==============================================================================
 #
 # usage: tclsh benches/slicer.tcl [--corner tt] [--temp 25] [--dir DIR] [--seeds 20]
+#            [--first 1] [--decisions 3]
 #
 # Under signoff the corner, temperature, cells and folder come from the
 # SIGNOFF_ variables.
@@ -14,14 +15,18 @@ source [file join [file dirname [info script]] .. scripts spice.tcl]
 # ------------------------------------------------------------------------------
 
 set seeds            20
+set first_seed       1
+set decisions        3
 set trim_steps       7
 set residual_steps   7
 set residual_span    0.100
 set line_cm          0.35
 set clock_edge_ps    15
+set period_ps        250
 set edge_a_ps        15
 set edge_b_ps        140
 set input_move_ps    55
+set input_back_ps    180
 set input_edge_ps    20
 set sample_before_ps 2
 set stop_ps          200
@@ -36,10 +41,18 @@ foreach {key value} $argv {
         --temp   { set temp $value }
         --dir    { set dir $value }
         --seeds  { set seeds $value }
+        --first  { set first_seed $value }
+        --decisions { set decisions $value }
         default  { spice::fail "unknown option $key" }
     }
 }
 if {![string is integer -strict $seeds] || $seeds < 1} { spice::fail "--seeds takes a whole number, not $seeds" }
+if {![string is integer -strict $first_seed] || $first_seed < 1} { spice::fail "--first takes a whole number, not $first_seed" }
+if {![string is integer -strict $decisions] || $decisions < 1 || $decisions % 2 == 0} {
+    spice::fail "--decisions takes an odd whole number, not $decisions"
+}
+set seed_list {}
+for {set s $first_seed} {$s < $first_seed + $seeds} {incr s} { lappend seed_list $s }
 if {[info exists env(SIGNOFF_CORNER)] && $env(SIGNOFF_CORNER) ne ""} { set corner $env(SIGNOFF_CORNER) }
 if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} { set dir $env(SIGNOFF_DIR) }
 if {$dir eq ""} { set dir [file join $spice::root build slicer $corner[expr {$temp eq "" ? "" : "_$temp"}]] }
@@ -82,15 +95,15 @@ proc renamed {body name new} {
 
 set amp_body    [subcircuit $cell_text rx_amp]
 set slicer_body [subcircuit $cell_text rx_slicer]
-set seed_files {}
-for {set seed 1} {$seed <= $seeds} {incr seed} {
+set seed_files [dict create]
+foreach seed $seed_list {
     set plain [file join $dir cells seed$seed.sp]
     set text "[renamed $amp_body rx_amp rx_amp_s$seed]\n"
     foreach side {a b} { append text "[renamed $slicer_body rx_slicer rx_slicer_s$seed$side]\n" }
     spice::write_file $plain $text
     set seeded [file join $dir cells seed${seed}_mismatch.sp]
     spice::tcl mismatch.tcl $plain $seeded $seed
-    lappend seed_files $seeded
+    dict set seed_files $seed $seeded
 }
 
 # ------------------------------------------------------------------------------
@@ -113,22 +126,32 @@ proc clock_pwl {edges} {
     return "PWL([join $points { }])"
 }
 
-# Line source of one side: slicer A's level until the input moves, then B's.
+# Line source of one side: slicer A's level around A's edges and B's level
+# around B's, in every clock period.
 proc line_pulse {from to} {
-    global input_move_ps input_edge_ps
-    return "PULSE($from $to [ps $input_move_ps] [ps $input_edge_ps] [ps $input_edge_ps] 1 2)"
+    global input_move_ps input_edge_ps input_back_ps period_ps
+    set width [expr {$input_back_ps - $input_move_ps - $input_edge_ps}]
+    return "PULSE($from $to [ps $input_move_ps] [ps $input_edge_ps] [ps $input_edge_ps] [ps $width] [ps $period_ps])"
 }
 
-set legs {trp0 trp1 trp2 trp3 trp4 trp5 trn0 trn1 trn2 trn3 trn4 trn5}
+set trim_lines {tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6}
 
-proc bench_head {title {cal 1}} {
-    global header cells vdd edge_a_ps edge_b_ps
+# Slicer A decides at edge_a and B at edge_b in every clock period of COUNT.
+proc bench_head {title {cal 1} {count 1}} {
+    global header cells vdd edge_a_ps edge_b_ps period_ps
+    set ck {}
+    set ckb {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend ck [expr {$edge_a_ps + $k * $period_ps}] [expr {$edge_b_ps + $k * $period_ps}]
+        lappend ckb [expr {$edge_b_ps + $k * $period_ps}]
+        if {$k < $count - 1} { lappend ckb [expr {$edge_a_ps + ($k + 1) * $period_ps}] }
+    }
     set text "* Lobvane slicer bench: $title\n$header\n.param wire_scale=1\n.include $cells\n"
     append text "\n* bench supplies, reference and calibration enable\n"
     append text "Vdd      vdd      0  {vdd}\nVss      vss      0  0\nVbench   vbench   0  {vdd}\nVbias    vbias    0  {vdd}\n"
     append text "Vcal     cal_s    0  [expr {$cal ? "{vdd}" : 0}]\nRcal     cal_s    cal_en  1k\n"
-    append text "Vck_in   ck_in    0  [clock_pwl [list $edge_a_ps $edge_b_ps]]\n"
-    append text "Vckb_in  ckb_in   0  [clock_pwl [list $edge_b_ps]]\n"
+    append text "Vck_in   ck_in    0  [clock_pwl $ck]\n"
+    append text "Vckb_in  ckb_in   0  [clock_pwl $ckb]\n"
     return $text
 }
 
@@ -138,7 +161,7 @@ proc bench_head {title {cal 1}} {
 # the trim code of slicers a and b, LINE the line differential that each
 # of them decides on.
 proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
-    global legs line_cm vdd
+    global trim_lines line_cm vdd
     lassign $line x_a x_b
     set text "\n* seed $s\n"
     append text "Vlp_$s   lp_$s   0  [line_pulse [expr {$line_cm + $x_a / 2}] [expr {$line_cm + $x_b / 2}]]\n"
@@ -150,10 +173,10 @@ proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
     append text "Xamp_$s  padp_$s padn_$s ct_$s cal_en iref_$s slp_$s sln_$s vdd vss rx_amp$suffix\n"
     foreach side {a b} clock [list ck_$s ckb_$s] code $codes {
         set nets {}
-        foreach leg $legs off [spice::trim_levels $code] {
-            append text "V${leg}_$s$side ${leg}_$s${side}_s 0 [expr {$off ? "{vdd}" : 0}]\n"
-            append text "R${leg}_$s$side ${leg}_$s${side}_s ${leg}_$s$side 1k\n"
-            lappend nets ${leg}_$s$side
+        foreach line $trim_lines high [spice::trim_levels $code] {
+            append text "V${line}_$s$side ${line}_$s${side}_s 0 [expr {$high ? "{vdd}" : 0}]\n"
+            append text "R${line}_$s$side ${line}_$s${side}_s ${line}_$s$side 1k\n"
+            lappend nets ${line}_$s$side
         }
         set cell rx_slicer[expr {$suffix eq "" ? "" : "$suffix$side"}]
         append text "Xsl_$s$side slp_$s sln_$s $clock [join $nets { }] q_$s$side qb_$s$side vdd vss $cell\n"
@@ -172,13 +195,13 @@ proc front_copy {s suffix {codes {0 0}} {line {0 0}}} {
 # From zero the operating point of the whole deck needs gmin stepping, several
 # hundred iterations on every step. Each seed's own solution, found once on a
 # deck of that seed alone, is given to the steps as nodesets and brings that
-# down to about ten. The trim lines are left out, and each step sets its own
-# leg gates, because a nodeset that disagrees with the code sends the solver
-# back to gmin stepping. The nominal copy's solution starts each seed's own
-# operating point.
+# down to about ten. The trim DAC gates are left out, and each step sets them
+# from its own code, because a nodeset that disagrees with the code sends the
+# solver back to gmin stepping. The nominal copy's solution starts each
+# seed's own operating point.
 
 if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit] }
-set fixed_nodes {^(vdd|vss|vbench|vbias|cal_s|ck_in|ckb_in|lp_1|ln_1|tr[pn]\d_.*)$}
+set fixed_nodes {^(vdd|vss|vbench|vbias|cal_s|ck_in|ckb_in|lp_1|ln_1|t[pn]\d_.*)$}
 set prepass_cpu 0.0
 
 proc operating_point {name cal include} {
@@ -205,16 +228,11 @@ proc operating_point {name cal include} {
 foreach cal {1 0} {
     set listing [operating_point nominal_cal$cal $cal {}]
     if {$listing eq ""} { spice::fail "no nominal operating point with cal_en $cal (see $dir/nominal_cal$cal.log)" }
-    if {$cal} {
-        if {![regexp -line {^xsl_1a\.vcm = (\S+)$} [spice::read_file $listing] -> slicer_cm]} {
-            spice::fail "no slicer common mode in $listing"
-        }
-    }
     set start [file join $dir nominal_cal${cal}_nodesets.sp]
     spice::python slicer nodesets $listing --seeds 1 --out $start --fixed $fixed_nodes
     set combined ""
-    for {set s 1} {$s <= $seeds} {incr s} {
-        set own [operating_point seed${s}_cal$cal $cal [list [lindex $seed_files [expr {$s - 1}]] $start]]
+    foreach s $seed_list {
+        set own [operating_point seed${s}_cal$cal $cal [list [dict get $seed_files $s] $start]]
         if {$own eq ""} {
             puts stderr "slicer: seed $s, cal_en $cal: no operating point of its own, the nominal one is used"
             set own $listing
@@ -231,45 +249,53 @@ foreach cal {1 0} {
 # Steps
 # ------------------------------------------------------------------------------
 # Each step is one deck of every seed, run from its operating point, in
-# which slicer A decides on ck and slicer B half a period later on ckb. The
-# operating point settles the trim leg gates and the slicers' common-mode
-# node for the step's code. In a running transient a code change would take
-# several nanoseconds to settle there, because the leg gates' hold
-# capacitors charge from the common-mode node through 50 kohm.
+# which slicer A decides on ck and slicer B half a period later on ckb, once
+# in every clock period. The operating point settles the trim DAC gates for
+# the step's code. In a running transient a code change would take a few
+# nanoseconds to settle there, through the DAC's 33 kohm and its gate
+# capacitance. The first decision of each slicer is not counted, because it
+# starts from the operating point's tail and kickback state and can sit
+# 15 mV away from the running clock's threshold.
 
-set sample_a [ps [expr {$edge_a_ps - $sample_before_ps}]]
-set sample_b [ps [expr {$edge_b_ps - $sample_before_ps}]]
 set step_cpu 0.0
 set records ""
 
 # codes: dict of seed and side to code; lines: dict of seed to {x_a x_b}.
-# Returns a dict of seed and side to {q vin}.
-proc step {name cal codes lines} {
-    global dir seeds seed_files nodesets slicer_cm legs stop_ps step_max_ps sample_a sample_b step_cpu
-    set deck [bench_head "$name, $seeds seeds" $cal]
-    foreach path $seed_files { append deck ".include $path\n" }
+# Returns a dict of seed and side to {vin q...}, the input at the first
+# counted decision and the output after each of COUNT counted decisions.
+proc step {name cal codes lines {count 1}} {
+    global dir seeds seed_list seed_files nodesets stop_ps step_max_ps step_cpu vdd
+    global edge_a_ps edge_b_ps period_ps sample_before_ps
+    set edges [expr {$count + 1}]
+    set deck [bench_head "$name, $seeds seeds" $cal $edges]
+    dict for {s path} $seed_files { append deck ".include $path\n" }
     append deck ".include $nodesets($cal)\n"
     set saved {}
     set gates {}
-    for {set s 1} {$s <= $seeds} {incr s} {
+    foreach s $seed_list {
         set pair [list [dict get $codes ${s}a] [dict get $codes ${s}b]]
         append deck [front_copy $s _s$s $pair [dict get $lines $s]]
         lappend saved v(slp_$s) v(sln_$s) v(q_${s}a) v(q_${s}b)
         foreach side {a b} code $pair {
-            foreach leg $legs off [spice::trim_levels $code] {
-                set gate xsl_$s$side.gate_[string index $leg 2][string index $leg 3]
-                lappend gates ".nodeset v($gate)=[expr {$off ? 0 : $slicer_cm}]"
-            }
+            lassign [spice::trim_gates $code $vdd] gate_p gate_n
+            lappend gates ".nodeset v(xsl_$s$side.gate_p)=$gate_p v(xsl_$s$side.gate_n)=$gate_n"
         }
     }
-    append deck "\n* trim leg gates at the common mode or at vss\n[join $gates \n]\n"
+    append deck "\n* trim DAC gates at the code's level\n[join $gates \n]\n"
+    set stop [expr {$stop_ps + $count * $period_ps}]
     append deck "\n.save [join $saved { }]\n.options klu noinit\n.control\nset noaskquit\n"
-    append deck "tran 1p [ps $stop_ps] 0 [ps $step_max_ps]\nlet last = length(time) - 1\n"
-    for {set s 1} {$s <= $seeds} {incr s} {
+    append deck "tran 1p [ps $stop] 0 [ps $step_max_ps]\n"
+    foreach s $seed_list {
         append deck "let input_$s = v(slp_$s) - v(sln_$s)\n"
-        foreach side {a b} sample [list $sample_a $sample_b] {
-            append deck "let q_$s$side = v(q_$s$side)\[last\]\nmeas tran vin_$s$side find input_$s at=$sample\n"
-            append deck "echo decision $s $side \$&q_$s$side \$&vin_$s$side\n"
+        foreach side {a b} edge [list $edge_a_ps $edge_b_ps] {
+            set outputs {}
+            for {set k 1} {$k < $edges} {incr k} {
+                set read [expr {$k == $edges - 1 ? $stop : $edge + ($k + 1) * $period_ps - $sample_before_ps}]
+                append deck "meas tran q_$s${side}_$k find v(q_$s$side) at=[ps $read]\n"
+                lappend outputs "\$&q_$s${side}_$k"
+            }
+            append deck "meas tran vin_$s$side find input_$s at=[ps [expr {$edge + $period_ps - $sample_before_ps}]]\n"
+            append deck "echo decision $s $side \$&vin_$s$side [join $outputs { }]\n"
         }
     }
     append deck "echo LOBVANE RUN COMPLETE\nquit\n.endc\n.end\n"
@@ -278,8 +304,10 @@ proc step {name cal codes lines} {
     set log [spice::run $path [file join $dir $name.log]]
     set step_cpu [expr {$step_cpu + [spice::cpu_seconds [file join $dir $name.log]]}]
     set result [dict create]
-    foreach {- s side q vin} [regexp -all -inline -line {^decision (\d+) ([ab]) (\S+) (\S+)$} $log] {
-        dict set result $s$side [list $q $vin]
+    foreach line [regexp -all -inline -line {^decision \d+ [ab] .*$} $log] {
+        set fields [split [string trim $line]]
+        if {[llength $fields] != 4 + $count} { spice::fail "$name: garbled decision line '$line'" }
+        dict set result [lindex $fields 1][lindex $fields 2] [lrange $fields 3 end]
     }
     if {[dict size $result] != 2 * $seeds} { spice::fail "$name: [dict size $result] decisions for [expr {2 * $seeds}] slicers" }
     return $result
@@ -288,13 +316,26 @@ proc step {name cal codes lines} {
 # ------------------------------------------------------------------------------
 # Trim search with cal_en
 # ------------------------------------------------------------------------------
-# The logic bisects the sign-magnitude code from the middle and keeps the
-# upper code of the last interval. A one means the amplifier's offset is
-# above the slicer's threshold, so the code must rise.
+# The logic bisects the signed code from the middle and keeps the upper code
+# of the last interval. Each step takes DECISIONS decisions, and more ones
+# than zeros mean the amplifier's offset is above the slicer's threshold, so
+# the code must rise. The decisions are counted again by the summary from
+# the records, which also judges the two codes beside the result.
+
+proc ones {outputs} {
+    global vdd
+    set count 0
+    foreach q $outputs { if {$q > $vdd / 2} { incr count } }
+    return $count
+}
+
+proc record_line {kind index s side code outputs} {
+    return "$kind $index $s $side $code [join $outputs { }]\n"
+}
 
 set slicers {}
 set quiet [dict create]
-for {set s 1} {$s <= $seeds} {incr s} {
+foreach s $seed_list {
     dict set quiet $s {0 0}
     foreach side {a b} {
         lappend slicers $s$side
@@ -305,18 +346,29 @@ for {set s 1} {$s <= $seeds} {incr s} {
 for {set index 0} {$index < $trim_steps} {incr index} {
     set codes [dict create]
     foreach k $slicers { dict set codes $k [expr {int(floor(($low($k) + $high($k)) / 2.0))}] }
-    set result [step trim$index 1 $codes $quiet]
+    set result [step trim$index 1 $codes $quiet $decisions]
     foreach k $slicers {
-        lassign [dict get $result $k] q vin
+        set outputs [dict get $result $k]
         set code [dict get $codes $k]
-        append records "trim $index [string range $k 0 end-1] [string index $k end] $code $q $vin\n"
-        if {$q > $vdd / 2} { set low($k) $code } else { set high($k) $code }
+        append records [record_line trim $index [string range $k 0 end-1] [string index $k end] $code $outputs]
+        if {2 * [ones [lrange $outputs 1 end]] > $decisions} { set low($k) $code } else { set high($k) $code }
     }
 }
 set kept [dict create]
 foreach k $slicers {
     dict set kept $k $high($k)
     append records "code [string range $k 0 end-1] [string index $k end] $high($k)\n"
+}
+
+# Both codes beside the result, each decided again
+foreach which {below above} {
+    set codes [dict create]
+    foreach k $slicers { dict set codes $k [expr {$which eq "below" ? $high($k) - 1 : min($high($k) + 1, 63)}] }
+    set result [step check_$which 1 $codes $quiet $decisions]
+    foreach k $slicers {
+        append records [record_line check $which [string range $k 0 end-1] [string index $k end] \
+            [dict get $codes $k] [dict get $result $k]]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -331,12 +383,12 @@ foreach k $slicers {
 }
 for {set index 0} {$index < $residual_steps} {incr index} {
     set lines [dict create]
-    for {set s 1} {$s <= $seeds} {incr s} {
+    foreach s $seed_list {
         dict set lines $s [list [expr {($low(${s}a) + $high(${s}a)) / 2.0}] [expr {($low(${s}b) + $high(${s}b)) / 2.0}]]
     }
     set result [step residual$index 0 $kept $lines]
     foreach k $slicers {
-        lassign [dict get $result $k] q vin
+        lassign [dict get $result $k] vin q
         set x [lindex [dict get $lines [string range $k 0 end-1]] [expr {[string index $k end] eq "b"}]]
         append records "residual $index [string range $k 0 end-1] [string index $k end] $x $q $vin\n"
         if {$q > $vdd / 2} { set high($k) $x } else { set low($k) $x }
@@ -353,8 +405,8 @@ spice::write_file $record_file $records
 # then fails the bench.
 set python [file join $spice::root .venv bin python]
 set env(PYTHONPATH) $spice::root
-set failed [catch {exec $python -m lobvane.slicer summary $record_file --seeds $seeds --vdd $vdd \
-    --trim-steps $trim_steps --residual-steps $residual_steps --span $residual_span} out]
+set failed [catch {exec $python -m lobvane.slicer summary $record_file --first $first_seed --seeds $seeds --vdd $vdd \
+    --trim-steps $trim_steps --decisions $decisions --residual-steps $residual_steps --span $residual_span} out]
 puts $out
 puts "cpu_s = [format %.1f [expr {$prepass_cpu + $step_cpu}]]"
 if {$failed} { exit 1 }

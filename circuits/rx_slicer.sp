@@ -2,15 +2,7 @@
 * rx_slicer.sp               StrongARM slicer with offset trim
 * ==============================================================================
 
-.subckt rx_slicer inp inn clk trp0 trp1 trp2 trp3 trp4 trp5 trn0 trn1 trn2 trn3 trn4 trn5 q qb vdd vss
-
-* ------------------------------------------------------------------------------
-* Input common mode
-* ------------------------------------------------------------------------------
-
-Ravg_p    inp      vcm      {100k*rspread}                          $ 200 kohm across the pair, about 2 % of the amplifier gain
-Ravg_n    inn      vcm      {100k*rspread}
-Cvcm      vcm      vss      {10f*cspread}                           $ holds vcm against the clock kick of the on legs
+.subckt rx_slicer inp inn clk tp0 tp1 tp2 tp3 tp4 tp5 tp6 tn0 tn1 tn2 tn3 tn4 tn5 tn6 q qb vdd vss
 
 * ------------------------------------------------------------------------------
 * StrongARM
@@ -29,73 +21,50 @@ Npre_xp   xp       clk      vdd      vdd  pmos_lvt  l=20n  nfin=2
 Npre_xn   xn       clk      vdd      vdd  pmos_lvt  l=20n  nfin=2
 
 * ------------------------------------------------------------------------------
-* Trim legs
+* Offset trim
 * ------------------------------------------------------------------------------
-* A leg that is on has its gate at vcm, so its current follows the input
-* pair's over corners. The n legs pull xn and move the threshold up, the p
-* legs pull xp and move it down. Leg sources stay on tl and are never
-* switched, because a floating leg source charges on every clock and puts a
-* jump into the trim curve at the sign change.
+* A second input pair of the main pair's size sits on the same tail, with its
+* gates on two resistor DACs instead of the slicer inputs, so the threshold
+* follows the DACs' differential voltage at every corner. A DAC's voltage is
+* the conductance-weighted mean of vdd, vss and its seven word lines. A line
+* stays tied to its resistor whether high or low, so the total conductance
+* never changes and one step of a word moves the gate by exactly one unit.
+* Each code step raises the n word and lowers the p word by one, which keeps
+* the pair's common level fixed. No transistor is switched by the code, so
+* device mismatch gives one fixed offset and cannot reverse a step.
 
-Ntrim_n0  xn       gate_n0  tl       vss  nmos_lvt  l=20n  nfin=1   $ binary legs, 1 to 32 fins
-Ntrim_n1  xn       gate_n1  tl       vss  nmos_lvt  l=20n  nfin=2
-Ntrim_n2  xn       gate_n2  tl       vss  nmos_lvt  l=20n  nfin=4
-Ntrim_n3  xn       gate_n3  tl       vss  nmos_lvt  l=20n  nfin=8
-Ntrim_n4  xn       gate_n4  tl       vss  nmos_lvt  l=20n  nfin=16
-Ntrim_n5  xn       gate_n5  tl       vss  nmos_lvt  l=20n  nfin=32
-Ntrim_p0  xp       gate_p0  tl       vss  nmos_lvt  l=20n  nfin=1
-Ntrim_p1  xp       gate_p1  tl       vss  nmos_lvt  l=20n  nfin=2
-Ntrim_p2  xp       gate_p2  tl       vss  nmos_lvt  l=20n  nfin=4
-Ntrim_p3  xp       gate_p3  tl       vss  nmos_lvt  l=20n  nfin=8
-Ntrim_p4  xp       gate_p4  tl       vss  nmos_lvt  l=20n  nfin=16
-Ntrim_p5  xp       gate_p5  tl       vss  nmos_lvt  l=20n  nfin=32
+Ntrim_p   xp       gate_p   tl       vss  nmos_lvt  l=20n  nfin=22  $ the input pair's size, so the DAC acts like an input
+Ntrim_n   xn       gate_n   tl       vss  nmos_lvt  l=20n  nfin=22
 
-* gate hold, 1 fF per fin
-Chold_n0  gate_n0  vss      {1f*cspread}                            $ without it the steps at codes 16 and 32 reverse
-Chold_p0  gate_p0  vss      {1f*cspread}
-Chold_n1  gate_n1  vss      {2f*cspread}
-Chold_p1  gate_p1  vss      {2f*cspread}
-Chold_n2  gate_n2  vss      {4f*cspread}
-Chold_p2  gate_p2  vss      {4f*cspread}
-Chold_n3  gate_n3  vss      {8f*cspread}
-Chold_p3  gate_p3  vss      {8f*cspread}
-Chold_n4  gate_n4  vss      {16f*cspread}
-Chold_p4  gate_p4  vss      {16f*cspread}
-Chold_n5  gate_n5  vss      {32f*cspread}
-Chold_p5  gate_p5  vss      {32f*cspread}
+* p gate, a unit of 0.05 uS
+Rtop_p    vdd      gate_p   {49k*rspread}                           $ with Rbot, centre near the amplifier's output CM
+Rbot_p    gate_p   vss      {320k*rspread}
+Rw_p0     tp0      gate_p   {20Meg*rspread}
+Rw_p1     tp1      gate_p   {10Meg*rspread}
+Rw_p2     tp2      gate_p   {5Meg*rspread}
+Rw_p3     tp3      gate_p   {2.5Meg*rspread}
+Rw_p4     tp4      gate_p   {1.25Meg*rspread}
+Rw_p5     tp5      gate_p   {625k*rspread}
+Rw_p6     tp6      gate_p   {312.5k*rspread}                        $ line sources must stay under 4.9 kohm, see below
+Chold_p   gate_p   vss      {22f*cspread}                           $ holds the gate against the drain's clock swing
 
-* ------------------------------------------------------------------------------
-* Leg enables, low turns a leg on
-* ------------------------------------------------------------------------------
-* Each gate has its own inverter supplied from vcm, so it sits at vcm or at
-* vss and is never left floating. The pull-up grows with its leg to bring the
-* large legs' gates back to vcm after the precharge kick. A one-fin pull-up
-* left the 32-fin gate about 5 mV high and a 7.4 mV step at code 32 (tt).
+* A line source of resistance r takes r/R from the weight of a line of R.
+* At a word's 63 to 64 carry this shrinks the word step by 4096 r / 20 Meg of
+* a unit at most, so line sources under 4.9 kohm keep every step rising
+* whatever their mismatch. Equal 1 kohm sources take 7 % off the code step
+* there.
 
-Nup_n0    gate_n0  trn0     vcm      vdd  pmos_lvt  l=20n  nfin=1   $ source at vcm, the gate draws no static current
-Ndown_n0  gate_n0  trn0     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_n1    gate_n1  trn1     vcm      vdd  pmos_lvt  l=20n  nfin=1
-Ndown_n1  gate_n1  trn1     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_n2    gate_n2  trn2     vcm      vdd  pmos_lvt  l=20n  nfin=2
-Ndown_n2  gate_n2  trn2     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_n3    gate_n3  trn3     vcm      vdd  pmos_lvt  l=20n  nfin=4
-Ndown_n3  gate_n3  trn3     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_n4    gate_n4  trn4     vcm      vdd  pmos_lvt  l=20n  nfin=8
-Ndown_n4  gate_n4  trn4     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_n5    gate_n5  trn5     vcm      vdd  pmos_lvt  l=20n  nfin=16  $ half the leg's fins from the 2-fin leg up
-Ndown_n5  gate_n5  trn5     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p0    gate_p0  trp0     vcm      vdd  pmos_lvt  l=20n  nfin=1
-Ndown_p0  gate_p0  trp0     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p1    gate_p1  trp1     vcm      vdd  pmos_lvt  l=20n  nfin=1
-Ndown_p1  gate_p1  trp1     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p2    gate_p2  trp2     vcm      vdd  pmos_lvt  l=20n  nfin=2
-Ndown_p2  gate_p2  trp2     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p3    gate_p3  trp3     vcm      vdd  pmos_lvt  l=20n  nfin=4
-Ndown_p3  gate_p3  trp3     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p4    gate_p4  trp4     vcm      vdd  pmos_lvt  l=20n  nfin=8
-Ndown_p4  gate_p4  trp4     vss      vss  nmos_lvt  l=20n  nfin=1
-Nup_p5    gate_p5  trp5     vcm      vdd  pmos_lvt  l=20n  nfin=16
-Ndown_p5  gate_p5  trp5     vss      vss  nmos_lvt  l=20n  nfin=1
+* n gate
+Rtop_n    vdd      gate_n   {49k*rspread}
+Rbot_n    gate_n   vss      {320k*rspread}
+Rw_n0     tn0      gate_n   {20Meg*rspread}
+Rw_n1     tn1      gate_n   {10Meg*rspread}
+Rw_n2     tn2      gate_n   {5Meg*rspread}
+Rw_n3     tn3      gate_n   {2.5Meg*rspread}
+Rw_n4     tn4      gate_n   {1.25Meg*rspread}
+Rw_n5     tn5      gate_n   {625k*rspread}
+Rw_n6     tn6      gate_n   {312.5k*rspread}
+Chold_n   gate_n   vss      {22f*cspread}
 
 * ------------------------------------------------------------------------------
 * Output buffers and SR latch

@@ -254,17 +254,35 @@ def code_search_update(state, code, decision):
     return state
 
 
-def code_bits(code):
-    """Line levels trp0..trp5 then trn0..trn5 of a signed code, 1 (high) for a
-    leg that is off. A positive code turns on the trn legs of its magnitude's
-    bits, a negative one the trp legs."""
+def trim_words(code):
+    """Words of the p and n gate DACs for a signed code. Both start from 64,
+    and each step of the code raises the n word and lowers the p word by
+    one, so their sum and the gates' common level stay fixed."""
     if not isinstance(code, int) or isinstance(code, bool) or not -63 <= code <= 63:
         raise MeasureError(f"trim code {code!r} is outside -63..63")
-    magnitude = abs(code)
-    legs = [(magnitude >> k) & 1 for k in range(6)]
-    negative = [1 - bit if code < 0 else 1 for bit in legs]
-    positive = [1 - bit if code > 0 else 1 for bit in legs]
-    return negative + positive
+    return 64 - code, 64 + code
+
+
+def code_bits(code):
+    """Line levels tp0..tp6 then tn0..tn6 of a signed code, 1 for a high
+    line. A positive code raises the n gate above the p gate and the
+    threshold with it."""
+    word_p, word_n = trim_words(code)
+    return [(word_p >> k) & 1 for k in range(7)] + [(word_n >> k) & 1 for k in range(7)]
+
+
+# Conductances of a gate DAC in units of the least line conductance, as in
+# rx_slicer: Rtop 49k, Rbot 320k and the line resistors 20 Meg to 312.5k.
+TRIM_TOP = 20e6 / 49e3
+TRIM_BOTTOM = 20e6 / 320e3
+TRIM_TOTAL = TRIM_TOP + TRIM_BOTTOM + 127
+
+
+def trim_gate_levels(code, vdd):
+    """DC voltages of gate_p and gate_n for a code, with ideal line levels."""
+    if not vdd > 0:
+        raise MeasureError(f"supply {vdd!r} is not positive")
+    return tuple(vdd * (TRIM_TOP + word) / TRIM_TOTAL for word in trim_words(code))
 
 
 def dac_summary(codes, thresholds):
@@ -465,6 +483,10 @@ def main(argv=None):
     command = commands.add_parser("code-bits")
     command.add_argument("code", type=int)
 
+    command = commands.add_parser("gate-levels")
+    command.add_argument("code", type=int)
+    command.add_argument("vdd", type=float)
+
     command = commands.add_parser("dac")
     command.add_argument("table")
 
@@ -578,6 +600,9 @@ def _run(args):
 
     elif args.command == "code-bits":
         print(" ".join(str(b) for b in code_bits(args.code)))
+
+    elif args.command == "gate-levels":
+        print(" ".join(f"{v:.6f}" for v in trim_gate_levels(args.code, args.vdd)))
 
     elif args.command == "dac":
         table = np.loadtxt(args.table, ndmin=2)

@@ -4,12 +4,14 @@
 
 import argparse
 import math
+import pathlib
 import re
 import sys
+import tomllib
 
 from lobvane.rx_front import MeasureError, bisect_threshold, code_search_init
 
-LINE = re.compile(r"^(trim|residual|code) (.*)$")
+LINE = re.compile(r"^(trim|check|residual|code) (.*)$")
 
 
 # ------------------------------------------------------------------------------
@@ -26,9 +28,16 @@ def _number(text, line):
     return value
 
 
+def _entry(records, seed, side, line):
+    if side not in ("a", "b"):
+        raise MeasureError(f"no slicer '{side}' in '{line}'")
+    return records.setdefault((int(seed), side), {"trim": [], "check": {}, "residual": [], "code": None})
+
+
 def read_records(text):
-    """Step records of the bench's control script, keyed by (seed, side):
-    {'trim': [(code, q, vin)], 'residual': [(x, q, vin)], 'code': final}."""
+    """Step records of the bench, keyed by (seed, side): 'trim' holds (code,
+    vin, [q...]) of each bisection step, 'check' the same for the codes below
+    and above the result, 'residual' (x, q, vin) and 'code' the kept code."""
     records = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
@@ -37,20 +46,33 @@ def read_records(text):
         kind, rest = match.groups()
         fields = rest.split()
         if kind == "code":
-            if len(fields) != 3:
+            if len(fields) != 3 or not fields[0].isdigit():
                 raise MeasureError(f"garbled line '{line}'")
             seed, side, code = fields
-            entry = records.setdefault((int(seed), side), {"trim": [], "residual": [], "code": None})
-            entry["code"] = _number(code, line)
+            _entry(records, seed, side, line)["code"] = _number(code, line)
             continue
-        if len(fields) != 6:
+        if kind == "residual":
+            if len(fields) != 6 or not fields[1].isdigit():
+                raise MeasureError(f"garbled line '{line}'")
+            step, seed, side = fields[:3]
+            entry = _entry(records, seed, side, line)
+            if int(_number(step, line)) != len(entry["residual"]):
+                raise MeasureError(f"step out of order in '{line}'")
+            entry["residual"].append(tuple(_number(v, line) for v in fields[3:]))
+            continue
+        if len(fields) < 6 or not fields[1].isdigit():
             raise MeasureError(f"garbled line '{line}'")
         step, seed, side = fields[:3]
-        values = [_number(v, line) for v in fields[3:]]
-        entry = records.setdefault((int(seed), side), {"trim": [], "residual": [], "code": None})
-        if int(_number(step, line)) != len(entry[kind]):
+        code, vin, *outputs = (_number(v, line) for v in fields[3:])
+        entry = _entry(records, seed, side, line)
+        if kind == "check":
+            if step not in ("below", "above") or step in entry["check"]:
+                raise MeasureError(f"garbled line '{line}'")
+            entry["check"][step] = (code, vin, outputs)
+            continue
+        if int(_number(step, line)) != len(entry["trim"]):
             raise MeasureError(f"step out of order in '{line}'")
-        entry[kind].append(tuple(values))
+        entry["trim"].append((code, vin, outputs))
     return records
 
 
@@ -77,28 +99,56 @@ def decisions(qs, vdd):
     return [decision(q, vdd) for q in qs]
 
 
-def trim_replay(samples, vdd, steps):
-    """Code kept by the bisection from the middle of -63..63. A one (input
-    above the threshold) raises the lower bound, so the code rises. The runs
-    must fall on both sides, otherwise the offset is outside the range."""
+def majority(outputs, vdd, count):
+    """True when more than half of COUNT decisions are ones, as the logic
+    counts them."""
+    if len(outputs) != count:
+        raise MeasureError(f"{len(outputs)} decisions in a step, expected {count}")
+    ones = sum(decisions(outputs, vdd))
+    return 2 * ones > count, ones
+
+
+def trim_replay(samples, vdd, steps, count=1):
+    """Code kept by the bisection from the middle of -63..63. A majority of
+    ones (input above the threshold) raises the lower bound, so the code
+    rises. The runs must fall on both sides, otherwise the offset is outside
+    the range."""
     if len(samples) != steps:
         raise MeasureError(f"{len(samples)} trim steps, expected {steps}")
     state = code_search_init()
     low, high = state["lo"], state["hi"]
-    ones = zeros = 0
-    for (code, _, _), one in zip(samples, decisions([q for _, q, _ in samples], vdd)):
+    above = below = 0
+    for code, _, outputs in samples:
         expected = (low + high) // 2
         if int(round(code)) != expected:
             raise MeasureError(f"trim step tried code {code:g}, the search gives {expected}")
+        one, _ = majority(outputs, vdd, count)
         if one:
             low = expected
-            ones += 1
+            above += 1
         else:
             high = expected
-            zeros += 1
-    if not ones or not zeros:
+            below += 1
+    if not above or not below:
         raise MeasureError(f"the trim runs never fell on both sides (search ended at {high})")
     return high
+
+
+def check_sides(checks, code, vdd, count):
+    """The codes beside the result are decided again: the one below must give
+    a majority of ones and the one above a majority of zeros. Otherwise the
+    offset crosses the trim curve more than once near the result, or a step
+    of the search went the wrong way."""
+    for side, expected, want_ones in (("below", code - 1, True), ("above", code + 1, False)):
+        if side not in checks:
+            raise MeasureError(f"no decisions at the code {side} the result")
+        tried, _, outputs = checks[side]
+        if int(round(tried)) != expected:
+            raise MeasureError(f"the check {side} the result tried code {tried:g}, not {expected}")
+        one, ones = majority(outputs, vdd, count)
+        if one != want_ones:
+            raise MeasureError(f"a step went the wrong way: code {expected} gives {ones} ones in {count} "
+                               f"beside the result {code}")
 
 
 def residual_replay(samples, vdd, steps, span):
@@ -120,28 +170,30 @@ def residual_replay(samples, vdd, steps, span):
     return bisect_threshold(points)
 
 
-def summary(records, seeds, vdd, trim_steps, residual_steps, span):
+def summary(records, seeds, vdd, trim_steps, residual_steps, span, first=1, count=1):
     """Per slicer: final code, input differential under cal_en, threshold and
     residual (threshold less the cal_en differential), all in volts. A slicer
     that fails is listed with its reason, and the others are still given."""
     results, failures = [], []
-    for seed in range(1, seeds + 1):
+    numbers = range(first, first + seeds)
+    for seed in numbers:
         for side in ("a", "b"):
             if (seed, side) not in records:
                 raise MeasureError(f"no record of seed {seed}, slicer {side}")
             entry = records[(seed, side)]
             try:
-                code = trim_replay(entry["trim"], vdd, trim_steps)
+                code = trim_replay(entry["trim"], vdd, trim_steps, count)
                 if entry["code"] is None or int(round(entry["code"])) != code:
                     raise MeasureError(f"the deck kept code {entry['code']}, the search gives {code}")
-                calibrated = entry["trim"][-1][2]
+                check_sides(entry["check"], code, vdd, count)
+                calibrated = entry["trim"][-1][1]
                 threshold = residual_replay(entry["residual"], vdd, residual_steps, span)
             except MeasureError as error:
                 failures.append(f"seed {seed}, slicer {side}: {error}")
                 continue
             results.append({"seed": seed, "side": side, "code": code, "amp_offset": calibrated,
                             "threshold": threshold, "residual": threshold - calibrated})
-    extra = set(records) - {(seed, side) for seed in range(1, seeds + 1) for side in ("a", "b")}
+    extra = set(records) - {(seed, side) for seed in numbers for side in ("a", "b")}
     if extra:
         raise MeasureError(f"records of slicers outside the run: {sorted(extra)}")
     return results, failures
@@ -152,7 +204,7 @@ def summary(records, seeds, vdd, trim_steps, residual_steps, span):
 # ------------------------------------------------------------------------------
 
 SEED_ONE = re.compile(r"_1([ab]?)(?=$|\.)")
-TRIM_GATE = re.compile(r"\.gate_[np]\d$")
+TRIM_GATE = re.compile(r"\.gate_[np]$")
 
 
 def read_print(text):
@@ -171,7 +223,7 @@ def read_print(text):
 def nodesets(nodes, seeds, fixed, first=1):
     """.nodeset lines for seeds first..seeds, from the node voltages of copy
     1. A node of no copy is shared and given once, with seed 1. Device-internal
-    nodes, trim leg gates and nodes that a source fixes are left out."""
+    nodes, trim DAC gates and nodes that a source fixes are left out."""
     fixed = re.compile(fixed)
     lines = []
     for seed in range(first, seeds + 1):
@@ -185,6 +237,81 @@ def nodesets(nodes, seeds, fixed, first=1):
 
 
 # ------------------------------------------------------------------------------
+# Seed runs outside sign-off
+# ------------------------------------------------------------------------------
+
+def offset_limit(path):
+    """The slicer_offset row's limit in mV from the locked limits file."""
+    with open(path, "rb") as handle:
+        rows = tomllib.load(handle).get("spec", [])
+    for row in rows:
+        if row.get("name") == "slicer_offset" and "max" in row:
+            return float(row["max"])
+    raise MeasureError(f"{path} holds no slicer_offset row with a max")
+
+
+RUN_NAME = re.compile(r"^(\w+?)_(-?\d+)_(\d+)\.txt$")
+FIGURE = re.compile(r"^seed(\d+)_([ab])_(code|residual_mv) = (\S+)$")
+FAILURE = re.compile(r"^slicer: seed (\d+), slicer ([ab]): (.*)$")
+
+
+def read_seed_run(text, first, seeds):
+    """Residuals, codes and failures of one bench run of SEEDS seeds from
+    FIRST. A run that did not finish, or a slicer with neither a residual nor
+    a failure, is a failure of its own."""
+    residuals, codes, failures = {}, {}, []
+    for line in text.splitlines():
+        line = line.strip()
+        match = FIGURE.match(line)
+        if match:
+            seed, side, kind, value = match.groups()
+            target = residuals if kind == "residual_mv" else codes
+            target[(int(seed), side)] = _number(value, line)
+            continue
+        match = FAILURE.match(line)
+        if match:
+            failures.append((int(match.group(1)), match.group(2), match.group(3)))
+    if not re.search(rf"^seeds = {seeds}$", text, re.M) or not re.search(r"^cpu_s = \S+$", text, re.M):
+        failures.append((None, None, "the run did not finish"))
+    failed = {(seed, side) for seed, side, _ in failures}
+    for seed in range(first, first + seeds):
+        for side in ("a", "b"):
+            if (seed, side) not in residuals and (seed, side) not in failed:
+                failures.append((seed, side, "no residual and no failure recorded"))
+    return residuals, codes, failures
+
+
+def seed_summary(runs, seeds, limit):
+    """Lines of the summary over runs {(corner, temp): [(first, text)]}."""
+    lines = [f"{'corner':<10} {'temp':>5} {'slicers':>8} {'failed':>7} {'worst_mv':>9} {'seed':>5} "
+             f"{'over_limit':>10} {'cpu_s':>8}"]
+    details = []
+    for (corner, temp), chunks in sorted(runs.items()):
+        residuals, failures, cpu = {}, [], 0.0
+        for first, text in sorted(chunks):
+            found, _, lost = read_seed_run(text, first, seeds)
+            residuals.update(found)
+            failures += [(first, *failure) for failure in lost]
+            match = re.search(r"^cpu_s = (\S+)$", text, re.M)
+            cpu += _number(match.group(1), match.group(0)) if match else 0.0
+        if residuals:
+            (seed, side), worst = max(residuals.items(), key=lambda item: abs(item[1]))
+            worst_text, seed_text = f"{abs(worst):9.3f}", f"{seed}{side}"
+        else:
+            worst_text, seed_text = f"{'-':>9}", "-"
+        over = sum(abs(value) > limit for value in residuals.values())
+        lines.append(f"{corner:<10} {temp:>5} {len(residuals):>8} {len(failures):>7} {worst_text} "
+                     f"{seed_text:>5} {over:>10} {cpu:8.0f}")
+        for first, seed, side, reason in failures:
+            where = f"seed {seed}, slicer {side}" if seed is not None else f"run from seed {first}"
+            details.append(f"{corner} {temp} C, {where}: {reason}")
+        for (seed, side), value in sorted(residuals.items()):
+            if abs(value) > limit:
+                details.append(f"{corner} {temp} C, seed {seed}, slicer {side}: residual {value:.3f} mV")
+    return lines + [""] + (details or ["no failure"])
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -195,9 +322,16 @@ def main(argv=None):
     command.add_argument("log")
     command.add_argument("--seeds", type=int, required=True)
     command.add_argument("--vdd", type=float, required=True)
+    command.add_argument("--first", type=int, default=1)
     command.add_argument("--trim-steps", type=int, required=True)
+    command.add_argument("--decisions", type=int, required=True)
     command.add_argument("--residual-steps", type=int, required=True)
     command.add_argument("--span", type=float, required=True)
+    command = commands.add_parser("seeds-summary")
+    command.add_argument("folder")
+    command.add_argument("--seeds", type=int, required=True)
+    command.add_argument("--limits", required=True)
+    command.add_argument("--out", required=True)
     command = commands.add_parser("nodesets")
     command.add_argument("listing")
     command.add_argument("--seeds", type=int, required=True)
@@ -205,6 +339,24 @@ def main(argv=None):
     command.add_argument("--fixed", required=True)
     command.add_argument("--first", type=int, default=1)
     args = parser.parse_args(argv)
+    if args.command == "seeds-summary":
+        try:
+            runs = {}
+            for path in sorted(pathlib.Path(args.folder).glob("*.txt")):
+                match = RUN_NAME.match(path.name)
+                if not match:
+                    raise MeasureError(f"{path} is not named corner_temp_first.txt")
+                corner, temp, first = match.groups()
+                runs.setdefault((corner, int(temp)), []).append((int(first), path.read_text()))
+            if not runs:
+                raise MeasureError(f"no seed run in {args.folder}")
+            text = "\n".join(seed_summary(runs, args.seeds, offset_limit(args.limits))) + "\n"
+            pathlib.Path(args.out).write_text(text)
+        except (MeasureError, OSError) as error:
+            print(f"slicer: {error}", file=sys.stderr)
+            return 1
+        print(text, end="")
+        return 0
     if args.command == "nodesets":
         try:
             with open(args.listing) as handle:
@@ -219,7 +371,7 @@ def main(argv=None):
         with open(args.log) as handle:
             records = read_records(handle.read())
         results, failures = summary(records, args.seeds, args.vdd, args.trim_steps,
-                                    args.residual_steps, args.span)
+                                    args.residual_steps, args.span, args.first, args.decisions)
     except (MeasureError, OSError) as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1

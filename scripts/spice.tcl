@@ -241,17 +241,39 @@ proc spice::figure {output name} {
 # ------------------------------------------------------------------------------
 # Slicer trim lines
 # ------------------------------------------------------------------------------
-# Leg enable levels of a signed trim code, trp0..5 then trn0..5, 1 for a leg
-# that is off, from the measurement package's decode of the logic's code.
+# Line levels of a signed trim code, tp0..6 then tn0..6, 1 for a high line,
+# and the DC levels of the slicer's two DAC gates, both from the measurement
+# package's decode of the logic's code.
 
-namespace eval spice { variable leg_levels [dict create] }
+namespace eval spice {
+    variable line_levels [dict create]
+    variable gate_levels [dict create]
+}
 
 proc spice::trim_levels {code} {
-    variable leg_levels
-    if {![dict exists $leg_levels $code]} {
+    variable line_levels
+    if {![dict exists $line_levels $code]} {
         set levels [spice::python rx_front code-bits -- $code]
-        if {[llength $levels] != 12} { spice::fail "code-bits $code gave '$levels'" }
-        dict set leg_levels $code $levels
+        if {[llength $levels] != 14} { spice::fail "code-bits $code gave '$levels'" }
+        dict set line_levels $code $levels
     }
-    return [dict get $leg_levels $code]
+    return [dict get $line_levels $code]
+}
+
+# gate_p and gate_n in volts
+proc spice::trim_gates {code vdd} {
+    variable gate_levels
+    if {![dict exists $gate_levels $code,$vdd]} {
+        set levels [spice::python rx_front gate-levels -- $code $vdd]
+        if {[llength $levels] != 2} { spice::fail "gate-levels $code $vdd gave '$levels'" }
+        dict set gate_levels $code,$vdd $levels
+    }
+    return [dict get $gate_levels $code,$vdd]
+}
+
+# Fourteen trim line nets of a code, each tied to HIGH or LOW
+proc spice::trim_nets {code high low} {
+    set nets {}
+    foreach level [spice::trim_levels $code] { lappend nets [expr {$level ? $high : $low}] }
+    return [join $nets " "]
 }

@@ -4,12 +4,14 @@
 
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from lobvane import rx_front  # noqa: E402
 from lobvane.rx_front import MeasureError  # noqa: E402
@@ -175,26 +177,58 @@ def test_code_search_reports_no_crossing():
         run_code_search(-400.0)
 
 
-OFF = [1] * 6
+def word(bits):
+    return sum(bit << k for k, bit in enumerate(bits))
 
 
-def test_code_bits_least_significant_leg():
-    assert rx_front.code_bits(1) == OFF + [0, 1, 1, 1, 1, 1]
-    assert rx_front.code_bits(-1) == [0, 1, 1, 1, 1, 1] + OFF
+def test_code_bits_zero_centres_both_words():
+    assert rx_front.code_bits(0) == [0, 0, 0, 0, 0, 0, 1] * 2
+
+
+def test_code_bits_first_steps():
+    assert rx_front.code_bits(1) == [1, 1, 1, 1, 1, 1, 0] + [1, 0, 0, 0, 0, 0, 1]
+    assert rx_front.code_bits(-1) == [1, 0, 0, 0, 0, 0, 1] + [1, 1, 1, 1, 1, 1, 0]
+    assert rx_front.code_bits(2) == [0, 1, 1, 1, 1, 1, 0] + [0, 1, 0, 0, 0, 0, 1]
 
 
 def test_code_bits_full_scale():
-    assert rx_front.code_bits(63) == OFF + [0] * 6
-    assert rx_front.code_bits(-63) == [0] * 6 + OFF
+    assert rx_front.code_bits(63) == [1, 0, 0, 0, 0, 0, 0] + [1] * 7
+    assert rx_front.code_bits(-63) == [1] * 7 + [1, 0, 0, 0, 0, 0, 0]
 
 
-def test_code_bits_zero_turns_every_leg_off():
-    assert rx_front.code_bits(0) == [1] * 12
+def test_every_step_raises_n_and_lowers_p_by_one():
+    for code in range(-63, 63):
+        low, high = rx_front.code_bits(code), rx_front.code_bits(code + 1)
+        p_low, n_low, p_high, n_high = word(low[:7]), word(low[7:]), word(high[:7]), word(high[7:])
+        assert (n_high - n_low, p_high - p_low) == (1, -1)
+        assert n_high - p_high == 2 * (code + 1)
+        assert p_high + n_high == 128
 
 
-def test_code_bits_magnitude_order():
-    assert rx_front.code_bits(34) == OFF + [1, 0, 1, 1, 1, 0]
-    assert rx_front.code_bits(-34) == [1, 0, 1, 1, 1, 0] + OFF
+def test_gate_levels_known_step():
+    gate_p, gate_n = rx_front.trim_gate_levels(10, 0.7)
+    assert gate_n - gate_p == pytest.approx(20 * 0.7 / 597.66, rel=1e-3)
+    low_p, low_n = rx_front.trim_gate_levels(-10, 0.7)
+    assert low_n < low_p
+    assert (gate_p + gate_n) / 2 == pytest.approx(0.7 * (408.16 + 64) / 597.66, rel=1e-3)
+
+
+def test_gate_levels_match_the_slicer_netlist():
+    text = (ROOT / "circuits" / "rx_slicer.sp").read_text()
+    values = {}
+    for match in re.finditer(r"^(R\w+)\s+\S+\s+\S+\s+\{([0-9.]+)(k|Meg)\*rspread\}", text, re.M):
+        values[match.group(1)] = float(match.group(2)) * {"k": 1e3, "Meg": 1e6}[match.group(3)]
+    for side in "pn":
+        unit = values[f"Rw_{side}0"]
+        assert unit / values[f"Rtop_{side}"] == pytest.approx(rx_front.TRIM_TOP)
+        assert unit / values[f"Rbot_{side}"] == pytest.approx(rx_front.TRIM_BOTTOM)
+        for k in range(7):
+            assert unit / values[f"Rw_{side}{k}"] == pytest.approx(2 ** k)
+
+
+def test_gate_levels_bad_supply_fails():
+    with pytest.raises(MeasureError):
+        rx_front.trim_gate_levels(3, 0.0)
 
 
 @pytest.mark.parametrize("code", [64, -64, 100, 2.0, True])
@@ -205,7 +239,7 @@ def test_code_bits_out_of_range_fails(code):
 
 def test_code_bits_command(capsys):
     assert rx_front.main(["code-bits", "-2"]) == 0
-    assert capsys.readouterr().out.split() == ["1", "0", "1", "1", "1", "1"] + ["1"] * 6
+    assert capsys.readouterr().out.split() == ["0", "1", "0", "0", "0", "0", "1"] + ["0", "1", "1", "1", "1", "1", "0"]
     assert rx_front.main(["code-bits", "64"]) == 1
 
 

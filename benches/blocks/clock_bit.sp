@@ -11,9 +11,9 @@ Xdeskew   ck_in en code0 code1 code2 code3 code4 code5 code6 code7
 Xw_ck     ck_line   ck   rcwire  len=20  layer=M4  tracks=2
 Xw_ckb    ckb_line  ckb  rcwire  len=20  layer=M4  tracks=2
 
-* slicers, every trim leg off
-Xslicer_a inp inn ck  vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd  qa qa_b vdd vss  rx_slicer
-Xslicer_b inp inn ckb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd  qb qb_b vdd vss  rx_slicer
+* slicers at trim code 0
+Xslicer_a inp inn ck  vss vss vss vss vss vss vdd vss vss vss vss vss vss vdd  qa qa_b vdd vss  rx_slicer
+Xslicer_b inp inn ckb vss vss vss vss vss vss vdd vss vss vss vss vss vss vdd  qb qb_b vdd vss  rx_slicer
 
 * demux on ck
 Xdemux    qa qb ck q0 q1 q2 q3 bclk vdd vss  rx_demux2

@@ -55,8 +55,8 @@ Nsa_n     ck_a      sample_s  0         0          nmos_lvt  l=20n  nfin=8
 Nsa_p     ck_a      sample_s  vdd_bench vdd_bench  pmos_lvt  l=20n  nfin=8
 Nsb_n     ck_b      ck_a      0         0          nmos_lvt  l=20n  nfin=8
 Nsb_p     ck_b      ck_a      vdd_bench vdd_bench  pmos_lvt  l=20n  nfin=8
-Xslicer_a slp sln ck_a vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx qa qa_b vdd_rx 0 rx_slicer
-Xslicer_b slp sln ck_b vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx vdd_rx qb qb_b vdd_rx 0 rx_slicer
+Xslicer_a slp sln ck_a 0 0 0 0 0 0 vdd_rx 0 0 0 0 0 0 vdd_rx qa qa_b vdd_rx 0 rx_slicer
+Xslicer_b slp sln ck_b 0 0 0 0 0 0 vdd_rx 0 0 0 0 0 0 vdd_rx qb qb_b vdd_rx 0 rx_slicer
 Nqa_n     qa_load   qa        0         0          nmos_lvt  l=20n  nfin=1
 Nqa_p     qa_load   qa        vdd_rx    vdd_rx     pmos_lvt  l=20n  nfin=1
 Nqb_n     qb_load   qb        0         0          nmos_lvt  l=20n  nfin=1

@@ -128,7 +128,7 @@ proc clock_pwl {count high_first} {
     return "PWL([join $points { }])"
 }
 
-# Leg enables trp0..5 and trn0..5 from the logic, high for a leg that is off
+# Trim word lines tp0..6 and tn0..6 from the logic
 proc trim_nets {code} {
     set nets {}
     foreach high [measure code-bits $code] { lappend nets [expr {$high ? "vdd" : "vss"}] }
@@ -176,7 +176,7 @@ proc copy {args} {
 
 # Every run starts from the settled state of copy 0, so no operating point is
 # solved: the latches and the divider would otherwise need gmin stepping. The
-# trim leg gates of each copy start at vcm or 0 from its own code.
+# trim DAC gates of each copy start at their own code's level.
 proc start_state {copies {divider ""}} {
     global settled vdd
     set lines {}
@@ -189,14 +189,9 @@ proc start_state {copies {divider ""}} {
             dict set nodes $local $value
         }
         foreach side {a b} slicer {xsla xslb} {
-            set levels [measure code-bits [dict get $copy code_$side]]
-            set vcm [dict get $nodes $slicer\_$k.vcm]
-            foreach leg {p n} first {0 6} {
-                for {set i 0} {$i < 6} {incr i} {
-                    set off [lindex $levels [expr {$first + $i}]]
-                    dict set nodes $slicer\_$k.gate_$leg$i [expr {$off ? 0 : $vcm}]
-                }
-            }
+            lassign [measure gate-levels [dict get $copy code_$side] $vdd] gate_p gate_n
+            dict set nodes $slicer\_$k.gate_p $gate_p
+            dict set nodes $slicer\_$k.gate_n $gate_n
         }
         dict for {name value} $nodes { lappend lines ".ic v($name)=$value" }
         incr k
@@ -260,13 +255,11 @@ proc threshold_search {name copies low high steps {cellfile ""}} {
     return [list [measure bisect-result $state] [measure bisect-applied $state]]
 }
 
-# Injection for a trim code's threshold, from a typical curve: about 4 mV a
-# step near zero, compressing to 175 mV at full scale.
+# Injection for a trim code's threshold, from a typical curve of about 3 mV
+# a step
 proc expected_current {code} {
     global output_ohm
-    set magnitude [expr {abs($code)}]
-    set volts [expr {0.175 * log(1 + $magnitude / 22.0) / log(1 + 63 / 22.0)}]
-    return [expr {($code < 0 ? -$volts : $volts) / (2 * $output_ohm)}]
+    return [expr {3.0e-3 * $code / (2 * $output_ohm)}]
 }
 
 # ------------------------------------------------------------------------------
