@@ -8,15 +8,11 @@
 + tp_b0 tp_b1 tp_b2 tp_b3 tp_b4 tp_b5 tp_b6 tn_b0 tn_b1 tn_b2 tn_b3 tn_b4 tn_b5 tn_b6 cal_en iref
 + q0 q1 q2 q3 bclk vdd vss
 
-* pads and termination
-Xpadp     padp  vdd vss  pad
-Xpadn     padn  vdd vss  pad
-Xw_padp   padp  termp  rcwire  len=10  layer=M7  tracks=8
-Xw_padn   padn  termn  rcwire  len=10  layer=M7  tracks=8
-Xterm     termp termn ct vdd vss  rx_term
+* pins
+Xpin      padp  padn  inp inn ct vdd vss  rx_pin
 
 * amplifier
-Xamp      termp termn ct cal_en iref slp sln vdd vss  rx_amp
+Xamp      inp   inn   ct cal_en iref slp sln vdd vss  rx_amp
 
 * deskew line
 Xdeskew   ck_in en code0 code1 code2 code3 code4 code5 code6 code7
