@@ -867,3 +867,62 @@ two l=20n devices with the fins of one, and the wire-load annotation that every
 bench runs fails on any gate length other than 20n. The amplifier gives a gain
 of 1.661 and 11.18 GHz into both slicers at slow_hot (1.731 and 12.79 GHz as
 netlisted before). Run: model bench at slow_hot on the stacks.
+
+1.84 Trim DAC not monotonic under mismatch
+------------------------------------------
+
+Symptom: with 20 mismatch seeds that no bench used, at fast_cold and 125 C,
+one slicer's trim search ended at code 16 with 24.9 mV of residual offset
+against the 12 mV row. Its threshold moved from below the amplifier's 75.9 mV
+offset at code 15 to about 101 mV at code 16. Cause: the six binary legs a
+side had their gates at the slicer's common mode, where a leg's current moves
+by about a fifth for 10 mV of threshold, and the bench gives every instance
+the same 10 mV sigma whatever its fins. The 15 to 16 carry swaps four legs
+(15 fins) for one (16 fins), so its step can exceed the whole range below it.
+A segmented DAC of unit legs does not help, since any carry that swaps more
+than a fin or two is exposed in the same way. Fix: a second input pair of the
+main pair's 22 fins on the same tail, with its gates on two resistor DACs of
+the kit's ideal resistors. Each DAC is the conductance-weighted mean of vdd,
+vss and seven word lines (20 Meg down to 312.5 kohm). A line stays on its
+resistor whether high or low, so the DAC's total conductance never changes,
+and each code step raises the n word and lowers the p word by one unit. No
+transistor is switched by the code. The pair's mismatch gives one fixed
+offset, and a fixed device's current rises with its gate voltage whatever its
+threshold, so no step can reverse. The only error left is the line source:
+one of resistance r takes r/R from the weight of a line of R, which at a
+word's 63 to 64 carry shrinks the step by at most 4096 r / 20 Meg of a unit,
+so line sources under 4.9 kohm keep every step rising with any mismatch
+(equal 1 kohm sources take 7 % off the code step there). The slicer drops
+from 59 to 25 transistors, which takes 68 instances out of the lane deck. Run:
+receiver front-end block bench, trim sweep at SS, 0.665 V, -40 C: +-199.4 mV,
+steps 1.92 to 3.38 mV, monotonic (schematic, revision 1b88105 cells before
+the pin merge).
+
+1.85 Uneven trim steps with one word moving a code
+--------------------------------------------------
+
+Symptom: the first resistor-DAC trim, with 6-bit words of 32 each at code 0
+and one word moving at each code step, swept to +-244.2 mV at SS, 0.665 V,
+-40 C with steps of 2.76 to 6.76 mV, the largest at 31 to 32 against the
+6 mV LSB row. Cause: the words' sum alternated between 63 and 64, so the
+pair's common level moved by half a unit every code, and at a large code the
+raised side's device has much more transconductance than the lowered side's,
+so steps that raise the n word were about twice the others. Fix: 7-bit words
+from 64 and both words moving at every step (n up, p down), which keeps the
+common level fixed. Run: receiver front-end block bench, trim sweep at SS,
+0.665 V, -40 C, before and after.
+
+1.86 First slicer decision after the operating point
+----------------------------------------------------
+
+Symptom: with the slicer bench counting three decisions at each trim step, a
+two-seed run (seeds 1001 and 1002) at fast_cold and 125 C gave residual
+offsets of 5.9 to 16.5 mV, and one slicer's search failed its check beside
+the result. Cause: the first decision after the operating point starts from
+the tail and kickback state of a clock held low and sat up to about 15 mV
+from the threshold of the later decisions, while the residual steps took only
+that first decision. Fix: every step runs one decision that is not counted,
+the line source alternates between slicer A's and slicer B's levels in every
+clock period, and the residual steps also decide in the running clock. The
+same two seeds then gave 0.87 to 4.15 mV. Run: slicer bench at fast_cold,
+125 C, seeds 1001 and 1002, before and after.
