@@ -343,6 +343,9 @@ def scaled_tables(rows, deskew, dcd):
 # Slicer aperture
 # ------------------------------------------------------------------------------
 
+FLICKER_STEPS = 3
+
+
 def aperture(time, data, clock, output, start, threshold, ui, vdd):
     """Aperture of a slicer from a pulse swept against its clock.
 
@@ -384,7 +387,14 @@ def aperture(time, data, clock, output, start, threshold, ui, vdd):
     decisions = np.asarray(decisions)[order]
     ones = np.flatnonzero(decisions)
     pattern = "".join(map(str, decisions))
-    if ones.size == 0 or ones[0] == 0 or ones[-1] == decisions.size - 1 or ones.size != ones[-1] - ones[0] + 1:
+    if ones.size == 0 or ones[0] == 0 or ones[-1] == decisions.size - 1:
+        raise CharacterisationError(f"decisions over the offsets are not 0, then 1, then 0: {pattern}")
+
+    # A pulse that lands on the clock edge itself can flip a decision back for
+    # up to three steps beside either end of the span; the span then runs from
+    # the outermost ones, which counts the doubt against the aperture.
+    inner = np.flatnonzero(decisions[ones[0]:ones[-1] + 1] == 0) + ones[0]
+    if np.any((inner - ones[0] > FLICKER_STEPS) & (ones[-1] - inner > FLICKER_STEPS)):
         raise CharacterisationError(f"decisions over the offsets are not 0, then 1, then 0: {pattern}")
     left = 0.5 * (offsets[ones[0] - 1] + offsets[ones[0]])
     right = 0.5 * (offsets[ones[-1]] + offsets[ones[-1] + 1])

@@ -324,3 +324,19 @@ def test_aperture_fails_on_an_unresolved_decision():
     output[(time > 1000 * PS) & (time < 1300 * PS)] = 0.5 * VDD
     with pytest.raises(CharacterisationError, match="not resolved"):
         ch.aperture(time, data, ticks, output, 300 * PS, 0.005, 125 * PS, VDD)
+
+
+def test_aperture_counts_a_flicker_beside_an_end_against_it():
+    time, data, ticks, output = swept_pulses(6 * PS)
+    clean = ch.aperture(time, data, ticks, output, 300 * PS, 0.005, 125 * PS, VDD)[0]
+    edges = ch.crossings(time, ticks, 0.5 * VDD, +1)
+    decided = [int(np.interp(edge + 125 * PS, time, output) > 0.5 * VDD) for edge in edges[:61]]
+    first = decided.index(1)
+    flipped = output.copy()
+    window = (time >= edges[first + 1] + 62.5 * PS) & (time < edges[first + 1] + 312.5 * PS)
+    flipped[window] = 0.0
+    assert ch.aperture(time, data, ticks, flipped, 300 * PS, 0.005, 125 * PS, VDD)[0] == pytest.approx(clean)
+    middle = (time >= edges[first + 5] + 62.5 * PS) & (time < edges[first + 5] + 312.5 * PS)
+    flipped[middle] = 0.0
+    with pytest.raises(CharacterisationError, match="not 0, then 1, then 0"):
+        ch.aperture(time, data, ticks, flipped, 300 * PS, 0.005, 125 * PS, VDD)
