@@ -967,3 +967,17 @@ output common mode with a 3 ps pulse (1.5 ps edges), which reaches the slicer
 input 3.8 ps wide. The amplifier's bandwidth stays in the eye, where the model
 has it. Run: model bench at tt, first runs with the aperture deck; aperture
 deck alone at tt.
+
+1.92 Aperture decisions that flip back beside the clock edge
+------------------------------------------------------------
+
+Symptom: on the slicer with the resistor-DAC trim, slicer B's decisions over
+the swept pulse at tt read 0001000111111 from early to late: a pulse 3.5 ps
+before ckb's 50 % crossing was seen, and pulses 2.4 to 0.4 ps before it were
+not. Cause: a pulse on the rising clock edge reaches the input pair while the
+tail turns on and the edge kicks the inputs, so the outcome does not follow the
+pulse's overlap near that end. Fix: up to three flipped steps beside either
+end of the span are accepted and the span runs from the outermost ones, which
+counts them against the aperture (5.97 ps instead of about 2 ps on that run);
+a flip further inside still fails the bench. Run: aperture deck alone at tt on
+the merged pins and trim tree.
