@@ -118,9 +118,11 @@ proc deck_problem {name status message} {
 
 # A deck with a FALLBACK (the same deck at a shorter maximum step) that stops
 # with "Timestep too small" or another logged failure runs once more as
-# NAME_fine, and its log then stands for NAME's.
+# NAME_fine, and its log then stands for NAME's. The stops come at the
+# reference nodes early in a run from the preset start, at any corner.
 proc run_deck {name text {fallback ""}} {
     global dir env
+    if {$fallback eq ""} { set fallback [finer_text $text] }
     queue_service 1
     set deck [file join $dir $name.sp]
     spice::write_file $deck $text
@@ -150,6 +152,7 @@ proc run_deck {name text {fallback ""}} {
 
 proc submit_deck {name text {fallback ""}} {
     global dir queue fallbacks
+    if {$fallback eq ""} { set fallback [finer_text $text] }
     spice::write_file [file join $dir $name.sp] $text
     if {$fallback ne ""} { dict set fallbacks $name $fallback }
     lappend queue $name
@@ -207,6 +210,15 @@ proc collect_deck {name} {
         queue_service 0
     }
     return [dict get $finished $name]
+}
+
+# A deck's text with its uic transients at the next shorter maximum step, or
+# nothing when it has none
+proc finer_text {text} {
+    global step_ps
+    set fine [expr {$step_ps > 2 ? 2 : 1}]
+    if {[regsub -all " 0 ${step_ps}p uic\n" $text " 0 ${fine}p uic\n" text] == 0} { return "" }
+    return $text
 }
 
 # Text of a deck made by SCRIPT at the next shorter maximum step, for a
@@ -859,7 +871,7 @@ proc fine_offsets {instant latency_ps} {
 }
 
 # OFFSETS maps each slicer to its offsets, the coarse list by default
-proc sampling_run {codes ck_ps {tag sampling} {offsets {}} {retry 0}} {
+proc sampling_run {codes ck_ps {tag sampling} {offsets {}} {retry 1}} {
     global dir ui_ps line_cm probe_swing edge_data_ps vdd sampling_offsets
     if {[dict size $offsets] == 0} { set offsets [dict create a $sampling_offsets b $sampling_offsets] }
     set high [expr {$line_cm + $probe_swing}]
@@ -1100,7 +1112,7 @@ proc aperture_run {codes ck_ps instants thresholds_v} {
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "[tran_line $stop]wrdata $waves v(slp) v(sln) v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
     append text "rusage everything\n.endc\n.end\n"
-    run_deck aperture $text
+    run_deck aperture $text [string map [list [tran_line $stop] [finer { tran_line $stop }]] $text]
     return [spice::python characterisation aperture --waves $waves --stop-ps $stop --vdd $vdd \
         --from-ps [expr {$ck_ps - $ui_ps}] --ui-ps $ui_ps \
         --threshold-a-mv [expr {1e3 * [lindex $thresholds_v 0]}] --threshold-b-mv [expr {1e3 * [lindex $thresholds_v 1]}]]
@@ -1218,14 +1230,15 @@ proc characterise {{cases 1}} {
     # The nominal drift run goes first, because the clock sweeps take the
     # deskew input's phase from it.
     lassign [skew_deck nominal] text skew_stop skew_step
-    submit_deck skew_nominal $text
+    submit_deck skew_nominal $text [finer { lindex [skew_deck nominal] 0 }]
     submit_deck amp [amp_deck]
     set low_groups 3
     set prbs_bits [expr {16 + $train_bits}]
     set step_word [word_time [expr {($prbs_bits + 3) / 4 + $low_groups}]]
     set eye_stop [expr {$step_word + 6 * $ui_ps + $step_after_ps}]
-    submit_deck eye [eye_deck eye $prbs_bits $low_groups $eye_stop \
-        "v(slp) v(sln) v(ck_b0) v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn)"]
+    set probes "v(slp) v(sln) v(ck_b0) v(rx_dp) v(rx_dn) v(rx_cp) v(rx_cn)"
+    submit_deck eye [eye_deck eye $prbs_bits $low_groups $eye_stop $probes] \
+        [finer { eye_deck eye $prbs_bits $low_groups $eye_stop $probes }]
 
     # At the conditions the data step comes from a deck without the clock
     # lane, and the eye's place against the deskew input from the drift deck.
@@ -1255,7 +1268,7 @@ proc characterise {{cases 1}} {
     collect_deck skew_nominal
     set en_ps [input_phase [file join $dir skew_nominal.txt] $skew_stop]
     foreach {tag points} $clock_decks {
-        submit_deck clock_$tag [clock_sweep_deck $tag $points $en_ps]
+        submit_deck clock_$tag [clock_sweep_deck $tag $points $en_ps] [finer { clock_sweep_deck $tag $points $en_ps }]
     }
     # The clock decks at a higher supply or a lower temperature than the
     # corner's stop early at a 4 ps step, as the fast corner's do at 3 ps, so
@@ -1329,7 +1342,7 @@ proc characterise {{cases 1}} {
         trim_b [expr {min(63, [dict get $codes trim_b] + 1)}]]
     foreach tag {found next} ramp_codes [list $codes $next] {
         lassign [ramp_deck $tag $ramp_codes [expr {-0.010 / $source_gain}] [expr {0.018 / $source_gain}]] text stop start
-        run_deck ramp_$tag $text
+        run_deck ramp_$tag $text [finer { lindex [ramp_deck $tag $ramp_codes [expr {-0.010 / $source_gain}] [expr {0.018 / $source_gain}]] 0 }]
         set out [spice::python characterisation threshold --waves [file join $dir ramp_$tag.txt] \
             --stop-ps $stop --from-ps $start --vdd $vdd]
         foreach slicer {a b} {
