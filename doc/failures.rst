@@ -981,3 +981,16 @@ end of the span are accepted and the span runs from the outermost ones, which
 counts them against the aperture (5.97 ps instead of about 2 ps on that run);
 a flip further inside still fails the bench. Run: aperture deck alone at tt on
 the merged pins and trim tree.
+
+1.93 Nominal eye deck stopped early at tt
+-----------------------------------------
+
+Symptom: on the tree with the shared pin levels and the resistor-DAC trim, the
+model bench's nominal eye deck at tt stopped at 367 ps with "Timestep too
+small" at node iref_rx_data, after 5.9 CPU-s, while the same deck ran at
+slow_hot and fast_cold. Cause: not found; like section 1.90 it is a stop at a
+reference node early in a run from the preset start. Fix: every transient deck
+of the block characterisation, in the model and lane benches alike, runs once
+more at the next shorter maximum step after a failed run, prints
+deck_retried_NAME and counts both runs' CPU time. Run: model bench at tt on
+the merged tree.
