@@ -1536,8 +1536,9 @@ proc run_model {{prefix ""} {command run}} {
     global dir env
     set python [file join $spice::root .venv bin python]
     set env(PYTHONPATH) $spice::root
-    if {[catch {exec $python -m model $command --characterisation [file join $dir characterisation.json] \
-            --dir [file join $dir model] 2>@1} out]} {
+    set options [list --characterisation [file join $dir characterisation.json]]
+    if {$command eq "run"} { lappend options --dir [file join $dir model] }
+    if {[catch {exec $python -m model $command {*}$options 2>@1} out]} {
         spice::fail "model: $out"
     }
     set figures ""
