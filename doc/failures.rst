@@ -994,3 +994,14 @@ of the block characterisation, in the model and lane benches alike, runs once
 more at the next shorter maximum step after a failed run, prints
 deck_retried_NAME and counts both runs' CPU time. Run: model bench at tt on
 the merged tree.
+
+1.94 Lane deck stopped early at tt
+----------------------------------
+
+Symptom: on the tree with the shared pin levels and the resistor-DAC trim, the
+lane deck at tt stopped at 9.46 ns with "Timestep too small" at node
+xck0.n_m0_d (the bench inverter of ck0) after 180 CPU-s. Cause: not found.
+Fix: the deck ran again at a 2 ps maximum step as every transient deck of the
+benches now does after a failed run, and passed with 0 errors in 264 bits, but
+took 989 CPU-s, so the bench cost 1635 CPU-s against 1031 before the merge.
+Run: lane bench at tt on the merged tree.
