@@ -92,6 +92,10 @@ set stop [expr {$first_edge_ps + ($total + 4) * $ui_ps}]
 set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
 set waves [file join $dir lane.txt]
 set cpu_before $cpu_total
+
+# With the amplifiers' stacked pairs a 4 ps maximum step stops the lane deck
+# at tt with "Timestep too small" after 9.5 ns, so the lane deck takes 3 ps.
+set step_ps [expr {min($step_ps, 3)}]
 set log [run_deck lane [lane_deck lane $total $codes $stop $probes]]
 set lane_cpu [expr {$cpu_total - $cpu_before}]
 

@@ -867,3 +867,28 @@ two l=20n devices with the fins of one, and the wire-load annotation that every
 bench runs fails on any gate length other than 20n. The amplifier gives a gain
 of 1.661 and 11.18 GHz into both slicers at slow_hot (1.731 and 12.79 GHz as
 netlisted before). Run: model bench at slow_hot on the stacks.
+
+1.82 Slicer B undecided at the end of a slicer-bench step
+---------------------------------------------------------
+
+Symptom: the slicer bench at slow_hot 125 C stopped on seed 18, whose slicer B
+ended two residual steps with q at 0.384 and 0.438 V, which the bench counts as
+a slicer that does not decide. Cause: the amplifier stacks put nine more
+devices ahead of the slicers in each seed's file, so every seed drew new
+offsets, and this slicer's threshold fell where two bisection steps put its
+input 1 to 4 mV past it. At slow_hot such an input still leaves slicer B
+between the rails 60 ps after its edge, where the bench read it. Fix: the
+decisions are read 125 ps after slicer B's edge, when it would reset in the
+lane. Worst residual 7.741 mV of 40 slicers, codes -10 to 12, 339.5 CPU-s.
+Run: slicer bench at slow_hot 125 C, before and after.
+
+1.83 Lane deck stopped by the stacked amplifier pairs
+-----------------------------------------------------
+
+Symptom: the lane bench at tt stopped its lane deck at 9.458 ns with
+"Timestep too small" at the clock receiver's reference node, after 206 CPU-s.
+Cause: with the amplifiers' stacked input pairs the solver fails there at a
+4 ps maximum step. The same deck with the amplifier as it was before the
+stacks, or with a 3 ps step, runs past that point. Fix: the lane deck takes a
+maximum step of 3 ps. Run: lane bench at tt, and the lane deck cut at 9.5 ns
+with either change.
