@@ -629,11 +629,14 @@ proc front_deck {title codes cal input control} {
 
 set trim_decisions 4
 
+# The trim decks take at most a 3 ps step: with the trim DAC's hold
+# capacitors, 4 ps stops the deck at code 7 at tt with "Timestep too small"
+# as the tail turns on.
 proc trim_shares {codes tag} {
-    global dir ui_ps vdd trim_decisions first_edge_ps
+    global dir ui_ps vdd trim_decisions first_edge_ps step_ps
     set stop [expr {$first_edge_ps + 150 + ($trim_decisions + 1) * 2 * $ui_ps}]
     set waves [file join $dir trim_$tag.txt]
-    set control "[tran_line $stop]wrdata $waves v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
+    set control "tran 1p ${stop}p 0 [expr {min($step_ps, 3)}]p uic\nwrdata $waves v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
     run_deck trim_$tag [front_deck "slicer trim $tag" $codes 1 [common_mode_input] $control]
     set skip [expr {$stop - $trim_decisions * 2 * $ui_ps}]
     set out [spice::python lane ones --waves $waves --stop-ps $stop --skip-ps $skip --vdd $vdd --prefix ""]
