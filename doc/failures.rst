@@ -926,3 +926,32 @@ the line source alternates between slicer A's and slicer B's levels in every
 clock period, and the residual steps also decide in the running clock. The
 same two seeds then gave 0.87 to 4.15 mV. Run: slicer bench at fast_cold,
 125 C, seeds 1001 and 1002, before and after.
+
+1.87 Trim deck stopped at tt
+----------------------------
+
+Symptom: the model bench's trim search at tt stopped at its fourth deck, both
+slicers at code 7, with "Timestep too small" about 10 ps after a slicer clock
+edge, at the amplifier's reference node. The same deck passed at slow_hot and
+fast_cold, and at tt without the trim DAC's hold capacitors, but failed with
+hold capacitors of 11, 22, 30 and 44 fF and with the amplifier before its
+stacks. Cause: a Newton failure as the tail turns on with a 4 ps maximum step,
+the step that the bench had already found to be at the edge at tt. Fix: the
+trim decks take at most a 3 ps step, and every trim deck then runs at tt,
+slow_hot and fast_cold. Run: trim search of the characterisation, the three
+corners, revision 1d5677b.
+
+1.88 Trim DAC gates without hold capacitors
+-------------------------------------------
+
+Symptom: with the hold capacitors removed, as a trial after 1.87, the slicer
+bench's trim codes at fast_cold and 125 C moved from -9, 20, -14 and -6 to
+-50, out of range, -32 and 9 for the same seeds (1001 and 1002). Cause: the
+trim gates see 33 kohm from the DACs, and without a hold capacitor the
+22-fin trim devices' own gate capacitance to the tail and drains couples so
+much of each evaluation's swing onto them that the trim pair no longer acts
+as a held input. Fix: the 22 fF hold capacitors stay, and the trim decks take
+the smaller step of 1.87. With them the codes held over nine counted decisions
+(2.5 ns) and the residuals were 0.80 to 0.88 mV. Run: slicer bench at
+fast_cold, 125 C, seeds 1001 and 1002, nine decisions, with and without the
+hold capacitors.
