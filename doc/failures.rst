@@ -945,8 +945,10 @@ corners, revision 1d5677b.
 -------------------------------------------
 
 Symptom: with the hold capacitors removed, as a trial after 1.87, the slicer
-bench's trim codes at fast_cold and 125 C moved from -9, 20, -14 and -6 to
--50, out of range, -32 and 9 for the same seeds (1001 and 1002). Cause: the
+bench at fast_cold and 125 C (three counted decisions) found codes -50 and
+-32 for seeds 1001 and 1002 of slicer A, and slicer B of seed 1001 never
+crossed its offset. With the capacitors the same seeds took -9, 20, -14 and -6
+(nine counted decisions). Cause: the
 trim gates see 33 kohm from the DACs, and without a hold capacitor the
 22-fin trim devices' own gate capacitance to the tail and drains couples so
 much of each evaluation's swing onto them that the trim pair no longer acts
