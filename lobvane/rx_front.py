@@ -272,9 +272,9 @@ def code_bits(code):
 
 
 # Conductances of a gate DAC in units of the least line conductance, as in
-# rx_slicer: Rtop 49k, Rbot 320k and the line resistors 20 Meg to 312.5k.
-TRIM_TOP = 20e6 / 49e3
-TRIM_BOTTOM = 20e6 / 320e3
+# rx_slicer: Rtop 47.7k, Rbot 276k and the line resistors 24 Meg to 375k.
+TRIM_TOP = 24e6 / 47.7e3
+TRIM_BOTTOM = 24e6 / 276e3
 TRIM_TOTAL = TRIM_TOP + TRIM_BOTTOM + 127
 
 

@@ -256,11 +256,12 @@ proc threshold_search {name copies low high steps {cellfile ""}} {
     return [list [measure bisect-result $state] [measure bisect-applied $state]]
 }
 
-# Injection for a trim code's threshold, from a typical curve of about 3 mV
-# a step
+# Injection for a trim code's threshold, from a curve of 4.5 mV a step. The
+# step is about 3 mV at SS, 0.665 V, -40 C and 6 mV at fast_cold, -40 C, so
+# each search spans 60 % of its guess either side.
 proc expected_current {code} {
     global output_ohm
-    return [expr {3.0e-3 * $code / (2 * $output_ohm)}]
+    return [expr {4.5e-3 * $code / (2 * $output_ohm)}]
 }
 
 # ------------------------------------------------------------------------------
@@ -312,12 +313,12 @@ if {"dac" in $parts || "sensitivity" in $parts} {
         foreach code [lrange $dac_codes $first [expr {$first + $dac_chunk - 1}]] {
             lappend copies [copy code_a $code]
             set guess [expected_current $code]
-            set margin [expr {abs($guess) * 0.35 + 25e-3 / (2 * $output_ohm)}]
+            set margin [expr {abs($guess) * 0.6 + 25e-3 / (2 * $output_ohm)}]
             lappend lows [expr {$guess - $margin}]
             lappend highs [expr {$guess + $margin}]
         }
         set name dac_$tag[expr {[llength $dac_codes] > $dac_chunk ? "_[expr {$first / $dac_chunk}]" : ""}]
-        lassign [threshold_search $name $copies $lows $highs 9] found current
+        lassign [threshold_search $name $copies $lows $highs 10] found current
         lappend thresholds {*}$found
         lappend applied {*}$current
     }
