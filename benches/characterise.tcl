@@ -666,6 +666,7 @@ proc trim_search {codes} {
                 incr above($slicer)
             } else {
                 set hi($slicer) $code
+                set hi_share($slicer) $share($slicer)
                 incr below($slicer)
             }
         }
@@ -676,20 +677,25 @@ proc trim_search {codes} {
         }
     }
 
-    # The codes beside the result are decided again. The one below must give
-    # more ones than zeros and the one above must not, or a step went the
-    # wrong way.
+    # The codes beside the result are decided again. A share of ones that
+    # rises from the code below through the result to the code above is a
+    # step the wrong way and fails. Shares that fall without straddling one
+    # half put the 50 % code a step from the result, which is printed.
     foreach side {below above} {
         foreach slicer {a b} {
             dict set codes trim_$slicer [expr {$side eq "below" ? $hi($slicer) - 1 : min($hi($slicer) + 1, 63)}]
         }
-        lassign [trim_shares $codes $side] share(a) share(b)
-        foreach slicer {a b} {
-            set code [dict get $codes trim_$slicer]
-            puts "trim_${slicer}_share_$side = $share($slicer)"
-            if {($share($slicer) > 0.5) != ($side eq "below")} {
-                spice::fail "slicer $slicer: a trim step went the wrong way, code $code $side the result $hi($slicer) has a share of ones of $share($slicer)"
-            }
+        lassign [trim_shares $codes $side] share_$side\(a) share_$side\(b)
+    }
+    foreach slicer {a b} {
+        puts "trim_${slicer}_share_below = $share_below($slicer)"
+        puts "trim_${slicer}_share_above = $share_above($slicer)"
+        if {$share_below($slicer) < $hi_share($slicer) || $hi_share($slicer) < $share_above($slicer)} {
+            spice::fail "slicer $slicer: a trim step went the wrong way, shares of ones $share_below($slicer),\
+                $hi_share($slicer) and $share_above($slicer) at codes [expr {$hi($slicer) - 1}] to [expr {$hi($slicer) + 1}]"
+        }
+        if {$share_below($slicer) <= 0.5 || $share_above($slicer) > 0.5} {
+            puts stderr "slicer $slicer: the 50 % code is a step from the result $hi($slicer)"
         }
     }
     foreach slicer {a b} { puts "trim_${slicer}_code = $hi($slicer)" }

@@ -134,21 +134,34 @@ def trim_replay(samples, vdd, steps, count=1):
     return high
 
 
-def check_sides(checks, code, vdd, count):
-    """The codes beside the result are decided again: the one below must give
-    a majority of ones and the one above a majority of zeros. Otherwise the
-    offset crosses the trim curve more than once near the result, or a step
-    of the search went the wrong way."""
-    for side, expected, want_ones in (("below", code - 1, True), ("above", code + 1, False)):
+def check_sides(checks, code, vdd, count, trims=()):
+    """The codes beside the result are decided again. Counts of ones that
+    rise from the code below through the result (as the search decided it)
+    to the code above mean a step the wrong way, which fails. Counts that
+    fall but do not straddle one half put the 50 % code one step away from
+    the result, which is returned as a note."""
+    counts = []
+    for side, expected in (("below", code - 1), ("above", code + 1)):
         if side not in checks:
             raise MeasureError(f"no decisions at the code {side} the result")
         tried, _, outputs = checks[side]
         if int(round(tried)) != expected:
             raise MeasureError(f"the check {side} the result tried code {tried:g}, not {expected}")
-        one, ones = majority(outputs, vdd, count)
-        if one != want_ones:
-            raise MeasureError(f"a step went the wrong way: code {expected} gives {ones} ones in {count} "
-                               f"beside the result {code}")
+        counts.append(majority(outputs, vdd, count)[1])
+    below, above = counts
+    sequence = [(code - 1, below)]
+    for tried, _, outputs in trims:
+        if int(round(tried)) == code:
+            sequence.append((code, majority(outputs, vdd, count)[1]))
+    sequence.append((code + 1, above))
+    for (low, ones_low), (high, ones_high) in zip(sequence, sequence[1:]):
+        if ones_high > ones_low:
+            raise MeasureError(f"a step went the wrong way: code {low} gives {ones_low} ones in {count} "
+                               f"and code {high} gives {ones_high}, beside the result {code}")
+    if 2 * below <= count or 2 * above > count:
+        return f"codes {code - 1} and {code + 1} give {below} and {above} ones in {count}, " \
+               f"so the 50 % code is a step away from the result {code}"
+    return None
 
 
 def residual_replay(samples, vdd, steps, span):
@@ -174,7 +187,7 @@ def summary(records, seeds, vdd, trim_steps, residual_steps, span, first=1, coun
     """Per slicer: final code, input differential under cal_en, threshold and
     residual (threshold less the cal_en differential), all in volts. A slicer
     that fails is listed with its reason, and the others are still given."""
-    results, failures = [], []
+    results, failures, notes = [], [], []
     numbers = range(first, first + seeds)
     for seed in numbers:
         for side in ("a", "b"):
@@ -185,7 +198,9 @@ def summary(records, seeds, vdd, trim_steps, residual_steps, span, first=1, coun
                 code = trim_replay(entry["trim"], vdd, trim_steps, count)
                 if entry["code"] is None or int(round(entry["code"])) != code:
                     raise MeasureError(f"the deck kept code {entry['code']}, the search gives {code}")
-                check_sides(entry["check"], code, vdd, count)
+                note = check_sides(entry["check"], code, vdd, count, entry["trim"])
+                if note:
+                    notes.append(f"seed {seed}, slicer {side}, beside the result: {note}")
                 calibrated = entry["trim"][-1][1]
                 threshold = residual_replay(entry["residual"], vdd, residual_steps, span)
             except MeasureError as error:
@@ -196,7 +211,7 @@ def summary(records, seeds, vdd, trim_steps, residual_steps, span, first=1, coun
     extra = set(records) - {(seed, side) for seed in numbers for side in ("a", "b")}
     if extra:
         raise MeasureError(f"records of slicers outside the run: {sorted(extra)}")
-    return results, failures
+    return results, failures, notes
 
 
 # ------------------------------------------------------------------------------
@@ -253,13 +268,14 @@ def offset_limit(path):
 RUN_NAME = re.compile(r"^(\w+?)_(-?\d+)_(\d+)\.txt$")
 FIGURE = re.compile(r"^seed(\d+)_([ab])_(code|residual_mv) = (\S+)$")
 FAILURE = re.compile(r"^slicer: seed (\d+), slicer ([ab]): (.*)$")
+NOTE = re.compile(r"^slicer: seed (\d+), slicer ([ab]), beside the result: (.*)$")
 
 
 def read_seed_run(text, first, seeds):
-    """Residuals, codes and failures of one bench run of SEEDS seeds from
-    FIRST. A run that did not finish, or a slicer with neither a residual nor
-    a failure, is a failure of its own."""
-    residuals, codes, failures = {}, {}, []
+    """Residuals, codes, failures and notes of one bench run of SEEDS seeds
+    from FIRST. A run that did not finish, or a slicer with neither a
+    residual nor a failure, is a failure of its own."""
+    residuals, codes, failures, notes = {}, {}, [], []
     for line in text.splitlines():
         line = line.strip()
         match = FIGURE.match(line)
@@ -267,6 +283,10 @@ def read_seed_run(text, first, seeds):
             seed, side, kind, value = match.groups()
             target = residuals if kind == "residual_mv" else codes
             target[(int(seed), side)] = _number(value, line)
+            continue
+        match = NOTE.match(line)
+        if match:
+            notes.append((int(match.group(1)), match.group(2), match.group(3)))
             continue
         match = FAILURE.match(line)
         if match:
@@ -278,20 +298,21 @@ def read_seed_run(text, first, seeds):
         for side in ("a", "b"):
             if (seed, side) not in residuals and (seed, side) not in failed:
                 failures.append((seed, side, "no residual and no failure recorded"))
-    return residuals, codes, failures
+    return residuals, codes, failures, notes
 
 
 def seed_summary(runs, seeds, limit):
     """Lines of the summary over runs {(corner, temp): [(first, text)]}."""
     lines = [f"{'corner':<10} {'temp':>5} {'slicers':>8} {'failed':>7} {'worst_mv':>9} {'seed':>5} "
-             f"{'over_limit':>10} {'cpu_s':>8}"]
+             f"{'over_limit':>10} {'cpu_s':>8} {'notes':>6}"]
     details = []
     for (corner, temp), chunks in sorted(runs.items()):
-        residuals, failures, cpu = {}, [], 0.0
+        residuals, failures, notes, cpu = {}, [], [], 0.0
         for first, text in sorted(chunks):
-            found, _, lost = read_seed_run(text, first, seeds)
+            found, _, lost, remarks = read_seed_run(text, first, seeds)
             residuals.update(found)
             failures += [(first, *failure) for failure in lost]
+            notes += remarks
             match = re.search(r"^cpu_s = (\S+)$", text, re.M)
             cpu += _number(match.group(1), match.group(0)) if match else 0.0
         if residuals:
@@ -301,13 +322,15 @@ def seed_summary(runs, seeds, limit):
             worst_text, seed_text = f"{'-':>9}", "-"
         over = sum(abs(value) > limit for value in residuals.values())
         lines.append(f"{corner:<10} {temp:>5} {len(residuals):>8} {len(failures):>7} {worst_text} "
-                     f"{seed_text:>5} {over:>10} {cpu:8.0f}")
+                     f"{seed_text:>5} {over:>10} {cpu:8.0f} {len(notes):>6}")
         for first, seed, side, reason in failures:
             where = f"seed {seed}, slicer {side}" if seed is not None else f"run from seed {first}"
             details.append(f"{corner} {temp} C, {where}: {reason}")
         for (seed, side), value in sorted(residuals.items()):
             if abs(value) > limit:
                 details.append(f"{corner} {temp} C, seed {seed}, slicer {side}: residual {value:.3f} mV")
+        for seed, side, note in notes:
+            details.append(f"{corner} {temp} C, seed {seed}, slicer {side}, note: {note}")
     return lines + [""] + (details or ["no failure"])
 
 
@@ -370,8 +393,8 @@ def main(argv=None):
     try:
         with open(args.log) as handle:
             records = read_records(handle.read())
-        results, failures = summary(records, args.seeds, args.vdd, args.trim_steps,
-                                    args.residual_steps, args.span, args.first, args.decisions)
+        results, failures, notes = summary(records, args.seeds, args.vdd, args.trim_steps,
+                                           args.residual_steps, args.span, args.first, args.decisions)
     except (MeasureError, OSError) as error:
         print(f"slicer: {error}", file=sys.stderr)
         return 1
@@ -386,6 +409,8 @@ def main(argv=None):
         worst = max(results, key=lambda r: abs(r["residual"]))
         print(f"offset_residual_worst_mv = {1e3 * abs(worst['residual']):.3f}")
     print(f"seeds = {args.seeds}")
+    for note in notes:
+        print(f"slicer: {note}", file=sys.stderr)
     for failure in failures:
         print(f"slicer: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -76,7 +76,7 @@ def log_of(thresholds):
 def test_trim_keeps_the_first_code_that_decides_zero(crossing):
     entry = read_records("\n".join(trim_lines(1, "a", crossing)))[(1, "a")]
     assert trim_replay(entry["trim"], VDD, 7, 3) == crossing
-    check_sides(entry["check"], crossing, VDD, 3)
+    assert check_sides(entry["check"], crossing, VDD, 3, entry["trim"]) is None
 
 
 @pytest.mark.parametrize("crossing", [-70, 70])
@@ -113,8 +113,26 @@ def test_step_the_wrong_way_is_seen_beside_the_result():
     entry = read_records("\n".join(lines))[(1, "a")]
     code = trim_replay(entry["trim"], VDD, 7, 3)
     assert code == 0
-    with pytest.raises(MeasureError, match="wrong way: code 1 gives 3 ones"):
-        check_sides(entry["check"], code, VDD, 3)
+    with pytest.raises(MeasureError, match="wrong way: code 0 gives 0 ones in 3 and code 1 gives 3"):
+        check_sides(entry["check"], code, VDD, 3, entry["trim"])
+
+
+def test_counts_that_fall_without_straddling_one_half_give_a_note():
+    # the code below the result gives one one in three on its second run
+    lines = trim_lines(1, "a", 5)
+    lines = [line if not line.startswith("check below") else "check below 1 a 4 0.004 0.69 0.01 0.01"
+             for line in lines]
+    entry = read_records("\n".join(lines))[(1, "a")]
+    note = check_sides(entry["check"], 5, VDD, 3, entry["trim"])
+    assert "give 1 and 0 ones in 3" in note
+
+
+def test_note_is_recorded_and_does_not_fail_the_slicer():
+    log = log_of({(1, "a"): (5, 0.0064), (1, "b"): (3, 0.0011)})
+    log = log.replace("check below 1 a 4 0.004 0.69 0.69 0.69", "check below 1 a 4 0.004 0.69 0.01 0.01")
+    results, failures, notes = summary(read_records(log), 1, VDD, 7, 7, 0.02, 1, 3)
+    assert failures == [] and len(results) == 2
+    assert notes and notes[0].startswith("seed 1, slicer a, beside the result")
 
 
 def test_check_at_the_wrong_code_fails():
@@ -176,7 +194,7 @@ def test_residual_outside_the_span_fails():
 
 def test_summary_subtracts_the_calibrated_differential_and_keeps_sign():
     log = log_of({(1, "a"): (3, 0.0064), (1, "b"): (-7, 0.0011)})
-    results, failures = summary(read_records(log), 1, VDD, 7, 7, 0.02, 1, 3)
+    results, failures, _ = summary(read_records(log), 1, VDD, 7, 7, 0.02, 1, 3)
     assert failures == []
     by_side = {r["side"]: r for r in results}
     assert by_side["a"]["code"] == 3
@@ -215,7 +233,7 @@ def test_missing_slicer_fails():
 def test_short_search_fails_that_slicer_and_keeps_the_other():
     log = log_of({(1, "a"): (3, 0.0064), (1, "b"): (3, 0.0064)})
     lines = [line for line in log.splitlines() if not line.startswith("residual 6 1 b")]
-    results, failures = summary(read_records("\n".join(lines)), 1, VDD, 7, 7, 0.02, 1, 3)
+    results, failures, _ = summary(read_records("\n".join(lines)), 1, VDD, 7, 7, 0.02, 1, 3)
     assert [r["side"] for r in results] == ["a"]
     assert len(failures) == 1 and "6 residual steps" in failures[0]
 
@@ -289,11 +307,12 @@ def test_command_with_a_failed_slicer_prints_the_rest_and_fails(tmp_path, capsys
 LIMITS = pathlib.Path(__file__).resolve().parents[1] / "signoff" / "lobvane.limits.toml"
 
 
-def seed_run(first, residuals, failed=(), finished=True):
+def seed_run(first, residuals, failed=(), finished=True, noted=()):
     lines = []
     for (seed, side), value in residuals.items():
         lines += [f"seed{seed}_{side}_code = 7", f"seed{seed}_{side}_residual_mv = {value}"]
     lines += [f"slicer: seed {seed}, slicer {side}: a step went the wrong way" for seed, side in failed]
+    lines += [f"slicer: seed {seed}, slicer {side}, beside the result: codes 3 and 5" for seed, side in noted]
     if finished:
         lines += ["seeds = 1", "cpu_s = 12.5"]
     return "\n".join(lines) + "\n"
@@ -305,13 +324,13 @@ def test_seed_summary_takes_the_worst_magnitude_in_either_order():
         runs = {("tt", 125): [(7, seed_run(7, {(7, "a"): values[0], (7, "b"): values[1]}))]}
         lines = seed_summary(runs, 1, 12.0)
         assert lines[1].split() == ["tt", "125", "2", "0", "9.500",
-                                    "7a" if values[0] < 0 else "7b", "0", "12"]
+                                    "7a" if values[0] < 0 else "7b", "0", "12", "0"]
         assert lines[-1] == "no failure"
 
 
 def test_seed_summary_lists_failures_over_limit_and_missing_slicers():
     from lobvane.slicer import seed_summary
-    runs = {("fast_cold", 125): [(1, seed_run(1, {(1, "a"): 13.0}, failed=[(1, "b")])),
+    runs = {("fast_cold", 125): [(1, seed_run(1, {(1, "a"): 13.0}, failed=[(1, "b")], noted=[(1, "a")])),
                                  (2, seed_run(2, {(2, "a"): 1.0}))]}
     lines = seed_summary(runs, 1, 12.0)
     assert lines[1].split()[:7] == ["fast_cold", "125", "2", "2", "13.000", "1a", "1"]
@@ -319,11 +338,13 @@ def test_seed_summary_lists_failures_over_limit_and_missing_slicers():
     assert "seed 1, slicer b: a step went the wrong way" in text
     assert "seed 2, slicer b: no residual and no failure recorded" in text
     assert "seed 1, slicer a: residual 13.000 mV" in text
+    assert "seed 1, slicer a, note: codes 3 and 5" in text
+    assert lines[1].split()[8] == "1"
 
 
 def test_seed_run_that_did_not_finish_fails():
     from lobvane.slicer import read_seed_run
-    _, _, failures = read_seed_run(seed_run(3, {(3, "a"): 1.0, (3, "b"): 2.0}, finished=False), 3, 1)
+    _, _, failures, _ = read_seed_run(seed_run(3, {(3, "a"): 1.0, (3, "b"): 2.0}, finished=False), 3, 1)
     assert failures == [(None, None, "the run did not finish")]
 
 
