@@ -892,7 +892,8 @@ threshold, so no step can reverse. The only error left is the line source:
 one of resistance r takes r/R from the weight of a line of R, which at a
 word's 63 to 64 carry shrinks the step by at most 4096 r / 20 Meg of a unit,
 so line sources under 4.9 kohm keep every step rising with any mismatch
-(equal 1 kohm sources take 7 % off the code step there). The slicer drops
+(equal 1 kohm sources take 7 % off the code step there; 5.9 kohm and 6 %
+with the 24 Meg unit of 1.85). The slicer drops
 from 59 to 25 transistors, which takes 68 instances out of the lane deck. Run:
 receiver front-end block bench, trim sweep at SS, 0.665 V, -40 C: +-199.4 mV,
 steps 1.92 to 3.38 mV, monotonic (schematic, revision 1b88105 cells before
@@ -910,7 +911,12 @@ raised side's device has much more transconductance than the lowered side's,
 so steps that raise the n word were about twice the others. Fix: 7-bit words
 from 64 and both words moving at every step (n up, p down), which keeps the
 common level fixed. Run: receiver front-end block bench, trim sweep at SS,
-0.665 V, -40 C, before and after.
+0.665 V, -40 C, before and after. The same sweep at fast_cold, -40 C then
+gave steps of about 6.3 mV, because the threshold moves by 2.3 times the DAC
+voltage there against 1.4 times at SS, -40 C, so the unit went from 20 to
+24 Meg: +-169.1 mV with steps of 1.28 to 2.67 mV at SS, -40 C and +-299.8 mV
+with steps of 3.99 to 6.01 mV at fast_cold, -40 C, monotonic (revision
+91293f9).
 
 1.86 First slicer decision after the operating point
 ----------------------------------------------------
