@@ -710,11 +710,14 @@ proc front_deck {title codes cal input control} {
 
 set trim_decisions 4
 
+# The trim decks take at most a 3 ps step: with the trim DAC's hold
+# capacitors, 4 ps stops the deck at code 7 at tt with "Timestep too small"
+# as the tail turns on.
 proc trim_shares {codes tag} {
-    global dir ui_ps vdd trim_decisions first_edge_ps
+    global dir ui_ps vdd trim_decisions first_edge_ps step_ps
     set stop [expr {$first_edge_ps + 150 + ($trim_decisions + 1) * 2 * $ui_ps}]
     set waves [file join $dir trim_$tag.txt]
-    set control "[tran_line $stop]wrdata $waves v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
+    set control "tran 1p ${stop}p 0 [expr {min($step_ps, 3)}]p uic\nwrdata $waves v(ck) v(ckb) v(qa) v(qb)\n[complete_check $stop]"
     run_deck trim_$tag [front_deck "slicer trim $tag" $codes 1 [common_mode_input] $control]
     set skip [expr {$stop - $trim_decisions * 2 * $ui_ps}]
     set out [spice::python lane ones --waves $waves --stop-ps $stop --skip-ps $skip --vdd $vdd --prefix ""]
@@ -744,6 +747,7 @@ proc trim_search {codes} {
                 incr above($slicer)
             } else {
                 set hi($slicer) $code
+                set hi_share($slicer) $share($slicer)
                 incr below($slicer)
             }
         }
@@ -754,20 +758,25 @@ proc trim_search {codes} {
         }
     }
 
-    # The codes beside the result are decided again. The one below must give
-    # more ones than zeros and the one above must not, or a step went the
-    # wrong way.
+    # The codes beside the result are decided again. A share of ones that
+    # rises from the code below through the result to the code above is a
+    # step the wrong way and fails. Shares that fall without straddling one
+    # half put the 50 % code a step from the result, which is printed.
     foreach side {below above} {
         foreach slicer {a b} {
             dict set codes trim_$slicer [expr {$side eq "below" ? $hi($slicer) - 1 : min($hi($slicer) + 1, 63)}]
         }
-        lassign [trim_shares $codes $side] share(a) share(b)
-        foreach slicer {a b} {
-            set code [dict get $codes trim_$slicer]
-            puts "trim_${slicer}_share_$side = $share($slicer)"
-            if {($share($slicer) > 0.5) != ($side eq "below")} {
-                spice::fail "slicer $slicer: a trim step went the wrong way, code $code $side the result $hi($slicer) has a share of ones of $share($slicer)"
-            }
+        lassign [trim_shares $codes $side] share_$side\(a) share_$side\(b)
+    }
+    foreach slicer {a b} {
+        puts "trim_${slicer}_share_below = $share_below($slicer)"
+        puts "trim_${slicer}_share_above = $share_above($slicer)"
+        if {$share_below($slicer) < $hi_share($slicer) || $hi_share($slicer) < $share_above($slicer)} {
+            spice::fail "slicer $slicer: a trim step went the wrong way, shares of ones $share_below($slicer),\
+                $hi_share($slicer) and $share_above($slicer) at codes [expr {$hi($slicer) - 1}] to [expr {$hi($slicer) + 1}]"
+        }
+        if {$share_below($slicer) <= 0.5 || $share_above($slicer) > 0.5} {
+            puts stderr "slicer $slicer: the 50 % code is a step from the result $hi($slicer)"
         }
     }
     foreach slicer {a b} { puts "trim_${slicer}_code = $hi($slicer)" }

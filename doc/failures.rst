@@ -892,7 +892,8 @@ threshold, so no step can reverse. The only error left is the line source:
 one of resistance r takes r/R from the weight of a line of R, which at a
 word's 63 to 64 carry shrinks the step by at most 4096 r / 20 Meg of a unit,
 so line sources under 4.9 kohm keep every step rising with any mismatch
-(equal 1 kohm sources take 7 % off the code step there). The slicer drops
+(equal 1 kohm sources take 7 % off the code step there; 5.9 kohm and 6 %
+with the 24 Meg unit of 1.85). The slicer drops
 from 59 to 25 transistors, which takes 68 instances out of the lane deck. Run:
 receiver front-end block bench, trim sweep at SS, 0.665 V, -40 C: +-199.4 mV,
 steps 1.92 to 3.38 mV, monotonic (schematic, revision 1b88105 cells before
@@ -910,7 +911,12 @@ raised side's device has much more transconductance than the lowered side's,
 so steps that raise the n word were about twice the others. Fix: 7-bit words
 from 64 and both words moving at every step (n up, p down), which keeps the
 common level fixed. Run: receiver front-end block bench, trim sweep at SS,
-0.665 V, -40 C, before and after.
+0.665 V, -40 C, before and after. The same sweep at fast_cold, -40 C then
+gave steps of about 6.3 mV, because the threshold moves by 2.3 times the DAC
+voltage there against 1.4 times at SS, -40 C, so the unit went from 20 to
+24 Meg: +-169.1 mV with steps of 1.28 to 2.67 mV at SS, -40 C and +-299.8 mV
+with steps of 3.99 to 6.01 mV at fast_cold, -40 C, monotonic (revision
+91293f9).
 
 1.86 First slicer decision after the operating point
 ----------------------------------------------------
@@ -1029,3 +1035,33 @@ Cause: with the amplifiers' stacked input pairs the solver fails there at a
 stacks, or with a 3 ps step, runs past that point. Fix: the lane deck takes a
 maximum step of 3 ps. Run: lane bench at tt, and the lane deck cut at 9.5 ns
 with either change.
+1.87 Trim deck stopped at tt
+----------------------------
+
+Symptom: the model bench's trim search at tt stopped at its fourth deck, both
+slicers at code 7, with "Timestep too small" about 10 ps after a slicer clock
+edge, at the amplifier's reference node. The same deck passed at slow_hot and
+fast_cold, and at tt without the trim DAC's hold capacitors, but failed with
+hold capacitors of 11, 22, 30 and 44 fF and with the amplifier before its
+stacks. Cause: a Newton failure as the tail turns on with a 4 ps maximum step,
+the step that the bench had already found to be at the edge at tt. Fix: the
+trim decks take at most a 3 ps step, and every trim deck then runs at tt,
+slow_hot and fast_cold. Run: trim search of the characterisation, the three
+corners, revision 1d5677b.
+
+1.88 Trim DAC gates without hold capacitors
+-------------------------------------------
+
+Symptom: with the hold capacitors removed, as a trial after 1.87, the slicer
+bench at fast_cold and 125 C (three counted decisions) found codes -50 and
+-32 for seeds 1001 and 1002 of slicer A, and slicer B of seed 1001 never
+crossed its offset. With the capacitors the same seeds took -9, 20, -14 and -6
+(nine counted decisions). Cause: the
+trim gates see 33 kohm from the DACs, and without a hold capacitor the
+22-fin trim devices' own gate capacitance to the tail and drains couples so
+much of each evaluation's swing onto them that the trim pair no longer acts
+as a held input. Fix: the 22 fF hold capacitors stay, and the trim decks take
+the smaller step of 1.87. With them the codes held over nine counted decisions
+(2.5 ns) and the residuals were 0.80 to 0.88 mV. Run: slicer bench at
+fast_cold, 125 C, seeds 1001 and 1002, nine decisions, with and without the
+hold capacitors.
