@@ -842,8 +842,12 @@ level (pads, rx_term at the pad, and a route to the amplifier that carries no
 DC), used by the lane, the driver bench, every model deck, the slicer bench and
 the block benches. The back termination moved out of tx_driver with its
 planted fault. The start deck now reads 122.72 mV across the far-end
-termination at slow_hot, the same figure as the driver bench (122.7 mV). Run:
-driver and model benches at slow_hot on the pin levels.
+termination at slow_hot, the same figure as the driver bench (122.7 mV). In
+the lane the eye at the slicer input rose from 206.0, 154.9 and 220.3 mV to
+260.3, 194.5 and 283.1 mV at tt, slow_hot and fast_cold, and the model's
+eye-height error fell from 18.11, 16.91 and 25.10 % to 3.34, 2.78 and 6.57 %
+(0 errors in 264, 260 and 264 bits). Run: driver and model benches at
+slow_hot, and the lane bench at the three corners, on the pin levels.
 
 1.80 Source current lost to the transmit route
 ----------------------------------------------
