@@ -82,7 +82,7 @@ slicer: setup
 # Longer sweeps outside CI, results kept in build/results
 # ------------------------------------------------------------------------------
 
-.PHONY: crossed clock-seeds slicer-trim
+.PHONY: crossed clock-seeds slicer-trim neighbours
 
 crossed: setup channel
 	tclsh benches/crossed.tcl --dir build/crossed
@@ -100,6 +100,20 @@ slicer-trim: setup
 	  tclsh benches/blocks/rx_front.tcl -dir build/slicer_trim/$${corner}_$$temp -corner $$corner -temp $$temp -only dac \
 	    | tee build/results/slicer_trim_$${corner}_$$temp.txt || exit 1; \
 	done; done
+
+# The lane at tt with the neighbours' PRBS7 from other start states than the
+# bench's (left data, right data, left clock, right clock).
+NEIGHBOUR_SETS := 0x5a,0x27,0x71,0x0d 0x13,0x66,0x48,0x2c
+
+neighbours: setup channel
+	@mkdir -p build/results
+	for states in $(NEIGHBOUR_SETS); do \
+	  tclsh benches/lane.tcl --corner tt --neighbour-states "$${states//,/ }" --dir build/neighbours/$$states \
+	    | tee build/results/neighbours_tt_$$states.txt || exit 1; \
+	done
+	grep -E "^(eye_height(_a|_b)?_mv|model_bits_eye_height(_a|_b)?_mv|model_eye_(height|width)_err_pct|errors|bench_cpu_s) = " \
+	  $(foreach states,$(NEIGHBOUR_SETS),build/results/neighbours_tt_$(states).txt) > build/results/neighbours_tt.txt
+	cat build/results/neighbours_tt.txt
 
 blocks: setup
 	@mkdir -p build/results

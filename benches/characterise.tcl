@@ -24,6 +24,8 @@ set step_ps          4
 set first_edge_ps    100.0
 set probe_swing      0.075
 set condition_header ""
+# PRBS7 start states of the left and right data neighbours, then the clock's
+set neighbour_states {0x35 0x4b 0x1e 0x62}
 
 # Options of both benches. OPTIONS maps each bench's own options to variables.
 proc bench_setup {default_folder {options {}}} {
@@ -62,9 +64,9 @@ proc bench_setup {default_folder {options {}}} {
 
     # netlists
     set cells   [spice::cells $dir "" 1]
-    set levels  [spice::levels $dir {lane_tx lane_rx clock_rx lane}]
+    set levels  [spice::levels $dir {lane_tx lane_rx clock_rx lane elastic_load}]
     set kit     [file join $dir kitcells.sp]
-    spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R
+    spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
     set channel [file join $spice::root channel channel.sp]
     if {![file exists $channel]} { spice::fail "no channel model at $channel" }
 }
@@ -256,7 +258,8 @@ proc neighbour_sources {folder tag bits} {
     set high [expr {$line_cm + $neighbour_swing}]
     set low  [expr {$line_cm - $neighbour_swing}]
     set start [expr {$first_edge_ps + 4 * $ui_ps + 60.0}]
-    foreach pair {l_d r_d l_c r_c} state {0x35 0x4b 0x1e 0x62} {
+    global neighbour_states
+    foreach pair {l_d r_d l_c r_c} state $neighbour_states {
         lassign [split $pair _] side lane
         set name n${side}_${lane}
         foreach leg {p n} invert {{} --invert} {
@@ -611,6 +614,7 @@ proc front_deck {title codes cal input control} {
     append text "Xslicer_a slp sln ck trp_a0 trp_a1 trp_a2 trp_a3 trp_a4 trp_a5 trn_a0 trn_a1 trn_a2 trn_a3 trn_a4 trn_a5 qa qa_b vdd_rx 0 rx_slicer\n"
     append text "Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 trn_b2 trn_b3 trn_b4 trn_b5 qb qb_b vdd_rx 0 rx_slicer\n"
     append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
+    append text "Xelastic q0 q1 q2 q3 bclk vdd_rx 0 elastic_load\n"
     append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "$control\nrusage everything\n.endc\n.end\n"
@@ -790,6 +794,54 @@ proc sampling_run {codes ck_ps} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicer kick on the amplifier output
+# ------------------------------------------------------------------------------
+# The receiver deck with the data pads at the line common mode and cal_en
+# low, so both slicers run on the bit's own clock path and load the amplifier
+# as in the lane. Trim codes far to either side fix each slicer's decision,
+# and the four pairs of decisions separate each slicer's kick from the
+# other's and from their product. The last KICK_PERIODS clock periods are
+# taken, after the clock receiver has settled.
+
+set kick_code     40
+set kick_stop_ps  2100
+set kick_periods  2
+
+proc kick_decks {} {
+    global dir kick_code kick_stop_ps skew_code
+    foreach pair {00 01 10 11} {
+        lassign [split $pair ""] decision_a decision_b
+        # a 1 needs the threshold below the input, so a negative code
+        set codes [dict create code $skew_code dcd 8 \
+            trim_a [expr {$decision_a ? -$kick_code : $kick_code}] trim_b [expr {$decision_b ? -$kick_code : $kick_code}]]
+        set waves [file join $dir kick_$pair.txt]
+        set control "[tran_line $kick_stop_ps]wrdata $waves v(xrx.slp) v(xrx.sln) v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\n"
+        append control [complete_check $kick_stop_ps]
+        submit_deck kick_$pair [receiver_deck "slicer kick, decisions $decision_a $decision_b" $codes 0 \
+            [common_mode_input] 0 $control]
+    }
+}
+
+proc kick_fit {} {
+    global dir vdd ui_ps kick_stop_ps kick_periods
+    set files {}
+    foreach pair {00 01 10 11} {
+        collect_deck kick_$pair
+        lappend files [file join $dir kick_$pair.txt]
+    }
+    set out [spice::python kick --waves {*}$files --stop-ps $kick_stop_ps \
+        --periods $kick_periods --period-ps [expr {2 * $ui_ps}] --vdd $vdd --out [file join $dir kick]]
+    foreach name {kick_a_at_b_mv kick_b_at_a_mv kick_a_self_mv kick_b_self_mv kick_ab_at_a_mv kick_ab_at_b_mv
+                  kick_a_peak_mv kick_b_peak_mv kick_spacing_ps kick_switch_a_ps kick_switch_b_ps} {
+        puts "$name = [spice::figure $out $name]"
+    }
+    field kick.spacing_ps [spice::figure $out kick_spacing_ps]
+    field kick.switch_a_ps [spice::figure $out kick_switch_a_ps]
+    field kick.switch_b_ps [spice::figure $out kick_switch_b_ps]
+    foreach name {common a b ab} file {common kick_a kick_b kick_ab} {
+        field kick.${name}_v @ [file join $dir kick_$file.txt]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Far-end crosstalk
@@ -1033,6 +1085,7 @@ proc characterise {} {
     foreach side {left right} {
         submit_deck fext_$side [fext_deck $side $fext_step $fext_stop [file join $dir fext_$side.txt]]
     }
+    kick_decks
 
     # offset trim with cal_en
     set codes [trim_search [dict create code 128 dcd 8 trim_a 0 trim_b 0]]
@@ -1112,6 +1165,9 @@ proc characterise {} {
             --plus v(rx_p) --minus v(rx_n) --at-ps $fext_step --lead-ps $step_lead_ps \
             --length-ps $step_after_ps --out [file join $dir fext_$side.vlist]
     }
+
+    # slicer kick
+    kick_fit
 
     # spine and clock receiver
     set out [spice::python characterisation spine --waves [file join $dir skew_nominal.txt] \

@@ -13,7 +13,8 @@ set startup_bits     24
 set compare_bits     256
 set codes_only       0
 
-bench_setup lane {--bits compare_bits --codes-only codes_only}
+bench_setup lane {--bits compare_bits --codes-only codes_only --neighbour-states neighbour_states}
+if {[llength $neighbour_states] != 4} { spice::fail "--neighbour-states takes four PRBS7 states" }
 
 # ------------------------------------------------------------------------------
 # Lane deck
@@ -89,7 +90,7 @@ if {$codes_only} exit
 # after they are sent.
 set total [expr {$startup_bits + $compare_bits + 4}]
 set stop [expr {$first_edge_ps + ($total + 4) * $ui_ps}]
-set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
+set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(xlane.xrx.qa) v(xlane.xrx.qb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
 set waves [file join $dir lane.txt]
 set cpu_before $cpu_total
 set log [run_deck lane [lane_deck lane $total $codes $stop $probes]]
@@ -139,7 +140,13 @@ set victim_count [expr {int(floor(($stop - $first_bit) / $ui_ps)) - 1}]
 set skip [expr {int(ceil(($start_ps - $first_bit) / $ui_ps))}]
 set bits_files [lmap name {victim left right} { file join $dir bits_$name.txt }]
 spice::python lane sent-bits --count $victim_count --victim [lindex $bits_files 0] \
-    --left [lindex $bits_files 1] --right [lindex $bits_files 2]
+    --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
+    --left-state [lindex $neighbour_states 0] --right-state [lindex $neighbour_states 1]
+set out [spice::python lane slicer-parity --waves $waves --stop-ps $stop --clock v(xlane.xrx.ck) \
+    --clock-b v(xlane.xrx.ckb) --output v(xlane.xrx.qa) --output-b v(xlane.xrx.qb) \
+    --victim [lindex $bits_files 0] --first-bit-ps $first_bit --from-ps $start_ps --ui-ps $ui_ps --vdd $vdd]
+set parity_a [spice::figure $out slicer_a_parity]
+puts "slicer_a_parity = $parity_a"
 set out [spice::python lane sampling-offsets --waves $waves --stop-ps $stop --plus v(xlane.xrx.slp) \
     --minus v(xlane.xrx.sln) --clock v(xlane.xrx.ck) --clock-b v(xlane.xrx.ckb) --from-ps $start_ps \
     --ui-ps $ui_ps --vdd $vdd]
@@ -150,10 +157,12 @@ set env(PYTHONPATH) $spice::root
 if {[catch {exec $python -m model compare --characterisation [file join $dir characterisation.json] \
         --victim [lindex $bits_files 0] --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
         --neighbour-offset-ps [expr {$neighbour_start - $first_bit}] --sampling-offset-ps $offset_a $offset_b \
-        --skip $skip 2>@1} out]} {
+        --skip $skip --slicer-a-parity $parity_a 2>@1} out]} {
     spice::fail "model compare: $out"
 }
 set model_height [spice::figure $out eye_height_mv]
+puts "model_bits_eye_height_a_mv = [spice::figure $out eye_height_a_mv]"
+puts "model_bits_eye_height_b_mv = [spice::figure $out eye_height_b_mv]"
 set model_width [spice::figure $out eye_width_ps]
 puts "model_bits_eye_height_mv = $model_height"
 puts "model_bits_eye_width_ps = $model_width"

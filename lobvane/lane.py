@@ -169,6 +169,54 @@ def sampling_offsets(time, value, clocks, start, ui, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Which slicer takes which symbols
+# ------------------------------------------------------------------------------
+
+# Share of a slicer's decisions that may differ from the sent bits at the
+# chosen symbols, and the share that every other choice must miss.
+PARITY_MISS_LIMIT = 0.02
+PARITY_OTHER_MISS = 0.2
+
+
+def held_decisions(time, clock, output, edges, vdd):
+    """Slicer output at the first falling clock edge after each rising edge;
+    edges without a falling edge before the record ends are dropped."""
+    falls = crossings(time, clock, 0.5 * vdd, -1)
+    later = np.searchsorted(falls, edges, side="right")
+    keep = later < falls.size
+    return edges[keep], (np.interp(falls[later[keep]], time, output) > 0.5 * vdd).astype(np.int8)
+
+
+def slicer_symbols(edges, decisions, sent, first_bit, ui):
+    """Index of the sent symbol that each slicer edge decides.
+
+    Symbol k reaches the far end at first_bit + k UI, so an edge lies about
+    half a UI and the receiver's delay later. The nearby choices, two UI apart
+    along the edges, are judged by the decisions, which must follow the sent
+    bits at exactly one of them. Returns (symbol of the first edge, misses).
+    """
+    estimate = int(np.floor((edges[0] - first_bit) / ui - 0.5))
+    steps = np.round((edges - edges[0]) / (2 * ui)).astype(int) * 2
+    results = []
+    for first in range(estimate - 3, estimate + 4):
+        index = first + steps
+        inside = (index >= 0) & (index < sent.size)
+        if np.count_nonzero(inside) < 16:
+            continue
+        misses = np.count_nonzero(decisions[inside] != sent[index[inside]])
+        results.append((misses / np.count_nonzero(inside), first, misses))
+    if len(results) < 2:
+        raise LaneError("too few slicer decisions fall on the sent bits")
+    results.sort()
+    share, first, misses = results[0]
+    if share > PARITY_MISS_LIMIT:
+        raise LaneError(f"the decisions miss {share:.1%} of the sent bits at the best symbol choice")
+    if results[1][0] < PARITY_OTHER_MISS:
+        raise LaneError(f"two symbol choices fit the decisions (misses {share:.1%} and {results[1][0]:.1%})")
+    return first, misses
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -231,7 +279,7 @@ def command_first_bit(args):
 
 
 def command_sent_bits(args):
-    for path, state in ((args.victim, 0x7F), (args.left, 0x35), (args.right, 0x4B)):
+    for path, state in ((args.victim, 0x7F), (args.left, args.left_state), (args.right, args.right_state)):
         with open(path, "w") as handle:
             handle.write("".join(f"{bit}\n" for bit in prbs7(args.count, state)))
     print(f"bits = {args.count}")
@@ -244,6 +292,26 @@ def command_sampling_offsets(args):
                                args.from_ps * 1e-12, args.ui_ps * 1e-12, args.vdd)
     print(f"offset_a_ps = {offsets[0] * 1e12:.2f}")
     print(f"offset_b_ps = {offsets[1] * 1e12:.2f}")
+
+
+def command_slicer_parity(args):
+    waves = read_wrdata(args.waves, args.stop_ps * 1e-12)
+    sent = np.array([int(line) for line in open(args.victim).read().split()], dtype=np.int8)
+    ui, first_bit = args.ui_ps * 1e-12, args.first_bit_ps * 1e-12
+    parities = {}
+    for slicer, clock, output in (("a", args.clock, args.output), ("b", args.clock_b, args.output_b)):
+        edges = rising_edges(waves.time, waves[clock], 0.5 * args.vdd)
+        edges = edges[edges > args.from_ps * 1e-12]
+        edges, decided = held_decisions(waves.time, waves[clock], waves[output], edges, args.vdd)
+        if edges.size < 16:
+            raise LaneError(f"only {edges.size} decisions of slicer {slicer.upper()}")
+        first, misses = slicer_symbols(edges, decided, sent, first_bit, ui)
+        parities[slicer] = first % 2
+        print(f"slicer_{slicer}_first_symbol = {first}")
+        print(f"slicer_{slicer}_misses = {misses}")
+    if parities["a"] == parities["b"]:
+        raise LaneError("both slicers decide symbols of the same parity")
+    print(f"slicer_a_parity = {parities['a']}")
 
 
 def main(argv=None):
@@ -314,6 +382,8 @@ def main(argv=None):
     sent.add_argument("--victim", required=True)
     sent.add_argument("--left", required=True)
     sent.add_argument("--right", required=True)
+    sent.add_argument("--left-state", type=lambda text: int(text, 0), default=0x35, help="left PRBS7 start state")
+    sent.add_argument("--right-state", type=lambda text: int(text, 0), default=0x4B, help="right PRBS7 start state")
     sent.set_defaults(run=command_sent_bits)
 
     offsets = commands.add_parser("sampling-offsets", help="slicer clock edges against the eye centre")
@@ -327,6 +397,20 @@ def main(argv=None):
     offsets.add_argument("--ui-ps", type=float, default=125.0)
     offsets.add_argument("--vdd", type=float, required=True)
     offsets.set_defaults(run=command_sampling_offsets)
+
+    parity = commands.add_parser("slicer-parity", help="parity of the symbols that slicer A decides")
+    parity.add_argument("--waves", required=True)
+    parity.add_argument("--stop-ps", type=float, required=True)
+    parity.add_argument("--clock", required=True)
+    parity.add_argument("--clock-b", required=True)
+    parity.add_argument("--output", required=True, help="slicer A's output")
+    parity.add_argument("--output-b", required=True, help="slicer B's output")
+    parity.add_argument("--victim", required=True, help="sent bits, one a line, symbol 0 first")
+    parity.add_argument("--first-bit-ps", type=float, required=True, help="symbol 0 at the far end")
+    parity.add_argument("--from-ps", type=float, required=True)
+    parity.add_argument("--ui-ps", type=float, default=125.0)
+    parity.add_argument("--vdd", type=float, required=True)
+    parity.set_defaults(run=command_slicer_parity)
 
     args = parser.parse_args(argv)
     try:

@@ -10,6 +10,7 @@ import numpy as np
 
 from model import budget, compare, plots, tables, training
 from model.characterisation import CharacterisationError, load
+from model.kick import Kick
 
 
 # ------------------------------------------------------------------------------
@@ -89,7 +90,7 @@ def command_compare(args):
     else:
         raise ValueError("give --sampling-offset-ps A B, or --deskew-code and --dcd")
     wave = compare.sequence_wave(c, victim, neighbours, args.neighbour_offset_ps)
-    eye = compare.eye_figures(c, wave, victim, offsets, args.skip)
+    eye = compare.eye_figures(c, wave, victim, offsets, args.skip, args.slicer_a_parity, Kick(c))
     print(f"eye_height_mv = {eye.height_mv:.4g}")
     print(f"eye_height_a_mv = {eye.height_a_mv:.4g}")
     print(f"eye_height_b_mv = {eye.height_b_mv:.4g}")
@@ -125,6 +126,8 @@ def main(argv=None):
     check.add_argument("--sampling-offset-ps", type=float, nargs=2, metavar=("A", "B"),
                        help="each slicer's sampling instant less the eye centre")
     check.add_argument("--skip", type=int, default=32, help="start-up bits left out")
+    check.add_argument("--slicer-a-parity", type=int, choices=(0, 1), required=True,
+                       help="parity of the victim symbols that slicer A decides")
     args = parser.parse_args(argv)
 
     try:

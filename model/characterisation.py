@@ -138,6 +138,19 @@ def parse(record):
     c.aperture_ps = number(record, "aperture_ps")
     c.sampling_ps = {side: number(record, f"sampling_ps.{side}") for side in "ab"}
 
+    # slicer kick
+    period = 2 * c.samples_per_ui
+    c.kick = SimpleNamespace(
+        spacing_ps=number(record, "kick.spacing_ps"),
+        switch_a_ps=number(record, "kick.switch_a_ps"),
+        switch_b_ps=number(record, "kick.switch_b_ps"),
+        common_v=series(record, "kick.common_v", length=period),
+        a_v=series(record, "kick.a_v", length=period),
+        b_v=series(record, "kick.b_v", length=period),
+        ab_v=series(record, "kick.ab_v", length=period))
+    if not 0 < c.kick.spacing_ps < 2 * c.ui_ps:
+        raise CharacterisationError("field 'kick.spacing_ps' must lie within one clock period")
+
     # clock path
     c.eye_phase_ps = number(record, "eye_phase_ps")
     c.deskew_delay_ps = series(record, "deskew_delay_ps", length=256)

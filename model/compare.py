@@ -65,32 +65,53 @@ def sampling_offsets(c, deskew_code, dcd):
     return float(offset_a), float(offset_b)
 
 
-def eye_figures(c, wave, victim, offsets_ps, skip):
+def centre_nudge(wave, value, skip, count, ui):
+    """Shift of the eye centre that the waveform's own zero crossings give."""
+    start = skip * ui + wave.centre_ps - 0.5 * ui
+    stop = (count - 1) * ui + wave.centre_ps
+    keep = (wave.time_ps >= start) & (wave.time_ps <= stop)
+    zeros = crossings(wave.time_ps[keep], value[keep], 0.0)
+    if zeros.size < 2:
+        raise ValueError("the model waveform crosses zero fewer than twice")
+    centre = (circular_centre(zeros, ui) + 0.5 * ui) % ui
+    return float(fold(centre - wave.centre_ps, ui)), keep
+
+
+def eye_figures(c, wave, victim, offsets_ps, skip, parity_a=0, kick=None):
     """Eye height and width as the transistor eye is measured.
 
-    Slicer A takes the even symbols and slicer B the odd ones, each at its
-    own offset from the centre that the zero crossings give.
+    Slicer A takes the symbols of parity_a and slicer B the others, each at
+    its own clock edge, given as an offset from the centre that the zero
+    crossings give. With kick, each slicer's kick for the bits it decides is
+    added at its own edges, and the centre is found again on the result.
     """
     ui = c.ui_ps
     count = len(victim)
     if count < skip + 8:
         raise ValueError(f"{count} bits leave fewer than 8 after the {skip} start-up bits")
-    start = skip * ui + wave.centre_ps - 0.5 * ui
-    stop = (count - 1) * ui + wave.centre_ps
-    keep = (wave.time_ps >= start) & (wave.time_ps <= stop)
-    time, value = wave.time_ps[keep], wave.value_v[keep]
+    if parity_a not in (0, 1):
+        raise ValueError(f"slicer A's parity must be 0 or 1, not {parity_a}")
+    symbols = np.arange(count)
+    parities = (parity_a, 1 - parity_a)
+    signs = 2.0 * np.asarray(victim, dtype=float) - 1.0
 
-    zeros = crossings(time, value, 0.0)
-    if zeros.size < 2:
-        raise ValueError("the model waveform crosses zero fewer than twice")
-    centre = (circular_centre(zeros, ui) + 0.5 * ui) % ui
-    nudge = float(fold(centre - wave.centre_ps, ui))
+    # kicked waveform, centre found on it
+    value = wave.value_v
+    nudge, keep = centre_nudge(wave, value, skip, count, ui)
+    if kick is not None:
+        for _ in range(2):
+            edges = [symbols[symbols % 2 == parity] * ui + wave.centre_ps + nudge + offset
+                     for parity, offset in zip(parities, offsets_ps)]
+            value = wave.value_v + kick.wave(wave.time_ps, edges[0], signs[symbols % 2 == parities[0]],
+                                             edges[1], signs[symbols % 2 == parities[1]])
+            nudge, keep = centre_nudge(wave, value, skip, count, ui)
 
-    symbols = np.arange(skip, count)
     heights = []
-    for parity, offset in enumerate(offsets_ps):
-        chosen = symbols[symbols % 2 == parity]
+    later = symbols[skip:]
+    for parity, offset in zip(parities, offsets_ps):
+        chosen = later[later % 2 == parity]
         instants = chosen * ui + wave.centre_ps + nudge + offset
-        heights.append(eye_height_mv(wave.time_ps, wave.value_v, instants, victim[chosen]))
-    width, _ = eye_width(time, value, ui)
-    return SimpleNamespace(height_mv=min(heights), height_a_mv=heights[0], height_b_mv=heights[1], width_ps=width)
+        heights.append(eye_height_mv(wave.time_ps, value, instants, victim[chosen]))
+    width, _ = eye_width(wave.time_ps[keep], value[keep], ui)
+    return SimpleNamespace(height_mv=min(heights), height_a_mv=heights[0], height_b_mv=heights[1], width_ps=width,
+                           value_v=value, nudge_ps=nudge)

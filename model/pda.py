@@ -87,7 +87,7 @@ class Eye:
         return 0.0 if window is None else window[1] - window[0]
 
 
-def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps):
+def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps, kicks=()):
     """Peak-distortion eye of a linear-stage pulse.
 
     pulse is the victim's pulse after the amplifier's linear stage, and
@@ -95,6 +95,11 @@ def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps):
     monotonic, so the pattern that gives the lowest 1 at the linear stage also
     gives the lowest 1 at the slicer input, and taking the curve of the
     worst-case value keeps the analysis exact for this Wiener model.
+
+    kicks holds each slicer's kick terms at its sampling instant (own,
+    previous and cross, in V at the slicer input, model.kick). The previous
+    bit moves both its cursor and the kick, so both of its values are tried,
+    and the eye is the worst of the slicers.
     """
     pulse = np.concatenate([np.zeros(samples_per_ui), np.asarray(pulse, dtype=float), np.zeros(samples_per_ui)])
     sums = cursor_sums(pulse, samples_per_ui)
@@ -102,11 +107,23 @@ def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps):
     index = np.arange(max(peak - samples_per_ui, 0), min(peak + samples_per_ui + 1, pulse.size))
 
     main = pulse[index]
-    others = sums[index % samples_per_ui] - np.abs(main)
-    worst_one = main - others - crosstalk_v
-    worst_zero = -main + others + crosstalk_v
+    later = index + samples_per_ui
+    previous = np.where(later < pulse.size, pulse[np.clip(later, 0, pulse.size - 1)], 0.0)
+    others = sums[index % samples_per_ui] - np.abs(main) - np.abs(previous) + crosstalk_v
     time_ps = (index - samples_per_ui) * dt_ps
-    return Eye(time_ps, amplifier.static(worst_one), amplifier.static(worst_zero))
+    if not kicks:
+        return Eye(time_ps, amplifier.static(main - others - np.abs(previous)),
+                   amplifier.static(-main + others + np.abs(previous)))
+
+    top = np.full(index.size, np.inf)
+    bottom = np.full(index.size, -np.inf)
+    for kick in kicks:
+        for bit in (-1.0, 1.0):
+            one = amplifier.static(main - others + bit * previous) + kick.own + bit * (kick.previous + kick.cross)
+            zero = amplifier.static(-main + others + bit * previous) - kick.own + bit * (kick.previous - kick.cross)
+            top = np.minimum(top, one)
+            bottom = np.maximum(bottom, zero)
+    return Eye(time_ps, top, bottom)
 
 
 # ------------------------------------------------------------------------------

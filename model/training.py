@@ -8,6 +8,7 @@ import numpy as np
 from scipy.special import erfc
 
 from model import budget, pda
+from model.kick import Kick
 from model.response import Amplifier, pulse
 
 
@@ -72,7 +73,8 @@ def responses(c, vdd_v=None):
     victim = amplifier.linear(swing * pulse(c.data_step_v, spu))
     crosstalk = sum(pda.crosstalk_peak(amplifier.linear(swing * pulse(c.fext_step_v[side], spu)), spu)
                     for side in ("left", "right"))
-    eye = pda.contours(victim, crosstalk, amplifier, spu, c.dt_ps)
+    kicks = Kick(c).terms(c.sampling_ps).values()
+    eye = pda.contours(victim, crosstalk, amplifier, spu, c.dt_ps, kicks=list(kicks))
     return SimpleNamespace(eye=eye, amplifier=amplifier, victim=victim, crosstalk_v=crosstalk)
 
 

@@ -291,7 +291,7 @@ def test_command_line_run(tmp_path, capsys):
 def test_command_line_compare(capsys):
     files = ["--victim", str(CASES / "bits_victim.txt"), "--left", str(CASES / "bits_left.txt"),
              "--right", str(CASES / "bits_right.txt")]
-    base = ["compare", "--characterisation", str(CASES / "nominal.json")] + files
+    base = ["compare", "--characterisation", str(CASES / "nominal.json"), "--slicer-a-parity", "0"] + files
     assert cli.main(base + ["--sampling-offset-ps", "0", "0"]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 100 < float(figures["eye_width_ps"]) <= UI

@@ -17,5 +17,6 @@ Xslicer_b inp inn ckb vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd  qb qb_b v
 
 * demux on ck
 Xdemux    qa qb ck q0 q1 q2 q3 bclk vdd vss  rx_demux2
+Xelastic  q0 q1 q2 q3 bclk vdd vss  elastic_load
 
 .ends clock_bit

@@ -58,7 +58,9 @@ if {![regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd]} { spice::fail "the 
 # ------------------------------------------------------------------------------
 
 set cells [spice::cells $dir]
-set level [lindex [spice::levels $dir {clock_rx}] 0]
+set level [spice::levels $dir {clock_rx elastic_load}]
+set kit [file join $dir kitcells.sp]
+spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R
 set bit [file join $dir clock_bit.sp]
 spice::tcl annotate.tcl [file join $spice::root benches blocks clock_bit.sp] $bit
 
@@ -121,10 +123,10 @@ proc control_sources {order} {
 # not converge from a cold guess. The bias and the coupling capacitors of
 # clk_rx settle within settle_ps, before the first window.
 proc write_deck {path cells tag} {
-    global header level bit settle_ps window_ps step_ps slicer_inp slicer_inn dir line_cm dcd_order
+    global header level kit bit settle_ps window_ps step_ps slicer_inp slicer_inn dir line_cm dcd_order
     set stop [expr {$settle_ps + [llength $dcd_order] * $window_ps}]
     set text "Lobvane clock lane spacing, $tag\n$header.param wire_scale=1\n"
-    foreach include [list $cells $level $bit] { append text ".include $include\n" }
+    foreach include [concat [list $cells $kit] $level [list $bit]] { append text ".include $include\n" }
     append text "\n* supplies\nVrx vdd_rx 0 {vdd}\nVbias vdd_bias 0 {vdd}\n"
     append text "\n* line clock\n[line_sources $stop]"
     append text "\n* controls\n[control_sources $dcd_order]"

@@ -7,6 +7,7 @@ Lobvane receiver demux, rx_demux2
 .param wire_scale=1
 .include @CELLS@
 .include @KIT@
+.include @ELASTIC@
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -34,11 +35,7 @@ Xdb         vss_bench   vdd_bench  db_s   db   INVx1_ASAP7_75t_R
 * ------------------------------------------------------------------------------
 
 Xdemux      da db clk q0 q1 q2 q3 bclk vdd_demux 0  rx_demux2
-Xload0      vss_bench   vdd_bench  q0     load0     INVx1_ASAP7_75t_R
-Xload1      vss_bench   vdd_bench  q1     load1     INVx1_ASAP7_75t_R
-Xload2      vss_bench   vdd_bench  q2     load2     INVx1_ASAP7_75t_R
-Xload3      vss_bench   vdd_bench  q3     load3     INVx1_ASAP7_75t_R
-Xload_bclk  vss_bench   vdd_bench  bclk   load_bclk INVx2_ASAP7_75t_R
+Xelastic    q0 q1 q2 q3 bclk vdd_bench vss_bench  elastic_load
 
 * divider start state
 .ic v(xdemux.half)=@HALF@ v(xdemux.divide_m)=@HALF@ v(xdemux.bclk)=@HALF@ v(xdemux.bclk_b)=@HALF_B@

@@ -68,7 +68,8 @@ regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd
 if {![info exists vdd]} { spice::fail "the corner header has no vdd" }
 set cells [spice::cells $dir]
 set kit [file join $dir kitcells.sp]
-spice::tcl kitcell.tcl $kit INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R
+spice::tcl kitcell.tcl $kit INVx1_ASAP7_75t_R INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
+set elastic [lindex [spice::levels $dir {elastic_load}] 0]
 
 # clk_s falls through its midpoint 7.5 ps after the delay, where clk rises
 set first_ps [expr {$clock_delay_ps + 7.5}]
@@ -101,7 +102,7 @@ foreach state {0 1} {
     set half_b [expr {$state ? 0 : $vdd}]
     set waves [file join $dir demux_${corner}_state$state.txt]
     set deck [string map [list \
-        @HEADER@ [string trimright $header] @CELLS@ $cells @KIT@ $kit \
+        @HEADER@ [string trimright $header] @CELLS@ $cells @KIT@ $kit @ELASTIC@ $elastic \
         @SLICERS@ [string trimright [spice::read_file $slicers]] \
         @FIRST@ $first_ps @CLOCK_DELAY@ $clock_delay_ps \
         @HALF@ $half @HALF_B@ $half_b \

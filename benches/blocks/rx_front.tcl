@@ -71,6 +71,9 @@ set output_ohm  [expr {4.0e3 * $rspread}]
 set template [spice::read_file [file join $bench_dir rx_front.sp.in]]
 set header   [spice::header $corner $temp]
 set cells    [spice::cells [file join $dir cells]]
+set kit      [file join $dir cells kitcells.sp]
+spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R
+set elastic  [lindex [spice::levels [file join $dir cells] {elastic_load}] 0]
 
 set python [file join $spice::root .venv bin python]
 if {![file executable $python]} { set python python3 }
@@ -137,7 +140,7 @@ proc trim_nets {code} {
 
 # copy: dict of line_p line_n cal code_a code_b inject; mode demux or probe.
 proc deck {name title copies mode cycles start control {cellfile ""}} {
-    global template header cells dir vdd
+    global template header cells kit elastic dir vdd
     if {$cellfile eq ""} { set cellfile $cells }
     if {![regexp {\*@COPY BEGIN\n(.*)\*@COPY END\n} $template -> body]} { spice::fail "template has no copy block" }
     set drop [expr {$mode eq "demux" ? "PROBE" : "DEMUX"}]
@@ -155,7 +158,7 @@ proc deck {name title copies mode cycles start control {cellfile ""}} {
         incr k
     }
     set deck [string map [list \
-        @TITLE@ $title @HEADER@ $header @CELLS@ $cellfile \
+        @TITLE@ $title @HEADER@ $header @CELLS@ $cellfile @KIT@ $kit @ELASTIC@ $elastic \
         @CK_PWL@ [clock_pwl $cycles 1] @CKB_PWL@ [clock_pwl $cycles 0] \
         @START@ $start @CONTROL@ $control] $template]
     set open  [string first "*@COPY BEGIN\n" $deck]

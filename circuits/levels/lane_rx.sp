@@ -33,4 +33,7 @@ Xslicer_b slp sln ckb trp_b0 trp_b1 trp_b2 trp_b3 trp_b4 trp_b5 trn_b0 trn_b1 tr
 * demux
 Xdemux    qa qb ck q0 q1 q2 q3 bclk vdd vss  rx_demux2
 
+* elastic buffer inputs
+Xelastic  q0 q1 q2 q3 bclk vdd vss  elastic_load
+
 .ends lane_rx

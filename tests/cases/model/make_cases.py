@@ -55,6 +55,20 @@ def deskew_table(base_ps=60.0, tap_ps=10.5, fine_ps=1.4):
     return (base_ps + tap_ps * (codes // 8) + fine_ps * (codes % 8)).tolist()
 
 
+def kick_profile(peak_v, edge_ps=125.0, tau_ps=15.0):
+    """One clock period from the slicer's edge: a step at its reset edge
+    that decays with tau_ps."""
+    phase = np.arange(0.0, 2 * UI_PS, DT_PS)
+    return np.where(phase >= edge_ps, peak_v * np.exp(-(phase - edge_ps) / tau_ps), 0.0)
+
+
+def kick(peak_v=0.0):
+    profile = kick_profile(peak_v).tolist()
+    zeros = [0.0] * len(profile)
+    return {"spacing_ps": 121.0, "switch_a_ps": -20.0, "switch_b_ps": -20.0,
+            "common_v": zeros, "a_v": profile, "b_v": profile, "ab_v": zeros}
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
@@ -94,6 +108,7 @@ def characterisation(step=None, fext_peak_v=0.004, amp=None, eye_vs_supply=True)
         "clk_rx_high_ps": 125.0,
         "skew_vs_supply": {"vdd_v": [0.665, 0.7, 0.735], "skew_ps": [8.0, 0.0, -6.0]},
         "skew_vs_temp": {"temp_c": [-40.0, 25.0, 125.0], "skew_ps": [-10.0, 0.0, 18.0]},
+        "kick": kick(),
     }
     if eye_vs_supply:
         record["eye_vs_supply"] = {"vdd_v": [0.665, 0.7, 0.735], "data_static_v": [0.19, 0.2, 0.21],
