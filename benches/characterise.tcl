@@ -805,50 +805,55 @@ proc sampling_run {codes ck_ps} {
 # ------------------------------------------------------------------------------
 # Slicer kick on the amplifier output
 # ------------------------------------------------------------------------------
-# The receiver deck with the data pads at the line common mode and cal_en
-# low, so both slicers run on the bit's own clock path and load the amplifier
-# as in the lane. Trim codes far to either side fix each slicer's decision,
-# and the four pairs of decisions separate each slicer's kick from the
-# other's and from their product. The last KICK_PERIODS clock periods are
-# taken, after the clock receiver has settled.
+# The receiver deck, so both slicers run on the bit's own clock path and load
+# the amplifier as in the lane. Most of a slicer's kick follows the input it
+# resolves, so two runs hold the data pads at the line's levels of either sign
+# through 50 ohm, and both slicers decide with the input. Two more runs hold
+# the pads at the common mode and fix opposite decisions by trim codes far to
+# either side, which separates each slicer's decision part and the product of
+# both decisions. The last KICK_PERIODS clock periods are taken, after the
+# clock receiver has settled (about 1.5 ns).
 
 set kick_code     40
 set kick_stop_ps  2100
 set kick_periods  2
+set kick_runs     {p {1 0 0} n {-1 0 0} ab {0 -1 1} ba {0 1 -1}}
 
 proc kick_decks {} {
-    global dir kick_code kick_stop_ps skew_code
-    foreach pair {00 01 10 11} {
-        lassign [split $pair ""] decision_a decision_b
-        # a 1 needs the threshold below the input, so a negative code
-        set codes [dict create code $skew_code dcd 8 \
-            trim_a [expr {$decision_a ? -$kick_code : $kick_code}] trim_b [expr {$decision_b ? -$kick_code : $kick_code}]]
-        set waves [file join $dir kick_$pair.txt]
+    global dir kick_code kick_stop_ps kick_runs skew_code line_cm probe_swing
+    foreach {tag run} $kick_runs {
+        lassign $run sign trim_a trim_b
+        set codes [dict create code $skew_code dcd 8 trim_a [expr {$trim_a * $kick_code}] trim_b [expr {$trim_b * $kick_code}]]
+        set input "Vdata_p data_p_s 0 [expr {$line_cm + $sign * $probe_swing}]\n"
+        append input "Vdata_n data_n_s 0 [expr {$line_cm - $sign * $probe_swing}]\n"
+        append input "Rdata_p data_p_s rx_dp 50\nRdata_n data_n_s rx_dn 50\n"
+        set waves [file join $dir kick_$tag.txt]
         set control "[tran_line $kick_stop_ps]wrdata $waves v(xrx.slp) v(xrx.sln) v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\n"
         append control [complete_check $kick_stop_ps]
-        submit_deck kick_$pair [receiver_deck "slicer kick, decisions $decision_a $decision_b" $codes 0 \
-            [common_mode_input] 0 $control]
+        submit_deck kick_$tag [receiver_deck "slicer kick, run $tag" $codes 0 $input 0 $control]
     }
 }
 
 proc kick_fit {} {
-    global dir vdd ui_ps kick_stop_ps kick_periods
+    global dir vdd ui_ps kick_stop_ps kick_periods kick_runs
     set files {}
-    foreach pair {00 01 10 11} {
-        collect_deck kick_$pair
-        lappend files [file join $dir kick_$pair.txt]
+    foreach {tag run} $kick_runs {
+        collect_deck kick_$tag
+        lappend files [file join $dir kick_$tag.txt]
     }
     set out [spice::python kick --waves {*}$files --stop-ps $kick_stop_ps \
         --periods $kick_periods --period-ps [expr {2 * $ui_ps}] --vdd $vdd --out [file join $dir kick]]
-    foreach name {kick_a_at_b_mv kick_b_at_a_mv kick_a_self_mv kick_b_self_mv kick_ab_at_a_mv kick_ab_at_b_mv
-                  kick_a_peak_mv kick_b_peak_mv kick_spacing_ps kick_switch_a_ps kick_switch_b_ps} {
+    foreach name {kick_level_mv kick_a_own_mv kick_b_own_mv kick_a_own_gain kick_b_own_gain kick_a_at_b_mv
+                  kick_b_at_a_mv kick_ab_at_a_mv kick_ab_at_b_mv kick_a_peak_mv kick_b_peak_mv kick_spacing_ps
+                  kick_switch_a_ps kick_switch_b_ps} {
         puts "$name = [spice::figure $out $name]"
     }
+    field kick.level_v [expr {1e-3 * [spice::figure $out kick_level_mv]}]
     field kick.spacing_ps [spice::figure $out kick_spacing_ps]
     field kick.switch_a_ps [spice::figure $out kick_switch_a_ps]
     field kick.switch_b_ps [spice::figure $out kick_switch_b_ps]
-    foreach name {common a b ab} file {common kick_a kick_b kick_ab} {
-        field kick.${name}_v @ [file join $dir kick_$file.txt]
+    foreach name {common_v a_v b_v ab_v a_input b_input} {
+        field kick.$name @ [file join $dir kick_$name.txt]
     }
 }
 

@@ -17,7 +17,8 @@ class KickError(ValueError):
 
 
 PS = 1e-12
-PAIRS = ((0, 0), (0, 1), (1, 0), (1, 1))
+# Runs of the fit: input sign at the pads, then the decisions of A and B
+RUNS = (("p", 1, 1, 1), ("n", -1, 0, 0), ("ab", 0, 1, 0), ("ba", 0, 0, 1))
 
 # The decision attributed to a clock edge starts this far before the edge at
 # the latest, at the quietest point of the kick there.
@@ -48,7 +49,7 @@ def held_decisions(time, clock, output, edges, vdd):
 
 
 def run_profiles(run, decision_a, decision_b, period, periods, vdd, dt):
-    """Profiles of one run anchored on each slicer's rising clock edges."""
+    """Profile of one run anchored on slicer A's rising clock edges."""
     time = run.time
     edges_a = rising_edges(time, run.ck, 0.5 * vdd)
     edges_a = edges_a[edges_a + period <= time[-1]]
@@ -63,20 +64,23 @@ def run_profiles(run, decision_a, decision_b, period, periods, vdd, dt):
             raise KickError(f"{later.size} ckb edges in the period after the ck edge at {edge / PS:.1f} ps")
         edges_b.append(later[0])
     edges_b = np.array(edges_b)
-    edges_b = edges_b[edges_b + period <= time[-1]]
-    if edges_b.size < periods - 1 or edges_b.size == 0:
-        raise KickError("too few whole ckb periods")
 
     for name, clock, output, edges, wanted in (("A", run.ck, run.qa, edges_a, decision_a),
-                                               ("B", run.ckb, run.qb, edges_b, decision_b)):
+                                               ("B", run.ckb, run.qb, edges_b[edges_b + period <= time[-1]],
+                                                decision_b)):
         decided = held_decisions(time, clock, output, edges, vdd)
         if np.any(decided != wanted):
-            raise KickError(f"slicer {name} decided {decided.tolist()} where its trim should give {wanted}")
+            raise KickError(f"slicer {name} decided {decided.tolist()} where the run wants {wanted}")
 
-    return SimpleNamespace(
-        a=periodic_profile(time, run.value, edges_a, period, dt),
-        b=periodic_profile(time, run.value, edges_b, period, dt),
-        spacing=float(np.mean(edges_b[:edges_a.size] - edges_a[:edges_b.size])))
+    return SimpleNamespace(profile=periodic_profile(time, run.value, edges_a, period, dt),
+                           spacing=float(np.mean(edges_b - edges_a)))
+
+
+def rolled(profile, shift, dt):
+    """Periodic profile read shift (s) later, on the same grid."""
+    grid = np.arange(profile.size) * dt
+    period = profile.size * dt
+    return np.interp((grid + shift) % period, np.append(grid, period), np.append(profile, profile[0]))
 
 
 # ------------------------------------------------------------------------------
@@ -84,36 +88,54 @@ def run_profiles(run, decision_a, decision_b, period, periods, vdd, dt):
 # ------------------------------------------------------------------------------
 
 def fit(runs, period, periods, vdd, dt=1 * PS):
-    """Kick of each slicer per unit decision, and the product term.
+    """Kick of each slicer, its decision part and the product term.
 
-    runs holds the four runs in the order of PAIRS. With the decisions d of
-    +-1, the slicer input is common + kick_a d_a + kick_b d_b + kick_ab d_a d_b
-    at every phase, which the four runs solve exactly.
+    runs holds the runs of RUNS in order. With decisions d of +-1 and v the
+    slicer input at a slicer's own edge, the slicer input is
+
+        level + common + sum over slicers (input v + part d) + ab d_a d_b
+
+    The runs at the line's level give input v + part of both slicers, the
+    runs of opposite decisions at zero input the difference of the parts.
+    Each slicer's terms are taken from its own edge to the other's, where
+    the decision changes, and the level is the median of the first pair.
     """
-    if len(runs) != len(PAIRS):
-        raise KickError(f"{len(runs)} runs, expected {len(PAIRS)}")
-    profiles = [run_profiles(run, a, b, period, periods, vdd, dt) for run, (a, b) in zip(runs, PAIRS)]
-    sign_a = np.array([2 * a - 1 for a, _ in PAIRS], dtype=float)
-    sign_b = np.array([2 * b - 1 for _, b in PAIRS], dtype=float)
-    on_a = np.array([p.a for p in profiles])
-    on_b = np.array([p.b for p in profiles])
-
-    result = SimpleNamespace(dt=dt, period=period)
-    result.common = on_a.mean(axis=0)
-    result.kick_a = (sign_a[:, None] * on_a).mean(axis=0)
-    result.kick_ab = ((sign_a * sign_b)[:, None] * on_a).mean(axis=0)
-    result.kick_b = (sign_b[:, None] * on_b).mean(axis=0)
-    spacings = np.array([p.spacing for p in profiles])
+    if len(runs) != len(RUNS):
+        raise KickError(f"{len(runs)} runs, expected {len(RUNS)}")
+    fitted = [run_profiles(run, a, b, period, periods, vdd, dt) for run, (_, _, a, b) in zip(runs, RUNS)]
+    spacings = np.array([f.spacing for f in fitted])
     if np.ptp(spacings) > 2 * PS:
         raise KickError(f"the ck to ckb spacing moves by {np.ptp(spacings) / PS:.2f} ps between the runs")
-    result.spacing = float(spacings.mean())
+    high, low, ab, ba = (f.profile for f in fitted)
 
-    phase = np.arange(result.kick_a.size) * dt
-    search = phase >= period - SWITCH_SEARCH_PS * PS
-    for name in ("a", "b"):
-        kick = getattr(result, f"kick_{name}")
-        quiet = np.flatnonzero(search)[np.argmin(np.abs(kick[search]))]
-        setattr(result, f"switch_{name}", float(phase[quiet] - period))
+    result = SimpleNamespace(dt=dt, period=period, spacing=float(spacings.mean()))
+    both = 0.5 * (high - low)
+    parts = 0.5 * (ab - ba)
+    result.level = float(np.median(both))
+    if result.level <= 0:
+        raise KickError(f"the slicer input sits at {result.level * 1e3:.2f} mV for a positive input")
+    result.common = 0.25 * (high + low + ab + ba)
+    result.kick_ab = 0.25 * (high + low - ab - ba)
+
+    # switch points, where the decision parts are quietest before each edge
+    phase = np.arange(both.size) * dt
+    switch = {}
+    for name, edge, sign in (("a", period, 1.0), ("b", result.spacing, -1.0)):
+        search = (phase >= edge - SWITCH_SEARCH_PS * PS) & (phase < edge)
+        quiet = np.flatnonzero(search)[np.argmin(np.abs(parts[search]))]
+        switch[name] = float(phase[quiet] - edge)
+    result.switch_a, result.switch_b = switch["a"], switch["b"]
+
+    # each slicer's terms over its own share of the period, from A's edge
+    own_a = (phase < result.spacing + result.switch_b) | (phase >= period + result.switch_a)
+    part_a = np.where(own_a, parts, 0.0)
+    part_b = np.where(own_a, 0.0, -parts)
+    input_a = np.where(own_a, both - result.level - parts, 0.0) / result.level
+    input_b = np.where(own_a, 0.0, both - result.level + parts) / result.level
+
+    result.kick_a, result.input_a = part_a, input_a
+    result.kick_b = rolled(part_b, result.spacing, dt)
+    result.input_b = rolled(input_b, result.spacing, dt)
     return result
 
 
@@ -124,16 +146,24 @@ def at(profile, phase, dt, period):
 
 
 def figures(result):
-    period, dt, spacing = result.period, result.dt, result.spacing
+    period, dt, spacing, level = result.period, result.dt, result.spacing, result.level
+
+    def total(name, phase):
+        return level * at(getattr(result, f"input_{name}"), phase, dt, period) + at(getattr(result, f"kick_{name}"),
+                                                                                    phase, dt, period)
+
     return {
-        "kick_a_at_b_mv":  1e3 * at(result.kick_a, spacing, dt, period),
-        "kick_b_at_a_mv":  1e3 * at(result.kick_b, period - spacing, dt, period),
-        "kick_a_self_mv":  1e3 * at(result.kick_a, 0.0, dt, period),
-        "kick_b_self_mv":  1e3 * at(result.kick_b, 0.0, dt, period),
+        "kick_level_mv":   1e3 * level,
+        "kick_a_own_mv":   1e3 * at(result.kick_a, 0.0, dt, period),
+        "kick_b_own_mv":   1e3 * at(result.kick_b, 0.0, dt, period),
+        "kick_a_own_gain": at(result.input_a, 0.0, dt, period),
+        "kick_b_own_gain": at(result.input_b, 0.0, dt, period),
+        "kick_a_at_b_mv":  1e3 * total("a", spacing),
+        "kick_b_at_a_mv":  1e3 * total("b", period - spacing),
         "kick_ab_at_a_mv": 1e3 * at(result.kick_ab, 0.0, dt, period),
         "kick_ab_at_b_mv": 1e3 * at(result.kick_ab, spacing, dt, period),
-        "kick_a_peak_mv":  1e3 * float(np.max(np.abs(result.kick_a))),
-        "kick_b_peak_mv":  1e3 * float(np.max(np.abs(result.kick_b))),
+        "kick_a_peak_mv":  1e3 * float(np.max(np.abs(level * result.input_a + result.kick_a))),
+        "kick_b_peak_mv":  1e3 * float(np.max(np.abs(level * result.input_b + result.kick_b))),
         "kick_spacing_ps": spacing / PS,
         "kick_switch_a_ps": result.switch_a / PS,
         "kick_switch_b_ps": result.switch_b / PS,
@@ -157,8 +187,8 @@ def write_list(path, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lobvane.kick",
-                                     description="Slicer kick from four runs of fixed decisions.")
-    parser.add_argument("--waves", nargs=4, required=True, help="runs with decisions 00, 01, 10 and 11 (A, B)")
+                                     description="Slicer kick from four runs of static input and trim.")
+    parser.add_argument("--waves", nargs=4, required=True, help="runs p, n, ab and ba")
     parser.add_argument("--stop-ps", type=float, required=True)
     parser.add_argument("--periods", type=int, default=3)
     parser.add_argument("--period-ps", type=float, default=250.0)
@@ -169,8 +199,9 @@ def main(argv=None):
     try:
         runs = [read_run(path, args.stop_ps * PS) for path in args.waves]
         result = fit(runs, args.period_ps * PS, args.periods, args.vdd)
-        for name in ("common", "kick_a", "kick_b", "kick_ab"):
-            write_list(f"{args.out}_{name}.txt", getattr(result, name))
+        for name, field in (("common_v", "common"), ("a_v", "kick_a"), ("b_v", "kick_b"), ("ab_v", "kick_ab"),
+                            ("a_input", "input_a"), ("b_input", "input_b")):
+            write_list(f"{args.out}_{name}.txt", getattr(result, field))
         values = figures(result)
     except (KickError, WaveError, KeyError, OSError) as error:
         print(f"lobvane.kick: {error}", file=sys.stderr)

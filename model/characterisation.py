@@ -147,7 +147,12 @@ def parse(record):
         common_v=series(record, "kick.common_v", length=period),
         a_v=series(record, "kick.a_v", length=period),
         b_v=series(record, "kick.b_v", length=period),
-        ab_v=series(record, "kick.ab_v", length=period))
+        ab_v=series(record, "kick.ab_v", length=period),
+        a_input=series(record, "kick.a_input", length=period),
+        b_input=series(record, "kick.b_input", length=period),
+        level_v=number(record, "kick.level_v"))
+    if c.kick.level_v <= 0:
+        raise CharacterisationError("field 'kick.level_v' must be positive")
     if not 0 < c.kick.spacing_ps < 2 * c.ui_ps:
         raise CharacterisationError("field 'kick.spacing_ps' must lie within one clock period")
 

@@ -100,10 +100,13 @@ def eye_figures(c, wave, victim, offsets_ps, skip, parity_a=0, kick=None):
     nudge, keep = centre_nudge(wave, value, skip, count, ui)
     if kick is not None:
         for _ in range(2):
-            edges = [symbols[symbols % 2 == parity] * ui + wave.centre_ps + nudge + offset
-                     for parity, offset in zip(parities, offsets_ps)]
-            value = wave.value_v + kick.wave(wave.time_ps, edges[0], signs[symbols % 2 == parities[0]],
-                                             edges[1], signs[symbols % 2 == parities[1]])
+            edges, decisions, levels = {}, {}, {}
+            for slicer, parity, offset in zip("ab", parities, offsets_ps):
+                chosen = symbols[symbols % 2 == parity]
+                edges[slicer] = chosen * ui + wave.centre_ps + nudge + offset
+                decisions[slicer] = signs[chosen]
+                levels[slicer] = np.interp(edges[slicer], wave.time_ps, wave.value_v)
+            value = wave.value_v + kick.wave(wave.time_ps, edges, decisions, levels)
             nudge, keep = centre_nudge(wave, value, skip, count, ui)
 
     heights = []

@@ -13,11 +13,12 @@ class Kick:
     The profiles span one clock period from a slicer's rising clock edge, at
     dt_ps. At any time the slicer input carries
 
-        common + kick_a d_a + kick_b d_b + kick_ab d_a d_b
+        common + sum over slicers (input v + part d) + ab d_a d_b
 
-    where d is the latest decision of each slicer as +-1. A decision counts
-    from switch_ps before its own rising edge, where its kick is quietest.
-    common, kick_a and kick_ab run from slicer A's edge, kick_b from B's.
+    where d is the latest decision of each slicer as +-1 and v the slicer
+    input at that decision's edge. A decision counts from switch_ps before
+    its own edge, where its kick is quietest. common and ab run from slicer
+    A's edge, every other profile from its own slicer's edge.
     """
 
     def __init__(self, c):
@@ -25,9 +26,12 @@ class Kick:
         self.dt_ps = c.dt_ps
         self.period_ps = 2 * c.ui_ps
         self.spacing_ps = k.spacing_ps
+        self.level_v = k.level_v
         self.switch_ps = {"a": k.switch_a_ps, "b": k.switch_b_ps}
         self.common = k.common_v - np.mean(k.common_v)
-        self.profile = {"a": k.a_v, "b": k.b_v, "ab": k.ab_v}
+        self.part = {"a": k.a_v, "b": k.b_v}
+        self.input = {"a": k.a_input, "b": k.b_input}
+        self.product = k.ab_v
 
     def at(self, profile, phase_ps):
         grid = np.arange(profile.size + 1) * self.dt_ps
@@ -37,47 +41,52 @@ class Kick:
     # Waveform of given decisions
     # --------------------------------------------------------------------------
 
-    def latest(self, time_ps, edges_ps, decisions, slicer):
-        """Latest decision (+-1, 0 before the first) and the phase after its
-        own edge, at every time."""
+    def latest(self, time_ps, edges_ps, values, slicer):
+        """Latest value of each column (0 before the first edge) and the phase
+        after its own edge, at every time."""
         edges_ps = np.asarray(edges_ps, dtype=float)
+        if edges_ps.size == 0:
+            return [np.zeros(time_ps.size) for _ in values], np.zeros(time_ps.size)
         index = np.searchsorted(edges_ps + self.switch_ps[slicer], time_ps, side="right") - 1
         known = index >= 0
-        held = np.where(known, np.asarray(decisions, dtype=float)[np.clip(index, 0, None)], 0.0)
-        phase = time_ps - edges_ps[np.clip(index, 0, None)]
-        return held, phase
+        held = [np.where(known, np.asarray(column, dtype=float)[np.clip(index, 0, None)], 0.0) for column in values]
+        return held, time_ps - edges_ps[np.clip(index, 0, None)]
 
-    def wave(self, time_ps, edges_a_ps, decisions_a, edges_b_ps, decisions_b):
-        """Kick at time_ps for rising edges of each slicer and the decisions
-        they take (+-1), both edge lists in rising order."""
+    def wave(self, time_ps, edges, decisions, levels):
+        """Kick at time_ps. Each argument maps a slicer to its rising edges in
+        order, its decisions (+-1) and its input at those edges (V)."""
         time_ps = np.asarray(time_ps, dtype=float)
-        held_a, phase_a = self.latest(time_ps, edges_a_ps, decisions_a, "a")
-        held_b, phase_b = self.latest(time_ps, edges_b_ps, decisions_b, "b")
-        started = held_a != 0
-        return (np.where(started, self.at(self.common, phase_a), 0.0)
-                + held_a * self.at(self.profile["a"], phase_a)
-                + held_b * self.at(self.profile["b"], phase_b)
-                + held_a * held_b * self.at(self.profile["ab"], phase_a))
+        total = np.zeros(time_ps.size)
+        held = {}
+        for slicer in "ab":
+            (decided, level), phase = self.latest(time_ps, edges[slicer], (decisions[slicer], levels[slicer]), slicer)
+            held[slicer] = (decided, phase)
+            total += decided * self.at(self.part[slicer], phase) + level * self.at(self.input[slicer], phase)
+        decided_a, phase_a = held["a"]
+        total += np.where(decided_a != 0, self.at(self.common, phase_a), 0.0)
+        return total + decided_a * held["b"][0] * self.at(self.product, phase_a)
 
     # --------------------------------------------------------------------------
     # Terms of the peak-distortion eye
     # --------------------------------------------------------------------------
 
     def terms(self, sampling_ps):
-        """(own, previous) kick at each slicer's sampling instant, V.
+        """Kick terms at each slicer's sampling instant.
 
-        own multiplies the slicer's own bit and previous the bit before it,
-        which the other slicer decided. The product term moves with the
-        previous bit once the own bit is fixed, so it joins previous with
-        the own bit's sign.
+        own and gain multiply the slicer's own bit and its own input. previous
+        goes with the bit before, which the other slicer decided at about the
+        characterised level, and cross with the product of both bits.
         """
-        a, b = sampling_ps["a"], sampling_ps["b"]
-        spacing = self.spacing_ps
-        own_a = float(self.at(self.profile["a"], a))
-        previous_a = float(self.at(self.profile["b"], a + self.period_ps - spacing))
-        cross_a = float(self.at(self.profile["ab"], a))
-        own_b = float(self.at(self.profile["b"], b))
-        previous_b = float(self.at(self.profile["a"], b + spacing))
-        cross_b = float(self.at(self.profile["ab"], b + spacing))
-        return {"a": SimpleNamespace(own=own_a, previous=previous_a, cross=cross_a),
-                "b": SimpleNamespace(own=own_b, previous=previous_b, cross=cross_b)}
+        result = {}
+        for slicer, other, since_other, product_phase in (
+                ("a", "b", self.period_ps - self.spacing_ps, 0.0),
+                ("b", "a", self.spacing_ps, self.spacing_ps)):
+            instant = sampling_ps[slicer]
+            previous = (self.at(self.part[other], instant + since_other)
+                        + self.level_v * self.at(self.input[other], instant + since_other))
+            result[slicer] = SimpleNamespace(
+                own=float(self.at(self.part[slicer], instant)),
+                gain=float(self.at(self.input[slicer], instant)),
+                previous=float(previous),
+                cross=float(self.at(self.product, instant + product_phase)))
+        return result

@@ -96,10 +96,10 @@ def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps, kicks=()):
     gives the lowest 1 at the slicer input, and taking the curve of the
     worst-case value keeps the analysis exact for this Wiener model.
 
-    kicks holds each slicer's kick terms at its sampling instant (own,
-    previous and cross, in V at the slicer input, model.kick). The previous
-    bit moves both its cursor and the kick, so both of its values are tried,
-    and the eye is the worst of the slicers.
+    kicks holds each slicer's kick terms at its sampling instant (model.kick):
+    own, previous and cross in V at the slicer input, and gain on the
+    slicer's own input. The previous bit moves both its cursor and the kick,
+    so both of its values are tried, and the eye is the worst of the slicers.
     """
     pulse = np.concatenate([np.zeros(samples_per_ui), np.asarray(pulse, dtype=float), np.zeros(samples_per_ui)])
     sums = cursor_sums(pulse, samples_per_ui)
@@ -119,8 +119,9 @@ def contours(pulse, crosstalk_v, amplifier, samples_per_ui, dt_ps, kicks=()):
     bottom = np.full(index.size, -np.inf)
     for kick in kicks:
         for bit in (-1.0, 1.0):
-            one = amplifier.static(main - others + bit * previous) + kick.own + bit * (kick.previous + kick.cross)
-            zero = amplifier.static(-main + others + bit * previous) - kick.own + bit * (kick.previous - kick.cross)
+            scale = 1.0 + kick.gain
+            one = scale * amplifier.static(main - others + bit * previous) + kick.own + bit * (kick.previous + kick.cross)
+            zero = scale * amplifier.static(-main + others + bit * previous) - kick.own + bit * (kick.previous - kick.cross)
             top = np.minimum(top, one)
             bottom = np.maximum(bottom, zero)
     return Eye(time_ps, top, bottom)

@@ -36,24 +36,26 @@ def square(time, first, period, high):
     return np.where((time >= first) & (phase < high), VDD, 0.0)
 
 
-def bump(phase, at, size, tau=12 * PS):
+def bump(phase, at, size, tau=4 * PS):
     """Smooth pulse from at, peaking at size tau later."""
     elapsed = np.clip(phase - at, 0.0, None) / tau
     return size * elapsed * np.exp(1.0 - elapsed)
 
 
-def synthetic_runs(size_a=0.02, size_b=-0.005, size_ab=0.003, decided=None):
+def synthetic_runs(level=0.15, gain_a=0.1, gain_b=0.04, part_a=0.004, part_b=-0.002, product=0.001, decided=None):
+    """The four runs of the fit: an input-following kick after each slicer's
+    edge, a decision part and a product term, both anchored on A's edge."""
     time = np.arange(0.0, 1500 * PS, 0.5 * PS)
     first = 100 * PS
     phase_a = (time - first) % PERIOD
     phase_b = (time - first - SPACING) % PERIOD
     runs = []
-    for (a, b), wrong in zip(measure.PAIRS, decided or measure.PAIRS):
+    for (_, sign, a, b), wrong in zip(measure.RUNS, decided or [(r[2], r[3]) for r in measure.RUNS]):
         sign_a, sign_b = 2 * a - 1, 2 * b - 1
-        value = (0.004 * np.sin(2 * np.pi * phase_a / PERIOD)
-                 + sign_a * bump(phase_a, 125 * PS, size_a)
-                 + sign_b * bump(phase_b, 125 * PS, size_b)
-                 + sign_a * sign_b * bump(phase_a, 125 * PS, size_ab))
+        value = (sign * level + 0.004 * np.sin(2 * np.pi * phase_a / PERIOD)
+                 + sign * level * (gain_a * bump(phase_a, 2 * PS, 1.0) + gain_b * bump(phase_b, 2 * PS, 1.0))
+                 + sign_a * bump(phase_a, 2 * PS, part_a) + sign_b * bump(phase_b, 2 * PS, part_b)
+                 + sign_a * sign_b * bump(phase_a, 60 * PS, product))
         runs.append(SimpleNamespace(time=time, value=value,
                                     ck=square(time, first, PERIOD, 125 * PS),
                                     ckb=square(time, first + SPACING, PERIOD, 125 * PS),
@@ -61,28 +63,29 @@ def synthetic_runs(size_a=0.02, size_b=-0.005, size_ab=0.003, decided=None):
     return runs
 
 
-def test_fit_separates_both_kicks_and_product():
+def test_fit_separates_input_decision_and_product():
     result = measure.fit(synthetic_runs(), PERIOD, 3, VDD)
     figures = measure.figures(result)
     assert figures["kick_spacing_ps"] == pytest.approx(122.0, abs=0.6)
-    assert figures["kick_a_peak_mv"] == pytest.approx(20.0, rel=0.03)
-    assert figures["kick_b_peak_mv"] == pytest.approx(5.0, rel=0.03)
-    # A's reset at 125 ps lands 3 ps after B's edge, B's 3 ps after A's next
-    assert figures["kick_a_at_b_mv"] == pytest.approx(0.0, abs=0.01)
-    assert figures["kick_b_at_a_mv"] == pytest.approx(-5.0 * 0.25 * np.exp(0.75), rel=0.03)
-    assert figures["kick_ab_at_b_mv"] == pytest.approx(0.0, abs=0.01)
-    assert np.max(np.abs(result.kick_ab)) == pytest.approx(0.003, rel=0.03)
-    assert np.max(np.abs(result.common)) == pytest.approx(0.004, rel=0.03)
+    assert figures["kick_level_mv"] == pytest.approx(150.0, abs=0.2)
+    assert np.max(result.input_a) == pytest.approx(0.1, rel=0.03)
+    assert np.max(result.input_b) == pytest.approx(0.04, rel=0.05)
+    assert np.max(result.kick_a) == pytest.approx(0.004, rel=0.05)
+    assert np.min(result.kick_b) == pytest.approx(-0.002, rel=0.05)
+    assert np.max(result.kick_ab) == pytest.approx(0.001, rel=0.03)
+    # each slicer's own kick peaks 6 ps after its own edge
+    assert np.argmax(result.input_b) * result.dt / PS == pytest.approx(6.0, abs=1.0)
+    assert figures["kick_a_peak_mv"] == pytest.approx(150.0 * 0.1 + 4.0, rel=0.05)
 
 
 def test_fit_sign_follows_decision_order():
-    result = measure.fit(synthetic_runs(size_a=-0.02), PERIOD, 3, VDD)
-    assert np.min(result.kick_a) == pytest.approx(-0.02, rel=0.03)
-    assert np.max(result.kick_a) == pytest.approx(0.0, abs=1e-4)
+    result = measure.fit(synthetic_runs(part_a=-0.004), PERIOD, 3, VDD)
+    assert np.min(result.kick_a) == pytest.approx(-0.004, rel=0.05)
+    assert np.max(result.kick_a) == pytest.approx(0.0, abs=2e-4)
 
 
-def test_fit_fails_when_a_slicer_decides_against_its_trim():
-    decided = [(0, 0), (0, 1), (1, 1), (1, 0)]
+def test_fit_fails_when_a_slicer_decides_against_its_run():
+    decided = [(1, 1), (0, 0), (1, 1), (0, 1)]
     with pytest.raises(measure.KickError, match="slicer B"):
         measure.fit(synthetic_runs(decided=decided), PERIOD, 3, VDD)
 
@@ -93,7 +96,7 @@ def test_fit_fails_on_too_few_periods():
 
 
 def test_command_fails_on_missing_run(tmp_path, capsys):
-    names = [str(tmp_path / f"kick_{pair}.txt") for pair in ("00", "01", "10", "11")]
+    names = [str(tmp_path / f"kick_{run[0]}.txt") for run in measure.RUNS]
     assert measure.main(["--waves", *names, "--stop-ps", "1000", "--vdd", "0.7", "--out", str(tmp_path / "k")]) == 1
     assert "no such file" in capsys.readouterr().err
 
@@ -111,7 +114,8 @@ def characterisation(peak_v, **changes):
 def test_wave_follows_latest_decision():
     kick = Kick(characterisation(0.02))
     time = np.arange(0.0, 1000.0)
-    wave = kick.wave(time, [100.0, 350.0], [1.0, -1.0], [500.0], [1.0])
+    wave = kick.wave(time, {"a": [100.0, 350.0], "b": [500.0]}, {"a": [1.0, -1.0], "b": [1.0]},
+                     {"a": [0.1, -0.1], "b": [0.1]})
     assert wave[70] == pytest.approx(0.0)
     assert wave[225] == pytest.approx(0.02)
     assert wave[475] == pytest.approx(-0.02)
@@ -128,17 +132,28 @@ def test_terms_take_the_other_slicer_at_its_edge():
     assert terms["a"].own == pytest.approx(0.0)
 
 
+def test_wave_scales_input_part_with_level():
+    c = characterisation(0.0)
+    c.kick.a_input = np.full(c.kick.a_input.size, 0.2)
+    kick = Kick(c)
+    wave = kick.wave(np.array([150.0]), {"a": [100.0], "b": []}, {"a": [1.0], "b": []}, {"a": [0.05], "b": []})
+    assert wave[0] == pytest.approx(0.01)
+    assert kick.terms({"a": 0.0, "b": 0.0})["a"].gain == pytest.approx(0.2)
+
+
 def test_peak_distortion_eye_loses_twice_the_previous_kick():
     amplifier = Amplifier([1e7, 1e11], [1.0, 1.0], [-1.0, 1.0], [-1.0, 1.0], 1.0)
     pulse = np.zeros(500)
     pulse[200:325] = 0.05
     plain = pda.contours(pulse, 0.0, amplifier, 125, 1.0)
-    kicks = [SimpleNamespace(own=0.0, previous=0.01, cross=0.0), SimpleNamespace(own=0.0, previous=-0.004, cross=0.0)]
+    kicks = [SimpleNamespace(own=0.0, gain=0.0, previous=0.01, cross=0.0),
+             SimpleNamespace(own=0.0, gain=0.0, previous=-0.004, cross=0.0)]
     kicked = pda.contours(pulse, 0.0, amplifier, 125, 1.0, kicks=kicks)
     assert plain.height_v(0.0) == pytest.approx(0.1)
     assert kicked.height_v(0.0) == pytest.approx(0.1 - 0.02)
-    own = pda.contours(pulse, 0.0, amplifier, 125, 1.0, kicks=[SimpleNamespace(own=0.003, previous=0.0, cross=0.0)])
-    assert own.height_v(0.0) == pytest.approx(0.1 + 0.006)
+    own = pda.contours(pulse, 0.0, amplifier, 125, 1.0,
+                       kicks=[SimpleNamespace(own=0.003, gain=0.1, previous=0.0, cross=0.0)])
+    assert own.height_v(0.0) == pytest.approx(0.11 + 0.006)
 
 
 def test_comparison_lowers_the_slicer_behind_the_kick():

@@ -65,8 +65,8 @@ def kick_profile(peak_v, edge_ps=125.0, tau_ps=15.0):
 def kick(peak_v=0.0):
     profile = kick_profile(peak_v).tolist()
     zeros = [0.0] * len(profile)
-    return {"spacing_ps": 121.0, "switch_a_ps": -20.0, "switch_b_ps": -20.0,
-            "common_v": zeros, "a_v": profile, "b_v": profile, "ab_v": zeros}
+    return {"spacing_ps": 121.0, "switch_a_ps": -20.0, "switch_b_ps": -20.0, "level_v": 0.15,
+            "common_v": zeros, "a_v": profile, "b_v": profile, "ab_v": zeros, "a_input": zeros, "b_input": zeros}
 
 
 # ------------------------------------------------------------------------------
