@@ -102,17 +102,16 @@ slicer-trim: setup
 	done; done
 
 # The lane at tt with the neighbours' PRBS7 from other start states than the
-# bench's (left data, right data, left clock, right clock).
-NEIGHBOUR_SETS := 0x5a,0x27,0x71,0x0d 0x13,0x66,0x48,0x2c
+# bench's (left data, right data, left clock, right clock), both runs on one
+# characterisation.
+NEIGHBOUR_SETS := {0x5a 0x27 0x71 0x0d} {0x13 0x66 0x48 0x2c}
 
 neighbours: setup channel
 	@mkdir -p build/results
-	for states in $(NEIGHBOUR_SETS); do \
-	  tclsh benches/lane.tcl --corner tt --neighbour-states "$${states//,/ }" --dir build/neighbours/$$states \
-	    | tee build/results/neighbours_tt_$$states.txt || exit 1; \
-	done
-	grep -E "^(eye_height(_a|_b)?_mv|model_bits_eye_height(_a|_b)?_mv|model_eye_(height|width)_err_pct|errors|bench_cpu_s) = " \
-	  $(foreach states,$(NEIGHBOUR_SETS),build/results/neighbours_tt_$(states).txt) > build/results/neighbours_tt.txt
+	tclsh benches/lane.tcl --corner tt --neighbour-sets "$(NEIGHBOUR_SETS)" --dir build/neighbours/tt \
+	  | tee build/results/neighbours_tt_log.txt
+	grep -E "^(neighbour states|(errors|eye_height(_a|_b)?_mv|model_bits_eye_height(_a|_b)?_mv|model_eye_(height|width)_err_pct|cpu_s_lane_.*|bench_cpu_s) = )" \
+	  build/results/neighbours_tt_log.txt > build/results/neighbours_tt.txt
 	cat build/results/neighbours_tt.txt
 
 blocks: setup

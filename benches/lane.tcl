@@ -3,7 +3,7 @@
 # ==============================================================================
 #
 # usage: tclsh benches/lane.tcl [--corner tt] [--wire-scale 1] [--bits 256] [--dir DIR]
-#                               [--codes-only 1]
+#                               [--codes-only 1] [--neighbour-sets {{S1 S2 S3 S4} ...}]
 #
 # Under signoff the corner, cells and folder come from the SIGNOFF_ variables.
 
@@ -13,8 +13,12 @@ set startup_bits     24
 set compare_bits     256
 set codes_only       0
 
-bench_setup lane {--bits compare_bits --codes-only codes_only --neighbour-states neighbour_states}
-if {[llength $neighbour_states] != 4} { spice::fail "--neighbour-states takes four PRBS7 states" }
+set neighbour_sets   [list $neighbour_states]
+
+bench_setup lane {--bits compare_bits --codes-only codes_only --neighbour-sets neighbour_sets}
+foreach states $neighbour_sets {
+    if {[llength $states] != 4} { spice::fail "every set of --neighbour-sets takes four PRBS7 states" }
+}
 
 # ------------------------------------------------------------------------------
 # Lane deck
@@ -91,86 +95,104 @@ if {$codes_only} exit
 set total [expr {$startup_bits + $compare_bits + 4}]
 set stop [expr {$first_edge_ps + ($total + 4) * $ui_ps}]
 set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(xlane.xrx.qa) v(xlane.xrx.qb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
-set waves [file join $dir lane.txt]
-set cpu_before $cpu_total
-set log [run_deck lane [lane_deck lane $total $codes $stop $probes]]
-set lane_cpu [expr {$cpu_total - $cpu_before}]
-
-# bits compared after start-up
 set start_ps [expr {$first_edge_ps + $startup_bits * $ui_ps}]
-set out [spice::python prbs check $waves --stop ${stop}p --clock v(bclk) \
-    --data v(q0) v(q1) v(q2) v(q3) --vdd $vdd --bits $compare_bits \
-    --skip [expr {$startup_bits / 4}] --edge rise]
-puts "errors = [spice::figure $out errors]"
-puts "bits = [spice::figure $out bits]"
 
-# eye at the slicer input
-set out [spice::python eye $waves --stop ${stop}p --plus v(xlane.xrx.slp) --minus v(xlane.xrx.sln) \
-    --clock v(xlane.xrx.ck) --clock-b v(xlane.xrx.ckb) --vdd $vdd --ui ${ui_ps}p \
-    --start ${start_ps}p --plot [file join $dir eye.png] --title "slicer input, $corner"]
-foreach name {eye_height_mv eye_height_a_mv eye_height_b_mv eye_width_ps eye_width_ui} {
-    puts "$name = [spice::figure $out $name]"
+# Figures of the run TAG, whose neighbours started from STATES
+proc lane_figures {tag states} {
+    global dir env stop total vdd ui_ps corner compare_bits startup_bits first_edge_ps start_ps
+    set waves [file join $dir $tag.txt]
+    set lane_cpu [spice::cpu_seconds [file join $dir $tag.log]]
+
+    # bits compared after start-up
+    set out [spice::python prbs check $waves --stop ${stop}p --clock v(bclk) \
+        --data v(q0) v(q1) v(q2) v(q3) --vdd $vdd --bits $compare_bits \
+        --skip [expr {$startup_bits / 4}] --edge rise]
+    puts "errors = [spice::figure $out errors]"
+    puts "bits = [spice::figure $out bits]"
+
+    # eye at the slicer input
+    set out [spice::python eye $waves --stop ${stop}p --plus v(xlane.xrx.slp) --minus v(xlane.xrx.sln) \
+        --clock v(xlane.xrx.ck) --clock-b v(xlane.xrx.ckb) --vdd $vdd --ui ${ui_ps}p \
+        --start ${start_ps}p --plot [file join $dir [expr {$tag eq "lane" ? "eye" : "eye_$tag"}].png] \
+        --title "slicer input, $corner"]
+    foreach name {eye_height_mv eye_height_a_mv eye_height_b_mv eye_width_ps eye_width_ui} {
+        puts "$name = [spice::figure $out $name]"
+    }
+    set height [spice::figure $out eye_height_mv]
+    set width [spice::figure $out eye_width_ps]
+
+    # far-end swing after the longest runs, first and last 32 compared bits
+    set out [spice::python lane swing --waves $waves --stop-ps $stop --plus v(rx_dp) --minus v(rx_dn) \
+        --from-ps $start_ps --bits $compare_bits --ui-ps $ui_ps --window 32]
+    puts "vod_far_first_mv = [spice::figure $out first_mv]"
+    puts "vod_far_last_mv = [spice::figure $out last_mv]"
+
+    # energy of the IP's own supplies over the compared bits
+    set t1_ps [expr {$start_ps + $compare_bits * $ui_ps}]
+    set out [spice::python energy $waves --stop ${stop}p --supply i(vtx)=$vdd --supply i(vrx)=$vdd \
+        --supply i(vbias)=$vdd --from ${start_ps}p --to ${t1_ps}p --bits $compare_bits]
+    puts "energy_pj_bit = [spice::figure $out energy_pj_bit]"
+    puts "power_mw = [spice::figure $out power_mw]"
+
+    # model against the transistor lane
+    # Victim symbol k crosses at the far end at first + k UI, and each
+    # neighbour's source at start + k UI. Only symbols that reached the far end
+    # before the stop are compared, and the model skips those sent before the
+    # transistor eye's start.
+    set neighbour_start [expr {$first_edge_ps + 4 * $ui_ps + 60.0}]
+    set out [spice::python lane first-bit --waves $waves --stop-ps $stop --plus v(rx_dp) --minus v(rx_dn) \
+        --from-ps $start_ps --count 64 --earliest-ps [word_time 0] --ui-ps $ui_ps]
+    set first_bit [spice::figure $out first_bit_ps]
+    set victim_count [expr {int(floor(($stop - $first_bit) / $ui_ps)) - 1}]
+    set skip [expr {int(ceil(($start_ps - $first_bit) / $ui_ps))}]
+    set bits_files [lmap name {victim left right} { file join $dir ${tag}_bits_$name.txt }]
+    spice::python lane sent-bits --count $victim_count --victim [lindex $bits_files 0] \
+        --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
+        --left-state [lindex $states 0] --right-state [lindex $states 1]
+    set out [spice::python lane slicer-parity --waves $waves --stop-ps $stop --clock v(xlane.xrx.ck) \
+        --clock-b v(xlane.xrx.ckb) --output v(xlane.xrx.qa) --output-b v(xlane.xrx.qb) \
+        --victim [lindex $bits_files 0] --first-bit-ps $first_bit --from-ps $start_ps --ui-ps $ui_ps --vdd $vdd]
+    set parity_a [spice::figure $out slicer_a_parity]
+    puts "slicer_a_parity = $parity_a"
+    set out [spice::python lane sampling-offsets --waves $waves --stop-ps $stop --plus v(xlane.xrx.slp) \
+        --minus v(xlane.xrx.sln) --clock v(xlane.xrx.ck) --clock-b v(xlane.xrx.ckb) --from-ps $start_ps \
+        --ui-ps $ui_ps --vdd $vdd]
+    set offset_a [spice::figure $out offset_a_ps]
+    set offset_b [spice::figure $out offset_b_ps]
+    set python [file join $spice::root .venv bin python]
+    set env(PYTHONPATH) $spice::root
+    if {[catch {exec $python -m model compare --characterisation [file join $dir characterisation.json] \
+            --victim [lindex $bits_files 0] --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
+            --neighbour-offset-ps [expr {$neighbour_start - $first_bit}] --sampling-offset-ps $offset_a $offset_b \
+            --skip $skip --slicer-a-parity $parity_a 2>@1} out]} {
+        spice::fail "model compare: $out"
+    }
+    set model_height [spice::figure $out eye_height_mv]
+    puts "model_bits_eye_height_a_mv = [spice::figure $out eye_height_a_mv]"
+    puts "model_bits_eye_height_b_mv = [spice::figure $out eye_height_b_mv]"
+    set model_width [spice::figure $out eye_width_ps]
+    puts "model_bits_eye_height_mv = $model_height"
+    puts "model_bits_eye_width_ps = $model_width"
+    puts "model_eye_height_err_pct = [format %.2f [expr {100.0 * abs($model_height - $height) / $height}]]"
+    puts "model_eye_width_err_pct = [format %.2f [expr {100.0 * abs($model_width - $width) / $width}]]"
+
+    # simulation cost
+    set out [spice::python netlist count [file join $dir $tag.sp]]
+    puts "devices = [spice::figure $out devices]"
+    puts "cpu_s_per_bit = [format %.3f [expr {$lane_cpu / $total}]]"
 }
-set height [spice::figure $out eye_height_mv]
-set width [spice::figure $out eye_width_ps]
 
-# far-end swing after the longest runs, first and last 32 compared bits
-set out [spice::python lane swing --waves $waves --stop-ps $stop --plus v(rx_dp) --minus v(rx_dn) \
-    --from-ps $start_ps --bits $compare_bits --ui-ps $ui_ps --window 32]
-puts "vod_far_first_mv = [spice::figure $out first_mv]"
-puts "vod_far_last_mv = [spice::figure $out last_mv]"
-
-# energy of the IP's own supplies over the compared bits
-set t1_ps [expr {$start_ps + $compare_bits * $ui_ps}]
-set out [spice::python energy $waves --stop ${stop}p --supply i(vtx)=$vdd --supply i(vrx)=$vdd \
-    --supply i(vbias)=$vdd --from ${start_ps}p --to ${t1_ps}p --bits $compare_bits]
-puts "energy_pj_bit = [spice::figure $out energy_pj_bit]"
-puts "power_mw = [spice::figure $out power_mw]"
-
-# model against the transistor lane
-# Victim symbol k crosses at the far end at first + k UI, and each
-# neighbour's source at start + k UI. Only symbols that reached the far end
-# before the stop are compared, and the model skips those sent before the
-# transistor eye's start.
-set neighbour_start [expr {$first_edge_ps + 4 * $ui_ps + 60.0}]
-set out [spice::python lane first-bit --waves $waves --stop-ps $stop --plus v(rx_dp) --minus v(rx_dn) \
-    --from-ps $start_ps --count 64 --earliest-ps [word_time 0] --ui-ps $ui_ps]
-set first_bit [spice::figure $out first_bit_ps]
-set victim_count [expr {int(floor(($stop - $first_bit) / $ui_ps)) - 1}]
-set skip [expr {int(ceil(($start_ps - $first_bit) / $ui_ps))}]
-set bits_files [lmap name {victim left right} { file join $dir bits_$name.txt }]
-spice::python lane sent-bits --count $victim_count --victim [lindex $bits_files 0] \
-    --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
-    --left-state [lindex $neighbour_states 0] --right-state [lindex $neighbour_states 1]
-set out [spice::python lane slicer-parity --waves $waves --stop-ps $stop --clock v(xlane.xrx.ck) \
-    --clock-b v(xlane.xrx.ckb) --output v(xlane.xrx.qa) --output-b v(xlane.xrx.qb) \
-    --victim [lindex $bits_files 0] --first-bit-ps $first_bit --from-ps $start_ps --ui-ps $ui_ps --vdd $vdd]
-set parity_a [spice::figure $out slicer_a_parity]
-puts "slicer_a_parity = $parity_a"
-set out [spice::python lane sampling-offsets --waves $waves --stop-ps $stop --plus v(xlane.xrx.slp) \
-    --minus v(xlane.xrx.sln) --clock v(xlane.xrx.ck) --clock-b v(xlane.xrx.ckb) --from-ps $start_ps \
-    --ui-ps $ui_ps --vdd $vdd]
-set offset_a [spice::figure $out offset_a_ps]
-set offset_b [spice::figure $out offset_b_ps]
-set python [file join $spice::root .venv bin python]
-set env(PYTHONPATH) $spice::root
-if {[catch {exec $python -m model compare --characterisation [file join $dir characterisation.json] \
-        --victim [lindex $bits_files 0] --left [lindex $bits_files 1] --right [lindex $bits_files 2] \
-        --neighbour-offset-ps [expr {$neighbour_start - $first_bit}] --sampling-offset-ps $offset_a $offset_b \
-        --skip $skip --slicer-a-parity $parity_a 2>@1} out]} {
-    spice::fail "model compare: $out"
+# One run for each set of neighbour states, side by side
+set runs {}
+foreach states $neighbour_sets {
+    set tag [expr {[llength $neighbour_sets] == 1 ? "lane" : "lane_[join $states _]"}]
+    set neighbour_states $states
+    submit_deck $tag [lane_deck $tag $total $codes $stop $probes]
+    lappend runs $tag $states
 }
-set model_height [spice::figure $out eye_height_mv]
-puts "model_bits_eye_height_a_mv = [spice::figure $out eye_height_a_mv]"
-puts "model_bits_eye_height_b_mv = [spice::figure $out eye_height_b_mv]"
-set model_width [spice::figure $out eye_width_ps]
-puts "model_bits_eye_height_mv = $model_height"
-puts "model_bits_eye_width_ps = $model_width"
-puts "model_eye_height_err_pct = [format %.2f [expr {100.0 * abs($model_height - $height) / $height}]]"
-puts "model_eye_width_err_pct = [format %.2f [expr {100.0 * abs($model_width - $width) / $width}]]"
-
-# simulation cost
-set out [spice::python netlist count [file join $dir lane.sp]]
-puts "devices = [spice::figure $out devices]"
-puts "cpu_s_per_bit = [format %.3f [expr {$lane_cpu / $total}]]"
+foreach {tag states} $runs {
+    collect_deck $tag
+    if {$tag ne "lane"} { puts "neighbour states [join $states { }]:" }
+    lane_figures $tag $states
+}
 puts "bench_cpu_s = [format %.1f $cpu_total]"
