@@ -867,3 +867,36 @@ two l=20n devices with the fins of one, and the wire-load annotation that every
 bench runs fails on any gate length other than 20n. The amplifier gives a gain
 of 1.661 and 11.18 GHz into both slicers at slow_hot (1.731 and 12.79 GHz as
 netlisted before). Run: model bench at slow_hot on the stacks.
+
+1.95 Kick runs on a clock that had not settled
+----------------------------------------------
+
+Symptom: the first slicer kick runs at fast_cold, 1.35 ns long, put the ck
+edges at 6.6, 167.6, 749.1, 990.9 and 1237.4 ps and gave a ck to ckb spacing
+of 90.6 ps, against 137 ps in the clock tables at the same codes, with kick
+peaks of 20 mV. Cause: the clock receiver needs about 1.5 ns from its start
+state before its period settles, and the last three periods of the run
+reached back into the start. Fix: 2.1 ns runs of which only the last two
+periods are taken, which gave a spacing of 137.7 ps and peaks of 5.3 and 3.7
+mV. Run: slicer kick decks alone at fast_cold, then the lane bench at
+fast_cold on revision 06ddd10.
+
+1.96 Kick taken at zero input
+-----------------------------
+
+Symptom: with each slicer's decision fixed by trim codes of +-40 at a common
+mode input, the fitted kick changed the model's eye of the lane's own bits by
+0.1 mV (slicer B 275.5 mV against the transistors' 220.3 mV, error 25.06 % at
+fast_cold), while the transistor slicer input, averaged over the lane's own
+bits and signed by each bit, rose by 21 mV in the 10 ps before each ck edge and
+fell by 40 mV within 6 ps after each edge of either clock. Cause: most of the
+kick follows the input pair's imbalance, which the input sets and the trim
+legs do not, because the legs load xp and xn beside the pair. Fix: two runs
+hold the data pads at the line's levels of either sign, so the fit carries a
+part that scales with the slicer input at the edge (0.157 of it at slicer A's
+ck edge and 0.044 at slicer B's at fast_cold) beside the decision part and the
+product of both decisions. The model's comparison, rerun on the stored
+waveforms of the same lane run with that fit, puts slicer B 42 mV below slicer
+A, against 49 mV in the transistors. On the new pin levels the lane bench at
+fast_cold then gave a model error of 14.41 % (model 323.9 mV, transistors
+283.1 mV). Run: lane bench at fast_cold on revisions 06ddd10 and cadbd91.
