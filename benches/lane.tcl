@@ -182,7 +182,11 @@ proc lane_figures {tag states} {
     puts "cpu_s_per_bit = [format %.3f [expr {$lane_cpu / $total}]]"
 }
 
-# One run for each set of neighbour states, side by side
+# One run for each set of neighbour states, side by side. With the
+# neighbours from 0x5a 0x27 0x71 0x0d a 4 ps maximum step stopped the tt run
+# at 6.2 ns on iref_rx_clock with "Timestep too small", so runs of other
+# states take 3 ps at most.
+if {$neighbour_sets ne [list $neighbour_states]} { set step_ps [expr {min($step_ps, 3)}] }
 set runs {}
 foreach states $neighbour_sets {
     set tag [expr {[llength $neighbour_sets] == 1 ? "lane" : "lane_[join $states _]"}]

@@ -900,3 +900,16 @@ waveforms of the same lane run with that fit, puts slicer B 42 mV below slicer
 A, against 49 mV in the transistors. On the new pin levels the lane bench at
 fast_cold then gave a model error of 14.41 % (model 323.9 mV, transistors
 283.1 mV). Run: lane bench at fast_cold on revisions 06ddd10 and cadbd91.
+
+1.97 Lane run with other neighbour states stopped
+-------------------------------------------------
+
+Symptom: with the neighbours' PRBS7 started from 0x5a, 0x27, 0x71 and 0x0d the
+tt lane deck stopped at 6.2 ns with "Timestep too small" on iref_rx_clock after
+155 CPU seconds, while the run from 0x13, 0x66, 0x48 and 0x2c and the bench's
+own run completed with a 4 ps maximum step. Cause: not found in the time
+available. The stop falls on the clock receiver's reference node, which no
+change of this work touched. Fix: runs of other neighbour states take a 3 ps
+maximum step, and the same deck then completed (1028 CPU seconds, 0 errors).
+Run: make neighbours at tt on revision 5688ff4, then that deck alone with a 3
+ps step.
