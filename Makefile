@@ -82,7 +82,7 @@ slicer: setup
 # Longer sweeps outside CI, results kept in build/results
 # ------------------------------------------------------------------------------
 
-.PHONY: crossed clock-seeds slicer-trim slicer-seeds
+.PHONY: crossed clock-seeds slicer-trim slicer-seeds neighbours
 
 crossed: setup channel
 	tclsh benches/crossed.tcl --dir build/crossed
@@ -120,6 +120,19 @@ slicer-seeds: setup
 	  done; done
 	$(VENV_PY) -m lobvane.slicer seeds-summary build/results/slicer_seeds --seeds $(SEED_COUNT) \
 	  --limits signoff/lobvane.limits.toml --out build/results/slicer_seeds_summary.txt
+
+# The lane at tt with the neighbours' PRBS7 from other start states than the
+# bench's (left data, right data, left clock, right clock), both runs on one
+# characterisation.
+NEIGHBOUR_SETS := {0x5a 0x27 0x71 0x0d} {0x13 0x66 0x48 0x2c}
+
+neighbours: setup channel
+	@mkdir -p build/results
+	tclsh benches/lane.tcl --corner tt --neighbour-sets "$(NEIGHBOUR_SETS)" --dir build/neighbours/tt \
+	  | tee build/results/neighbours_tt_log.txt
+	grep -E "^(neighbour states|(errors|eye_height(_a|_b)?_mv|model_bits_eye_height(_a|_b)?_mv|model_eye_(height|width)_err_pct|cpu_s_lane_.*|bench_cpu_s) = )" \
+	  build/results/neighbours_tt_log.txt > build/results/neighbours_tt.txt
+	cat build/results/neighbours_tt.txt
 
 blocks: setup
 	@mkdir -p build/results

@@ -26,6 +26,8 @@ set probe_swing      0.075
 set condition_header ""
 set supply_points_v  {0.665 0.700 0.735}
 set temp_ends_c      {-40 125}
+# PRBS7 start states of the left and right data neighbours, then the clock's
+set neighbour_states {0x35 0x4b 0x1e 0x62}
 
 # Options of both benches. OPTIONS maps each bench's own options to variables.
 proc bench_setup {default_folder {options {}}} {
@@ -64,9 +66,9 @@ proc bench_setup {default_folder {options {}}} {
 
     # netlists
     set cells   [spice::cells $dir "" 1]
-    set levels  [spice::levels $dir {tx_pin rx_pin lane_tx lane_rx clock_rx lane}]
+    set levels  [spice::levels $dir {tx_pin rx_pin lane_tx lane_rx clock_rx lane elastic_load}]
     set kit     [file join $dir kitcells.sp]
-    spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R
+    spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
     set channel [file join $spice::root channel channel.sp]
     if {![file exists $channel]} { spice::fail "no channel model at $channel" }
 }
@@ -328,7 +330,8 @@ proc neighbour_sources {folder tag bits} {
     set high [expr {$line_cm + $neighbour_swing}]
     set low  [expr {$line_cm - $neighbour_swing}]
     set start [expr {$first_edge_ps + 4 * $ui_ps + 60.0}]
-    foreach pair {l_d r_d l_c r_c} state {0x35 0x4b 0x1e 0x62} {
+    global neighbour_states
+    foreach pair {l_d r_d l_c r_c} state $neighbour_states {
         lassign [split $pair _] side lane
         set name n${side}_${lane}
         foreach leg {p n} invert {{} --invert} {
@@ -697,6 +700,7 @@ proc front_deck {title codes cal input control} {
     append text "Xslicer_a slp sln ck tp_a0 tp_a1 tp_a2 tp_a3 tp_a4 tp_a5 tp_a6 tn_a0 tn_a1 tn_a2 tn_a3 tn_a4 tn_a5 tn_a6 qa qa_b vdd_rx 0 rx_slicer\n"
     append text "Xslicer_b slp sln ckb tp_b0 tp_b1 tp_b2 tp_b3 tp_b4 tp_b5 tp_b6 tn_b0 tn_b1 tn_b2 tn_b3 tn_b4 tn_b5 tn_b6 qb qb_b vdd_rx 0 rx_slicer\n"
     append text "Xdemux qa qb ck q0 q1 q2 q3 bclk vdd_rx 0 rx_demux2\n"
+    append text "Xelastic q0 q1 q2 q3 bclk vdd_rx 0 elastic_load\n"
     append text "\n* start state\n[supply_lines {vdd_rx vdd_bench vdd_bias}][start_lines {xlane.xrx.xamp. xamp. xlane.xrx.xslicer xslicer xlane.xrx.ct ct xlane.xrx.in in xlane.xrx.sl sl iref_rx_data iref_rx_data} $codes]"
     append text "\n.options klu rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\noption numdgt=7\n"
     append text "$control\nrusage everything\n.endc\n.end\n"
@@ -915,6 +919,59 @@ proc sampling_run {codes ck_ps {tag sampling} {offsets {}} {retry 1}} {
 }
 
 # ------------------------------------------------------------------------------
+# Slicer kick on the amplifier output
+# ------------------------------------------------------------------------------
+# The receiver deck, so both slicers run on the bit's own clock path and load
+# the amplifier as in the lane. Most of a slicer's kick follows the input it
+# resolves, so two runs hold the data pads at the line's levels of either sign
+# through 50 ohm, and both slicers decide with the input. Two more runs hold
+# the pads at the common mode and fix opposite decisions by trim codes far to
+# either side, which separates each slicer's decision part and the product of
+# both decisions. The last KICK_PERIODS clock periods are taken, after the
+# clock receiver has settled (about 1.5 ns).
+
+set kick_code     40
+set kick_stop_ps  2100
+set kick_periods  2
+set kick_runs     {p {1 0 0} n {-1 0 0} ab {0 -1 1} ba {0 1 -1}}
+
+proc kick_decks {} {
+    global dir kick_code kick_stop_ps kick_runs skew_code line_cm probe_swing
+    foreach {tag run} $kick_runs {
+        lassign $run sign trim_a trim_b
+        set codes [dict create code $skew_code dcd 8 trim_a [expr {$trim_a * $kick_code}] trim_b [expr {$trim_b * $kick_code}]]
+        set input "Vdata_p data_p_s 0 [expr {$line_cm + $sign * $probe_swing}]\n"
+        append input "Vdata_n data_n_s 0 [expr {$line_cm - $sign * $probe_swing}]\n"
+        append input "Rdata_p data_p_s rx_dp 50\nRdata_n data_n_s rx_dn 50\n"
+        set waves [file join $dir kick_$tag.txt]
+        set control "[tran_line $kick_stop_ps]wrdata $waves v(xrx.slp) v(xrx.sln) v(xrx.ck) v(xrx.ckb) v(xrx.qa) v(xrx.qb)\n"
+        append control [complete_check $kick_stop_ps]
+        submit_deck kick_$tag [receiver_deck "slicer kick, run $tag" $codes 0 $input 0 $control]
+    }
+}
+
+proc kick_fit {} {
+    global dir vdd ui_ps kick_stop_ps kick_periods kick_runs
+    set files {}
+    foreach {tag run} $kick_runs {
+        collect_deck kick_$tag
+        lappend files [file join $dir kick_$tag.txt]
+    }
+    set out [spice::python kick --waves {*}$files --stop-ps $kick_stop_ps \
+        --periods $kick_periods --period-ps [expr {2 * $ui_ps}] --vdd $vdd --out [file join $dir kick]]
+    foreach name {kick_level_mv kick_a_own_mv kick_b_own_mv kick_a_own_gain kick_b_own_gain kick_a_at_b_mv
+                  kick_b_at_a_mv kick_ab_at_a_mv kick_ab_at_b_mv kick_a_peak_mv kick_b_peak_mv kick_spacing_ps
+                  kick_switch_a_ps kick_switch_b_ps} {
+        puts "$name = [spice::figure $out $name]"
+    }
+    field kick.level_v [expr {1e-3 * [spice::figure $out kick_level_mv]}]
+    field kick.spacing_ps [spice::figure $out kick_spacing_ps]
+    field kick.switch_a_ps [spice::figure $out kick_switch_a_ps]
+    field kick.switch_b_ps [spice::figure $out kick_switch_b_ps]
+    foreach name {common_v a_v b_v ab_v a_input b_input} {
+        field kick.$name @ [file join $dir kick_$name.txt]
+    }
+}
 
 # ------------------------------------------------------------------------------
 # Far-end crosstalk
@@ -1269,6 +1326,7 @@ proc characterise {{cases 1}} {
     foreach side {left right} {
         submit_deck fext_$side [fext_deck $side $fext_step $fext_stop [file join $dir fext_$side.txt]]
     }
+    kick_decks
 
     # offset trim with cal_en
     set codes [trim_search [dict create code 128 dcd 8 trim_a 0 trim_b 0]]
@@ -1398,6 +1456,9 @@ proc characterise {{cases 1}} {
             --plus v(rx_p) --minus v(rx_n) --at-ps $fext_step --lead-ps $step_lead_ps \
             --length-ps $step_after_ps --out [file join $dir fext_$side.vlist]
     }
+
+    # slicer kick
+    kick_fit
 
     # spine and clock receiver
     set out [spice::python characterisation spine --waves [file join $dir skew_nominal.txt] \

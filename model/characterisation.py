@@ -163,6 +163,24 @@ def parse(record, cases=True):
     c.trim_lsb_mv = number(record, "trim_lsb_mv")
     c.sensitivity_mv = number(record, "sensitivity_mv")
 
+    # slicer kick
+    period = 2 * c.samples_per_ui
+    c.kick = SimpleNamespace(
+        spacing_ps=number(record, "kick.spacing_ps"),
+        switch_a_ps=number(record, "kick.switch_a_ps"),
+        switch_b_ps=number(record, "kick.switch_b_ps"),
+        common_v=series(record, "kick.common_v", length=period),
+        a_v=series(record, "kick.a_v", length=period),
+        b_v=series(record, "kick.b_v", length=period),
+        ab_v=series(record, "kick.ab_v", length=period),
+        a_input=series(record, "kick.a_input", length=period),
+        b_input=series(record, "kick.b_input", length=period),
+        level_v=number(record, "kick.level_v"))
+    if c.kick.level_v <= 0:
+        raise CharacterisationError("field 'kick.level_v' must be positive")
+    if not 0 < c.kick.spacing_ps < 2 * c.ui_ps:
+        raise CharacterisationError("field 'kick.spacing_ps' must lie within one clock period")
+
     # clock path
     c.eye_phase_ps = number(record, "eye_phase_ps")
     c.deskew_measured_codes = series(record, "deskew_measured_codes", minimum=1)

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.special import erfc
 
 from model import budget, pda
+from model.kick import Kick
 from model.response import Amplifier, pulse
 
 
@@ -68,7 +69,8 @@ def responses(c, condition=None):
     victim = stage.linear(pulse(condition.data_step_v, spu))
     crosstalk = sum(pda.crosstalk_peak(stage.linear(pulse(c.fext_step_v[side], spu)), spu)
                     for side in ("left", "right"))
-    eye = pda.contours(victim, crosstalk, stage, spu, c.dt_ps)
+    kicks = Kick(c).terms(condition.sampling_ps).values()
+    eye = pda.contours(victim, crosstalk, stage, spu, c.dt_ps, kicks=list(kicks))
     return SimpleNamespace(eye=eye, amplifier=stage, victim=victim, crosstalk_v=crosstalk)
 
 

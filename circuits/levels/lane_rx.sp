@@ -29,4 +29,7 @@ Xslicer_b slp sln ckb tp_b0 tp_b1 tp_b2 tp_b3 tp_b4 tp_b5 tp_b6 tn_b0 tn_b1 tn_b
 * demux
 Xdemux    qa qb ck q0 q1 q2 q3 bclk vdd vss  rx_demux2
 
+* elastic buffer inputs
+Xelastic  q0 q1 q2 q3 bclk vdd vss  elastic_load
+
 .ends lane_rx

@@ -57,6 +57,20 @@ def deskew_table(base_ps=60.0, tap_ps=10.5, fine_ps=1.4):
     return (base_ps + tap_ps * (codes // 8) + fine_ps * (codes % 8)).tolist()
 
 
+def kick_profile(peak_v, edge_ps=125.0, tau_ps=15.0):
+    """One clock period from the slicer's edge: a step at its reset edge
+    that decays with tau_ps."""
+    phase = np.arange(0.0, 2 * UI_PS, DT_PS)
+    return np.where(phase >= edge_ps, peak_v * np.exp(-(phase - edge_ps) / tau_ps), 0.0)
+
+
+def kick(peak_v=0.0):
+    profile = kick_profile(peak_v).tolist()
+    zeros = [0.0] * len(profile)
+    return {"spacing_ps": 121.0, "switch_a_ps": -20.0, "switch_b_ps": -20.0, "level_v": 0.15,
+            "common_v": zeros, "a_v": profile, "b_v": profile, "ab_v": zeros, "a_input": zeros, "b_input": zeros}
+
+
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
@@ -120,6 +134,7 @@ def characterisation(step=None, fext_peak_v=0.004, amp=None, conditions=CONDITIO
         "aperture_ps": {"a": 5.0, "b": 6.0},
         "condition_method": "synthetic: every condition scales the nominal blocks",
         "condition": {},
+        "kick": kick(),
     }
     record.update(blocks(step, amp))
     for tag, vdd, temp, swing, gain, clock, root, data, sampling in conditions:
