@@ -367,7 +367,9 @@ def test_case_has_every_field_the_bench_writes(nominal):
     names = re.findall(r"(?:^|\{)\s*field\s+(\S+)", bench, flags=re.MULTILINE)
     assert len(names) > 40
     patterns = [re.compile(re.escape(name).replace(re.escape("$tag"), r"[a-z0-9_]+")
-                           .replace(re.escape("$part"), "(freq_hz|gain_re|gain_im)") + "$") for name in names]
+                           .replace(re.escape("$part"), "(freq_hz|gain_re|gain_im)")
+                           .replace(re.escape("$name"), "(common_v|a_v|b_v|ab_v|a_input|b_input)") + "$")
+                for name in names]
     paths = leaf_paths(json.loads((CASES / "nominal.json").read_text()))
     assert not [path for path in paths if not any(pattern.match(path) for pattern in patterns)]
     assert not [name for name, pattern in zip(names, patterns) if not any(pattern.match(path) for path in paths)]
