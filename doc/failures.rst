@@ -872,6 +872,31 @@ bench runs fails on any gate length other than 20n. The amplifier gives a gain
 of 1.661 and 11.18 GHz into both slicers at slow_hot (1.731 and 12.79 GHz as
 netlisted before). Run: model bench at slow_hot on the stacks.
 
+1.82 Slicer B undecided at the end of a slicer-bench step
+---------------------------------------------------------
+
+Symptom: the slicer bench at slow_hot 125 C stopped on seed 18, whose slicer B
+ended two residual steps with q at 0.384 and 0.438 V, which the bench counts as
+a slicer that does not decide. Cause: the amplifier stacks put nine more
+devices ahead of the slicers in each seed's file, so every seed drew new
+offsets, and this slicer's threshold fell where two bisection steps put its
+input 1 to 4 mV past it. At slow_hot such an input still leaves slicer B
+between the rails 60 ps after its edge, where the bench read it. Fix: the
+decisions are read 125 ps after slicer B's edge, when it would reset in the
+lane. Worst residual 7.741 mV of 40 slicers, codes -10 to 12, 339.5 CPU-s.
+Run: slicer bench at slow_hot 125 C, before and after.
+
+1.83 Lane deck stopped by the stacked amplifier pairs
+-----------------------------------------------------
+
+Symptom: the lane bench at tt stopped its lane deck at 9.458 ns with
+"Timestep too small" at the clock receiver's reference node, after 206 CPU-s.
+Cause: with the amplifiers' stacked input pairs the solver fails there at a
+4 ps maximum step. The same deck with the amplifier as it was before the
+stacks, or with a 3 ps step, runs past that point. Fix: the lane deck takes a
+maximum step of 3 ps. Run: lane bench at tt, and the lane deck cut at 9.5 ns
+with either change.
+
 1.84 Trim DAC not monotonic under mismatch
 ------------------------------------------
 
@@ -936,6 +961,37 @@ the line source alternates between slicer A's and slicer B's levels in every
 clock period, and the residual steps also decide in the running clock. The
 same two seeds then gave 0.87 to 4.15 mV. Run: slicer bench at fast_cold,
 125 C, seeds 1001 and 1002, before and after.
+
+1.87 Trim deck stopped at tt
+----------------------------
+
+Symptom: the model bench's trim search at tt stopped at its fourth deck, both
+slicers at code 7, with "Timestep too small" about 10 ps after a slicer clock
+edge, at the amplifier's reference node. The same deck passed at slow_hot and
+fast_cold, and at tt without the trim DAC's hold capacitors, but failed with
+hold capacitors of 11, 22, 30 and 44 fF and with the amplifier before its
+stacks. Cause: a Newton failure as the tail turns on with a 4 ps maximum step,
+the step that the bench had already found to be at the edge at tt. Fix: the
+trim decks take at most a 3 ps step, and every trim deck then runs at tt,
+slow_hot and fast_cold. Run: trim search of the characterisation, the three
+corners, revision 1d5677b.
+
+1.88 Trim DAC gates without hold capacitors
+-------------------------------------------
+
+Symptom: with the hold capacitors removed, as a trial after 1.87, the slicer
+bench at fast_cold and 125 C (three counted decisions) found codes -50 and
+-32 for seeds 1001 and 1002 of slicer A, and slicer B of seed 1001 never
+crossed its offset. With the capacitors the same seeds took -9, 20, -14 and -6
+(nine counted decisions). Cause: the
+trim gates see 33 kohm from the DACs, and without a hold capacitor the
+22-fin trim devices' own gate capacitance to the tail and drains couples so
+much of each evaluation's swing onto them that the trim pair no longer acts
+as a held input. Fix: the 22 fF hold capacitors stay, and the trim decks take
+the smaller step of 1.87. With them the codes held over nine counted decisions
+(2.5 ns) and the residuals were 0.80 to 0.88 mV. Run: slicer bench at
+fast_cold, 125 C, seeds 1001 and 1002, nine decisions, with and without the
+hold capacitors.
 
 1.89 Sampling instants quantised by the coarse offsets
 ------------------------------------------------------
@@ -1015,60 +1071,7 @@ Fix: the deck ran again at a 2 ps maximum step as every transient deck of the
 benches now does after a failed run, and passed with 0 errors in 264 bits, but
 took 989 CPU-s, so the bench cost 1635 CPU-s against 1031 before the merge.
 Run: lane bench at tt on the merged tree.
-1.82 Slicer B undecided at the end of a slicer-bench step
----------------------------------------------------------
 
-Symptom: the slicer bench at slow_hot 125 C stopped on seed 18, whose slicer B
-ended two residual steps with q at 0.384 and 0.438 V, which the bench counts as
-a slicer that does not decide. Cause: the amplifier stacks put nine more
-devices ahead of the slicers in each seed's file, so every seed drew new
-offsets, and this slicer's threshold fell where two bisection steps put its
-input 1 to 4 mV past it. At slow_hot such an input still leaves slicer B
-between the rails 60 ps after its edge, where the bench read it. Fix: the
-decisions are read 125 ps after slicer B's edge, when it would reset in the
-lane. Worst residual 7.741 mV of 40 slicers, codes -10 to 12, 339.5 CPU-s.
-Run: slicer bench at slow_hot 125 C, before and after.
-
-1.83 Lane deck stopped by the stacked amplifier pairs
------------------------------------------------------
-
-Symptom: the lane bench at tt stopped its lane deck at 9.458 ns with
-"Timestep too small" at the clock receiver's reference node, after 206 CPU-s.
-Cause: with the amplifiers' stacked input pairs the solver fails there at a
-4 ps maximum step. The same deck with the amplifier as it was before the
-stacks, or with a 3 ps step, runs past that point. Fix: the lane deck takes a
-maximum step of 3 ps. Run: lane bench at tt, and the lane deck cut at 9.5 ns
-with either change.
-1.87 Trim deck stopped at tt
-----------------------------
-
-Symptom: the model bench's trim search at tt stopped at its fourth deck, both
-slicers at code 7, with "Timestep too small" about 10 ps after a slicer clock
-edge, at the amplifier's reference node. The same deck passed at slow_hot and
-fast_cold, and at tt without the trim DAC's hold capacitors, but failed with
-hold capacitors of 11, 22, 30 and 44 fF and with the amplifier before its
-stacks. Cause: a Newton failure as the tail turns on with a 4 ps maximum step,
-the step that the bench had already found to be at the edge at tt. Fix: the
-trim decks take at most a 3 ps step, and every trim deck then runs at tt,
-slow_hot and fast_cold. Run: trim search of the characterisation, the three
-corners, revision 1d5677b.
-
-1.88 Trim DAC gates without hold capacitors
--------------------------------------------
-
-Symptom: with the hold capacitors removed, as a trial after 1.87, the slicer
-bench at fast_cold and 125 C (three counted decisions) found codes -50 and
--32 for seeds 1001 and 1002 of slicer A, and slicer B of seed 1001 never
-crossed its offset. With the capacitors the same seeds took -9, 20, -14 and -6
-(nine counted decisions). Cause: the
-trim gates see 33 kohm from the DACs, and without a hold capacitor the
-22-fin trim devices' own gate capacitance to the tail and drains couples so
-much of each evaluation's swing onto them that the trim pair no longer acts
-as a held input. Fix: the 22 fF hold capacitors stay, and the trim decks take
-the smaller step of 1.87. With them the codes held over nine counted decisions
-(2.5 ns) and the residuals were 0.80 to 0.88 mV. Run: slicer bench at
-fast_cold, 125 C, seeds 1001 and 1002, nine decisions, with and without the
-hold capacitors.
 1.95 Kick runs on a clock that had not settled
 ----------------------------------------------
 
