@@ -288,7 +288,9 @@ proc step {name cal codes lines {count 1}} {
     append deck "\n* trim DAC gates at the code's level\n[join $gates \n]\n"
     set stop [expr {$stop_ps + $count * $period_ps}]
     append deck "\n.save [join $saved { }]\n.options klu noinit\n.control\nset noaskquit\n"
-    append deck "tran 1p [ps $stop] 0 [ps $step_max_ps]\n"
+    # A measure at the transient's own stop time can fall out of its interval,
+    # so the run goes 5 ps past the last read
+    append deck "tran 1p [ps [expr {$stop + 5}]] 0 [ps $step_max_ps]\n"
     foreach s $seed_list {
         append deck "let input_$s = v(slp_$s) - v(sln_$s)\n"
         foreach side {a b} edge [list $edge_a_ps $edge_b_ps] {

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 Ntail     tl       clk      vss      vss  nmos_lvt  l=20n  nfin=12  $ half the pair, sets clock-to-q and kickback
-Nin_p     xp       inp      tl       vss  nmos_lvt  l=20n  nfin=22  $ trim range +-154 mV at SS -40 C, +-142 mV with 24
+Nin_p     xp       inp      tl       vss  nmos_lvt  l=20n  nfin=22  $ matched by the trim pair below
 Nin_n     xn       inn      tl       vss  nmos_lvt  l=20n  nfin=22
 Nlat_p    op       on       xp       vss  nmos_lvt  l=20n  nfin=4
 Nlat_n    on       op       xn       vss  nmos_lvt  l=20n  nfin=4

@@ -1117,3 +1117,15 @@ change of this work touched. Fix: runs of other neighbour states take a 3 ps
 maximum step, and the same deck then completed (1028 CPU seconds, 0 errors).
 Run: make neighbours at tt on revision 5688ff4, then that deck alone with a 3
 ps step.
+
+1.98 Slicer bench read past its transient
+-----------------------------------------
+
+Symptom: after the pin levels and the resistor-DAC trim were brought
+together, every slicer bench run stopped on its first residual deck with
+"measure q_1a_1 find(AT): out of interval". Cause: the counted decisions read
+the last output at the transient's own stop time, and the later read of the
+pin levels (one UI after slicer B's edge) moved that stop to 515 ps, where
+ngspice's last time point fell short of it. Fix: the transient runs 5 ps past
+the last read. Run: slicer bench at tt 25 C, tt -40 C and 125 C, slow_hot
+-40 C and 125 C and fast_cold 125 C on the merged revision.

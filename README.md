@@ -18,11 +18,21 @@ swing carries the full resistor spread, and a high-value divider senses the
 output common mode for an NMOS pair that sets only the bottom sink against a
 350 mV reference.
 
-Each slicer's offset trim has six binary legs on either side of its input pair, whose
-gates sit at the slicer's own common mode when on. Twelve active-low enables (trp[5:0]
-and trn[5:0]) select them, and the logic decodes the 7-bit sign-magnitude trim code
-into these lines, so the slicer holds no decode of its own. A positive code turns on
-trn legs and raises the threshold.
+Each slicer's offset trim is a second input pair of the main pair's 22 fins on the same
+tail. Its two gates sit on two resistor DACs of the kit's ideal resistors, each the
+conductance-weighted mean of vdd, vss and seven lines from 25.2 Mohm down to 394 kohm, with
+a 22 fF hold capacitor. The logic decodes the 7-bit sign-magnitude trim code c into two
+7-bit words, 64 + c on tn[6:0] and 64 - c on tp[6:0], so every code step raises one gate
+and lowers the other by one unit. No transistor is switched by the code, and a line keeps
+its resistor whether high or low, so the DAC's conductance never changes and every step
+raises the threshold whatever the devices' mismatch. A positive code raises the threshold.
+
+The pins of each die are one level, shared by the lane and every bench. The transmit pin
+holds the driver, a route of 5 um of M7 in 32 tracks (1.95 ohm) and the pads, with the
+100 ohm back termination at the pad. The receive pin holds the pads, the termination at
+the pad and a route of 10 um of M7 in 8 tracks to the amplifier, which carries no DC.
+Far-end VOD is taken across the far-end termination and return loss at the pad. Every
+device is drawn at l=20n, and the amplifier's long devices are series stacks.
 
 ```
  word 16b @500 MHz   ck0/90/180/270 @2 GHz
@@ -256,7 +266,9 @@ the two crossings where it ran. Each miss stands in `signoff/pending`.
 | `make slicer CORNER=fast_cold` | The slicer bench with 20 seeds at one corner |
 | `make blocks CORNER=fast_cold` | The serialiser, demux and deskew block benches at one corner |
 | `make crossed` | Every block bench at the four crossed corners (about 100 CPU-minutes), summary in `build/crossed/summary.txt` |
-| `make clock-seeds` | The clock-lane seed bench at every corner: ck to ckb spacing before and after the dcd trim for 20 seeds (about 28 CPU-minutes a corner) |
+| `make clock-seeds` | The clock-lane seed bench at every corner: ck to ckb spacing before and after the dcd trim for 20 seeds (about 33 CPU-minutes a corner) |
+| `make slicer-seeds` | The slicer bench with 100 seeds (1001 on, in runs of 20) at every corner and both temperature ends, every residual and failure in `build/results/slicer_seeds/` and a summary (about 50 CPU-minutes a point) |
+| `make neighbours` | The lane at tt with the neighbours' PRBS7 from two other sets of start states, the eye and the model's error of each in `build/results/neighbours_tt.txt` |
 | `make slicer-trim` | The slicer's trim range, step and monotonicity at every corner and both temperature ends (receiver front-end block bench, about 15 CPU-minutes a run) |
 
 ## Tools
