@@ -215,7 +215,9 @@ proc operating_point {name cal include} {
     set cell [expr {[regexp {seed(\d+)} $name -> seed] ? "_s$seed" : ""}]
     set text "[bench_head "operating point $name" $cal][front_copy 1 $cell]"
     foreach path $include { append text ".include $path\n" }
-    append text ".options klu\n.control\nset noaskquit\nop\nprint all > [file tail $listing]\n"
+    # Without a shunt the operating point with cal_en low fails at fast_cold
+    # -40 C ("trouble with node cal_en"); 1 Tohm on every node moves nothing.
+    append text ".options klu rshunt=1e12\n.control\nset noaskquit\nop\nprint all > [file tail $listing]\n"
     append text "echo LOBVANE RUN COMPLETE\nquit\n.endc\n.end\n"
     spice::write_file $deck $text
     set log [file join $dir $name.log]

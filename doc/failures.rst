@@ -1129,3 +1129,16 @@ pin levels (one UI after slicer B's edge) moved that stop to 515 ps, where
 ngspice's last time point fell short of it. Fix: the transient runs 5 ps past
 the last read. Run: slicer bench at tt 25 C, tt -40 C and 125 C, slow_hot
 -40 C and 125 C and fast_cold 125 C on the merged revision.
+
+1.99 Slicer bench without an operating point at fast_cold -40 C
+----------------------------------------------------------------
+
+Symptom: on the merged revision the slicer bench at fast_cold, -40 C stopped
+before its seeds with no nominal operating point for cal_en low ("Timestep too
+small; trouble with node cal_en"), while the operating point with cal_en high
+converged. Cause: the operating point of the front end with the trim DAC's
+megaohm gates and cal_en low does not converge under KLU there without a path
+to ground on every node. Fix: the operating-point decks of the slicer bench
+carry rshunt=1e12, 1 Tohm on every node, against at most 29 Mohm in the trim
+DAC. Run: slicer bench at fast_cold, -40 C on the merged revision, and the
+same deck alone with and without the shunt.
