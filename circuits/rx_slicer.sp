@@ -36,34 +36,34 @@ Npre_xn   xn       clk      vdd      vdd  pmos_lvt  l=20n  nfin=2
 Ntrim_p   xp       gate_p   tl       vss  nmos_lvt  l=20n  nfin=22  $ the input pair's size, so the DAC acts like an input
 Ntrim_n   xn       gate_n   tl       vss  nmos_lvt  l=20n  nfin=22
 
-* p gate, a unit of 1/25.2 uS
-Rtop_p    vdd      gate_p   {47.4k*rspread}                         $ with Rbot, centre at 0.79 vdd
-Rbot_p    gate_p   vss      {267k*rspread}
-Rw_p0     tp0      gate_p   {25.2Meg*rspread}
-Rw_p1     tp1      gate_p   {12.6Meg*rspread}
-Rw_p2     tp2      gate_p   {6.3Meg*rspread}
-Rw_p3     tp3      gate_p   {3.15Meg*rspread}
-Rw_p4     tp4      gate_p   {1.575Meg*rspread}
-Rw_p5     tp5      gate_p   {787.5k*rspread}
-Rw_p6     tp6      gate_p   {393.75k*rspread}                       $ line sources must stay under 6.2 kohm, see below
+* p gate, a unit of 0.05 uS
+Rtop_p    vdd      gate_p   {49k*rspread}                           $ with Rbot, centre near the amplifier's output CM
+Rbot_p    gate_p   vss      {320k*rspread}
+Rw_p0     tp0      gate_p   {20Meg*rspread}
+Rw_p1     tp1      gate_p   {10Meg*rspread}
+Rw_p2     tp2      gate_p   {5Meg*rspread}
+Rw_p3     tp3      gate_p   {2.5Meg*rspread}
+Rw_p4     tp4      gate_p   {1.25Meg*rspread}
+Rw_p5     tp5      gate_p   {625k*rspread}
+Rw_p6     tp6      gate_p   {312.5k*rspread}                        $ line sources must stay under 4.9 kohm, see below
 Chold_p   gate_p   vss      {22f*cspread}                           $ holds the gate against the drain's clock swing
 
 * A line source of resistance r takes r/R from the weight of a line of R.
-* At a word's 63 to 64 carry this shrinks the word step by 4096 r / 25.2 Meg
-* of a unit at most, so line sources under 6.2 kohm keep every step rising
-* whatever their mismatch. Equal 1 kohm sources take 5 % off the code step
+* At a word's 63 to 64 carry this shrinks the word step by 4096 r / 20 Meg of
+* a unit at most, so line sources under 4.9 kohm keep every step rising
+* whatever their mismatch. Equal 1 kohm sources take 7 % off the code step
 * there.
 
 * n gate
-Rtop_n    vdd      gate_n   {47.4k*rspread}
-Rbot_n    gate_n   vss      {267k*rspread}
-Rw_n0     tn0      gate_n   {25.2Meg*rspread}
-Rw_n1     tn1      gate_n   {12.6Meg*rspread}
-Rw_n2     tn2      gate_n   {6.3Meg*rspread}
-Rw_n3     tn3      gate_n   {3.15Meg*rspread}
-Rw_n4     tn4      gate_n   {1.575Meg*rspread}
-Rw_n5     tn5      gate_n   {787.5k*rspread}
-Rw_n6     tn6      gate_n   {393.75k*rspread}
+Rtop_n    vdd      gate_n   {49k*rspread}
+Rbot_n    gate_n   vss      {320k*rspread}
+Rw_n0     tn0      gate_n   {20Meg*rspread}
+Rw_n1     tn1      gate_n   {10Meg*rspread}
+Rw_n2     tn2      gate_n   {5Meg*rspread}
+Rw_n3     tn3      gate_n   {2.5Meg*rspread}
+Rw_n4     tn4      gate_n   {1.25Meg*rspread}
+Rw_n5     tn5      gate_n   {625k*rspread}
+Rw_n6     tn6      gate_n   {312.5k*rspread}
 Chold_n   gate_n   vss      {22f*cspread}
 
 * ------------------------------------------------------------------------------

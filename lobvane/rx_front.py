@@ -272,9 +272,9 @@ def code_bits(code):
 
 
 # Conductances of a gate DAC in units of the least line conductance, as in
-# rx_slicer: Rtop 47.4k, Rbot 267k and the line resistors 25.2 Meg to 393.75k.
-TRIM_TOP = 25.2e6 / 47.4e3
-TRIM_BOTTOM = 25.2e6 / 267e3
+# rx_slicer: Rtop 49k, Rbot 320k and the line resistors 20 Meg to 312.5k.
+TRIM_TOP = 20e6 / 49e3
+TRIM_BOTTOM = 20e6 / 320e3
 TRIM_TOTAL = TRIM_TOP + TRIM_BOTTOM + 127
 
 

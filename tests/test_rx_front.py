@@ -207,10 +207,10 @@ def test_every_step_raises_n_and_lowers_p_by_one():
 
 def test_gate_levels_known_step():
     gate_p, gate_n = rx_front.trim_gate_levels(10, 0.7)
-    assert gate_n - gate_p == pytest.approx(20 * 0.7 / 753.0, rel=1e-3)
+    assert gate_n - gate_p == pytest.approx(20 * 0.7 / 597.66, rel=1e-3)
     low_p, low_n = rx_front.trim_gate_levels(-10, 0.7)
     assert low_n < low_p
-    assert (gate_p + gate_n) / 2 == pytest.approx(0.7 * (531.6 + 64) / 753.0, rel=1e-3)
+    assert (gate_p + gate_n) / 2 == pytest.approx(0.7 * (408.16 + 64) / 597.66, rel=1e-3)
 
 
 def test_gate_levels_match_the_slicer_netlist():

@@ -20,7 +20,7 @@ output common mode for an NMOS pair that sets only the bottom sink against a
 
 Each slicer's offset trim is a second input pair of the main pair's 22 fins on the same
 tail. Its two gates sit on two resistor DACs of the kit's ideal resistors, each the
-conductance-weighted mean of vdd, vss and seven lines from 25.2 Mohm down to 394 kohm, with
+conductance-weighted mean of vdd, vss and seven lines from 20 Mohm down to 312.5 kohm, with
 a 22 fF hold capacitor. The logic decodes the 7-bit sign-magnitude trim code c into two
 7-bit words, 64 + c on tn[6:0] and 64 - c on tp[6:0], so every code step raises one gate
 and lowers the other by one unit. No transistor is switched by the code, and a line keeps
