@@ -216,7 +216,8 @@ proc operating_point {name cal include} {
     set text "[bench_head "operating point $name" $cal][front_copy 1 $cell]"
     foreach path $include { append text ".include $path\n" }
     # Without a shunt the operating point with cal_en low fails at fast_cold
-    # -40 C ("trouble with node cal_en"); 1 Tohm on every node moves nothing.
+    # -40 C, and a step deck at tt -40 C stops with "Timestep too small" at
+    # cal_en; 1 Tohm on every node moves nothing, so every deck carries it.
     append text ".options klu rshunt=1e12\n.control\nset noaskquit\nop\nprint all > [file tail $listing]\n"
     append text "echo LOBVANE RUN COMPLETE\nquit\n.endc\n.end\n"
     spice::write_file $deck $text
@@ -289,7 +290,7 @@ proc step {name cal codes lines {count 1}} {
     }
     append deck "\n* trim DAC gates at the code's level\n[join $gates \n]\n"
     set stop [expr {$stop_ps + $count * $period_ps}]
-    append deck "\n.save [join $saved { }]\n.options klu noinit\n.control\nset noaskquit\n"
+    append deck "\n.save [join $saved { }]\n.options klu noinit rshunt=1e12\n.control\nset noaskquit\n"
     # A measure at the transient's own stop time can fall out of its interval,
     # so the run goes 5 ps past the last read
     append deck "tran 1p [ps [expr {$stop + 5}]] 0 [ps $step_max_ps]\n"

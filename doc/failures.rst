@@ -1138,7 +1138,24 @@ before its seeds with no nominal operating point for cal_en low ("Timestep too
 small; trouble with node cal_en"), while the operating point with cal_en high
 converged. Cause: the operating point of the front end with the trim DAC's
 megaohm gates and cal_en low does not converge under KLU there without a path
-to ground on every node. Fix: the operating-point decks of the slicer bench
-carry rshunt=1e12, 1 Tohm on every node, against at most 29 Mohm in the trim
-DAC. Run: slicer bench at fast_cold, -40 C on the merged revision, and the
-same deck alone with and without the shunt.
+to ground on every node. The same run at tt, -40 C later stopped
+one step deck at 301 ps with "Timestep too small" at cal_en. Fix: every deck
+of the slicer bench carries rshunt=1e12, 1 Tohm on every node, against at most
+23 Mohm in the trim DAC. Run: slicer bench at fast_cold, -40 C and at tt,
+-40 C on the merged revision, and each failing deck alone with and without the
+shunt (the tt deck also ran at a 1 ps step).
+
+1.100 Trim range short at fast_cold -40 C with the larger DAC unit
+------------------------------------------------------------------
+
+Symptom: with the DAC unit at 25.2 Mohm, the slicer bench at fast_cold, -40 C
+stopped with "trim code -64 is outside -63..63": one seed's search needed a
+code beyond the end of the range. Cause: the unit was raised from 20 to 24 and
+then 25.2 Mohm to bring the block bench's largest step at tt and fast_cold,
+-40 C under 6 mV, which shrinks the range by the same factor, while the 20
+seeds at fast_cold, -40 C already needed codes down to -54 at 20 Mohm. Fix: the
+unit is back at 20 Mohm, which gives a largest step of about 6.3 mV at
+fast_cold, -40 C in the block bench (listed in the sign-off's pending list)
+and keeps every seed inside the range. Run: slicer bench at fast_cold, -40 C on
+the merged revision with the 25.2 Mohm unit, and the CI run of the 20 Mohm
+unit.
