@@ -49,60 +49,61 @@ device is drawn at l=20n, and the amplifier's long devices are series stacks.
 
 Every transistor figure below comes from the schematic with estimated wire loads (0.15 fF
 on every net, long nets as RC ladders, wire_scale 1), and every model figure from the
-numpy model on block runs of that schematic, both in the `signoff run
-signoff/lobvane.toml` of the clean-clone CI run of revision 5105a20 on the 8-core
-machine, which was stopped after every bench had run once at every corner and before
-the fault reruns. No wire load was doubled. That run's model bench trained bit 9 at
-slow_hot on a sliver of one code (failure list, section 1.77), so the model's figures in
-Table 2 were recomputed by this revision's model from that run's characterisation
-files.
+numpy model on block runs of that schematic, in bench runs of the revisions that each table names, made on the 8-core machine
+with the same commands that `signoff run signoff/lobvane.toml` uses. No wire load was
+doubled.
 
 ### Lane and model
 
-The lane bench first runs exactly the model bench's steps: short transistor decks of the
-blocks at the corner (the transmitter's far-end step and the clock lane's wave through
-the channel, the channel's crosstalk from each neighbour pair, the amplifier's static
-transfer and small-signal response with both slicers as load, the slicer trim search with
-cal_en and the residual after it, the sampling instants, the deskew table on the bit's
-real clock path, the dcd table, the spine's branch delays and duty errors, and the skew
-at -5 % and +5 % supply and at both temperature ends). The model reads those figures,
-trains all 16 bits and picks bit 0's deskew, dcd and trim codes. The bench then sends
-PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes, each lane through
-its own channel with both neighbour pairs switching, and compares the transistor eye with
-the model's waveform for the same bits. Table 1 lists what it printed at each corner. The
-bits are compared after 24 start-up bits, and a run this short proves no low error rate.
+The lane bench first runs the nominal block decks of the model bench at the corner: the
+transmitter's far-end step and the clock lane's wave through the channel, the channel's
+crosstalk from each neighbour pair, the amplifier's static transfer and small-signal
+response with both slicers as load, the slicer trim search with cal_en, the sampling
+instants, the slicer kick with both slicers clocked on the bit's real clock path, the
+deskew and dcd tables on that clock path and the spine's branch delays and duty errors.
+The model reads them, trains all 16 bits and picks bit 0's deskew, dcd and trim codes. The
+bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
+each lane through its own channel with both neighbour pairs switching and the demux
+outputs loaded by the elastic buffer's flops, and compares the transistor eye with the
+model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench runs
+of revision 0453430, `tclsh benches/lane.tcl --corner C`, with a trim DAC unit of 25.2 Mohm
+that was later set back to 20 Mohm). The bits are compared after 24 start-up bits, and a
+run this short proves no low error rate.
 
 | Figure (Table 1, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 264 |
-| Eye height at the slicer input, worse slicer (mV) | 206.0 | 154.9 | 220.3 |
-| Eye height, slicer A / B (mV) | 209.7 / 206.0 | 158.1 / 154.9 | 269.6 / 220.3 |
-| Model eye height on the same bits (mV) | 243.3 | 181.1 | 275.6 |
-| Model against transistors, eye height (%) | 18.11 | 16.91 | 25.10 |
-| Eye width at the slicer input (ps) | 108.3 | 108.1 | 106.3 |
-| Model eye width on the same bits (ps) | 109.7 | 109.8 | 109.1 |
-| Model against transistors, eye width (%) | 1.29 | 1.57 | 2.63 |
-| Energy, data and clock lane (pJ/bit) | 0.714 | 0.676 | 0.752 |
-| Far-end VOD at the operating point (mV) | 145.6 | 123.2 | 167.7 |
-| Far-end swing after the longest run, first / last 32 bits (mV) | 135.3 / 135.4 | 109.3 / 114.5 | 159.8 / 154.2 |
-| Codes from the model: deskew / dcd / trim A / trim B | 157 / 5 / 1 / 1 | 105 / 7 / 1 / 1 | 87 / 1 / 1 / 1 |
-| Deskew delay at that code, check against the table (ps) | 1.60 | -0.52 | 1.57 |
-| ck to ckb spacing at those codes (ps) | 129.0 | 121.4 | 122.1 |
-| Transistor instances in the lane deck | 833 | 833 | 833 |
-| CPU-s a simulated bit, lane deck | 2.01 | 1.91 | 3.39 |
-| Block decks / whole bench (CPU-s) | 444 / 1031 | 404 / 960 | 663 / 1644 |
-
-The model's eye width agrees with the transistors within 2.7 % at every corner, and its
-eye height within 20 % at tt and slow_hot but not at fast_cold (25.1 %). There the
-transistor slicer B's eye is 49 mV below slicer A's, which the model does not reproduce,
-so the row stands in `signoff/pending`.
+| Eye height at the slicer input, worse slicer (mV) | 286.0 | 228.4 | 288.0 |
+| Eye height, slicer A / B (mV) | 320.1 / 286.0 | 233.9 / 228.4 | 366.4 / 288.0 |
+| Model eye height on the same bits, slicer A / B (mV) | 337.9 / 319.6 | 246.8 / 237.0 | 388.4 / 336.6 |
+| Model against transistors, eye height (%) | 11.75 | 3.77 | 16.88 |
+| Eye width at the slicer input, transistors / model (ps) | 109.0 / 110.3 | 106.6 / 108.9 | 109.0 / 111.0 |
+| Model against transistors, eye width (%) | 1.19 | 2.16 | 1.83 |
+| Energy, data and clock lane (pJ/bit) | 0.725 | 0.687 | 0.760 |
+| Far-end VOD across the termination at the operating point (mV) | 145.6 | 122.7 | 167.9 |
+| Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.1 | 158.2 / 157.0 |
+| Codes from the model: deskew / dcd / trim A / trim B | 159 / 3 / 1 / 1 | 108 / 7 / 1 / 1 | 80 / 2 / 1 / 1 |
+| ck to ckb spacing at those codes (ps) | 123.8 | 121.3 | 124.0 |
+| Slicer kick, peak on the amplifier output, A / B (mV) | 17.6 / 15.2 | 9.4 / 9.6 | 27.7 / 18.3 |
+| Transistor instances in the lane deck | 879 | 879 | 879 |
+| CPU-s a simulated bit, lane deck | 3.35 | 3.27 | 4.58 |
+| Block decks / whole bench (CPU-s) | 671 / 1647 | 595 / 1544 | 945 / 2284 |
 
 The model's eye on the lane's own bits is the amplifier's normalised small-signal
 response followed by its measured static transfer curve, applied to the superposed pad
-pulses, with no noise or jitter, sampled where the transistor slicers sample.
+pulses, plus the fitted kick of each slicer's clock edges, with no noise or jitter, sampled
+where the transistor slicers sample. Which slicer takes the even bits is read from the
+slicers' own decisions. The kick is characterised at deskew code 128 and dcd 8, while the
+lane trains dcd 3 to 7, so the model's slicer B eye is high by a few millivolts where the
+trained ckb edge differs.
+
+The lane was also run at tt with the neighbours' PRBS7 from two other sets of start states
+than the bench's (`make neighbours` on revision 55bb767, before the trim DAC was
+merged): 0 errors, eye 255.1 and 256.5 mV, and the model within 9.92 and 10.84 % of the
+transistor eye height and 1.93 and 0.74 % of its width.
 
 The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
-`lobvane/eye.py` in the lane bench of that run).
+`lobvane/eye.py` in the lane bench run of revision 0453430 at tt).
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
@@ -110,42 +111,54 @@ The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written 
 
 The model is a peak-distortion analysis of all 16 bits and the clock. Bit 0 is the
 measured bit, and bits 1 to 15 carry seeded trace skews of up to 10 ps, residual offsets
-within the measured trim step, and the spine's duty error of their branch. The decision
-band at the slicer input is the residual offset, the slicer's sensitivity and 8.28 times
-an assumed 1 mV rms of input noise. The timing budget of each side holds 8.28 times an
-assumed 0.8 ps rms of random jitter, half the aperture, half the deskew step at the trained
-code, half the dcd step for slicer B, the drift of 1 C between retrains and the edge shift
-that the clock's two data neighbours cause on the forwarded clock. Q = 8.28 is the
-Gaussian tail of 1e-15 over 16 bits, so every margin below is an estimate under those
-assumptions, not a measured error rate. The margins are the worst of all bits, both
-slicers, the static supplies of -5 %, 0 and +5 % (trained at each) and a -40 to 125 C
-ramp at 1 C/ms with retraining every 1 ms. Table 2 lists the model bench's figures.
+at the 12 mV bound of the slicer-offset row with seeded signs, and the spine's duty error
+of their branch. The decision band at the slicer input is the residual offset, the
+slicer's sensitivity and 8.28 times an assumed 1 mV rms of input noise. The timing budget
+of each side holds 8.28 times an assumed 0.8 ps rms of random jitter, half the measured
+aperture (a 3 ps pulse swept in 1 ps steps against each slicer's clock), half the deskew
+step at the trained code, half the dcd step for slicer B, the drift of 1 C between
+retrains and the edge shift that the clock's two data neighbours cause on the forwarded
+clock. Q = 8.28 is the Gaussian tail of 1e-15 over 16 bits, so every margin below is an
+estimate under those assumptions, not a measured error rate.
+
+The eye, both sampling instants and the clock-path tables are simulated at 0.665, 0.700
+and 0.735 V at the corner's process and temperature, and at -40 and 125 C at the corner's
+process and supply. The model trains at each static supply on that supply's own tables,
+and through a -40 to 125 C ramp at 1 C/ms with retraining every 1 ms between the two
+simulated ends, judging each retrain at T against the eye at T + 1 C. A missing table
+fails the bench. The deskew and dcd tables at each condition are the nominal ones with
+their steps scaled to three points measured there (code 0 at dcd 0 and 15, code 255).
+Table 2 lists the model bench's figures: slow_hot from a run of revision 0453430 with the
+slicer kick, tt and fast_cold from runs of revisions f75a7cd and 9cd5b3e, before the kick
+was merged (about 0.01 UI more margin at slow_hot without it). At slow_hot the
+peak-distortion eye of bit 0 is 190.3 mV by 96.7 ps (89.6 ps at the decision band of
++-13.4 mV), the timing budget a side is 16.1 ps, the forwarded clock's edge shift from its
+neighbours 4.5 ps, the drift between retrains 0.58 ps, the deskew line's largest step and
+range 3.08 and 637 ps (stretch 3 and 125 ps), with no one-UI move and no training failure
+in the ramp.
 
 | Figure (Table 2, model) | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.229 / 0.230 | 0.196 / 0.188 | 0.233 / 0.233 |
-| Worst margin with a supply step between retrains (UI, stretch) | -0.224 | -0.173 | -0.051 |
-| Peak-distortion eye of bit 0, height (mV) / width (ps) | 206.8 / 100.9 | 151.2 / 97.8 | 234.8 / 101.3 |
-| Eye width at the decision band (ps) | 93.7 | 87.3 | 94.8 |
-| Decision band, half-width (mV) | 15.8 | 15.8 | 15.9 |
-| Timing budget a side (ps) | 16.9 | 17.8 | 17.0 |
-| Edge shift of the forwarded clock from its neighbours (ps) | 4.6 | 5.3 | 4.9 |
-| Deskew line, largest step / range (ps, stretch 3 / 125) | 1.86 / 414 | 2.92 / 638 | 1.17 / 271 |
-| Drift between retrains (ps) | 0.49 | 0.53 | 0.30 |
-| One-UI moves in the temperature ramp, all bits | 0 | 0 | 8 |
-| Training failures | 0 | 0 | 0 |
-| Amplifier gain / bandwidth (GHz) | 1.85 / 12.9 | 1.73 / 12.8 | 1.82 / 12.6 |
-| Trim step near the found code (mV) | 4.62 | 2.33 | 4.67 |
-| Block decks (CPU-s) | 346 | 386 | 649 |
+| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.225 / 0.223 | 0.199 / 0.199 | 0.216 / 0.214 |
+| At 0.665 V (UI) | 0.236 / 0.239 | 0.199 / 0.202 | 0.244 / 0.241 |
+| At 0.700 V (UI) | 0.253 / 0.248 | 0.203 / 0.202 | 0.251 / 0.252 |
+| At 0.735 V (UI) | 0.251 / 0.249 | 0.218 / 0.214 | 0.259 / 0.258 |
+| At -40 C (UI) | 0.255 / 0.253 | 0.223 / 0.227 | 0.259 / 0.258 |
+| At 125 C (UI) | 0.225 / 0.226 | 0.199 / 0.202 | 0.216 / 0.214 |
+| Over the -40 to 125 C ramp under retraining (UI) | 0.228 / 0.223 | 0.205 / 0.199 | 0.218 / 0.215 |
+| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.029 | -0.132 | 0.031 |
+| Aperture, slicer A / B (ps) | 2.05 / 1.87 | 1.99 / 2.93 | 1.08 / 2.10 |
+| Whole bench (CPU-s) | 1270 | 1230 | 1006 |
 
-The supply-step margin is negative at every corner: the clock path from the pads to the
-slicer clock holds about 500 ps of CMOS delay against about 13 ps of amplifier on the data
-side, so a 5 % step after training moves the sampling point by 20 to 50 ps. The row is a
-stretch row and gates nothing.
+The supply-step margin stays negative at tt and slow_hot: the clock path from the pads to
+the slicer clock holds about 500 ps of CMOS delay against about 13 ps of amplifier on the
+data side, so a 5 % step after training moves the sampling point by tens of picoseconds.
+The row is a stretch row and gates nothing.
 
 The margin scan of bit 0 at tt against the deskew code, and the training trace of all 16
 bits through the temperature ramp at tt, are shown below (`doc/img/margin_tt.png` and
-`doc/img/training_tt.png`, written by the model in the model bench of that run).
+`doc/img/training_tt.png`, written by the model in an earlier model bench run at tt, before
+the supply and temperature decks).
 
 ![Margin against deskew code, tt](doc/img/margin_tt.png)
 
@@ -153,45 +166,62 @@ bits through the temperature ramp at tt, are shown below (`doc/img/margin_tt.png
 
 ### Slicer
 
-The slicer bench runs the receiver front end (pads, termination, amplifier and both
-slicers with their demux input load) with 20 seeds of 10 mV sigma on every transistor,
-runs the trim search with cal_en, then releases cal_en and bisects the pad differential
-until the decisions flip, and reads the residual offset at the slicer input there.
-Table 3 gives the worst residual of the 40 slicers of each run.
+The slicer bench runs the receiver front end (the receive pins, amplifier and both slicers
+with their demux input load) with 20 seeds of 10 mV sigma on every transistor and runs the
+trim search with cal_en. Every search step takes one decision that is not counted and then
+counts ones over three decisions, and after the search the codes on both sides of the
+result are decided again, so a step the wrong way is seen and printed with its seed. The
+bench then releases cal_en, bisects the pad differential until the decisions flip in the
+running clock, and reads the residual offset at the slicer input there. Table 3 gives the
+worst residual of the 40 slicers of each run made on the resistor DAC or the pin levels.
+No slicer run on the final revision had finished when this table was written; the final
+revision differs from the runs below in its 20 Mohm unit (fast_cold rows), in a 1 Tohm
+shunt on every node of the bench's decks and in a later read of the last decision.
 
 | Run (Table 3, slicer) | Worst residual of 40 slicers (mV) | Trim codes | CPU-s |
 |---|---|---|---|
-| tt, -40 C | 5.51 | -36 to 13 | 306 |
-| tt, 25 C | 8.17 | -22 to 11 | 255 |
-| tt, 125 C | 8.28 | -19 to 11 | 272 |
-| slow_hot, -40 C | 9.90 | -33 to 12 | 306 |
-| slow_hot, 125 C | 9.40 | -15 to 10 | 252 |
-| slow_hot, 125 C (temperature end) | 9.40 | -15 to 10 | 285 |
-| fast_cold, -40 C | 9.05 | -23 to 11 | 382 |
-| fast_cold, -40 C (temperature end) | 9.05 | -23 to 11 | 397 |
-| fast_cold, 125 C | 10.28 | -19 to 11 | 250 |
+| fast_cold, -40 C (revision 099642e, 20 Mohm unit) | 3.45 | -54 to 31 | 1035 |
+| fast_cold, 125 C (revision 099642e, 20 Mohm unit) | 5.96 | -30 to 19 | 582 |
+| fast_cold, 125 C (revision 91293f9, 24 Mohm unit) | 4.20 | -36 to 22 | 609 |
+| tt, 25 C (revision 4715e75, 25.2 Mohm unit) | 2.64 | | 578 |
+| slow_hot, 125 C (revision 6ff3b58, binary legs before the DAC change) | 7.74 | -10 to 12 | 340 |
+
+The trim DAC was also swept in the receiver front-end block bench (12 codes, no mismatch).
+With the 20 Mohm unit it spans +-197.7 mV at SS, 0.665 V, -40 C with steps of 1.82 to
+3.35 mV, and its largest step reaches about 6.3 mV at fast_cold, -40 C against the 6 mV
+LSB, which stands in `signoff/pending`. A 25.2 Mohm unit held the LSB at tt (steps 4.25 to
+5.74 mV, +-289.6 mV) and the range at SS, -40 C (+-161.8 mV) but left one slicer-bench
+seed at fast_cold, -40 C beyond code -63, so it was withdrawn (failure list, section
+1.100). The threshold moves by about 1.4 times the DAC's differential voltage at SS and
+2.3 to 2.4 times at tt and fast_cold, so range and LSB together leave little to spare.
+
+Seeds that no bench uses were run at fast_cold, 125 C (`make slicer-seeds`): 60 seeds
+(1001 to 1060) on the 20 Mohm unit gave a worst residual of 7.82 mV, and one slicer (seed
+1055, slicer a) saw one one in three decisions at the code below its result, because the
+partner slicer's code moves a decision within a step of the threshold. The other five
+points of the 100-seed runs are not run yet.
 
 ### Driver and channel
 
 The driver's levels are given in Table 4 for each corner and both ends of the
-temperature range (bench `driver`: far end through the channel into the receiver
-termination, both states, 20 mismatch seeds for each run). The channel's DC resistance
-R_ch is 6.45 ohm. The mirror's source and reference are degenerated by 55 and 1650 ohm
-(times rspread), so a device's 10 mV threshold offset moves the swing by about 2.5 %
-instead of 7.8 %, and every seed lands inside 110 to 190 mV.
+temperature range (bench `driver`: the transmit pin, the channel and the receive pin,
+far-end VOD across the termination, both states, 20 mismatch seeds for each run, return
+loss at the pad). The channel's DC resistance R_ch is 6.45 ohm. The mirror's source and
+reference are degenerated by 55 and 1650 ohm (times rspread), so a device's 10 mV
+threshold offset moves the swing by about 2.5 % instead of 7.8 %, and every seed lands
+inside 110 to 190 mV. The figures are from the driver bench in the clean-clone CI run of
+revision 67cd8cb, which was stopped at the slicer bench; the driver's circuits and decks
+are the same in the final revision.
 
-| Run (Table 4, driver) | VOD far (mV) | VCM (mV) | Seed VCM (mV) | Seed VOD (mV) | Return loss (dB) |
+| Run (Table 4, driver) | VOD far, both states (mV) | VCM (mV) | Seed VCM (mV) | Seed VOD (mV) | Return loss (dB) |
 |---|---|---|---|---|---|
-| tt, -40 C | 145.4 | 350.3 | 343.9 to 380.6 | 137.3 to 160.1 | 13.54 |
-| tt, 25 C | 145.6 | 349.4 | 343.3 to 379.5 | 136.8 to 160.1 | 13.57 |
-| tt, 125 C | 146.0 | 346.4 | 339.8 to 376.2 | 136.6 to 160.1 | 13.57 |
-| slow_hot, -40 C | 122.9 | 351.5 | 345.6 to 381.8 | 114.5 to 136.1 | 12.40 |
-| slow_hot, 125 C | 123.2 | 349.1 | 342.6 to 378.7 | 114.0 to 131.0 | 12.18 |
-| fast_cold, -40 C | 167.7 | 349.1 | 342.2 to 379.3 | 157.3 to 183.8 | 14.48 |
-| fast_cold, 125 C | 168.3 | 343.5 | 336.4 to 373.1 | 159.3 to 184.0 | 14.74 |
-
-The same figures were printed by the driver bench in the CI run named above and by
-driver bench runs of the same circuit made outside CI.
+| fast_cold, -40 C | 167.9 / 167.9 | 349.1 / 349.1 | 342.3 to 379.3 | 158.2 to 183.9 | 14.11 |
+| fast_cold, 125 C | 168.6 / 168.6 | 343.5 / 343.5 | 336.4 to 373.1 | 159.3 to 184.2 | 14.34 |
+| slow_hot, -40 C | 122.7 / 122.7 | 351.5 / 351.5 | 345.6 to 381.8 | 114.2 to 135.5 | 12.07 |
+| slow_hot, 125 C | 122.7 / 122.7 | 349.1 / 349.1 | 342.6 to 378.6 | 113.6 to 129.4 | 11.91 |
+| tt, -40 C | 145.4 / 145.4 | 350.3 / 350.3 | 343.9 to 380.6 | 137.1 to 160.0 | 13.17 |
+| tt, 25 C | 145.6 / 145.6 | 349.4 / 349.4 | 343.3 to 379.5 | 136.6 to 159.9 | 13.22 |
+| tt, 125 C | 146.0 / 146.0 | 346.4 / 346.4 | 339.7 to 376.2 | 136.5 to 159.5 | 13.23 |
 
 The channel model is given in Table 5, from ngspice .ac and transient runs of the
 generated netlist (channel checks of the test suite).
@@ -205,29 +235,45 @@ generated netlist (channel checks of the test suite).
 | Pulse response against the inverse FFT of SDD21 | 0.2 % of the peak |
 | Length, sections | 15 mm, 16 (ten a wavelength at 16 GHz) |
 
-### Simulation cost and start-up
+### Clock lane seeds
+
+The clock-lane seed bench (`make clock-seeds`) runs the clock lane from its pads to both
+slicer clocks of bit 0 with 20 mismatch seeds a corner, and finds for each seed the dcd
+code whose ck to ckb spacing lies nearest 125 ps at deskew code 128. Table 8 gives the
+results on the pin levels and the stacked amplifier (revision abe391b, before the trim DAC
+and the elastic buffer's load were merged).
+
+| Figure (Table 8, clock lane) | tt | slow_hot | fast_cold |
+|---|---|---|---|
+| Spacing at dcd 8 over the seeds (ps) | 123.5 to 139.0 | 111.3 to 138.4 | 127.3 to 138.4 |
+| Worst spacing error before the trim (ps) | 14.00 | 13.70 | 13.40 |
+| Spacing at the best dcd over the seeds (ps) | 123.5 to 126.4 | 123.3 to 126.7 | 123.6 to 126.4 |
+| Worst spacing error after the trim (ps) | 1.47 | 1.73 | 1.45 |
+| Seeds at dcd 0 or 15 | 0 | 0 | 0 |
+| Largest dcd step, nominal devices (ps) | 5.47 | 5.65 | 4.17 |
+| CPU-s | 2010 | 1948 | 2225 |
+
+The dcd trim steps back at the 7 to 8 carry at every corner (by 1.2, 0.3 and 0.9 ps), so
+it is not monotonic, which stands in `signoff/pending`.
+
+### Simulation cost
 
 Each deck starts from the operating point of the analog blocks. The far-end swing after
-the longest runs of equal bits agrees within 6 mV between the first and the last 32
-compared bits, and sits 8 to 14 mV under the driver's static VOD, because the channel's
-step response reaches only 0.956 of its DC value 7 UI after the crossing. The lane deck
-holds 833 transistor instances with the bench's own cells. Every BSIM-CMG instance costs
-about the same per Newton iteration whether it switches or not, so the CPU time of a
-bench follows its instances and its simulated time. Table 6 gives the CPU time of every
-bench in the CI run named above.
+the longest runs of equal bits sits 8 to 18 mV under the static far-end VOD, because the
+channel's step response reaches only 0.956 of its DC value 7 UI after the crossing. Every
+BSIM-CMG instance costs about the same per Newton iteration whether it switches or not,
+so the CPU time of a bench follows its instances and its simulated time. Table 6 gives
+the CPU time of every bench in the runs named in the tables above.
 
 | Bench (Table 6, CPU) | Runs | CPU-s a run |
 |---|---|---|
-| lane, tt / slow_hot / fast_cold | 3 | 1031 / 960 / 1644 |
-| model, block decks, tt / slow_hot / fast_cold | 3 | 346 / 386 / 649 |
-| slicer, three corners at their own temperature and both ends | 9 | 250 to 397 |
-| driver, three corners at both temperature ends | 9 | not printed; 17 to 19 in runs outside CI |
-| fault driver_termination_doubled, row vod | 6 | not reached in that run |
-| fault predriver_turnoff_slow, rows of the model | 3 | not reached in that run |
+| lane, tt / slow_hot / fast_cold (revision 0453430) | 3 | 1647 / 1544 / 2284 |
+| model, slow_hot (revision 0453430); tt / fast_cold before the kick decks | 3 | 1230; 1270 / 1006 |
+| slicer, three corners at their own temperature and both ends | 9 | 577 to 1044 |
+| driver, three corners at both temperature ends | 9 | about 15 to 18 |
 
-The model bench's block decks take 346 to 649 CPU-s a corner against the 4 CPU-minutes
-of the budget, and the slicer bench 250 to 397 CPU-s a run against 1.5 CPU-minutes. Both
-stand in `signoff/pending` with what sets them.
+The lane, model and slicer benches are over the CPU table of the architecture (15, 10
+and 1.5 CPU-minutes a run), and each stands in `signoff/pending` with what sets it.
 
 ### Crossed corners
 
@@ -236,23 +282,26 @@ specification's ranges allow but the sign-off corners do not pair: slow and cold
 (SS, 0.665 V, -40 C), fast and hot at the low supply (FF, 0.665 V, 125 C), and the
 passives against the transistors in both directions (SS, 0.665 V, 125 C with rspread
 1.15 and cspread 0.90; FF, 0.735 V, -40 C with rspread 0.85 and cspread 1.10). Table 7
-lists what missed there (`make crossed`, runs of this revision's driver, serialiser,
-clock path and demux, and of the receiver front end and deskew line as noted).
+lists what missed there (`make crossed`: the driver on the pin levels, the receiver front
+end on the stacked amplifier and the resistor-DAC trim with a 24 Mohm unit, and the
+serialiser, clock path, demux and deskew line on earlier revisions).
 
 | Block (Table 7, crossed corners) | Crossing | Figure | Limit |
 |---|---|---|---|
 | Pre-driver and driver | SS, 0.665 V, -40 C | Pad edge 16.4 to 18.3 ps | 20 to 35 ps |
 | Pre-driver and driver | FF, 0.665 V, 125 C, rspread 1.15 | Pad edge 42.8 to 46.0 ps | 20 to 35 ps |
 | Pre-driver and driver | SS, 0.665 V, 125 C, rspread 1.15 | Pad edge 33.8 to 38.5 ps | 20 to 35 ps |
-| Driver | SS, 0.665 V, 125 C, rspread 1.15 | Source error -15.3 %, bench stops before its seeds | +-4 % |
-| Driver | FF, 0.665 V, 125 C, rspread 1.15 | Source error -5.2 %, bench stops before its seeds | +-4 % |
+| Driver | SS, 0.665 V, 125 C, rspread 1.15 | Source error -16.36 %, bench stops before its seeds | +-4 % |
+| Driver | FF, 0.665 V, 125 C, rspread 1.15 | Source error -6.63 %, bench stops before its seeds | +-4 % |
+| Receiver front end | FF, 0.665 V, 125 C | Trim sweep did not bracket codes -31, 15, 16 and 31 | measured |
 | Deskew line | SS, 0.665 V, -40 C | Steps back by up to 0.089 ps | monotonic |
 
-Every other figure of those benches was met at every crossing, among them the far-end
-VOD (122.7 to 158.8 mV), the common mode, the return loss, the serialiser's bit errors
-and slot margins, the clock path's duty cycle, the demux in both divider states, and the
-receiver front end's gain, bandwidth, trim range (+-154.3 mV at SS, -40 C) and PRBS at
-the two crossings where it ran. Each miss stands in `signoff/pending`.
+Every other figure of those benches was met at every crossing, among them every driver
+row and seed at the two cold crossings, the far-end VOD (140.2 and 156.5 mV) and common
+mode at the two hot ones, the serialiser's bit errors and slot margins, the clock path's duty cycle, the demux in both
+divider states, and the receiver front end's gain (1.913 to 2.045), bandwidth (7.95 to
+9.88 GHz), trim range (+-169.1 to +-270.5 mV), monotonicity and PRBS at the three
+crossings where its trim sweep ran. Each miss stands in `signoff/pending`.
 
 ## Commands
 
