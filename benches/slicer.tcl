@@ -66,9 +66,9 @@ file mkdir $dir
 set header [spice::header $corner $temp]
 if {![regexp -line {^\.param vdd\s*=\s*([0-9.]+)} $header -> vdd]} { spice::fail "the corner header has no vdd" }
 
-# At fast process and -40 C a 2 ps step stops the step decks with "Timestep
-# too small" while slicer A decides, so such corners take 1 ps.
-if {[regexp -line {7nm_FF\.pm} $header] && [regexp -line {^\.temp\s+(-?[0-9.]+)} $header -> deck_temp] && $deck_temp < 0} {
+# At -40 C a 2 ps step stops the step decks with "Timestep too small" while
+# slicer A decides (at fast and typical process), so cold runs take 1 ps.
+if {[regexp -line {^\.temp\s+(-?[0-9.]+)} $header -> deck_temp] && $deck_temp < 0} {
     set step_max_ps 1
 }
 
@@ -216,8 +216,7 @@ proc operating_point {name cal include} {
     set text "[bench_head "operating point $name" $cal][front_copy 1 $cell]"
     foreach path $include { append text ".include $path\n" }
     # Without a shunt the operating point with cal_en low fails at fast_cold
-    # -40 C, and a step deck at tt -40 C stops with "Timestep too small" at
-    # cal_en; 1 Tohm on every node moves nothing, so every deck carries it.
+    # -40 C; 1 Tohm on every node moves nothing, so every deck carries it.
     append text ".options klu rshunt=1e12\n.control\nset noaskquit\nop\nprint all > [file tail $listing]\n"
     append text "echo LOBVANE RUN COMPLETE\nquit\n.endc\n.end\n"
     spice::write_file $deck $text

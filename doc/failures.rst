@@ -1139,11 +1139,13 @@ small; trouble with node cal_en"), while the operating point with cal_en high
 converged. Cause: the operating point of the front end with the trim DAC's
 megaohm gates and cal_en low does not converge under KLU there without a path
 to ground on every node. The same run at tt, -40 C later stopped
-one step deck at 301 ps with "Timestep too small" at cal_en. Fix: every deck
-of the slicer bench carries rshunt=1e12, 1 Tohm on every node, against at most
-23 Mohm in the trim DAC. Run: slicer bench at fast_cold, -40 C and at tt,
--40 C on the merged revision, and each failing deck alone with and without the
-shunt (the tt deck also ran at a 1 ps step).
+step decks at about 300 ps with "Timestep too small" at cal_en, with or
+without the shunt. Fix: every deck of the slicer bench carries rshunt=1e12,
+1 Tohm on every node, against at most 23 Mohm in the trim DAC, and every run
+at -40 C takes a 1 ps maximum step, as fast_cold already did. Run: slicer bench
+at fast_cold, -40 C and at tt, -40 C on the merged revision (clean-clone CI
+runs of revisions 67cd8cb and 456bba1), and each failing deck alone with and
+without the shunt and at 1 and 2 ps.
 
 1.100 Trim range short at fast_cold -40 C with the larger DAC unit
 ------------------------------------------------------------------
