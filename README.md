@@ -176,7 +176,11 @@ running clock, and reads the residual offset at the slicer input there. Table 3 
 worst residual of the 40 slicers of each run made on the resistor DAC or the pin levels.
 No slicer run on the final revision had finished when this table was written; the final
 revision differs from the runs below in its 20 Mohm unit (fast_cold rows), in a 1 Tohm
-shunt on every node of the bench's decks and in a later read of the last decision.
+shunt on every node of the bench's decks, in a 1 ps step at every -40 C point and in a
+later read of the last decision. In the clean-clone CI run of revision 456bba1 the runs at
+slow_hot -40 and 125 C and tt 125 C gave worst residuals of 2.52, 4.49 and 5.45 mV (668,
+623 and 604 CPU-s), and the run at tt -40 C stopped on a step deck at 2 ps, which the
+1 ps step mends.
 
 | Run (Table 3, slicer) | Worst residual of 40 slicers (mV) | Trim codes | CPU-s |
 |---|---|---|---|
