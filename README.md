@@ -178,9 +178,9 @@ No slicer run on the final revision had finished when this table was written; th
 revision differs from the runs below in its 20 Mohm unit (fast_cold rows), in a 1 Tohm
 shunt on every node of the bench's decks, in a 1 ps step at every -40 C point and in a
 later read of the last decision. In the clean-clone CI run of revision 456bba1 the runs at
-slow_hot -40 and 125 C and tt 125 C gave worst residuals of 2.52, 4.49 and 5.45 mV (668,
-623 and 604 CPU-s), and the run at tt -40 C stopped on a step deck at 2 ps, which the
-1 ps step mends.
+slow_hot -40 and 125 C, tt 125 C and fast_cold -40 C gave worst residuals of 2.52, 4.49,
+5.45 and 3.45 mV (668, 623, 604 and 1076 CPU-s; codes -54 to 31 at fast_cold -40 C), and
+the run at tt -40 C stopped on a step deck at 2 ps, which the 1 ps step mends.
 
 | Run (Table 3, slicer) | Worst residual of 40 slicers (mV) | Trim codes | CPU-s |
 |---|---|---|---|
