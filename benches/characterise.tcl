@@ -121,7 +121,10 @@ proc deck_problem {name status message} {
 # A deck with a FALLBACK (the same deck at a shorter maximum step) that stops
 # with "Timestep too small" or another logged failure runs once more as
 # NAME_fine, and its log then stands for NAME's. The stops come at the
-# reference nodes early in a run from the preset start, at any corner.
+# reference nodes early in a run from the preset start, at any corner. A
+# fallback at 2 ps that stops too runs a last time at 1 ps as NAME_finest:
+# at tt, 0.735 V the sampling deck stopped at 4 ps on iref_rx_data at 0.6 ns
+# and at 2 ps on a slicer's reset node at a clock edge, 3.2 ns in.
 proc run_deck {name text {fallback ""}} {
     global dir env
     if {$fallback eq ""} { set fallback [finer_text $text] }
@@ -141,15 +144,43 @@ proc run_deck {name text {fallback ""}} {
         deck_cost $name
         if {$problem ne ""} {
             puts "deck_retried_$name = 1"
-            spice::write_file [file join $dir ${name}_fine.sp] $fallback
-            set log [spice::run [file join $dir ${name}_fine.sp] [file join $dir ${name}_fine.log]]
-            deck_cost ${name}_fine
+            set log [run_fallback ${name}_fine $fallback]
         } else {
             set log [spice::read_file [file join $dir $name.log]]
         }
     }
     queue_service 0
     return $log
+}
+
+# Runs the fallback deck NAME from TEXT, and once more at 1 ps as
+# NAME's stem with _finest when it stops at 2 ps
+proc run_fallback {name text} {
+    global dir env
+    set deck [file join $dir $name.sp]
+    spice::write_file $deck $text
+    if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit] }
+    set here [pwd]
+    cd $dir
+    set status [catch {exec /usr/bin/time -f "%U %S" -o $name.log.cpu ngspice -b $name.sp -o $name.log 2>@1} message]
+    cd $here
+    set problem [deck_problem $name $status $message]
+    deck_cost $name
+    if {$problem eq ""} { return [spice::read_file [file join $dir $name.log]] }
+    set finest [finest_text $text]
+    if {$finest eq ""} { spice::fail $problem }
+    set stem [string range $name 0 end-5]
+    puts "deck_retried_${stem}_at_1ps = 1"
+    spice::write_file [file join $dir ${stem}_finest.sp] $finest
+    set log [spice::run [file join $dir ${stem}_finest.sp] [file join $dir ${stem}_finest.log]]
+    deck_cost ${stem}_finest
+    return $log
+}
+
+# A fallback's text with its 2 ps uic transients at 1 ps, or nothing
+proc finest_text {text} {
+    if {[regsub -all " 0 2p uic\n" $text " 0 1p uic\n" text] == 0} { return "" }
+    return $text
 }
 
 proc submit_deck {name text {fallback ""}} {
@@ -180,9 +211,20 @@ proc queue_service {foreground} {
             set queue [linsert $queue 0 ${name}_fine]
             continue
         }
+        if {$problem ne "" && [string match *_fine $name]} {
+            set finest [finest_text [spice::read_file [file join $dir $name.sp]]]
+            if {$finest ne ""} {
+                set stem [string range $name 0 end-5]
+                puts "deck_retried_${stem}_at_1ps = 1"
+                spice::write_file [file join $dir ${stem}_finest.sp] $finest
+                set queue [linsert $queue 0 ${stem}_finest]
+                continue
+            }
+        }
         if {$problem ne ""} { spice::fail $problem }
         set log [spice::read_file [file join $dir $name.log]]
         if {[string match *_fine $name]} { set name [string range $name 0 end-5] }
+        if {[string match *_finest $name]} { set name [string range $name 0 end-7] }
         dict set finished $name $log
     }
     if {![info exists env(SPICE_USERINIT_DIR)]} {
@@ -204,8 +246,9 @@ proc queue_service {foreground} {
 proc collect_deck {name} {
     global finished running queue
     while {![dict exists $finished $name]} {
-        if {![dict exists $running $name] && ![dict exists $running ${name}_fine] && $name ni $queue
-                && "${name}_fine" ni $queue} {
+        if {![dict exists $running $name] && ![dict exists $running ${name}_fine]
+                && ![dict exists $running ${name}_finest] && $name ni $queue
+                && "${name}_fine" ni $queue && "${name}_finest" ni $queue} {
             spice::fail "deck $name was never queued"
         }
         after 250

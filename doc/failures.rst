@@ -1161,3 +1161,19 @@ fast_cold, -40 C in the block bench (listed in the sign-off's pending list)
 and keeps every seed inside the range. Run: slicer bench at fast_cold, -40 C on
 the merged revision with the 25.2 Mohm unit, and the CI run of the 20 Mohm
 unit.
+
+1.101 Model bench stopped on the sampling deck at tt, 0.735 V
+-------------------------------------------------------------
+
+Symptom: the clean-clone CI run of revision af1f2f0 ended SIGNOFF FAIL: the
+model bench at tt exited on the sampling-instant deck at 0.735 V, so the margin
+rows had no value at tt and the planted pre-driver fault could catch nothing.
+Cause: the deck stopped with "Timestep too small" on iref_rx_data 0.6 ns into
+its 4 ps run, and its fallback at 2 ps stopped on slicer A's reset node at
+3.2 ns, at the breakpoint where ck falls and ckb rises; the gear method did
+not help at either step. The same deck runs to its end at 1 ps (70 CPU-s
+against 31 at 2 ps). Fix: a fallback at 2 ps that stops runs once more at
+1 ps, and the bench prints deck_retried_NAME_at_1ps. Run: the model bench at
+tt outside CI on revision af1f2f0 (the same stop at 4 and 2 ps), the deck
+alone at 1 ps, with gear at 4 ps and with gear at 2 ps, and the model bench
+at tt with the fix.

@@ -260,8 +260,9 @@ proc threshold_search {name copies low high steps {cellfile ""}} {
 }
 
 # Injection for a trim code's threshold, from a curve of 4.5 mV a step. The
-# step is about 3 mV at SS, 0.665 V, -40 C and 6 mV at fast_cold, -40 C, so
-# each search spans 60 % of its guess either side.
+# step is about 3 mV at SS, 0.665 V, -40 C, 6 mV at fast_cold, -40 C and
+# near 8 mV at FF, 0.665 V, 125 C, so each search spans 120 % of its guess
+# either side (0.7 mV resolution at code 63 after 10 steps).
 proc expected_current {code} {
     global output_ohm
     return [expr {4.5e-3 * $code / (2 * $output_ohm)}]
@@ -316,7 +317,7 @@ if {"dac" in $parts || "sensitivity" in $parts} {
         foreach code [lrange $dac_codes $first [expr {$first + $dac_chunk - 1}]] {
             lappend copies [copy code_a $code]
             set guess [expected_current $code]
-            set margin [expr {abs($guess) * 0.6 + 25e-3 / (2 * $output_ohm)}]
+            set margin [expr {abs($guess) * 1.2 + 25e-3 / (2 * $output_ohm)}]
             lappend lows [expr {$guess - $margin}]
             lappend highs [expr {$guess + $margin}]
         }
