@@ -410,11 +410,13 @@ for {set index 0} {$index < $residual_steps} {incr index} {
 set record_file [file join $dir records.txt]
 spice::write_file $record_file $records
 # A slicer whose search fails still leaves every other figure printed, and
-# then fails the bench.
+# then fails the bench. Notes and failures both come on the summary's
+# standard error, so only its exit status fails the bench: a note beside a
+# result does not.
 set python [file join $spice::root .venv bin python]
 set env(PYTHONPATH) $spice::root
 set failed [catch {exec $python -m lobvane.slicer summary $record_file --first $first_seed --seeds $seeds --vdd $vdd \
-    --trim-steps $trim_steps --decisions $decisions --residual-steps $residual_steps --span $residual_span} out]
+    --trim-steps $trim_steps --decisions $decisions --residual-steps $residual_steps --span $residual_span 2>@1} out]
 puts $out
 puts "cpu_s = [format %.1f [expr {$prepass_cpu + $step_cpu}]]"
 if {$failed} { exit 1 }

@@ -1177,3 +1177,29 @@ against 31 at 2 ps). Fix: a fallback at 2 ps that stops runs once more at
 tt outside CI on revision af1f2f0 (the same stop at 4 and 2 ps), the deck
 alone at 1 ps, with gear at 4 ps and with gear at 2 ps, and the model bench
 at tt with the fix.
+
+1.102 Slicer bench failed on a note beside a result
+---------------------------------------------------
+
+Symptom: in the 100-seed runs (make slicer-seeds) the run of seeds 1001 to 1020
+at fast_cold, -40 C printed every residual (worst 2.958 mV) and no failure,
+and still exited with an error. Cause: the summary prints its notes (here seed
+1020, slicer a: codes -8 and -6 give 1 and 0 ones in 3, so the 50 % code is a
+step away from the result -7) on its standard error, and Tcl's exec counts
+any output there as a failed command, so a note failed the bench as a failure
+would. Fix: the bench takes the summary's standard error with its output and
+fails on the summary's exit status alone. Run: make slicer-seeds at fast_cold,
+-40 C on revision ef660fb.
+
+1.103 Front-end trim windows too narrow at FF, 0.665 V, 125 C
+-------------------------------------------------------------
+
+Symptom: at the crossing FF, 0.665 V, 125 C the receiver front-end block bench
+stopped its trim sweep with "the search never saw both decisions" for codes
+-31, 15, 16 and 31. Cause: each code's bisection window spanned 60 % of a
+guess of 4.5 mV a step either side, and the trim step there is near 8 mV
+(code -31 sat at -245.3 mV against a window edge of -248 mV, code -63 at
+-371.7 mV). Fix: the windows span 120 % of the guess either side, 0.7 mV of
+resolution at code 63 after ten steps. Run: make crossed on the receiver front
+end (24 Mohm unit) at that crossing, and the crossed rerun of the front end on
+revision ef660fb.
