@@ -126,7 +126,7 @@ proc deck_problem {name status message} {
 # at tt, 0.735 V the sampling deck stopped at 4 ps on iref_rx_data at 0.6 ns
 # and at 2 ps on a slicer's reset node at a clock edge, 3.2 ns in.
 proc run_deck {name text {fallback ""}} {
-    global dir env
+    global dir
     if {$fallback eq ""} { set fallback [finer_text $text] }
     queue_service 1
     set deck [file join $dir $name.sp]
@@ -134,31 +134,20 @@ proc run_deck {name text {fallback ""}} {
     if {$fallback eq ""} {
         set log [spice::run $deck [file join $dir $name.log]]
         deck_cost $name
+    } elseif {[run_checked $name] ne ""} {
+        puts "deck_retried_$name = 1"
+        set log [run_fallback ${name}_fine $fallback]
     } else {
-        if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit] }
-        set here [pwd]
-        cd $dir
-        set status [catch {exec /usr/bin/time -f "%U %S" -o $name.log.cpu ngspice -b $name.sp -o $name.log 2>@1} message]
-        cd $here
-        set problem [deck_problem $name $status $message]
-        deck_cost $name
-        if {$problem ne ""} {
-            puts "deck_retried_$name = 1"
-            set log [run_fallback ${name}_fine $fallback]
-        } else {
-            set log [spice::read_file [file join $dir $name.log]]
-        }
+        set log [spice::read_file [file join $dir $name.log]]
     }
     queue_service 0
     return $log
 }
 
-# Runs the fallback deck NAME from TEXT, and once more at 1 ps as
-# NAME's stem with _finest when it stops at 2 ps
-proc run_fallback {name text} {
+# Runs the written deck NAME, prints its cost and returns what went wrong,
+# or nothing
+proc run_checked {name} {
     global dir env
-    set deck [file join $dir $name.sp]
-    spice::write_file $deck $text
     if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $spice::root build spiceinit] }
     set here [pwd]
     cd $dir
@@ -166,6 +155,15 @@ proc run_fallback {name text} {
     cd $here
     set problem [deck_problem $name $status $message]
     deck_cost $name
+    return $problem
+}
+
+# Runs the fallback deck NAME from TEXT, and once more at 1 ps as
+# NAME's stem with _finest when it stops at 2 ps
+proc run_fallback {name text} {
+    global dir
+    spice::write_file [file join $dir $name.sp] $text
+    set problem [run_checked $name]
     if {$problem eq ""} { return [spice::read_file [file join $dir $name.log]] }
     set finest [finest_text $text]
     if {$finest eq ""} { spice::fail $problem }
