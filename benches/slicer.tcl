@@ -368,10 +368,12 @@ foreach k $slicers {
     append records "code [string range $k 0 end-1] [string index $k end] $high($k)\n"
 }
 
-# Both codes beside the result, each decided again
+# Both codes beside the result, each decided again. A search that ends at
+# either end of the range has failed (its runs never fell on both sides), and
+# its checks stay inside the range, so the other seeds' runs go on.
 foreach which {below above} {
     set codes [dict create]
-    foreach k $slicers { dict set codes $k [expr {$which eq "below" ? $high($k) - 1 : min($high($k) + 1, 63)}] }
+    foreach k $slicers { dict set codes $k [expr {$which eq "below" ? max($high($k) - 1, -63) : min($high($k) + 1, 63)}] }
     set result [step check_$which 1 $codes $quiet $decisions]
     foreach k $slicers {
         append records [record_line check $which [string range $k 0 end-1] [string index $k end] \
