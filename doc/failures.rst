@@ -1203,3 +1203,16 @@ guess of 4.5 mV a step either side, and the trim step there is near 8 mV
 resolution at code 63 after ten steps. Run: make crossed on the receiver front
 end (24 Mohm unit) at that crossing, and the crossed rerun of the front end on
 revision ef660fb.
+
+1.104 Slicer bench asked for code -64 beside a failed search
+------------------------------------------------------------
+
+Symptom: two runs of the 100-seed sweep (make slicer-seeds, seeds 1061 to 1080
+at fast_cold, -40 C and at tt, -40 C) stopped with "trim code -64 is outside
+-63..63" after their searches, so none of their 40 slicers got a residual.
+Cause: a search whose runs all fall below ends at code -63, and the check
+below the result asked for code -64, which no line word can set; the check
+above was already held at 63. Fix: the check below is held at -63 too, so the
+slicer whose search failed is listed as failed and the other seeds of the run
+go on. Run: make slicer-seeds at fast_cold, -40 C and tt, -40 C on revision
+d27efb9, and the same two runs again on the fix.
