@@ -181,8 +181,14 @@ proc deck {name state cells feed extra control} {
         @FEED@ $feed @EXTRA@ $extra @CONTROL@ $control] $template]
     set path [file join $dir $name.sp]
     spice::write_file $path $text
-    return [spice::run $path [file join $dir $name.log]]
+    set log [spice::run $path [file join $dir $name.log]]
+    global cpu_total
+    set cpu_total [expr {$cpu_total + [spice::cpu_seconds [file join $dir $name.log]]}]
+    return $log
 }
+
+# CPU seconds of every ngspice run of the bench, printed at its end
+set cpu_total 0.0
 
 set control_static {op
 @SAVE@
@@ -336,3 +342,4 @@ for {set seed 1} {$seed <= $seeds} {incr seed} {
     foreach state {1 0} { figure vod_mismatch_mv [expr {abs($mismatch($seed,$state,vod_far)) * 1e3}] }
 }
 figure seeds $seeds %d
+puts "bench_cpu_s = [format %.1f $cpu_total]"
