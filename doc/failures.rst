@@ -1216,3 +1216,18 @@ above was already held at 63. Fix: the check below is held at -63 too, so the
 slicer whose search failed is listed as failed and the other seeds of the run
 go on. Run: make slicer-seeds at fast_cold, -40 C and tt, -40 C on revision
 d27efb9, and the same two runs again on the fix.
+
+1.105 Two slicers out of trim range at -40 C
+--------------------------------------------
+
+Symptom: in the 100-seed runs (make slicer-seeds, seeds 1001 to 1100) the trim
+search of seed 1033, slicer a ended at code 63 and that of seed 1076, slicer a
+at code -63 at tt and at fast_cold, -40 C; at fast_cold the second one's
+threshold at code -63 sat 16.7 mV from the amplifier's offset, over the 12 mV
+row. Cause: the offsets at -40 C take codes of -62 to 59 among the other
+slicers, so the range has about one code to spare there; seed 1033 a carries
+26.7 mV between its trim pair's devices, whose mismatch moves the threshold
+by the trim gain, but the share of the trim pair against the input pair and
+the latch is not yet separated. Fix: none yet; the miss stands in the
+pending list. Run: make slicer-seeds at every corner and both temperature
+ends on the circuits of revision 14ed724.

@@ -49,9 +49,12 @@ device is drawn at l=20n, and the amplifier's long devices are series stacks.
 
 Every transistor figure below comes from the schematic with estimated wire loads (0.15 fF
 on every net, long nets as RC ladders, wire_scale 1), and every model figure from the
-numpy model on block runs of that schematic, in bench runs of the revisions that each table names, made on the 8-core machine
-with the same commands that `signoff run signoff/lobvane.toml` uses. No wire load was
-doubled.
+numpy model on block runs of that schematic. Unless a table names another run, its figures
+come from the clean-clone CI run of revision 14ed724 on the 8-core machine (`.ci/run`,
+which calls `make test` and so `signoff run signoff/lobvane.toml`). The revisions after it
+change only the slicer bench's check below a search that failed at the end of the trim
+range (no sign-off seed reaches it), a CPU figure printed by the driver bench, and these
+notes. No wire load was doubled.
 
 ### Lane and model
 
@@ -65,18 +68,17 @@ The model reads them, trains all 16 bits and picks bit 0's deskew, dcd and trim 
 bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
 each lane through its own channel with both neighbour pairs switching and the demux
 outputs loaded by the elastic buffer's flops, and compares the transistor eye with the
-model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench runs
-of revision 0453430, `tclsh benches/lane.tcl --corner C`, with a trim DAC unit of 25.2 Mohm
-that was later set back to 20 Mohm). The bits are compared after 24 start-up bits, and a
-run this short proves no low error rate.
+model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench in
+the clean-clone CI run of revision 14ed724). The bits are compared after 24 start-up bits,
+and a run this short proves no low error rate.
 
 | Figure (Table 1, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 264 |
-| Eye height at the slicer input, worse slicer (mV) | 286.0 | 228.4 | 288.0 |
-| Eye height, slicer A / B (mV) | 320.1 / 286.0 | 233.9 / 228.4 | 366.4 / 288.0 |
-| Model eye height on the same bits, slicer A / B (mV) | 337.9 / 319.6 | 246.8 / 237.0 | 388.4 / 336.6 |
-| Model against transistors, eye height (%) | 11.75 | 3.77 | 16.88 |
+| Eye height at the slicer input, worse slicer (mV) | 286.0 | 228.4 | 287.9 |
+| Eye height, slicer A / B (mV) | 320.0 / 286.0 | 233.9 / 228.4 | 366.4 / 287.9 |
+| Model eye height on the same bits, slicer A / B (mV) | 337.8 / 319.6 | 246.8 / 237.0 | 388.5 / 336.6 |
+| Model against transistors, eye height (%) | 11.75 | 3.77 | 16.92 |
 | Eye width at the slicer input, transistors / model (ps) | 109.0 / 110.3 | 106.6 / 108.9 | 109.0 / 111.0 |
 | Model against transistors, eye width (%) | 1.19 | 2.16 | 1.83 |
 | Energy, data and clock lane (pJ/bit) | 0.725 | 0.687 | 0.760 |
@@ -84,10 +86,10 @@ run this short proves no low error rate.
 | Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.1 | 158.2 / 157.0 |
 | Codes from the model: deskew / dcd / trim A / trim B | 159 / 3 / 1 / 1 | 108 / 7 / 1 / 1 | 80 / 2 / 1 / 1 |
 | ck to ckb spacing at those codes (ps) | 123.8 | 121.3 | 124.0 |
-| Slicer kick, peak on the amplifier output, A / B (mV) | 17.6 / 15.2 | 9.4 / 9.6 | 27.7 / 18.3 |
+| Slicer kick, peak on the amplifier output, A / B (mV) | 17.6 / 15.2 | 9.4 / 9.5 | 27.7 / 18.3 |
 | Transistor instances in the lane deck | 879 | 879 | 879 |
-| CPU-s a simulated bit, lane deck | 3.35 | 3.27 | 4.58 |
-| Block decks / whole bench (CPU-s) | 671 / 1647 | 595 / 1544 | 945 / 2284 |
+| CPU-s a simulated bit, lane deck | 2.95 | 2.81 | 4.06 |
+| Block decks / whole bench (CPU-s) | 598 / 1453 | 512 / 1331 | 852 / 2035 |
 
 The model's eye on the lane's own bits is the amplifier's normalised small-signal
 response followed by its measured static transfer curve, applied to the superposed pad
@@ -103,7 +105,8 @@ merged): 0 errors, eye 255.1 and 256.5 mV, and the model within 9.92 and 10.84 %
 transistor eye height and 1.93 and 0.74 % of its width.
 
 The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
-`lobvane/eye.py` in the lane bench run of revision 0453430 at tt).
+`lobvane/eye.py` in a lane bench run of revision 0453430 at tt, whose eye heights and
+widths are within 0.1 mV and 0.1 ps of Table 1's).
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
@@ -128,27 +131,27 @@ and through a -40 to 125 C ramp at 1 C/ms with retraining every 1 ms between the
 simulated ends, judging each retrain at T against the eye at T + 1 C. A missing table
 fails the bench. The deskew and dcd tables at each condition are the nominal ones with
 their steps scaled to three points measured there (code 0 at dcd 0 and 15, code 255).
-Table 2 lists the model bench's figures: slow_hot from a run of revision 0453430 with the
-slicer kick, tt and fast_cold from runs of revisions f75a7cd and 9cd5b3e, before the kick
-was merged (about 0.01 UI more margin at slow_hot without it). At slow_hot the
-peak-distortion eye of bit 0 is 190.3 mV by 96.7 ps (89.6 ps at the decision band of
-+-13.4 mV), the timing budget a side is 16.1 ps, the forwarded clock's edge shift from its
-neighbours 4.5 ps, the drift between retrains 0.58 ps, the deskew line's largest step and
-range 3.08 and 637 ps (stretch 3 and 125 ps), with no one-UI move and no training failure
-in the ramp.
+Table 2 lists the model bench's figures in the clean-clone CI run of revision 14ed724, with
+the slicer kick at every corner. At slow_hot the peak-distortion eye of bit 0 is 190.0 mV
+by 96.4 ps (89.4 ps at the decision band of +-13.4 mV), the timing budget a side is
+16.1 ps, the forwarded clock's edge shift from its neighbours 4.5 ps, the drift between
+retrains 0.58 ps, the deskew line's largest step and range 3.08 and 637 ps (stretch 3 and
+125 ps), with no one-UI move and no training failure in the ramp. At tt and fast_cold the
+eye is 264.4 mV by 100.3 ps and 288.6 mV by 101.8 ps, and the deskew line's largest step
+2.12 and 1.39 ps.
 
 | Figure (Table 2, model) | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.225 / 0.223 | 0.199 / 0.199 | 0.216 / 0.214 |
-| At 0.665 V (UI) | 0.236 / 0.239 | 0.199 / 0.202 | 0.244 / 0.241 |
-| At 0.700 V (UI) | 0.253 / 0.248 | 0.203 / 0.202 | 0.251 / 0.252 |
-| At 0.735 V (UI) | 0.251 / 0.249 | 0.218 / 0.214 | 0.259 / 0.258 |
-| At -40 C (UI) | 0.255 / 0.253 | 0.223 / 0.227 | 0.259 / 0.258 |
-| At 125 C (UI) | 0.225 / 0.226 | 0.199 / 0.202 | 0.216 / 0.214 |
-| Over the -40 to 125 C ramp under retraining (UI) | 0.228 / 0.223 | 0.205 / 0.199 | 0.218 / 0.215 |
-| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.029 | -0.132 | 0.031 |
+| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.220 / 0.216 | 0.198 / 0.198 | 0.214 / 0.212 |
+| At 0.665 V (UI) | 0.234 / 0.232 | 0.198 / 0.201 | 0.233 / 0.233 |
+| At 0.700 V (UI) | 0.241 / 0.243 | 0.206 / 0.204 | 0.241 / 0.240 |
+| At 0.735 V (UI) | 0.244 / 0.245 | 0.217 / 0.213 | 0.256 / 0.256 |
+| At -40 C (UI) | 0.247 / 0.247 | 0.222 / 0.226 | 0.256 / 0.256 |
+| At 125 C (UI) | 0.220 / 0.216 | 0.198 / 0.201 | 0.214 / 0.212 |
+| Over the -40 to 125 C ramp under retraining (UI) | 0.223 / 0.217 | 0.204 / 0.198 | 0.216 / 0.214 |
+| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.038 | -0.133 | 0.021 |
 | Aperture, slicer A / B (ps) | 2.05 / 1.87 | 1.99 / 2.93 | 1.08 / 2.10 |
-| Whole bench (CPU-s) | 1270 | 1230 | 1006 |
+| Whole bench (CPU-s) | 1588 | 1159 | 1668 |
 
 The supply-step margin stays negative at tt and slow_hot: the clock path from the pads to
 the slicer clock holds about 500 ps of CMOS delay against about 13 ps of amplifier on the
@@ -173,22 +176,20 @@ counts ones over three decisions, and after the search the codes on both sides o
 result are decided again, so a step the wrong way is seen and printed with its seed. The
 bench then releases cal_en, bisects the pad differential until the decisions flip in the
 running clock, and reads the residual offset at the slicer input there. Table 3 gives the
-worst residual of the 40 slicers of each run made on the resistor DAC or the pin levels.
-No slicer run on the final revision had finished when this table was written; the final
-revision differs from the runs below in its 20 Mohm unit (fast_cold rows), in a 1 Tohm
-shunt on every node of the bench's decks, in a 1 ps step at every -40 C point and in a
-later read of the last decision. In the clean-clone CI run of revision 456bba1 the runs at
-slow_hot -40 and 125 C, tt 125 C and fast_cold -40 C gave worst residuals of 2.52, 4.49,
-5.45 and 3.45 mV (668, 623, 604 and 1076 CPU-s; codes -54 to 31 at fast_cold -40 C), and
-the run at tt -40 C stopped on a step deck at 2 ps, which the 1 ps step mends.
+worst residual of the 40 slicers of each sign-off run in the clean-clone CI run of revision
+14ed724 (bench seeds 1 to 20).
 
 | Run (Table 3, slicer) | Worst residual of 40 slicers (mV) | Trim codes | CPU-s |
 |---|---|---|---|
-| fast_cold, -40 C (revision 099642e, 20 Mohm unit) | 3.45 | -54 to 31 | 1035 |
-| fast_cold, 125 C (revision 099642e, 20 Mohm unit) | 5.96 | -30 to 19 | 582 |
-| fast_cold, 125 C (revision 91293f9, 24 Mohm unit) | 4.20 | -36 to 22 | 609 |
-| tt, 25 C (revision 4715e75, 25.2 Mohm unit) | 2.64 | | 578 |
-| slow_hot, 125 C (revision 6ff3b58, binary legs before the DAC change) | 7.74 | -10 to 12 | 340 |
+| tt, 25 C | 4.15 | -35 to 20 | 611 |
+| tt, -40 C | 3.06 | -49 to 31 | 1037 |
+| tt, 125 C | 5.45 | -28 to 19 | 559 |
+| slow_hot, 125 C (own temperature) | 4.49 | -30 to 22 | 616 |
+| slow_hot, -40 C | 2.52 | -40 to 29 | 1056 |
+| slow_hot, 125 C | 4.49 | -30 to 22 | 560 |
+| fast_cold, -40 C (own temperature) | 3.45 | -54 to 31 | 1122 |
+| fast_cold, -40 C | 3.45 | -54 to 31 | 1029 |
+| fast_cold, 125 C | 5.96 | -30 to 19 | 599 |
 
 The trim DAC was also swept in the receiver front-end block bench (12 codes, no mismatch).
 With the 20 Mohm unit it spans +-197.7 mV at SS, 0.665 V, -40 C with steps of 1.82 to
@@ -199,11 +200,27 @@ seed at fast_cold, -40 C beyond code -63, so it was withdrawn (failure list, sec
 1.100). The threshold moves by about 1.4 times the DAC's differential voltage at SS and
 2.3 to 2.4 times at tt and fast_cold, so range and LSB together leave little to spare.
 
-Seeds that no bench uses were run at fast_cold, 125 C (`make slicer-seeds`): 60 seeds
-(1001 to 1060) on the 20 Mohm unit gave a worst residual of 7.82 mV, and one slicer (seed
-1055, slicer a) saw one one in three decisions at the code below its result, because the
-partner slicer's code moves a decision within a step of the threshold. The other five
-points of the 100-seed runs are not run yet.
+Seeds that no bench uses (1001 to 1100, in runs of 20) were run at every corner and both
+temperature ends with `make slicer-seeds` on the circuits of revision 14ed724; two runs at
+-40 C were made again after the bench's fix for a search that ends at code -63 (failure
+list, section 1.104). Table 9 gives the summary that the target writes.
+
+| Point (Table 9, 100 seeds) | Slicers trimmed | Search out of range | Worst residual (mV) | Notes | CPU-s |
+|---|---|---|---|---|---|
+| tt, -40 C | 198 | 2 | 5.37 | 0 | 5424 |
+| tt, 125 C | 200 | 0 | 7.48 | 0 | 3084 |
+| slow_hot, -40 C | 200 | 0 | 3.88 | 1 | 5373 |
+| slow_hot, 125 C | 200 | 0 | 4.63 | 0 | 3082 |
+| fast_cold, -40 C | 198 | 2 | 4.74 | 5 | 5401 |
+| fast_cold, 125 C | 200 | 0 | 7.82 | 1 | 3091 |
+
+No trimmed slicer is over the 12 mV row. Two slicers ran out of trim range at tt and
+fast_cold, -40 C: seed 1033, slicer a ended at code 63, where the residual bisection put
+its threshold 3.8 and 7.6 mV from the amplifier's offset, and seed 1076, slicer a at code
+-63, 10.8 and 16.7 mV from it, over the row at fast_cold. Both trim inside the range at
+slow_hot, -40 C and at 125 C. A note means that the code below or above the result gave a
+decision within one step of its threshold, because the partner slicer's code moves it;
+the result is kept. These misses stand in `signoff/pending`.
 
 ### Driver and channel
 
@@ -214,8 +231,7 @@ loss at the pad). The channel's DC resistance R_ch is 6.45 ohm. The mirror's sou
 reference are degenerated by 55 and 1650 ohm (times rspread), so a device's 10 mV
 threshold offset moves the swing by about 2.5 % instead of 7.8 %, and every seed lands
 inside 110 to 190 mV. The figures are from the driver bench in the clean-clone CI run of
-revision 67cd8cb, which was stopped at the slicer bench; the driver's circuits and decks
-are the same in the final revision.
+revision 14ed724.
 
 | Run (Table 4, driver) | VOD far, both states (mV) | VCM (mV) | Seed VCM (mV) | Seed VOD (mV) | Return loss (dB) |
 |---|---|---|---|---|---|
@@ -271,10 +287,10 @@ the CPU time of every bench in the runs named in the tables above.
 
 | Bench (Table 6, CPU) | Runs | CPU-s a run |
 |---|---|---|
-| lane, tt / slow_hot / fast_cold (revision 0453430) | 3 | 1647 / 1544 / 2284 |
-| model, slow_hot (revision 0453430); tt / fast_cold before the kick decks | 3 | 1230; 1270 / 1006 |
-| slicer, three corners at their own temperature and both ends | 9 | 577 to 1044 |
-| driver, three corners at both temperature ends | 9 | about 15 to 18 |
+| lane, tt / slow_hot / fast_cold | 3 | 1453 / 1331 / 2035 |
+| model, tt / slow_hot / fast_cold | 3 | 1588 / 1159 / 1668 |
+| slicer, three corners at their own temperature and both ends | 9 | 559 to 1122 |
+| driver, three corners at both temperature ends | 9 | 11.4 at tt, 25 C (a stand-alone run of the final revision; the driver bench printed no CPU figure before it) |
 
 The lane, model and slicer benches are over the CPU table of the architecture (15, 10
 and 1.5 CPU-minutes a run), and each stands in `signoff/pending` with what sets it.
@@ -287,8 +303,9 @@ specification's ranges allow but the sign-off corners do not pair: slow and cold
 passives against the transistors in both directions (SS, 0.665 V, 125 C with rspread
 1.15 and cspread 0.90; FF, 0.735 V, -40 C with rspread 0.85 and cspread 1.10). Table 7
 lists what missed there (`make crossed`: the driver on the pin levels, the receiver front
-end on the stacked amplifier and the resistor-DAC trim with a 24 Mohm unit, and the
-serialiser, clock path, demux and deskew line on earlier revisions).
+end on the stacked amplifier and the final 20 Mohm trim DAC (revision ef660fb, 996 to 1157
+CPU-s a crossing), and the serialiser, clock path, demux and deskew line on earlier
+revisions).
 
 | Block (Table 7, crossed corners) | Crossing | Figure | Limit |
 |---|---|---|---|
@@ -297,15 +314,16 @@ serialiser, clock path, demux and deskew line on earlier revisions).
 | Pre-driver and driver | SS, 0.665 V, 125 C, rspread 1.15 | Pad edge 33.8 to 38.5 ps | 20 to 35 ps |
 | Driver | SS, 0.665 V, 125 C, rspread 1.15 | Source error -16.36 %, bench stops before its seeds | +-4 % |
 | Driver | FF, 0.665 V, 125 C, rspread 1.15 | Source error -6.63 %, bench stops before its seeds | +-4 % |
-| Receiver front end | FF, 0.665 V, 125 C | Trim sweep did not bracket codes -31, 15, 16 and 31 | measured |
+| Receiver front end | FF, 0.665 V, 125 C | Largest trim step 12.91 mV (codes 0 to +-1) | at most 6 mV |
+| Receiver front end | SS, 0.665 V, 125 C, rspread 1.15 | Largest trim step 6.07 mV | at most 6 mV |
 | Deskew line | SS, 0.665 V, -40 C | Steps back by up to 0.089 ps | monotonic |
 
 Every other figure of those benches was met at every crossing, among them every driver
 row and seed at the two cold crossings, the far-end VOD (140.2 and 156.5 mV) and common
 mode at the two hot ones, the serialiser's bit errors and slot margins, the clock path's duty cycle, the demux in both
 divider states, and the receiver front end's gain (1.913 to 2.045), bandwidth (7.95 to
-9.88 GHz), trim range (+-169.1 to +-270.5 mV), monotonicity and PRBS at the three
-crossings where its trim sweep ran. Each miss stands in `signoff/pending`.
+9.88 GHz), trim range (+-197.6 to +-405.7 mV), monotonicity and PRBS (0 errors in 2 x 64
+bits) at all four crossings. Each miss stands in `signoff/pending`.
 
 ## Commands
 
@@ -320,7 +338,7 @@ crossings where its trim sweep ran. Each miss stands in `signoff/pending`.
 | `make blocks CORNER=fast_cold` | The serialiser, demux and deskew block benches at one corner |
 | `make crossed` | Every block bench at the four crossed corners (about 100 CPU-minutes), summary in `build/crossed/summary.txt` |
 | `make clock-seeds` | The clock-lane seed bench at every corner: ck to ckb spacing before and after the dcd trim for 20 seeds (about 33 CPU-minutes a corner) |
-| `make slicer-seeds` | The slicer bench with 100 seeds (1001 on, in runs of 20) at every corner and both temperature ends, every residual and failure in `build/results/slicer_seeds/` and a summary (about 50 CPU-minutes a point) |
+| `make slicer-seeds` | The slicer bench with 100 seeds (1001 on, in runs of 20) at every corner and both temperature ends, every residual and failure in `build/results/slicer_seeds/` and a summary (about 51 CPU-minutes a point at 125 C and 90 at -40 C) |
 | `make neighbours` | The lane at tt with the neighbours' PRBS7 from two other sets of start states, the eye and the model's error of each in `build/results/neighbours_tt.txt` |
 | `make slicer-trim` | The slicer's trim range, step and monotonicity at every corner and both temperature ends (receiver front-end block bench, about 15 CPU-minutes a run) |
 
