@@ -100,9 +100,10 @@ lane trains dcd 3 to 7, so the model's slicer B eye is high by a few millivolts 
 trained ckb edge differs.
 
 The lane was also run at tt with the neighbours' PRBS7 from two other sets of start states
-than the bench's (`make neighbours` on revision 55bb767, before the trim DAC was
-merged): 0 errors, eye 255.1 and 256.5 mV, and the model within 9.92 and 10.84 % of the
-transistor eye height and 1.93 and 0.74 % of its width.
+than the bench's (`make neighbours` on the circuits of revision 14ed724, 264 bits each,
+1955 CPU-s for both runs on one characterisation): 0 errors, eye 280.1 and 277.3 mV, and
+the model within 13.82 and 14.57 % of the transistor eye height and 1.94 and 0.65 % of its
+width.
 
 The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
 `lobvane/eye.py` in a lane bench run of revision 0453430 at tt, whose eye heights and
