@@ -165,20 +165,23 @@ proc run_fallback {name text} {
     spice::write_file [file join $dir $name.sp] $text
     set problem [run_checked $name]
     if {$problem eq ""} { return [spice::read_file [file join $dir $name.log]] }
-    set finest [finest_text $text]
+    set finest [finest_deck $name $text]
     if {$finest eq ""} { spice::fail $problem }
-    set stem [string range $name 0 end-5]
-    puts "deck_retried_${stem}_at_1ps = 1"
-    spice::write_file [file join $dir ${stem}_finest.sp] $finest
-    set log [spice::run [file join $dir ${stem}_finest.sp] [file join $dir ${stem}_finest.log]]
-    deck_cost ${stem}_finest
+    set log [spice::run [file join $dir $finest.sp] [file join $dir $finest.log]]
+    deck_cost $finest
     return $log
 }
 
-# A fallback's text with its 2 ps uic transients at 1 ps, or nothing
-proc finest_text {text} {
+# Writes the fallback NAME_fine from TEXT again with its 2 ps uic transients
+# at 1 ps as NAME_finest, and returns that name, or nothing when TEXT has no
+# 2 ps transient
+proc finest_deck {name text} {
+    global dir
     if {[regsub -all " 0 2p uic\n" $text " 0 1p uic\n" text] == 0} { return "" }
-    return $text
+    set stem [string range $name 0 end-5]
+    puts "deck_retried_${stem}_at_1ps = 1"
+    spice::write_file [file join $dir ${stem}_finest.sp] $text
+    return ${stem}_finest
 }
 
 proc submit_deck {name text {fallback ""}} {
@@ -210,12 +213,9 @@ proc queue_service {foreground} {
             continue
         }
         if {$problem ne "" && [string match *_fine $name]} {
-            set finest [finest_text [spice::read_file [file join $dir $name.sp]]]
+            set finest [finest_deck $name [spice::read_file [file join $dir $name.sp]]]
             if {$finest ne ""} {
-                set stem [string range $name 0 end-5]
-                puts "deck_retried_${stem}_at_1ps = 1"
-                spice::write_file [file join $dir ${stem}_finest.sp] $finest
-                set queue [linsert $queue 0 ${stem}_finest]
+                set queue [linsert $queue 0 $finest]
                 continue
             }
         }

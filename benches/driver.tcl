@@ -170,7 +170,7 @@ set nodeset_generic [join {
 } "\n"]
 
 proc deck {name state cells feed extra control} {
-    global template header passives pins channel gate_levels dir
+    global template header passives pins channel gate_levels dir cpu_total
     set levels {}
     foreach level [dict get $gate_levels $state] { lappend levels [expr {$level ? "{vdd}" : "0"}] }
     lassign $levels sp_p sp_n sn_p sn_n
@@ -182,7 +182,6 @@ proc deck {name state cells feed extra control} {
     set path [file join $dir $name.sp]
     spice::write_file $path $text
     set log [spice::run $path [file join $dir $name.log]]
-    global cpu_total
     set cpu_total [expr {$cpu_total + [spice::cpu_seconds [file join $dir $name.log]]}]
     return $log
 }
