@@ -43,7 +43,7 @@ clean:
 # Main job: the transistor lane at the typical corner
 # ------------------------------------------------------------------------------
 
-.PHONY: lane lanes driver model slicer blocks channel tests signoff
+.PHONY: lane lanes driver model slicer logic logic-unit blocks channel tests signoff
 
 CORNER      ?= tt
 CORNERS     := tt slow_hot fast_cold
@@ -73,6 +73,24 @@ model: setup channel
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/results/model_$(CORNER).txt || true
 	grep -Eq "^row margin_left, (met|missed)" build/results/model_$(CORNER).txt
 
+logic: setup
+	@mkdir -p build/results
+	signoff sim $(CONFIG) logic --corner tt | tee build/results/logic.txt || true
+	grep -Eq "^row logic_bench, (met|missed)" build/results/logic.txt
+
+# unit testbenches of the RTL, each built and run once with Verilator
+LOGIC_UNITS := tb_tx_datapath tb_trim_cal tb_deskew_loop
+
+logic-unit:
+	@mkdir -p build/results build/logic_unit
+	for unit in $(LOGIC_UNITS); do \
+	  verilator --binary --timing --no-sched-zero-delay -j 2 -Wno-TIMESCALEMOD --timescale 1ps/1fs -Mdir build/logic_unit/$$unit \
+	    --top-module $$unit rtl/*_pkg.sv $$(ls rtl/*.sv | grep -v _pkg.sv) benches/logic/unit/$$unit.sv \
+	    > build/logic_unit/$$unit.log 2>&1 || { echo "$$unit: build failed"; exit 1; }; \
+	  build/logic_unit/$$unit/V$$unit | tee build/results/$$unit.txt || exit 1; \
+	  grep -q PASS build/results/$$unit.txt || exit 1; \
+	done
+
 slicer: setup
 	@mkdir -p build/results
 	signoff sim $(CONFIG) slicer --corner $(CORNER) | tee build/results/slicer_$(CORNER).txt || true
@@ -82,7 +100,7 @@ slicer: setup
 # Longer sweeps outside CI, results kept in build/results
 # ------------------------------------------------------------------------------
 
-.PHONY: crossed clock-seeds slicer-trim slicer-seeds neighbours
+.PHONY: crossed clock-seeds slicer-trim slicer-seeds neighbours logic-cases
 
 crossed: setup channel
 	tclsh benches/crossed.tcl --dir build/crossed
@@ -133,6 +151,20 @@ neighbours: setup channel
 	grep -E "^(neighbour states|(errors|eye_height(_a|_b)?_mv|model_bits_eye_height(_a|_b)?_mv|model_eye_(height|width)_err_pct|cpu_s_lane_.*|bench_cpu_s) = )" \
 	  build/results/neighbours_tt_log.txt > build/results/neighbours_tt.txt
 	cat build/results/neighbours_tt.txt
+
+# Characterisations that the logic testbench reads, one a corner, from the
+# model bench. Each corner takes about 30 CPU-minutes.
+LOGIC_CASES := tests/cases/logic
+
+logic-cases: setup channel
+	@mkdir -p build/results
+	for corner in $(CORNERS); do \
+	  found=build/signoff/lobvane.sim.model/spec/model/$$corner/characterisation.json; \
+	  rm -f $$found; \
+	  signoff sim $(CONFIG) model --corner $$corner | tee build/results/model_$$corner.txt || true; \
+	  grep -Eq "^row margin_left, (met|missed)" build/results/model_$$corner.txt || exit 1; \
+	  cp $$found $(LOGIC_CASES)/$$corner.json || exit 1; \
+	done
 
 blocks: setup
 	@mkdir -p build/results

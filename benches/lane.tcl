@@ -8,6 +8,7 @@
 # Under signoff the corner, cells and folder come from the SIGNOFF_ variables.
 
 source [file join [file dirname [info script]] characterise.tcl]
+source [file join $spice::root scripts logic.tcl]
 
 set startup_bits     24
 set compare_bits     256
@@ -57,14 +58,22 @@ proc lane_deck {tag bits codes stop_ps probes} {
 # Flow
 # ------------------------------------------------------------------------------
 
-# nominal block decks and the model's codes; the supply and temperature
+# nominal block decks and the model's own codes; the supply and temperature
 # cases belong to the model bench
 set result [characterise 0]
-set figures [run_model model_ codes]
+run_model model_ codes
 set codes [dict get $result codes]
+
+# codes of the logic, trained on the model's tables of this characterisation
+set logic_dir [file join $dir logic]
+set sets [logic::tables $logic_dir tables [file join $dir characterisation.json]]
+set simulator [logic::build [file join $logic_dir build]]
+set trained [logic::lane_codes $simulator $sets [file join $logic_dir bring_up.log] $corner]
 foreach {key name} {code deskew_code dcd dcd_code trim_a trim_a_code trim_b trim_b_code} {
-    dict set codes $key [spice::figure $figures $name]
+    dict set codes $key [dict get $trained $key]
+    puts "logic_$name = [dict get $trained $key]"
 }
+puts "logic_bring_up_failures = [dict get $trained failures]"
 foreach row [dict get $result rows] {
     lassign $row code dcd delay spacing
     puts "grid_delay_ps_code${code}_dcd$dcd = $delay"

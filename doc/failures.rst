@@ -1231,3 +1231,76 @@ by the trim gain, but the share of the trim pair against the input pair and
 the latch is not yet separated. Fix: none yet; the miss stands in the
 pending list. Run: make slicer-seeds at every corner and both temperature
 ends on the circuits of revision 14ed724.
+
+1.106 PRBS checker seeded from both slicers
+-------------------------------------------
+
+Symptom: in the logic bench's bring-up on the tt tables, 14 checks failed:
+the deskew codes of most lanes came out 2 to 3 codes above the model's and
+dcd 2 to 3 below, and at slow_hot two lanes took a window one UI lower. Lane
+9's full sweep counted 16 to 19 errors of slicer A at codes 116 to 121, where
+the table gives slicer A no error. Cause: the checker seeded its one PRBS7
+state from seven consecutive bits, which hold both slicers' decisions, so a
+wrong bit of slicer B near its own window edge spoiled the seed and slicer A's
+count, and each slicer's window shrank to the overlap of the two. Fix: each
+slicer's bits are checked on their own, because a PRBS7 taken every second
+bit is the same sequence; two 7-bit states, slicer A from the odd bits of the
+raw word and slicer B from the even ones. Run: logic bench, tt, slow_hot and
+fast_cold cases, before and after.
+
+1.107 Failed framing confirmation after a retrain hung in the framing state
+---------------------------------------------------------------------------
+
+Symptom: the logic bench's ramp case (tt tables every 40 C, retrain period
+1000 words) ended in FAILED after the retrain at the 80 C set, with a framing
+time-out and one slip counted. Cause: lane 13's code moved from 95 to about
+86, its bclk crossed the read clock's sampling point, and the elastic
+buffer's realign gave a latency one read cycle shorter, so its stream moved
+by one nibble (offset 3 to 7). The confirmation failed and the sequencer
+searched again, but the transmitter had already sent its framing words and
+was in user traffic, so nothing could be found. Fix: a confirmation accepts
+the bit offset modulo 4 and takes the one found, since a realign may move a
+lane by a whole nibble while a one-UI move that went wrong shows as a
+single bit, and a confirmation that fails runs the handshake again so the
+transmitter sends a fresh framing sequence before the search. Run: logic
+bench, ramp case every 40 C and every 20 C.
+
+1.108 dcd not retrained on the temperature ramp
+-----------------------------------------------
+
+Symptom: over the ramp case the logic's dcd ended two codes below the model's
+at 125 C on eleven lanes, which the bench reports but does not fail. Cause: a
+retrain searched only slicer A's window near the present code and kept the
+dcd of the first training, while the model's ramp trains both at every step.
+Fix: a retrain sweeps slicer B at dcd 0 and 15 after the move step and
+interpolates dcd again, about 9,700 more word cycles a retrain (2 % of the
+1 ms period). Run: logic bench, ramp case, before and after.
+
+1.109 The receiving die gave up on a transmitter reset 200 us later
+-------------------------------------------------------------------
+
+Symptom: with the receiving die out of reset first and the transmitting die
+200 us later, the sequencer reached FAILED with an acknowledge time-out
+unless the bench first wrote a longer time-out. Cause: the default
+handshake wait was 4096 word cycles (8.2 us), four attempts in all, far less
+than the time by which one die's reset may trail the other's. Fix: the
+default is 262,144 word cycles (0.52 ms) a wait, so the link comes up with
+no register write, and a die that never answers still ends in FAILED after
+about 2.1 ms. Run: logic bench, reset_rx case, with the bench's register
+write removed.
+
+1.110 Logic trim codes two below the block search at tt
+-------------------------------------------------------
+
+Symptom: the logic's trim search on the model's tables at tt settles on codes
+-1 and -1, while the lane bench's block search with cal_en found 1 and 1;
+the model's tables put the 50 % point two codes below the found code. Cause:
+the characterisation takes each slicer's threshold at the found code from a
+slow ramp on the slicer input (5.29 and 4.00 mV at tt with a 2.39 mV step),
+while the block search counts clocked decisions with both inputs on the
+centre tap, and the two differ by about two codes. The model builds its
+table of ones from the ramp threshold, so the logic trained on it lands where
+the ramp puts zero. Fix: none needed for the rows, since both codes sit well
+inside the 12 mV residual; the lane now runs on the logic's codes, and the
+difference is kept in view here. Run: lane bench at tt outside CI on this
+revision (logic codes -1 and -1, block search 1 and 1).

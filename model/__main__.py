@@ -126,6 +126,22 @@ def command_compare(args):
 
 
 # ------------------------------------------------------------------------------
+# tables
+# ------------------------------------------------------------------------------
+
+def command_tables(args):
+    started = time.process_time()
+    c = load(args.characterisation, cases=args.ramp_step_c is not None)
+    move = None
+    if args.move_bit is not None:
+        move = (args.move_bit, args.move_ps, args.move_steps)
+    names = tables.export(c, args.dir, args.ramp_step_c, move, args.offset_mv)
+    print(f"table_sets = {len(names)}")
+    print(f"tables_cpu_s = {time.process_time() - started:.1f}")
+    return 0
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -155,10 +171,21 @@ def main(argv=None):
     check.add_argument("--skip", type=int, default=32, help="start-up bits left out")
     check.add_argument("--slicer-a-parity", type=int, choices=(0, 1), required=True,
                        help="parity of the victim symbols that slicer A decides")
+
+    sets = commands.add_parser("tables", help="response table sets of the logic testbench")
+    sets.add_argument("--characterisation", required=True)
+    sets.add_argument("--dir", required=True)
+    sets.add_argument("--ramp-step-c", type=float, help="ramp sets from -40 to 125 C at this step")
+    sets.add_argument("--move-bit", type=int, help="bit whose trace skew grows in the move sets")
+    sets.add_argument("--move-ps", type=float, default=6.0, help="skew added a step")
+    sets.add_argument("--move-steps", type=int, default=30)
+    sets.add_argument("--offset-mv", action="append", default=[], metavar="BIT:SIDE:MV",
+                      help="slicer threshold at trim code 0, replacing the bit's own offset")
     args = parser.parse_args(argv)
 
     try:
-        run = {"run": command_run, "codes": command_codes, "compare": command_compare}[args.command]
+        run = {"run": command_run, "codes": command_codes, "compare": command_compare,
+               "tables": command_tables}[args.command]
         return run(args)
     except (CharacterisationError, training.TrainingError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -64,8 +64,9 @@ crosstalk from each neighbour pair, the amplifier's static transfer and small-si
 response with both slicers as load, the slicer trim search with cal_en, the sampling
 instants, the slicer kick with both slicers clocked on the bit's real clock path, the
 deskew and dcd tables on that clock path and the spine's branch delays and duty errors.
-The model reads them, trains all 16 bits and picks bit 0's deskew, dcd and trim codes. The
-bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
+The model reads them and exports its response tables, the logic is trained on those tables
+in the logic testbench (see Logic below), and bit 0's deskew, dcd and trim codes come from
+the logic; the model's own codes are printed beside them. The bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
 each lane through its own channel with both neighbour pairs switching and the demux
 outputs loaded by the elastic buffer's flops, and compares the transistor eye with the
 model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench in
@@ -84,7 +85,7 @@ and a run this short proves no low error rate.
 | Energy, data and clock lane (pJ/bit) | 0.725 | 0.687 | 0.760 |
 | Far-end VOD across the termination at the operating point (mV) | 145.6 | 122.7 | 167.9 |
 | Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.1 | 158.2 / 157.0 |
-| Codes from the model: deskew / dcd / trim A / trim B | 159 / 3 / 1 / 1 | 108 / 7 / 1 / 1 | 80 / 2 / 1 / 1 |
+| Codes from the model: deskew / dcd / trim A / trim B (the lane takes the logic's codes from the next revision on) | 159 / 3 / 1 / 1 | 108 / 7 / 1 / 1 | 80 / 2 / 1 / 1 |
 | ck to ckb spacing at those codes (ps) | 123.8 | 121.3 | 124.0 |
 | Slicer kick, peak on the amplifier output, A / B (mV) | 17.6 / 15.2 | 9.4 / 9.5 | 27.7 / 18.3 |
 | Transistor instances in the lane deck | 879 | 879 | 879 |
@@ -296,6 +297,130 @@ the CPU time of every bench in the runs named in the tables above.
 The lane, model and slicer benches are over the CPU table of the architecture (15, 10
 and 1.5 CPU-minutes a run), and each stands in `signoff/pending` with what sets it.
 
+### Logic
+
+The slice's logic is synthesisable SystemVerilog in `rtl/`, one module a file, for all 16
+bits. The transmitting die (`lobvane_tx`) takes one 16-bit word a lane at 500 MHz, sends
+PRBS7 (x^7 + x^6 + 1, a distinct seed a lane), the framing words or user data, and
+serialises each word 16:4 onto d[3:0] at 2 GHz on ck0, d0 first. The receiving die
+(`lobvane_rx`) writes each lane's q0..q3 on that lane's own bclk into a 4-entry elastic
+buffer whose Gray-coded pointers cross into the common 2 GHz read clock through two flops,
+gathers four nibbles into a word at 500 MHz, checks PRBS7 on each slicer's own bits (a
+PRBS7 taken every second bit is the same sequence, so slicer A is checked on the odd bits
+and slicer B on the even ones), aligns every lane on the framing word and all 16 lanes on
+the end word, and delivers the aligned words.
+
+Training runs under a sequencer with a time-out on every state. The receiving die raises
+train_req, and the transmitting die holds its user traffic, sends PRBS7 on every lane and
+answers with train_ack. The trim search of all 32 slicers then runs with cal_en, counting
+ones over 64 decisions a code after a settle of 16 words, with both ends of the range
+checked first (a slicer with no crossing is flagged in CAL_FAIL after three retries and
+left at the failing end), then a bisection and the code whose count is nearer half. The
+deskew search changes a code only with the lane's deskew enable low: enable low, 4 words,
+new code and dcd, enable high, 4 words, elastic realign, checker relock, then 4 words of
+errors counted for each slicer. The first training sweeps every code for slicer A at dcd 0,
+rejects a passing window that touches either end of the line or is narrower than 8 codes,
+and takes the middle of the window nearest code 127. Slicer B is then swept near that code
+at dcd 0 and at dcd 15, and dcd is interpolated so that slicer B's window centres on the
+code. A stream check of 16 words on the final codes follows, then train_req falls, the
+transmitter sends 16 framing words (0x00F1, whose 16 rotations all differ) and one end word
+(0xFF0E), and the link is ready once every lane has found its bit offset and all lanes their
+word delays.
+
+A retrain starts every 1 ms (500,000 words). It calibrates again, sweeps slicer A within 80
+codes of the present code and takes the passing window there; a window that touches an end
+of the line or leaves the span sends the lane to a full sweep that takes the valid window
+nearest the present code. A new code more than half a UI (in codes, measured from two
+neighbouring windows or 77 codes by default) from the old one is a one-UI move, and the
+lane's bit offset moves by one bit. Slicer B is swept again and dcd interpolated, the stream
+is checked, and the framing confirms every lane's offset, modulo the whole nibble that an
+elastic-buffer realign may move it by. A confirmation that fails runs the handshake again
+for a fresh framing sequence and is counted as a slip. At the defaults the first training
+takes 18,700 words (37 us) and a retrain holds traffic for 14,840 words (29.7 us), 3 % of
+the period. The sequencer's states are given in Table 10.
+
+| State (Table 10) | Code | Time-out (words) | Action |
+|---|---|---|---|
+| IDLE | 0 | none | Waits for auto_start (set at reset) or a start command |
+| SETTLE | 1 | its own wait, SETTLE (1000) | Request low while the analog blocks settle |
+| REQ_CLEAR | 2 | ACK_TIMEOUT (262,144) | Request low until the acknowledge is low; three retries, then FAILED |
+| REQ_WAIT | 3 | ACK_TIMEOUT | Request high until the acknowledge; back to REQ_CLEAR while retries remain, then FAILED |
+| CAL | 4 | CAL_TIMEOUT (8192) | Trim search of all 32 slicers with cal_en |
+| SWEEP_A | 5 | DESKEW_TIMEOUT (65,536) | Full sweep of slicer A at dcd 0; three retries, then deskew_fail and FAILED |
+| SWEEP_B0 | 6 | DESKEW_TIMEOUT | Slicer B within the span at dcd 0 |
+| SWEEP_B15 | 7 | DESKEW_TIMEOUT | Slicer B within the span at dcd 15 |
+| DCD | 8 | DESKEW_TIMEOUT | dcd interpolation; dcd 8 and dcd_fail when a slicer B window is missing |
+| LOCAL_A | 9 | DESKEW_TIMEOUT | Retrain sweep of slicer A within the span |
+| SWEEP_PRESENT | 10 | DESKEW_TIMEOUT | Full sweep for lanes whose local window was not valid, nearest the present code |
+| MOVE | 11 | DESKEW_TIMEOUT | One-UI moves become one-bit shifts of the lanes' offsets |
+| CHECK | 12 | DESKEW_TIMEOUT | 16 words of PRBS7 without error on every lane; otherwise training again from CAL, three times, then FAILED |
+| FRAME | 13 | FRAME_TIMEOUT (4096) | Request low; framing search after a first training, confirmation after a retrain |
+| READY | 14 | none | ready high; a retrain after RETRAIN_PERIOD or on command |
+| FAILED | 15 | none | Request and ready low until a start command; STATUS tells why |
+
+The registers are 32-bit words on the receiving die's word clock, read combinationally,
+and are listed in Table 11. Times are in word cycles of 2 ns. Unmapped addresses read 0.
+
+| Address (Table 11) | Name | Fields | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | [0] start, [1] auto_start, [2] retrain_enable, [3] retrain_now | 0x0000_0006 | start restarts bring-up and clears flags and counters; retrain_now starts a retrain from READY; both read as 0 |
+| 0x01 | STATUS | [4:0] state, [5] ready, [6] rx_valid, [7] failed, [8] time-out, [9] ack time-out, [10] frame_fail, [11] prbs_fail, [12] any cal_fail, [13] any deskew_fail, [14] any dcd_fail, [15] retraining, [20:16] state of the time-out | 0 | Read only |
+| 0x02 | CAL_FAIL | [15:0] slicer A of lanes 0 to 15, [31:16] slicer B | 0 | Trim search with no crossing |
+| 0x03 | LANE_FAIL | [15:0] deskew_fail, [31:16] dcd_fail | 0 | No valid slicer A window; slicer B windows missing |
+| 0x04 | LANE_FLAGS | [15:0] prbs_fail, [31:16] elastic slip | 0 | Errors in the last stream check; elastic slip since the last realign |
+| 0x05 | MOVES | [15:0] one-UI moves, [31:16] framing slips | 0 | Saturating |
+| 0x06 | RETRAINS | [15:0] completed retrains | 0 | Saturating |
+| 0x08 | SETTLE | [23:0] | 1000 | Wait after reset or start |
+| 0x09 | ACK_TIMEOUT | [23:0] | 262,144 | Each handshake wait (0.52 ms), so the other die may leave reset later |
+| 0x0A | CAL_TIMEOUT | [23:0] | 8192 | Whole calibration |
+| 0x0B | DESKEW_TIMEOUT | [23:0] | 65,536 | Each sweep, dcd, move or stream-check state |
+| 0x0C | FRAME_TIMEOUT | [23:0] | 4096 | Framing search or confirmation |
+| 0x0D | RETRAIN_PERIOD | [23:0] | 500,000 | 1 ms in READY between retrains |
+| 0x0E | STEP_TIMING | [7:0] gate wait, [15:8] restart wait, [23:16] lock wait, [31:24] count words | 0x0404_0404 | One deskew code step |
+| 0x0F | CAL_SEARCH | [7:0] settle, [15:8] decisions, [19:16] retries | 0x0003_4010 | Decisions in multiples of 8 |
+| 0x10 | DESKEW_SEARCH | [7:0] span, [15:8] narrowest window, [23:16] UI in codes | 0x004D_0850 | Span up to 127 codes |
+| 0x20 + lane | LANE_CODES | [7:0] deskew code, [11:8] dcd, [23:16] trim A, [31:24] trim B | 0x0000_0880 | Trims as signed bytes, -63 to 63 |
+| 0x30 + lane | LANE_COUNTS | [7:0] errors A, [15:8] errors B, [19:16] bit offset, [21:20] word delay, [22] framing found, [31:24] measured UI | 0 | Last count window |
+
+The logic bench (`benches/logic.tcl`, a command bench with no corners) lints the RTL with
+Verilator (`--lint-only -Wall`) and with Yosys's read_slang, exports the model's response
+tables from the model-bench characterisations of tt, slow_hot and fast_cold in
+`tests/cases/logic/` (`python -m model tables`: for each bit, the estimated error
+probability of each slicer against deskew code at every dcd, and the share of ones against
+trim code with cal_en), and runs both dies in one Verilator testbench. A behavioural
+stand-in for each lane's pads, channel, slicers and demux answers the logic from those
+tables, with the lane's deskew delay on its forwarded clock, bclk 40 ps after ck falling at
+every corner, a divider start state set per lane and a seeded random draw for every
+decision. The cases and their results are listed
+in Table 12 (logic bench outside CI on the revision committed with this section, 229.0
+CPU-s in all, 86 of them in the build). The reset test runs both tops in Icarus and counts
+every output bit that is unknown after reset.
+
+| Case (Table 12, logic) | What it runs | Result |
+|---|---|---|
+| tt, slow_hot, fast_cold | Bring-up on each corner's tables, divider start states mixed across lanes, then 200 user words a lane (counters and walking ones) | Ready after 18,698 words; 0 word errors; every deskew code within one code and every trim code within one code of the model's; dcd within one code except two lanes at slow_hot (two codes, reported) |
+| ramp | tt tables from -40 to 125 C in 20 C steps, a retrain at each (retrain period shortened to 1000 words by register), 9200 user words in all | 0 word errors, 0 slips, 0 one-UI moves as in the model |
+| move | Bit 14's trace skew grows 40 ps a retrain over three retrains | One one-UI move as in the model, 0 slips, 3200 words without error |
+| reset, reset_rx | The two dies leave reset 200 us apart in either order, acknowledge delayed 1 us | Ready on the default registers, 0 word errors |
+| cal | Slicer A of bit 5 offset by 160 mV, beyond the trim range | Only that slicer flagged in CAL_FAIL (0x0000_0020), its code left at -63, sequencer in READY |
+| lint | Verilator and Yosys on both tops | No warning; `rtl/lint_waivers.txt` lists none |
+| reset test | Icarus, both tops | 0 unknown outputs |
+
+The deskew code and dcd of every lane through the ramp case are plotted below
+(`doc/img/logic_training.png`, written by `python -m lobvane.trace` from that run's trace);
+the grey traces are the sweeps that the ports carry while a lane searches.
+
+![Training trace of the logic bench](doc/img/logic_training.png)
+
+The lane bench trains the logic on the model's tables of its own characterisation in the
+same testbench and runs the transistor lane on bit 0's codes from the logic. At tt the
+logic found deskew code 159 and dcd 3, as the model's own training, and trim codes -1 and
+-1 against the block search's 1 and 1, because the model's table of ones is centred on
+the threshold measured on a slow ramp (see Lobvane design failures, section 1.110). On
+those codes the transistor lane made 0 errors in 264 compared bits with an eye of 286.0 mV
+at the slicer input (lane bench at tt outside CI on this revision, schematic, 1616.5 CPU-s
+of ngspice).
+
 ### Crossed corners
 
 Each block's own bench was also run outside CI at four crossings that the
@@ -336,6 +461,9 @@ bits) at all four crossings. Each miss stands in `signoff/pending`.
 | `make driver CORNER=slow_hot` | The driver bench at one corner |
 | `make model CORNER=slow_hot` | The model bench at one corner (block decks, then the model), figures in `build/results/` |
 | `make slicer CORNER=fast_cold` | The slicer bench with 20 seeds at one corner |
+| `make logic` | The logic bench: lint, the testbench cases on the model's tables and the Icarus reset test (`signoff sim signoff/lobvane.toml logic`), figures in `build/results/logic.txt` |
+| `make logic-unit` | The unit testbenches of the RTL (transmitter into the receive datapath, trim search, deskew loop), each built and run once with Verilator |
+| `make logic-cases` | The model bench at tt, slow_hot and fast_cold, its characterisations copied to `tests/cases/logic/` for the logic bench (about 30 CPU-minutes a corner) |
 | `make blocks CORNER=fast_cold` | The serialiser, demux and deskew block benches at one corner |
 | `make crossed` | Every block bench at the four crossed corners (about 100 CPU-minutes), summary in `build/crossed/summary.txt` |
 | `make clock-seeds` | The clock-lane seed bench at every corner: ck to ckb spacing before and after the dcd trim for 20 seeds (about 33 CPU-minutes a corner) |
@@ -355,6 +483,9 @@ The project needs the tools below on the PATH or in the environment.
 | tclsh 8.6 | Bench scripts and netlist annotation |
 | Python 3.11 | Measurement package `lobvane/`, the link model in `model/` and the channel generator, with numpy, scipy, matplotlib, scikit-rf and pytest from `requirements.txt` |
 | GNU time | CPU seconds of every ngspice run of the lane bench |
+| Verilator 5.046 | Lint of the RTL and the logic testbench (`--binary --timing`) |
+| Icarus Verilog 13 | Reset test of both dies |
+| Yosys 0.69 with read_slang | Second lint of the RTL |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 
@@ -364,11 +495,12 @@ The project needs the tools below on the PATH or in the environment.
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit for each leaf block |
 | `circuits/levels/` | Transmitter, receiver, clock receiver and lane levels, included by the benches |
+| `rtl/` | Synthesisable SystemVerilog of both dies, one module a file, and the lint waiver list |
 | `channel/` | Generator and checks of the coupled RLGC channel model; `channel.sp` is generated |
-| `benches/` | Sign-off command benches (`lane.tcl`, `model.tcl`, `slicer.tcl`, `driver.tcl`), their shared block decks (`characterise.tcl`), the crossed-corner sweep, and block benches in `benches/blocks/` |
+| `benches/` | Sign-off command benches (`lane.tcl`, `model.tcl`, `slicer.tcl`, `driver.tcl`, `logic.tcl`), their shared block decks (`characterise.tcl`), the crossed-corner sweep, block benches in `benches/blocks/`, and the logic testbenches in `benches/logic/` |
 | `scripts/` | Wire-load annotation, seeded mismatch, kit-cell conversion, shared bench procedures |
-| `lobvane/` | Measurement package: waveforms, PRBS check, eye, energy, sampling instant, S-parameters, instance count, log check |
+| `lobvane/` | Measurement package: waveforms, PRBS check, eye, energy, sampling instant, S-parameters, instance count, log check, training trace plot |
 | `model/` | The numpy peak-distortion model: responses, eye contours, budgets, training, tables for the logic, plots |
-| `tests/` | pytest suite of the measurement code, the model and the channel |
+| `tests/` | pytest suite of the measurement code, the model and the channel; test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
