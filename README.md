@@ -52,9 +52,14 @@ on every net, long nets as RC ladders, wire_scale 1), and every model figure fro
 numpy model on block runs of that schematic. Unless a table names another run, its figures
 come from the clean-clone CI run of revision 14ed724 on the 8-core machine (`.ci/run`,
 which calls `make test` and so `signoff run signoff/lobvane.toml`). The revisions after it
-change only the slicer bench's check below a search that failed at the end of the trim
-range (no sign-off seed reaches it), a CPU figure printed by the driver bench, and these
-notes. No wire load was doubled.
+change the slicer bench's check below a search that failed at the end of the trim range
+(no sign-off seed reaches it) and a CPU figure printed by the driver bench, add the logic,
+and run the lane on the codes that the logic finds on the model's tables; no circuit
+changed. In the clean-clone CI run of revision 0d72240, which adds the logic, the lane
+made 0 errors at every corner (264, 260 and 264 bits) on the logic's codes (deskew / dcd /
+trim A / trim B of 159 / 3 / -1 / -1 at tt, 108 / 8 / 0 / 0 at slow_hot and 80 / 2 / 0 / -1
+at fast_cold), with eyes of 286.0, 231.9 and 287.9 mV and a model eye-height error of
+11.75, 3.28 and 16.92 %. No wire load was doubled.
 
 ### Lane and model
 
