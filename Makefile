@@ -43,7 +43,7 @@ clean:
 # Main job: the transistor lane at the typical corner
 # ------------------------------------------------------------------------------
 
-.PHONY: lane lanes driver model slicer logic logic-unit blocks channel tests signoff
+.PHONY: lane lanes driver model lane2x model2x slicer logic logic-unit blocks channel tests signoff moves
 
 CORNER      ?= tt
 CORNERS     := tt slow_hot fast_cold
@@ -72,6 +72,16 @@ model: setup channel
 	@mkdir -p build/results
 	signoff sim $(CONFIG) model --corner $(CORNER) | tee build/results/model_$(CORNER).txt || true
 	grep -Eq "^row margin_left, (met|missed)" build/results/model_$(CORNER).txt
+
+lane2x: setup channel
+	@mkdir -p build/results
+	signoff sim $(CONFIG) lane2x --corner $(CORNER) | tee build/results/lane2x_$(CORNER).txt || true
+	grep -Eq "^row prbs_wires2x, (met|missed)" build/results/lane2x_$(CORNER).txt
+
+model2x: setup channel
+	@mkdir -p build/results
+	signoff sim $(CONFIG) model2x --corner $(CORNER) | tee build/results/model2x_$(CORNER).txt || true
+	grep -Eq "^row margin_left_wires2x, (met|missed)" build/results/model2x_$(CORNER).txt
 
 logic: setup
 	@mkdir -p build/results
@@ -165,6 +175,18 @@ logic-cases: setup channel
 	  grep -Eq "^row margin_left, (met|missed)" build/results/model_$$corner.txt || exit 1; \
 	  cp $$found $(LOGIC_CASES)/$$corner.json || exit 1; \
 	done
+
+# Every lane and model figure at wire_scale 1 and 2, side by side, into the
+# README's moves section. ONE holds a run's lane and model folders, TWO its
+# lane2x and model2x folders (both a sign-off run's spec folder by default).
+ONE ?= build/signoff/lobvane/spec
+TWO ?= build/signoff/lobvane/spec
+
+moves: setup
+	@test -n "$(ONE_NAME)" -a -n "$(TWO_NAME)" || { echo "ONE_NAME and TWO_NAME must name the runs"; exit 1; }
+	$(VENV_PY) -m lobvane.moves --one-name "$(ONE_NAME)" --two-name "$(TWO_NAME)" --readme README.md \
+	  $(foreach c,$(CORNERS),--pair lane $(c) $(ONE)/lane/$(c)/command.log $(TWO)/lane2x/$(c)/command.log) \
+	  $(foreach c,$(CORNERS),--pair model $(c) $(ONE)/model/$(c)/command.log $(TWO)/model2x/$(c)/command.log)
 
 blocks: setup
 	@mkdir -p build/results

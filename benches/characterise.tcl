@@ -852,12 +852,16 @@ proc input_phase {waves stop_ps} {
 # takes the slowest line, at slow_hot: about 200 ps plus 2.5 ps a code.
 # Every point clears its measures first, so a point whose measure fails
 # prints nothing instead of the last point's value.
+# Each point runs to the third rise after en, and its stop allows for the
+# line's delay at the code. Doubled wire loads slow the line by up to 27 %
+# (slow_hot, code 64), so the allowance grows by 30 % a unit of wire_scale
+# above 1.
 proc clock_sweep_deck {tag points en_ps {delay_ps ""}} {
-    global half_vdd
+    global half_vdd wire_scale
     set control ""
     set k 0
     foreach {code dcd} $points {
-        set delay [expr {$delay_ps eq "" ? 220 + 2.55 * $code : $delay_ps}]
+        set delay [expr {$delay_ps eq "" ? (220 + 2.55 * $code) * (1 + 0.3 * ($wire_scale - 1)) : $delay_ps}]
         set stop [expr {$en_ps + 750 + $delay}]
         foreach {name width value} [list code 8 $code dcd 4 $dcd] {
             for {set b 0} {$b < $width} {incr b} {
@@ -922,6 +926,21 @@ proc fine_offsets {instant latency_ps} {
     set offsets [list [expr {$middle - 30}] [expr {$middle - 18}]]
     for {set step -7} {$step <= 7} {incr step} { lappend offsets [expr {$middle + $step}] }
     return [concat $offsets [list [expr {$middle + 18}] [expr {$middle + 30}]]]
+}
+
+# The pads-to-slicer latency of a transition depends on the transitions
+# before it, so a window placed by the nominal latency can land up to 8 ps
+# from where it was aimed, and a condition's instant can then fall between a
+# guard and the window's end. The window is moved once so that its middle
+# falls on the instant found between that guard and that end: the end is the
+# bracket's high bound when the instant lies below the reference instant
+# REFERENCE, and its low bound otherwise.
+proc recentred_offsets {offsets instant bracket reference} {
+    set low  [expr {$instant - $bracket / 2.0}]
+    set high [expr {$instant + $bracket / 2.0}]
+    set middle [expr {$instant < $reference ? $high + 7 : $low - 7}]
+    set shift [expr {round($instant - $middle)}]
+    return [lmap offset $offsets { expr {$offset + $shift} }]
 }
 
 # OFFSETS maps each slicer to its offsets, the coarse list by default
@@ -1410,9 +1429,21 @@ proc characterise {{cases 1}} {
     set out [sampling_run $codes $ck_ps]
     set offsets [dict create a [fine_offsets [spice::figure $out instant_a_ps] $data_path] \
         b [fine_offsets [spice::figure $out instant_b_ps] $data_path]]
+    foreach slicer {a b} { set reference($slicer) [spice::figure $out instant_${slicer}_ps] }
     set runs [concat [list nominal $vdd $nominal_temp] $margin]
     foreach {tag condition_vdd condition_temp} $runs {
         set out [at_condition $tag $condition_vdd $condition_temp { sampling_run $codes $ck_ps sampling_at_$tag $offsets 1 }]
+        set moved $offsets
+        foreach slicer {a b} {
+            set instant [spice::figure $out instant_${slicer}_ps]
+            set bracket [spice::figure $out bracket_${slicer}_ps]
+            if {$bracket > 2.5} {
+                dict set moved $slicer [recentred_offsets [dict get $offsets $slicer] $instant $bracket $reference($slicer)]
+            }
+        }
+        if {$moved ne $offsets} {
+            set out [at_condition $tag $condition_vdd $condition_temp { sampling_run $codes $ck_ps sampling_at_${tag}_moved $moved 1 }]
+        }
         foreach slicer {a b} {
             set instant [spice::figure $out instant_${slicer}_ps]
             set bracket [spice::figure $out bracket_${slicer}_ps]

@@ -1304,3 +1304,63 @@ the ramp puts zero. Fix: none needed for the rows, since both codes sit well
 inside the 12 mV residual; the lane now runs on the logic's codes, and the
 difference is kept in view here. Run: lane bench at tt outside CI on this
 revision (logic codes -1 and -1, block search 1 and 1).
+
+1.111 Spine lost the clock at slow_hot with doubled wire loads
+--------------------------------------------------------------
+
+Symptom: with wire_scale 2 the lane bench stopped at slow_hot on its clock
+path deck with too few clock edges. The taps at bits 0 and 1 swung only from
+0.03 to 0.39 V, the high time at bit 0 fell from 125 to 36 ps, and bit 0's
+deskew output never switched. At tt the far taps still switched but swung only
+from 0.06 to 0.62 V. Cause: a repeater every second bit left 100 um of M6 on
+each 16-fin driver, and with doubled loads each segment's wire and taps took
+about 40 fF behind 2.4 kohm, so the edges outlasted the 125 ps half period and
+every stage clipped the high pulse further. Doubling the repeaters' fins left
+bit 0 at 0.06 to 0.57 V. Fix: a repeater at every bit (4 and 16 NMOS fins,
+6 and 24 PMOS fins), so no wire runs more than 50 um unrepeated. Bit 0 then
+swings rail to rail at every corner at both scales with a high time of 125 to
+136 ps (129 and 125 ps at slow_hot with wire_scale 2 and 1). A PMOS of 1.25
+times the NMOS gave 117.8 ps at slow_hot with wire_scale 2 and was not kept.
+Run: lane2x bench at slow_hot on the circuits of revision 44387d6, then its
+nominal clock-path deck with each spine at every corner and both scales.
+
+1.112 Sampling window missed the instant with doubled wire loads
+----------------------------------------------------------------
+
+Symptom: with wire_scale 2 the model bench stopped at tt on slicer A's
+sampling instant at -40 C (-1.48 ps, bracket 11.17 ps) and at slow_hot on
+slicer A at 0.735 V (-0.97 ps, bracket 11.28 ps). The instant lay between a
+guard offset and the first of the 1 ps steps. Cause: the 1 ps window is placed
+at the pads by the nominal pads-to-slicer latency, but a transition's latency
+depends on the transitions before it, so slicer A's window landed 4 to 8 ps
+later at the slicer input than it was aimed, with the nominal instant near its
+lower end. The instant moved earlier by 5.4 ps at tt, -40 C with the doubled
+loads (0.6 ps with wire_scale 1), so it left the window. Fix: a condition
+whose instant falls outside the window is run once more with that slicer's
+window moved so that its middle falls on the instant found between the guard
+and the window's end; a second miss still stops the bench. Run: model2x bench
+at tt and slow_hot on the circuits of this revision, sampling decks at each
+condition read again offset by offset.
+
+1.113 Deskew fine steps do not follow doubled wire loads
+--------------------------------------------------------
+
+Symptom: with wire_scale 2 the model's margins fell to 0.157 / 0.134 UI at tt
+and 0.135 / 0.117 UI at slow_hot (0.180 / 0.175 UI at fast_cold), under the
+0.15 UI rows, and the deskew line's largest step grew from 1.84, 2.96 and
+1.34 ps to 7.43, 10.73 and 5.29 ps. Cause: a coarse unit's delay is set by
+its own 0.53 fF and the wire loads on every node of its section, while the
+fine steps and the code3 unit are designed capacitors on strong drivers, so
+only the coarse units slow when the wire loads double. The fine range over
+the largest coarse step fell from 1.003 to 0.648 at fast_cold (deskew block
+bench, major carries), and half the local step enters each side's timing
+budget. Fix: none landed. Attempt 1 doubled the units' capacitors and raised
+the fine steps 1.6 times: 0.857 with wire_scale 1, not monotonic, and 0.664
+with wire_scale 2 (largest step 7.7 ps). Attempt 2 tripled the units'
+capacitors with fine steps 2.2 times: 0.781, not monotonic, and 0.654 (10.76
+ps). Attempt 3 raised only the fine steps, 1.4 times: 1.128 with wire_scale
+1, where the line steps back by 4.63 ps, and 1.054 with wire_scale 2, where
+it steps back by 0.42 ps. A fine step that scales with a unit's own load,
+such as an interpolator between two taps of the line, is the next step. Run:
+model2x bench at tt, slow_hot and fast_cold on the circuits of this revision;
+deskew block bench at fast_cold with wire_scale 1 and 2 for each attempt.

@@ -86,7 +86,8 @@ def main(argv=None):
     parser.add_argument("trace")
     parser.add_argument("--plot", required=True)
     parser.add_argument("--title", default="logic bench training trace")
-    parser.add_argument("--ready-state", type=int, default=14, help="sequencer state code of ready")
+    parser.add_argument("--ready-state", type=int, required=True,
+                        help="SEQ_READY of rtl/lobvane_regs_pkg.sv")
     args = parser.parse_args(argv)
     try:
         rows = read_trace(args.trace)

@@ -54,3 +54,11 @@ def test_missing_lane_fails(tmp_path):
     with pytest.raises(trace.TraceError):
         trace.lane_steps(rows, 1, 20.0)
     assert np.isclose(rows[0, 0], 10.0)
+
+
+def test_ready_state_must_be_given(tmp_path):
+    lines = [f"10.0 {lane} 0 0 3" for lane in range(16)]
+    path = write(tmp_path, "\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        trace.main([str(path), "--plot", str(tmp_path / "trace.png")])
+    assert trace.main([str(path), "--plot", str(tmp_path / "trace.png"), "--ready-state", "14"]) == 0

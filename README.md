@@ -412,7 +412,8 @@ every output bit that is unknown after reset.
 | reset test | Icarus, both tops | 0 unknown outputs |
 
 The deskew code and dcd of every lane through the ramp case are plotted below
-(`doc/img/logic_training.png`, written by `python -m lobvane.trace` from that run's trace);
+(`doc/img/logic_training.png`, written by `python -m lobvane.trace --ready-state 14` from that run's trace, 14 being
+SEQ_READY of the register package);
 the grey traces are the sweeps that the ports carry while a lane searches.
 
 ![Training trace of the logic bench](doc/img/logic_training.png)
