@@ -184,7 +184,7 @@ TWO ?= build/signoff/lobvane/spec
 
 moves: setup
 	@test -n "$(ONE_NAME)" -a -n "$(TWO_NAME)" || { echo "ONE_NAME and TWO_NAME must name the runs"; exit 1; }
-	$(VENV_PY) -m lobvane.moves --one-name "$(ONE_NAME)" --two-name "$(TWO_NAME)" --readme README.md \
+	$(VENV_PY) -m lobvane.moves --one-name "$(ONE_NAME)" --two-name "$(TWO_NAME)" --readme README.md --first-table 13 \
 	  $(foreach c,$(CORNERS),--pair lane $(c) $(ONE)/lane/$(c)/command.log $(TWO)/lane2x/$(c)/command.log) \
 	  $(foreach c,$(CORNERS),--pair model $(c) $(ONE)/model/$(c)/command.log $(TWO)/model2x/$(c)/command.log)
 

@@ -103,8 +103,8 @@ def pair_table(pairs):
     return corners, rows
 
 
-def markdown(corners, rows):
-    head = ["figure"]
+def markdown(corners, rows, title="figure"):
+    head = [title]
     for corner in corners:
         head += [f"{corner} x1", f"{corner} x2", "move"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -130,14 +130,16 @@ def largest_move(corners, rows, names):
     return best
 
 
-def section(benches, one_name, two_name):
-    text = [BEGIN, "",
-            f"x1 is {one_name}; x2 is {two_name}. A move is x2 minus x1.", ""]
-    for bench, pairs in benches.items():
+def section(benches, one_name, two_name, first_table):
+    text = [BEGIN, "", f"The wire_scale 1 columns (x1) come from {one_name}, and the wire_scale 2 columns (x2) "
+            f"from {two_name}. A move is x2 minus x1.", ""]
+    for number, (bench, pairs) in enumerate(benches.items(), first_table):
         corners, rows = pair_table(pairs)
         key = [row for row in rows if row[0] in KEY.get(bench, [])]
-        text += [f"Main figures of the {bench} bench:", "", markdown(corners, key), ""]
-        text += ["<details><summary>Every figure of the " + bench + " bench</summary>", "",
+        text += [f"Table {number} gives the main figures of the {bench} bench, and the list below it every "
+                 "figure that the bench prints but the CPU time and retry flag of each deck.", "",
+                 markdown(corners, key, f"Figure (Table {number}, {bench})"), "",
+                 f"<details><summary>Every figure of the {bench} bench</summary>", "",
                  markdown(corners, rows), "", "</details>", ""]
     text.append(END)
     return "\n".join(text)
@@ -164,12 +166,13 @@ def main(argv=None):
     parser.add_argument("--one-name", required=True, help="the run at wire_scale 1")
     parser.add_argument("--two-name", required=True, help="the runs at wire_scale 2")
     parser.add_argument("--readme", help="rewrite this file's moves section")
+    parser.add_argument("--first-table", type=int, default=1, help="number of the first table")
     args = parser.parse_args(argv)
     try:
         benches = {}
         for bench, corner, one, two in args.pair:
             benches.setdefault(bench, []).append((corner, read_figures(one), read_figures(two)))
-        text = section(benches, args.one_name, args.two_name)
+        text = section(benches, args.one_name, args.two_name, args.first_table)
         for bench, pairs in benches.items():
             corners, rows = pair_table(pairs)
             figure, corner, relative = largest_move(corners, rows, MOVED.get(bench, []))

@@ -74,9 +74,11 @@ def test_readme_without_section_fails(tmp_path):
 def test_main_on_logs(tmp_path, capsys):
     one = write(tmp_path, "one.log", "margin_left_ui = 0.2198\nbench_cpu_s = 1300.0\n")
     two = write(tmp_path, "two.log", "margin_left_ui = 0.2100\nbench_cpu_s = 1400.0\n")
-    assert moves.main(["--pair", "model", "tt", one, two, "--one-name", "a", "--two-name", "b"]) == 0
+    assert moves.main(["--pair", "model", "tt", one, two, "--one-name", "a", "--two-name", "b",
+                       "--first-table", "13"]) == 0
     out = capsys.readouterr().out
     assert "model: largest move margin_left_ui at tt, -4.46 %" in out
+    assert "| Figure (Table 13, model) | tt x1 | tt x2 | move |" in out
     assert "| margin_left_ui | 0.2198 | 0.2100 | -0.0098 |" in out
     assert moves.main(["--pair", "model", "tt", one, str(tmp_path / "none.log"),
                        "--one-name", "a", "--two-name", "b"]) == 1

@@ -48,18 +48,15 @@ device is drawn at l=20n, and the amplifier's long devices are series stacks.
 ## Results
 
 Every transistor figure below comes from the schematic with estimated wire loads (0.15 fF
-on every net, long nets as RC ladders, wire_scale 1), and every model figure from the
-numpy model on block runs of that schematic. Unless a table names another run, its figures
-come from the clean-clone CI run of revision 14ed724 on the 8-core machine (`.ci/run`,
-which calls `make test` and so `signoff run signoff/lobvane.toml`). The revisions after it
-change the slicer bench's check below a search that failed at the end of the trim range
-(no sign-off seed reaches it) and a CPU figure printed by the driver bench, add the logic,
-and run the lane on the codes that the logic finds on the model's tables; no circuit
-changed. In the clean-clone CI run of revision 0d72240, which adds the logic, the lane
-made 0 errors at every corner (264, 260 and 264 bits) on the logic's codes (deskew / dcd /
-trim A / trim B of 159 / 3 / -1 / -1 at tt, 108 / 8 / 0 / 0 at slow_hot and 80 / 2 / 0 / -1
-at fast_cold), with eyes of 286.0, 231.9 and 287.9 mV and a model eye-height error of
-11.75, 3.28 and 16.92 %. No wire load was doubled.
+on every net, long nets as RC ladders, wire_scale 1 unless a table says 2), and every model
+figure from the numpy model on block runs of that schematic. Tables 1 and 2 and the tables
+of the doubled wire loads come from the lane, model, lane2x and model2x benches, each run
+once outside CI at each corner on the circuits of revision f3a1024 (`tclsh benches/lane.tcl
+--corner C --wire-scale S --dir D`, twelve runs sharing the 8-core machine). That revision
+gave the clock spine a repeater at every bit, which the doubled loads needed. The slicer
+and driver tables come from the clean-clone CI run of revision 14ed724, since neither bench
+holds the spine and none of their circuits changed after it. Other tables name their own
+runs.
 
 ### Lane and model
 
@@ -74,35 +71,36 @@ in the logic testbench (see Logic below), and bit 0's deskew, dcd and trim codes
 the logic; the model's own codes are printed beside them. The bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
 each lane through its own channel with both neighbour pairs switching and the demux
 outputs loaded by the elastic buffer's flops, and compares the transistor eye with the
-model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench in
-the clean-clone CI run of revision 14ed724). The bits are compared after 24 start-up bits,
+model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench outside
+CI on the circuits of revision f3a1024). The bits are compared after 24 start-up bits,
 and a run this short proves no low error rate.
 
 | Figure (Table 1, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
 | Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 264 |
-| Eye height at the slicer input, worse slicer (mV) | 286.0 | 228.4 | 287.9 |
-| Eye height, slicer A / B (mV) | 320.0 / 286.0 | 233.9 / 228.4 | 366.4 / 287.9 |
-| Model eye height on the same bits, slicer A / B (mV) | 337.8 / 319.6 | 246.8 / 237.0 | 388.5 / 336.6 |
-| Model against transistors, eye height (%) | 11.75 | 3.77 | 16.92 |
-| Eye width at the slicer input, transistors / model (ps) | 109.0 / 110.3 | 106.6 / 108.9 | 109.0 / 111.0 |
-| Model against transistors, eye width (%) | 1.19 | 2.16 | 1.83 |
-| Energy, data and clock lane (pJ/bit) | 0.725 | 0.687 | 0.760 |
+| Eye height at the slicer input, worse slicer (mV) | 294.7 | 205.5 | 296.5 |
+| Eye height, slicer A / B (mV) | 319.1 / 294.7 | 229.4 / 205.5 | 353.2 / 296.5 |
+| Model eye height on the same bits, slicer A / B (mV) | 342.1 / 327.2 | 241.6 / 231.1 | 391.9 / 340.8 |
+| Model against transistors, eye height (%) | 11.03 | 12.46 | 14.94 |
+| Eye width at the slicer input, transistors / model (ps) | 108.9 / 110.3 | 106.5 / 108.9 | 109.4 / 111.0 |
+| Model against transistors, eye width (%) | 1.29 | 2.25 | 1.46 |
+| Energy, data and clock lane (pJ/bit) | 0.734 | 0.696 | 0.776 |
 | Far-end VOD across the termination at the operating point (mV) | 145.6 | 122.7 | 167.9 |
-| Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.1 | 158.2 / 157.0 |
-| Codes from the model: deskew / dcd / trim A / trim B (the lane takes the logic's codes from the next revision on) | 159 / 3 / 1 / 1 | 108 / 7 / 1 / 1 | 80 / 2 / 1 / 1 |
-| ck to ckb spacing at those codes (ps) | 123.8 | 121.3 | 124.0 |
-| Slicer kick, peak on the amplifier output, A / B (mV) | 17.6 / 15.2 | 9.4 / 9.5 | 27.7 / 18.3 |
-| Transistor instances in the lane deck | 879 | 879 | 879 |
-| CPU-s a simulated bit, lane deck | 2.95 | 2.81 | 4.06 |
-| Block decks / whole bench (CPU-s) | 598 / 1453 | 512 / 1331 | 852 / 2035 |
+| Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.2 | 158.2 / 157.0 |
+| Codes from the logic: deskew / dcd / trim A / trim B | 148 / 3 / -1 / -1 | 149 / 2 / 0 / 0 | 183 / 3 / 0 / -1 |
+| Codes from the model: deskew / dcd / trim A / trim B | 149 / 1 / 1 / 1 | 150 / 2 / 1 / 1 | 183 / 2 / 1 / 1 |
+| ck to ckb spacing at the logic's codes (ps) | 126.2 | 121.6 | 125.2 |
+| Slicer kick, peak on the amplifier output, A / B (mV) | 18.9 / 12.2 | 8.7 / 8.9 | 31.7 / 15.8 |
+| Transistor instances in the lane deck | 911 | 911 | 911 |
+| CPU-s a simulated bit, lane deck | 2.64 | 2.68 | 3.44 |
+| Block decks / whole bench (CPU-s) | 656 / 1431 | 564 / 1344 | 927 / 1944 |
 
 The model's eye on the lane's own bits is the amplifier's normalised small-signal
 response followed by its measured static transfer curve, applied to the superposed pad
 pulses, plus the fitted kick of each slicer's clock edges, with no noise or jitter, sampled
 where the transistor slicers sample. Which slicer takes the even bits is read from the
 slicers' own decisions. The kick is characterised at deskew code 128 and dcd 8, while the
-lane trains dcd 3 to 7, so the model's slicer B eye is high by a few millivolts where the
+lane trains dcd 2 and 3, so the model's slicer B eye is high by a few millivolts where the
 trained ckb edge differs.
 
 The lane was also run at tt with the neighbours' PRBS7 from two other sets of start states
@@ -112,8 +110,7 @@ the model within 13.82 and 14.57 % of the transistor eye height and 1.94 and 0.6
 width.
 
 The eye at the slicer input at tt is shown below (`doc/img/eye_tt.png`, written by
-`lobvane/eye.py` in a lane bench run of revision 0453430 at tt, whose eye heights and
-widths are within 0.1 mV and 0.1 ps of Table 1's).
+`lobvane/eye.py` in Table 1's lane bench run at tt).
 
 ![Eye at the slicer input, tt](doc/img/eye_tt.png)
 
@@ -138,27 +135,30 @@ and through a -40 to 125 C ramp at 1 C/ms with retraining every 1 ms between the
 simulated ends, judging each retrain at T against the eye at T + 1 C. A missing table
 fails the bench. The deskew and dcd tables at each condition are the nominal ones with
 their steps scaled to three points measured there (code 0 at dcd 0 and 15, code 255).
-Table 2 lists the model bench's figures in the clean-clone CI run of revision 14ed724, with
-the slicer kick at every corner. At slow_hot the peak-distortion eye of bit 0 is 190.0 mV
-by 96.4 ps (89.4 ps at the decision band of +-13.4 mV), the timing budget a side is
-16.1 ps, the forwarded clock's edge shift from its neighbours 4.5 ps, the drift between
-retrains 0.58 ps, the deskew line's largest step and range 3.08 and 637 ps (stretch 3 and
+Table 2 lists the model bench's figures (outside CI on the circuits of revision f3a1024),
+with the slicer kick at every corner. At slow_hot the peak-distortion eye of bit 0 is
+189.7 mV by 96.2 ps (89.2 ps at the decision band of +-13.4 mV), the timing budget a side
+is 16.3 ps, the forwarded clock's edge shift from its neighbours 4.5 ps, the drift between
+retrains 0.58 ps, the deskew line's largest step and range 2.96 and 637 ps (stretch 3 and
 125 ps), with no one-UI move and no training failure in the ramp. At tt and fast_cold the
-eye is 264.4 mV by 100.3 ps and 288.6 mV by 101.8 ps, and the deskew line's largest step
-2.12 and 1.39 ps.
+eye is 263.7 mV by 100.0 ps and 285.6 mV by 102.0 ps, and the deskew line's largest step
+1.84 and 1.34 ps.
 
 | Figure (Table 2, model) | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.220 / 0.216 | 0.198 / 0.198 | 0.214 / 0.212 |
-| At 0.665 V (UI) | 0.234 / 0.232 | 0.198 / 0.201 | 0.233 / 0.233 |
-| At 0.700 V (UI) | 0.241 / 0.243 | 0.206 / 0.204 | 0.241 / 0.240 |
-| At 0.735 V (UI) | 0.244 / 0.245 | 0.217 / 0.213 | 0.256 / 0.256 |
-| At -40 C (UI) | 0.247 / 0.247 | 0.222 / 0.226 | 0.256 / 0.256 |
-| At 125 C (UI) | 0.220 / 0.216 | 0.198 / 0.201 | 0.214 / 0.212 |
-| Over the -40 to 125 C ramp under retraining (UI) | 0.223 / 0.217 | 0.204 / 0.198 | 0.216 / 0.214 |
-| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.038 | -0.133 | 0.021 |
+| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.219 / 0.215 | 0.196 / 0.197 | 0.215 / 0.213 |
+| At 0.665 V (UI) | 0.230 / 0.233 | 0.196 / 0.198 | 0.240 / 0.239 |
+| At 0.700 V (UI) | 0.242 / 0.242 | 0.206 / 0.206 | 0.245 / 0.245 |
+| At 0.735 V (UI) | 0.244 / 0.247 | 0.212 / 0.214 | 0.257 / 0.258 |
+| At -40 C (UI) | 0.248 / 0.248 | 0.224 / 0.219 | 0.257 / 0.258 |
+| At 125 C (UI) | 0.219 / 0.215 | 0.196 / 0.198 | 0.215 / 0.213 |
+| Over the -40 to 125 C ramp under retraining (UI) | 0.219 / 0.217 | 0.203 / 0.197 | 0.216 / 0.213 |
+| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.045 | -0.152 | 0.020 |
 | Aperture, slicer A / B (ps) | 2.05 / 1.87 | 1.99 / 2.93 | 1.08 / 2.10 |
-| Whole bench (CPU-s) | 1588 | 1159 | 1668 |
+| Deskew line, largest step / range (ps) | 1.84 / 414 | 2.96 / 637 | 1.34 / 271 |
+| Eye of bit 0, height (mV) by width (ps) | 263.7 by 100.0 | 189.7 by 96.2 | 285.6 by 102.0 |
+| Timing budget a side / drift between retrains (ps) | 14.52 / 0.52 | 16.30 / 0.58 | 14.28 / 0.38 |
+| Whole bench (CPU-s) | 1511 | 1104 | 1594 |
 
 The supply-step margin stays negative at tt and slow_hot: the clock path from the pads to
 the slicer clock holds about 500 ps of CMOS delay against about 13 ps of amplifier on the
@@ -268,7 +268,8 @@ The clock-lane seed bench (`make clock-seeds`) runs the clock lane from its pads
 slicer clocks of bit 0 with 20 mismatch seeds a corner, and finds for each seed the dcd
 code whose ck to ckb spacing lies nearest 125 ps at deskew code 128. Table 8 gives the
 results on the pin levels and the stacked amplifier (revision abe391b, before the trim DAC
-and the elastic buffer's load were merged).
+and the elastic buffer's load were merged, and on the spine with a repeater every second
+bit, so the seeds have not been run on the present spine).
 
 | Figure (Table 8, clock lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
@@ -283,6 +284,308 @@ and the elastic buffer's load were merged).
 The dcd trim steps back at the 7 to 8 carry at every corner (by 1.2, 0.3 and 0.9 ps), so
 it is not monotonic, which stands in `signoff/pending`.
 
+### Doubled wire loads
+
+The slice has no analog layout on ASAP7, so its layout step doubles every estimated wire
+load at once: the 0.15 fF on every net and both R and C of every RC ladder, among them the
+spine, the pad routes and the slicer clock routes. The lane2x and model2x benches are the
+lane and model benches with `--wire-scale 2`, so the lane runs on the codes that the logic
+finds on its own doubled-load characterisation. Every row of the doubled loads is met at
+every corner but the two margin rows, which stand in `signoff/pending`. With doubled loads
+the lane made 0 errors in 260, 256 and 264 bits at tt, slow_hot and fast_cold, with eyes of
+259.8, 193.7 and 292.4 mV, and the model's margins were 0.157 / 0.134, 0.135 / 0.117 and
+0.180 / 0.175 UI against the 0.15 UI rows.
+
+The largest move of the model is the deskew line's largest step, which grows from 1.84,
+2.96 and 1.34 ps to 7.43, 10.73 and 5.29 ps and sets the margins' loss. A coarse unit's
+delay follows the wire loads on the nodes of its section, while the fine steps are
+designed capacitors on strong drivers, so the fine range no longer spans a coarse step
+(1.003 of it with wire_scale 1 and 0.648 with wire_scale 2 at fast_cold, deskew block
+bench). Three attempts at the line are recorded in Lobvane design failures, section
+1.113. The largest move of the lane is the eye at tt, 34.9 mV (11.8 %) lower, because the
+amplifier's bandwidth with both slicers as load falls from 11.0 to 9.8 GHz. With a
+repeater every second bit the spine lost the clock at slow_hot (section 1.111), so it now
+has one at every bit, and the eye at tt with doubled loads is shown below
+(`doc/img/eye_tt_wires2x.png`, lane2x run at tt).
+
+![Eye at the slicer input with doubled wire loads, tt](doc/img/eye_tt_wires2x.png)
+
+<!-- moves: generated by python -m lobvane.moves -->
+
+The wire_scale 1 columns (x1) come from the lane and model benches outside CI on the circuits of revision f3a1024, and the wire_scale 2 columns (x2) from the lane2x and model2x benches in the same twelve runs. A move is x2 minus x1.
+
+Table 13 gives the main figures of the lane bench, and the list below it every figure that the bench prints but the CPU time and retry flag of each deck.
+
+| Figure (Table 13, lane) | tt x1 | tt x2 | move | slow_hot x1 | slow_hot x2 | move | fast_cold x1 | fast_cold x2 | move |
+|---|---|---|---|---|---|---|---|---|---|
+| vod_far_op_mv | 145.59 | 144.08 | -1.51 | 122.72 | 120.91 | -1.81 | 167.92 | 166.96 | -0.96 |
+| logic_trim_a_code | -1 | 0 | +1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic_trim_b_code | -1 | 0 | +1 | 0 | 0 | 0 | -1 | -1 | 0 |
+| deskew_code_final | 148 | 107 | -41 | 149 | 136 | -13 | 183 | 164 | -19 |
+| dcd_code_final | 3 | 3 | 0 | 2 | 6 | +4 | 3 | 2 | -1 |
+| deskew_delay_ps | 392.310 | 400.119 | +7.809 | 579.863 | 680.340 | +100.477 | 308.973 | 348.196 | +39.223 |
+| ck_to_ckb_ps | 126.240 | 125.711 | -0.529 | 121.591 | 128.133 | +6.542 | 125.214 | 126.407 | +1.193 |
+| errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits | 264 | 260 | -4 | 260 | 256 | -4 | 264 | 264 | 0 |
+| eye_height_mv | 294.7 | 259.8 | -34.9 | 205.5 | 193.7 | -11.8 | 296.5 | 292.4 | -4.1 |
+| eye_width_ps | 108.9 | 106.7 | -2.2 | 106.5 | 102.7 | -3.8 | 109.4 | 106.4 | -3.0 |
+| energy_pj_bit | 0.73438 | 0.77901 | +0.04463 | 0.696 | 0.74159 | +0.04559 | 0.77598 | 0.8224 | +0.04642 |
+| model_eye_height_err_pct | 11.03 | 9.05 | -1.98 | 12.46 | 3.46 | -9.00 | 14.94 | 8.55 | -6.39 |
+| model_eye_width_err_pct | 1.29 | 3.28 | +1.99 | 2.25 | 6.33 | +4.08 | 1.46 | 3.57 | +2.11 |
+| bench_cpu_s | 1431.0 | 1324.3 | -106.7 | 1344.3 | 1100.4 | -243.9 | 1943.5 | 1933.8 | -9.7 |
+
+<details><summary>Every figure of the lane bench</summary>
+
+| figure | tt x1 | tt x2 | move | slow_hot x1 | slow_hot x2 | move | fast_cold x1 | fast_cold x2 | move |
+|---|---|---|---|---|---|---|---|---|---|
+| vod_far_op_mv | 145.59 | 144.08 | -1.51 | 122.72 | 120.91 | -1.81 | 167.92 | 166.96 | -0.96 |
+| trim_a_share_below | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 |
+| trim_a_share_above | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| trim_b_share_below | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 |
+| trim_b_share_above | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| trim_a_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| trim_b_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| sampling_a_ps | 3.02 | 3.94 | +0.92 | 3.85 | 4.85 | +1.00 | 2.16 | 2.77 | +0.61 |
+| sampling_b_ps | 2.92 | 3.19 | +0.27 | 1.95 | 3.48 | +1.53 | 1.71 | 1.45 | -0.26 |
+| amp_gain_dc | 1.9871 | 1.9871 | 0 | 1.7945 | 1.7945 | 0 | 1.9508 | 1.9508 | 0 |
+| amp_bandwidth_ghz | 11.023 | 9.766 | -1.257 | 10.566 | 9.518 | -1.048 | 11.092 | 9.701 | -1.391 |
+| residual_offset_a_mv | 5.286 | 2.738 | -2.548 | 2.612 | 2.630 | +0.018 | 2.705 | 2.654 | -0.051 |
+| residual_offset_b_mv | 4.002 | 4.074 | +0.072 | 3.910 | 3.894 | -0.016 | 4.024 | 4.024 | 0 |
+| trim_lsb_mv | 2.393 | 4.755 | +2.362 | 4.670 | 3.543 | -1.127 | 2.407 | 2.406 | -0.001 |
+| data_step_high_mv | 143.61 | 142.04 | -1.57 | 119.41 | 117.76 | -1.65 | 167.50 | 166.44 | -1.06 |
+| data_step_latency_ps | 680.2 | 699.8 | +19.6 | 707.0 | 734.0 | +27.0 | 665.4 | 680.1 | +14.7 |
+| eye_phase_ps | 19.59 | 31.42 | +11.83 | 84.06 | 60.04 | -24.02 | 60.30 | 98.48 | +38.18 |
+| kick_level_mv | 160.1086 | 161.6779 | +1.5693 | 122.8493 | 122.7867 | -0.0626 | 163.0831 | 165.9247 | +2.8416 |
+| kick_a_own_mv | 0.1829 | 0.6025 | +0.4196 | -0.1615 | -0.4144 | -0.2529 | 0.2469 | -0.0081 | -0.2550 |
+| kick_b_own_mv | -0.4822 | -2.9712 | -2.4890 | -0.8623 | -2.6201 | -1.7578 | 0.0042 | -1.6697 | -1.6739 |
+| kick_a_own_gain | 0.1170 | 0.1071 | -0.0099 | 0.0721 | 0.0321 | -0.0400 | 0.1930 | 0.1405 | -0.0525 |
+| kick_b_own_gain | 0.0792 | 0.0284 | -0.0508 | 0.0658 | 0.0140 | -0.0518 | 0.0475 | -0.0084 | -0.0559 |
+| kick_a_at_b_mv | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| kick_b_at_a_mv | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| kick_ab_at_a_mv | -0.0003 | 0.0002 | +0.0005 | -0.0002 | 0.0004 | +0.0006 | -0.0009 | -0.0001 | +0.0008 |
+| kick_ab_at_b_mv | 0.0009 | 0.0003 | -0.0006 | 0.0003 | -0.0002 | -0.0005 | 0.0020 | -0.0026 | -0.0046 |
+| kick_a_peak_mv | 18.9219 | 17.9229 | -0.9990 | 8.7007 | 7.4160 | -1.2847 | 31.7218 | 23.2987 | -8.4231 |
+| kick_b_peak_mv | 12.2060 | 3.8500 | -8.3560 | 8.9475 | 2.9471 | -6.0004 | 15.8198 | 13.4434 | -2.3764 |
+| kick_spacing_ps | 135.5350 | 131.1141 | -4.4209 | 137.9556 | 117.5638 | -20.3918 | 135.6093 | 136.9644 | +1.3551 |
+| kick_switch_a_ps | -20.0000 | -37.0000 | -17.0000 | -23.0000 | -35.0000 | -12.0000 | -16.0000 | -19.0000 | -3.0000 |
+| kick_switch_b_ps | -19.5350 | -18.1141 | +1.4209 | -24.9556 | -46.5638 | -21.6082 | -15.6093 | -12.9644 | +2.6449 |
+| clk_rx_high_ps | 127.912 | 127.834 | -0.078 | 124.854 | 124.650 | -0.204 | 128.906 | 128.883 | -0.023 |
+| deskew_check_error_ps | 1.151 | 0.623 | -0.528 | 0.168 | 0.322 | +0.154 | 0.538 | 0.065 | -0.473 |
+| skew_nominal_ps | 530.588 | 476.091 | -54.497 | 509.686 | 793.324 | +283.638 | 377.325 | 516.918 | +139.593 |
+| characterisation_cpu_s | 656.0 | 555.7 | -100.3 | 563.6 | 455.5 | -108.1 | 927.4 | 903.5 | -23.9 |
+| model_deskew_code | 149 | 107 | -42 | 150 | 136 | -14 | 183 | 164 | -19 |
+| model_dcd_code | 1 | 3 | +2 | 2 | 5 | +3 | 2 | 1 | -1 |
+| model_trim_a_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| model_trim_b_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| model_eye_height_mv | 263.68 | 246.46 | -17.22 | 189.67 | 170.23 | -19.44 | 285.65 | 276.11 | -9.54 |
+| model_eye_width_ps | 99.96 | 98.22 | -1.74 | 96.25 | 93.16 | -3.09 | 102.05 | 100.53 | -1.52 |
+| logic_deskew_code | 148 | 107 | -41 | 149 | 136 | -13 | 183 | 164 | -19 |
+| logic_dcd_code | 3 | 3 | 0 | 2 | 6 | +4 | 3 | 2 | -1 |
+| logic_trim_a_code | -1 | 0 | +1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| logic_trim_b_code | -1 | 0 | +1 | 0 | 0 | 0 | -1 | -1 | 0 |
+| logic_bring_up_failures | 0 | 0 | 0 | 0 | 2 | +2 | 0 | 0 | 0 |
+| grid_delay_ps_code0_dcd8 | 151.424 | 199.661 | +48.237 | 207.171 | 283.726 | +76.555 | 113.911 | 145.035 | +31.124 |
+| grid_spacing_ps_code0_dcd8 | 140.221 | 139.443 | -0.778 | 144.561 | 135.759 | -8.802 | 136.292 | 139.746 | +3.454 |
+| grid_delay_ps_code1_dcd0 | 153.034 | 201.067 | +48.033 | 209.951 | 285.942 | +75.991 | 114.900 | 145.843 | +30.943 |
+| grid_spacing_ps_code1_dcd0 | 120.358 | 119.265 | -1.093 | 119.851 | 111.215 | -8.636 | 119.199 | 122.566 | +3.367 |
+| grid_delay_ps_code2_dcd1 | 154.811 | 202.726 | +47.915 | 212.826 | 288.582 | +75.756 | 116.067 | 146.970 | +30.903 |
+| grid_spacing_ps_code2_dcd1 | 123.083 | 122.072 | -1.011 | 123.142 | 114.410 | -8.732 | 121.727 | 124.994 | +3.267 |
+| grid_delay_ps_code4_dcd2 | 158.264 | 206.315 | +48.051 | 218.561 | 294.081 | +75.520 | 118.397 | 149.188 | +30.791 |
+| grid_spacing_ps_code4_dcd2 | 125.959 | 124.697 | -1.262 | 126.292 | 117.519 | -8.773 | 124.228 | 127.459 | +3.231 |
+| grid_delay_ps_code8_dcd4 | 164.263 | 211.941 | +47.678 | 227.381 | 302.821 | +75.440 | 122.092 | 152.793 | +30.701 |
+| grid_spacing_ps_code8_dcd4 | 130.841 | 130.020 | -0.821 | 132.608 | 123.867 | -8.741 | 129.001 | 132.302 | +3.301 |
+| grid_delay_ps_code16_dcd15 | 177.189 | 230.492 | +53.303 | 246.689 | 330.978 | +84.289 | 130.828 | 164.979 | +34.151 |
+| grid_spacing_ps_code16_dcd15 | 157.373 | 156.677 | -0.696 | 163.541 | 154.603 | -8.938 | 152.042 | 155.525 | +3.483 |
+| grid_delay_ps_code32_dcd8 | 203.136 | 261.032 | +57.896 | 286.947 | 378.192 | +91.245 | 147.926 | 184.921 | +36.995 |
+| grid_spacing_ps_code32_dcd8 | 139.341 | 138.307 | -1.034 | 142.196 | 133.660 | -8.536 | 135.611 | 139.044 | +3.433 |
+| grid_delay_ps_code64_dcd8 | 255.214 | 322.113 | +66.899 | 366.441 | 472.559 | +106.118 | 181.957 | 224.657 | +42.700 |
+| grid_spacing_ps_code64_dcd8 | 139.097 | 138.402 | -0.695 | 142.149 | 133.606 | -8.543 | 135.668 | 139.148 | +3.480 |
+| grid_delay_ps_code128_dcd8 | 359.186 | 444.595 | +85.409 | 525.869 | 661.208 | +135.339 | 249.999 | 304.211 | +54.212 |
+| grid_spacing_ps_code128_dcd8 | 139.257 | 138.427 | -0.830 | 142.284 | 133.661 | -8.623 | 135.882 | 139.250 | +3.368 |
+| grid_delay_ps_code255_dcd8 | 566.280 | 682.031 | +115.751 | 844.300 | 1027.959 | +183.659 | 385.327 | 458.382 | +73.055 |
+| grid_spacing_ps_code255_dcd8 | 136.841 | 135.900 | -0.941 | 135.164 | 126.379 | -8.785 | 135.306 | 138.691 | +3.385 |
+| deskew_code_final | 148 | 107 | -41 | 149 | 136 | -13 | 183 | 164 | -19 |
+| dcd_code_final | 3 | 3 | 0 | 2 | 6 | +4 | 3 | 2 | -1 |
+| deskew_delay_ps | 392.310 | 400.119 | +7.809 | 579.863 | 680.340 | +100.477 | 308.973 | 348.196 | +39.223 |
+| ck_to_ckb_ps | 126.240 | 125.711 | -0.529 | 121.591 | 128.133 | +6.542 | 125.214 | 126.407 | +1.193 |
+| deskew_error_ps | 0.74 | -2.36 | -3.10 | -0.35 | 0.15 | +0.50 | 0.83 | 2.49 | +1.66 |
+| errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| bits | 264 | 260 | -4 | 260 | 256 | -4 | 264 | 264 | 0 |
+| eye_height_mv | 294.7 | 259.8 | -34.9 | 205.5 | 193.7 | -11.8 | 296.5 | 292.4 | -4.1 |
+| eye_height_a_mv | 319.1 | 274.5 | -44.6 | 229.4 | 193.7 | -35.7 | 353.2 | 334.7 | -18.5 |
+| eye_height_b_mv | 294.7 | 259.8 | -34.9 | 205.5 | 194.7 | -10.8 | 296.5 | 292.4 | -4.1 |
+| eye_width_ps | 108.9 | 106.7 | -2.2 | 106.5 | 102.7 | -3.8 | 109.4 | 106.4 | -3.0 |
+| eye_width_ui | 0.8716 | 0.8536 | -0.0180 | 0.8523 | 0.8217 | -0.0306 | 0.8752 | 0.8512 | -0.0240 |
+| vod_far_first_mv | 132.28 | 128.91 | -3.37 | 104.93 | 102.38 | -2.55 | 158.23 | 155.73 | -2.50 |
+| vod_far_last_mv | 137.85 | 135.93 | -1.92 | 116.15 | 114.08 | -2.07 | 156.96 | 155.76 | -1.20 |
+| energy_pj_bit | 0.73438 | 0.77901 | +0.04463 | 0.696 | 0.74159 | +0.04559 | 0.77598 | 0.8224 | +0.04642 |
+| power_mw | 5.875 | 6.2321 | +0.3571 | 5.568 | 5.9327 | +0.3647 | 6.2078 | 6.5792 | +0.3714 |
+| slicer_a_parity | 0 | 1 | +1 | 0 | 0 | 0 | 1 | 0 | -1 |
+| model_bits_eye_height_a_mv | 342.1 | 307.9 | -34.2 | 241.6 | 200.4 | -41.2 | 391.9 | 370.6 | -21.3 |
+| model_bits_eye_height_b_mv | 327.2 | 283.3 | -43.9 | 231.1 | 200.5 | -30.6 | 340.8 | 317.4 | -23.4 |
+| model_bits_eye_height_mv | 327.2 | 283.3 | -43.9 | 231.1 | 200.4 | -30.7 | 340.8 | 317.4 | -23.4 |
+| model_bits_eye_width_ps | 110.3 | 110.2 | -0.1 | 108.9 | 109.2 | +0.3 | 111 | 110.2 | -0.8 |
+| model_eye_height_err_pct | 11.03 | 9.05 | -1.98 | 12.46 | 3.46 | -9.00 | 14.94 | 8.55 | -6.39 |
+| model_eye_width_err_pct | 1.29 | 3.28 | +1.99 | 2.25 | 6.33 | +4.08 | 1.46 | 3.57 | +2.11 |
+| devices | 911 | 911 | 0 | 911 | 911 | 0 | 911 | 911 | 0 |
+| bench_cpu_s | 1431.0 | 1324.3 | -106.7 | 1344.3 | 1100.4 | -243.9 | 1943.5 | 1933.8 | -9.7 |
+
+</details>
+
+Table 14 gives the main figures of the model bench, and the list below it every figure that the bench prints but the CPU time and retry flag of each deck.
+
+| Figure (Table 14, model) | tt x1 | tt x2 | move | slow_hot x1 | slow_hot x2 | move | fast_cold x1 | fast_cold x2 | move |
+|---|---|---|---|---|---|---|---|---|---|
+| amp_bandwidth_ghz | 11.023 | 9.766 | -1.257 | 10.566 | 9.518 | -1.048 | 11.092 | 9.701 | -1.391 |
+| data_step_latency_ps | 680.2 | 699.8 | +19.6 | 707.0 | 734.0 | +27.0 | 665.4 | 680.1 | +14.7 |
+| skew_nominal_ps | 530.588 | 476.091 | -54.497 | 509.686 | 793.324 | +283.638 | 377.325 | 516.918 | +139.593 |
+| margin_left_ui | 0.2186 | 0.1570 | -0.0616 | 0.1961 | 0.1351 | -0.0610 | 0.2154 | 0.1799 | -0.0355 |
+| margin_right_ui | 0.2149 | 0.1341 | -0.0808 | 0.1969 | 0.1168 | -0.0801 | 0.2127 | 0.1750 | -0.0377 |
+| margin_supply_step_ui | -0.0454 | -0.1389 | -0.0935 | -0.1520 | -0.2966 | -0.1446 | 0.0201 | -0.0546 | -0.0747 |
+| deskew_step_ps | 1.843 | 7.426 | +5.583 | 2.955 | 10.730 | +7.775 | 1.341 | 5.290 | +3.949 |
+| deskew_range_ps | 413.71 | 482.99 | +69.28 | 637.30 | 744.55 | +107.25 | 270.88 | 313.28 | +42.40 |
+| eye_height_mv | 263.68 | 246.46 | -17.22 | 189.67 | 170.23 | -19.44 | 285.65 | 276.11 | -9.54 |
+| eye_width_ps | 99.96 | 98.22 | -1.74 | 96.25 | 93.16 | -3.09 | 102.05 | 100.53 | -1.52 |
+| q_estimate | 8.28 | 8.28 | 0 | 8.28 | 8.28 | 0 | 8.28 | 8.28 | 0 |
+| bench_cpu_s | 1510.7 | 1137.1 | -373.6 | 1104.1 | 977.5 | -126.6 | 1593.9 | 1586.4 | -7.5 |
+
+<details><summary>Every figure of the model bench</summary>
+
+| figure | tt x1 | tt x2 | move | slow_hot x1 | slow_hot x2 | move | fast_cold x1 | fast_cold x2 | move |
+|---|---|---|---|---|---|---|---|---|---|
+| vod_far_op_mv | 145.59 | 144.08 | -1.51 | 122.72 | 120.91 | -1.81 | 167.92 | 166.96 | -0.96 |
+| vod_far_op_mv_vdd0p665 | 144.70 | 142.44 | -2.26 |  |  |  | 159.40 | 156.91 | -2.49 |
+| vod_far_op_mv_vdd0p735 | 145.42 | 144.61 | -0.81 | 123.39 | 122.56 | -0.83 |  |  |  |
+| vod_far_op_mv_temp_m40 | 145.39 | 144.16 | -1.23 | 122.75 | 121.29 | -1.46 |  |  |  |
+| vod_far_op_mv_temp_125 | 146.03 | 144.27 | -1.76 |  |  |  | 168.58 | 167.04 | -1.54 |
+| trim_a_share_below | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 |
+| trim_a_share_above | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| trim_b_share_below | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 | 1.0000 | 1.0000 | 0 |
+| trim_b_share_above | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| trim_a_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| trim_b_code | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| sampling_a_ps | 3.02 | 3.94 | +0.92 | 3.85 | 4.85 | +1.00 | 2.16 | 2.77 | +0.61 |
+| sampling_b_ps | 2.92 | 3.19 | +0.27 | 1.95 | 3.48 | +1.53 | 1.71 | 1.45 | -0.26 |
+| sampling_a_ps_vdd0p665 | 4.12 | 3.85 | -0.27 |  |  |  | 2.97 | 2.70 | -0.27 |
+| sampling_b_ps_vdd0p665 | 2.01 | 3.21 | +1.20 |  |  |  | 1.51 | 2.44 | +0.93 |
+| sampling_a_ps_vdd0p735 | 3.15 | 4.18 | +1.03 | 3.10 | 4.03 | +0.93 |  |  |  |
+| sampling_b_ps_vdd0p735 | 2.03 | 3.25 | +1.22 | 2.92 | 2.39 | -0.53 |  |  |  |
+| sampling_a_ps_temp_m40 | 3.63 | 3.80 | +0.17 | 4.74 | 4.85 | +0.11 |  |  |  |
+| sampling_b_ps_temp_m40 | 2.45 | 2.76 | +0.31 | 3.50 | 4.13 | +0.63 |  |  |  |
+| sampling_a_ps_temp_125 | 3.56 | 4.49 | +0.93 |  |  |  | 1.89 | 2.52 | +0.63 |
+| sampling_b_ps_temp_125 | 1.35 | 1.65 | +0.30 |  |  |  | 0.55 | 0.27 | -0.28 |
+| amp_gain_dc | 1.9871 | 1.9871 | 0 | 1.7945 | 1.7945 | 0 | 1.9508 | 1.9508 | 0 |
+| amp_bandwidth_ghz | 11.023 | 9.766 | -1.257 | 10.566 | 9.518 | -1.048 | 11.092 | 9.701 | -1.391 |
+| amp_gain_dc_vdd0p665 | 1.9714 | 1.9714 | 0 |  |  |  | 1.9307 | 1.9307 | 0 |
+| amp_bandwidth_ghz_vdd0p665 | 10.291 | 9.205 | -1.086 |  |  |  | 10.020 | 8.906 | -1.114 |
+| amp_gain_dc_vdd0p735 | 1.9999 | 1.9999 | 0 | 1.9354 | 1.9354 | 0 |  |  |  |
+| amp_bandwidth_ghz_vdd0p735 | 11.580 | 10.185 | -1.395 | 11.798 | 10.492 | -1.306 |  |  |  |
+| amp_gain_dc_temp_m40 | 1.9746 | 1.9746 | 0 | 2.0474 | 2.0474 | 0 |  |  |  |
+| amp_bandwidth_ghz_temp_m40 | 11.137 | 9.847 | -1.290 | 9.749 | 8.864 | -0.885 |  |  |  |
+| amp_gain_dc_temp_125 | 1.9580 | 1.9580 | 0 |  |  |  | 1.9576 | 1.9576 | 0 |
+| amp_bandwidth_ghz_temp_125 | 10.989 | 9.745 | -1.244 |  |  |  | 10.784 | 9.490 | -1.294 |
+| residual_offset_a_mv | 5.286 | 2.738 | -2.548 | 2.612 | 2.630 | +0.018 | 2.705 | 2.654 | -0.051 |
+| residual_offset_b_mv | 4.002 | 4.074 | +0.072 | 3.910 | 3.894 | -0.016 | 4.024 | 4.024 | 0 |
+| trim_lsb_mv | 2.393 | 4.755 | +2.362 | 4.670 | 3.543 | -1.127 | 2.407 | 2.406 | -0.001 |
+| data_step_high_mv | 143.61 | 142.04 | -1.57 | 119.41 | 117.76 | -1.65 | 167.50 | 166.44 | -1.06 |
+| data_step_latency_ps | 680.2 | 699.8 | +19.6 | 707.0 | 734.0 | +27.0 | 665.4 | 680.1 | +14.7 |
+| eye_phase_ps | 19.59 | 31.42 | +11.83 | 84.06 | 60.04 | -24.02 | 60.30 | 98.48 | +38.18 |
+| data_step_high_mv_vdd0p665 | 140.63 | 138.44 | -2.19 |  |  |  | 155.34 | 152.91 | -2.43 |
+| data_step_high_mv_vdd0p735 | 144.72 | 143.87 | -0.85 | 121.33 | 120.45 | -0.88 |  |  |  |
+| data_step_high_mv_temp_m40 | 143.93 | 142.62 | -1.31 | 119.82 | 118.33 | -1.49 |  |  |  |
+| data_step_high_mv_temp_125 | 142.82 | 141.05 | -1.77 |  |  |  | 167.05 | 165.40 | -1.65 |
+| kick_level_mv | 160.1086 | 161.6779 | +1.5693 | 122.8493 | 122.7867 | -0.0626 | 163.0831 | 165.9247 | +2.8416 |
+| kick_a_own_mv | 0.1829 | 0.6025 | +0.4196 | -0.1615 | -0.4144 | -0.2529 | 0.2469 | -0.0081 | -0.2550 |
+| kick_b_own_mv | -0.4822 | -2.9712 | -2.4890 | -0.8623 | -2.6201 | -1.7578 | 0.0042 | -1.6697 | -1.6739 |
+| kick_a_own_gain | 0.1170 | 0.1071 | -0.0099 | 0.0721 | 0.0321 | -0.0400 | 0.1930 | 0.1405 | -0.0525 |
+| kick_b_own_gain | 0.0792 | 0.0284 | -0.0508 | 0.0658 | 0.0140 | -0.0518 | 0.0475 | -0.0084 | -0.0559 |
+| kick_a_at_b_mv | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| kick_b_at_a_mv | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 | 0.0000 | 0.0000 | 0 |
+| kick_ab_at_a_mv | -0.0003 | 0.0002 | +0.0005 | -0.0002 | 0.0004 | +0.0006 | -0.0009 | -0.0001 | +0.0008 |
+| kick_ab_at_b_mv | 0.0009 | 0.0003 | -0.0006 | 0.0003 | -0.0002 | -0.0005 | 0.0020 | -0.0026 | -0.0046 |
+| kick_a_peak_mv | 18.9219 | 17.9229 | -0.9990 | 8.7007 | 7.4160 | -1.2847 | 31.7218 | 23.2987 | -8.4231 |
+| kick_b_peak_mv | 12.2060 | 3.8500 | -8.3560 | 8.9475 | 2.9471 | -6.0004 | 15.8198 | 13.4434 | -2.3764 |
+| kick_spacing_ps | 135.5350 | 131.1141 | -4.4209 | 137.9556 | 117.5638 | -20.3918 | 135.6093 | 136.9644 | +1.3551 |
+| kick_switch_a_ps | -20.0000 | -37.0000 | -17.0000 | -23.0000 | -35.0000 | -12.0000 | -16.0000 | -19.0000 | -3.0000 |
+| kick_switch_b_ps | -19.5350 | -18.1141 | +1.4209 | -24.9556 | -46.5638 | -21.6082 | -15.6093 | -12.9644 | +2.6449 |
+| clk_rx_high_ps | 127.912 | 127.834 | -0.078 | 124.854 | 124.650 | -0.204 | 128.906 | 128.883 | -0.023 |
+| deskew_check_error_ps | 1.151 | 0.623 | -0.528 | 0.168 | 0.322 | +0.154 | 0.538 | 0.065 | -0.473 |
+| skew_nominal_ps | 530.588 | 476.091 | -54.497 | 509.686 | 793.324 | +283.638 | 377.325 | 516.918 | +139.593 |
+| skew_vdd0p665_ps | 562.306 | 519.324 | -42.982 |  |  |  | 421.518 | 326.246 | -95.272 |
+| deskew_scale_vdd0p665 | 1.0703 | 1.0658 | -0.0045 |  |  |  | 1.1329 | 1.1328 | -0.0001 |
+| dcd_scale_vdd0p665 | 1.0564 | 1.0442 | -0.0122 |  |  |  | 1.0755 | 1.0764 | +0.0009 |
+| skew_vdd0p735_ps | 504.365 | 440.678 | -63.687 | 684.734 | 692.421 | +7.687 |  |  |  |
+| deskew_scale_vdd0p735 | 0.9440 | 0.9398 | -0.0042 | 0.8907 | 0.8902 | -0.0005 |  |  |  |
+| dcd_scale_vdd0p735 | 0.9910 | 0.9806 | -0.0104 | 0.9588 | 0.9655 | +0.0067 |  |  |  |
+| skew_temp_m40_ps | 496.821 | 432.786 | -64.035 | 668.180 | 673.867 | +5.687 |  |  |  |
+| deskew_scale_temp_m40 | 0.9325 | 0.9292 | -0.0033 | 0.8750 | 0.8760 | +0.0010 |  |  |  |
+| dcd_scale_temp_m40 | 0.9381 | 0.9286 | -0.0095 | 0.8616 | 0.8730 | +0.0114 |  |  |  |
+| skew_temp_125_ps | 566.457 | 522.740 | -43.717 |  |  |  | 431.832 | 335.326 | -96.506 |
+| deskew_scale_temp_125 | 1.0716 | 1.0648 | -0.0068 |  |  |  | 1.1496 | 1.1463 | -0.0033 |
+| dcd_scale_temp_125 | 1.0952 | 1.0803 | -0.0149 |  |  |  | 1.1611 | 1.1617 | +0.0006 |
+| aperture_a_ps | 2.05 | 2.04 | -0.01 | 1.99 | 3.10 | +1.11 | 1.08 | 2.04 | +0.96 |
+| aperture_centre_a_ps | 2.79 | 3.76 | +0.97 | 4.54 | 5.01 | +0.47 | 2.34 | 2.39 | +0.05 |
+| aperture_b_ps | 1.87 | 2.00 | +0.13 | 2.93 | 3.00 | +0.07 | 2.10 | 1.12 | -0.98 |
+| aperture_centre_b_ps | 2.42 | 3.03 | +0.61 | 4.23 | 5.23 | +1.00 | 1.91 | 2.32 | +0.41 |
+| aperture_pulse_width_ps | 3.88 | 3.80 | -0.08 | 3.78 | 3.79 | +0.01 | 3.81 | 3.83 | +0.02 |
+| characterisation_cpu_s | 1507.2 | 1132.8 | -374.4 | 1099.6 | 975.0 | -124.6 | 1591.4 | 1583.8 | -7.6 |
+| margin_left_ui | 0.2186 | 0.1570 | -0.0616 | 0.1961 | 0.1351 | -0.0610 | 0.2154 | 0.1799 | -0.0355 |
+| margin_right_ui | 0.2149 | 0.1341 | -0.0808 | 0.1969 | 0.1168 | -0.0801 | 0.2127 | 0.1750 | -0.0377 |
+| margin_left_ui_vdd0p665 | 0.2302 | 0.1570 | -0.0732 | 0.1961 | 0.1351 | -0.0610 | 0.2401 | 0.2179 | -0.0222 |
+| margin_right_ui_vdd0p665 | 0.2328 | 0.1604 | -0.0724 | 0.1983 | 0.1274 | -0.0709 | 0.2390 | 0.1946 | -0.0444 |
+| margin_left_ui_vdd0p700 | 0.2420 | 0.1908 | -0.0512 | 0.2062 | 0.1422 | -0.0640 | 0.2448 | 0.2389 | -0.0059 |
+| margin_right_ui_vdd0p700 | 0.2425 | 0.1937 | -0.0488 | 0.2057 | 0.1537 | -0.0520 | 0.2447 | 0.2400 | -0.0047 |
+| margin_left_ui_vdd0p735 | 0.2442 | 0.1801 | -0.0641 | 0.2123 | 0.1667 | -0.0456 | 0.2572 | 0.2345 | -0.0227 |
+| margin_right_ui_vdd0p735 | 0.2467 | 0.1780 | -0.0687 | 0.2137 | 0.1191 | -0.0946 | 0.2576 | 0.2437 | -0.0139 |
+| margin_left_ui_temp_m40 | 0.2477 | 0.2011 | -0.0466 | 0.2240 | 0.2067 | -0.0173 | 0.2572 | 0.2345 | -0.0227 |
+| margin_right_ui_temp_m40 | 0.2484 | 0.1860 | -0.0624 | 0.2186 | 0.2072 | -0.0114 | 0.2576 | 0.2437 | -0.0139 |
+| margin_left_ui_temp_125 | 0.2186 | 0.1584 | -0.0602 | 0.1961 | 0.1351 | -0.0610 | 0.2154 | 0.1800 | -0.0354 |
+| margin_right_ui_temp_125 | 0.2149 | 0.1341 | -0.0808 | 0.1983 | 0.1274 | -0.0709 | 0.2127 | 0.1793 | -0.0334 |
+| margin_left_ui_ramp | 0.2189 | 0.1855 | -0.0334 | 0.2027 | 0.1398 | -0.0629 | 0.2164 | 0.1799 | -0.0365 |
+| margin_right_ui_ramp | 0.2172 | 0.1724 | -0.0448 | 0.1969 | 0.1168 | -0.0801 | 0.2132 | 0.1750 | -0.0382 |
+| margin_supply_step_ui | -0.0454 | -0.1389 | -0.0935 | -0.1520 | -0.2966 | -0.1446 | 0.0201 | -0.0546 | -0.0747 |
+| deskew_step_ps | 1.843 | 7.426 | +5.583 | 2.955 | 10.730 | +7.775 | 1.341 | 5.290 | +3.949 |
+| deskew_range_ps | 413.71 | 482.99 | +69.28 | 637.30 | 744.55 | +107.25 | 270.88 | 313.28 | +42.40 |
+| clock_xtalk_shift_ps | 4.094 | 4.024 | -0.070 | 4.538 | 4.922 | +0.384 | 4.466 | 4.487 | +0.021 |
+| eye_height_mv | 263.68 | 246.46 | -17.22 | 189.67 | 170.23 | -19.44 | 285.65 | 276.11 | -9.54 |
+| eye_width_ps | 99.96 | 98.22 | -1.74 | 96.25 | 93.16 | -3.09 | 102.05 | 100.53 | -1.52 |
+| eye_width_band_ps | 94.61 | 92.95 | -1.66 | 89.16 | 85.07 | -4.09 | 97.73 | 95.64 | -2.09 |
+| deskew_code | 149 | 107 | -42 | 150 | 136 | -14 | 183 | 164 | -19 |
+| dcd_code | 1 | 3 | +2 | 2 | 5 | +3 | 2 | 1 | -1 |
+| trim_a_code #2 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| trim_b_code #2 | 1 | 1 | 0 | 1 | 1 | 0 | 1 | 1 | 0 |
+| ramp_ui_moves | 0 | 21 | +21 | 0 | 0 | 0 | 0 | 0 | 0 |
+| training_failures | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| band_mv | 14.92 | 13.61 | -1.31 | 13.42 | 13.38 | -0.04 | 13.58 | 13.57 | -0.01 |
+| timing_budget_ps | 14.52 | 18.66 | +4.14 | 16.30 | 16.32 | +0.02 | 14.28 | 14.08 | -0.20 |
+| random_jitter_ps | 6.62 | 6.62 | 0 | 6.62 | 6.62 | 0 | 6.62 | 6.62 | 0 |
+| aperture_half_a_ps | 1.02 | 1.02 | 0 | 0.99 | 1.55 | +0.56 | 0.54 | 1.02 | +0.48 |
+| aperture_half_b_ps | 0.94 | 1.00 | +0.06 | 1.47 | 1.50 | +0.03 | 1.05 | 0.56 | -0.49 |
+| temp_drift_ps | 0.515 | 4.557 | +4.042 | 0.581 | 0.748 | +0.167 | 0.377 | 0.446 | +0.069 |
+| q_estimate | 8.28 | 8.28 | 0 | 8.28 | 8.28 | 0 | 8.28 | 8.28 | 0 |
+| model_cpu_s | 3.5 | 4.3 | +0.8 | 4.5 | 2.5 | -2.0 | 2.5 | 2.6 | +0.1 |
+| bench_cpu_s | 1510.7 | 1137.1 | -373.6 | 1104.1 | 977.5 | -126.6 | 1593.9 | 1586.4 | -7.5 |
+| vod_far_op_mv_vdd0p700 |  |  |  | 123.57 | 122.25 | -1.32 | 168.20 | 166.14 | -2.06 |
+| sampling_a_ps_vdd0p700 |  |  |  | 2.89 | 4.98 | +2.09 | 2.87 | 2.61 | -0.26 |
+| sampling_b_ps_vdd0p700 |  |  |  | 1.78 | 2.37 | +0.59 | 1.55 | 1.33 | -0.22 |
+| amp_gain_dc_vdd0p700 |  |  |  | 1.8695 | 1.8695 | 0 | 1.9410 | 1.9410 | 0 |
+| amp_bandwidth_ghz_vdd0p700 |  |  |  | 11.249 | 10.064 | -1.185 | 10.666 | 9.392 | -1.274 |
+| data_step_high_mv_vdd0p700 |  |  |  | 120.51 | 119.17 | -1.34 | 165.49 | 163.36 | -2.13 |
+| skew_vdd0p700_ps |  |  |  | 718.634 | 738.365 | +19.731 | 397.012 | 542.955 | +145.943 |
+| deskew_scale_vdd0p700 |  |  |  | 0.9395 | 0.9394 | -0.0001 | 1.0602 | 1.0592 | -0.0010 |
+| dcd_scale_vdd0p700 |  |  |  | 0.9886 | 0.9931 | +0.0045 | 1.0403 | 1.0429 | +0.0026 |
+
+</details>
+
+<!-- moves: end -->
+
+A layout slip in the wire-load annotation is planted as a fault (`tests/faults/
+annotation_tracks_on_c_only.patch`): a ladder's R is no longer divided by its track count,
+so the transmit pad route of 32 M7 tracks becomes 62.5 ohm a pin instead of 1.95 ohm. The
+driver bench's vod row catches it, with 101.4 to 102.2 mV at tt and 81.2 to 82.9 mV at
+slow_hot against the 110 mV row (122.8 to 124.9 mV at fast_cold; driver bench on a patched
+copy of revision 44387d6, whose driver and pins this revision keeps).
+
 ### Simulation cost
 
 Each deck starts from the operating point of the analog blocks. The far-end swing after
@@ -294,13 +597,19 @@ the CPU time of every bench in the runs named in the tables above.
 
 | Bench (Table 6, CPU) | Runs | CPU-s a run |
 |---|---|---|
-| lane, tt / slow_hot / fast_cold | 3 | 1453 / 1331 / 2035 |
-| model, tt / slow_hot / fast_cold | 3 | 1588 / 1159 / 1668 |
+| lane, tt / slow_hot / fast_cold | 3 | 1431 / 1344 / 1944 |
+| lane2x, tt / slow_hot / fast_cold | 3 | 1324 / 1100 / 1934 |
+| model, tt / slow_hot / fast_cold | 3 | 1511 / 1104 / 1594 |
+| model2x, tt / slow_hot / fast_cold | 3 | 1137 / 978 / 1586 |
 | slicer, three corners at their own temperature and both ends | 9 | 559 to 1122 |
 | driver, three corners at both temperature ends | 9 | 11.4 at tt, 25 C (a stand-alone run of the final revision; the driver bench printed no CPU figure before it) |
 
-The lane, model and slicer benches are over the CPU table of the architecture (15, 10
-and 1.5 CPU-minutes a run), and each stands in `signoff/pending` with what sets it.
+The lane, model and slicer benches and their doubled-load twins are over the CPU table
+of the architecture (15, 10 and 1.5 CPU-minutes a run), and each stands in
+`signoff/pending` with what sets it. The lane and model figures come from the twelve runs
+of Tables 1 and 2, which shared 8 cores, and the lane and lane2x benches each spend about
+90 CPU-s more on the Verilator build of the logic testbench. With lane2x and model2x the
+whole sign-off comes to about 490 CPU-minutes against the architecture's 232.
 
 ### Logic
 
@@ -397,13 +706,13 @@ stand-in for each lane's pads, channel, slicers and demux answers the logic from
 tables, with the lane's deskew delay on its forwarded clock, bclk 40 ps after ck falling at
 every corner, a divider start state set per lane and a seeded random draw for every
 decision. The cases and their results are listed
-in Table 12 (logic bench outside CI on the revision committed with this section, 229.0
-CPU-s in all, 86 of them in the build). The reset test runs both tops in Icarus and counts
+in Table 12 (logic bench outside CI on revision f3a1024, whose cases hold the model
+bench's characterisations of Tables 1 and 2, 184.8 CPU-s in all). The reset test runs both tops in Icarus and counts
 every output bit that is unknown after reset.
 
 | Case (Table 12, logic) | What it runs | Result |
 |---|---|---|
-| tt, slow_hot, fast_cold | Bring-up on each corner's tables, divider start states mixed across lanes, then 200 user words a lane (counters and walking ones) | Ready after 18,698 words; 0 word errors; every deskew code within one code and every trim code within one code of the model's; dcd within one code except two lanes at slow_hot (two codes, reported) |
+| tt, slow_hot, fast_cold | Bring-up on each corner's tables, divider start states mixed across lanes, then 200 user words a lane (counters and walking ones) | Ready after 18,698 words; 0 word errors; every deskew code within one code and every trim code within one code of the model's; dcd within one code except lane 0 at tt (two codes, reported) |
 | ramp | tt tables from -40 to 125 C in 20 C steps, a retrain at each (retrain period shortened to 1000 words by register), 9200 user words in all | 0 word errors, 0 slips, 0 one-UI moves as in the model |
 | move | Bit 14's trace skew grows 40 ps a retrain over three retrains | One one-UI move as in the model, 0 slips, 3200 words without error |
 | reset, reset_rx | The two dies leave reset 200 us apart in either order, acknowledge delayed 1 us | Ready on the default registers, 0 word errors |
@@ -412,8 +721,8 @@ every output bit that is unknown after reset.
 | reset test | Icarus, both tops | 0 unknown outputs |
 
 The deskew code and dcd of every lane through the ramp case are plotted below
-(`doc/img/logic_training.png`, written by `python -m lobvane.trace --ready-state 14` from that run's trace, 14 being
-SEQ_READY of the register package);
+(`doc/img/logic_training.png`, written by `python -m lobvane.trace --ready-state 14` from
+the ramp case's trace of Table 12's run, 14 being SEQ_READY of the register package);
 the grey traces are the sweeps that the ports carry while a lane searches.
 
 ![Training trace of the logic bench](doc/img/logic_training.png)
@@ -466,6 +775,8 @@ bits) at all four crossings. Each miss stands in `signoff/pending`.
 | `make lanes` | The lane bench at tt, slow_hot and fast_cold, figures in `build/results/` |
 | `make driver CORNER=slow_hot` | The driver bench at one corner |
 | `make model CORNER=slow_hot` | The model bench at one corner (block decks, then the model), figures in `build/results/` |
+| `make lane2x CORNER=slow_hot`, `make model2x CORNER=slow_hot` | The lane or model bench at one corner with every wire load doubled, figures in `build/results/` |
+| `make moves ONE=... TWO=... ONE_NAME=... TWO_NAME=...` | Rewrites the README's tables of every lane and model figure at wire_scale 1 and 2 from two sign-off `spec` folders (by default both `build/signoff/lobvane/spec`), naming the runs they came from |
 | `make slicer CORNER=fast_cold` | The slicer bench with 20 seeds at one corner |
 | `make logic` | The logic bench: lint, the testbench cases on the model's tables and the Icarus reset test (`signoff sim signoff/lobvane.toml logic`), figures in `build/results/logic.txt` |
 | `make logic-unit` | The unit testbenches of the RTL (transmitter into the receive datapath, trim search, deskew loop), each built and run once with Verilator |
@@ -503,9 +814,9 @@ The project needs the tools below on the PATH or in the environment.
 | `circuits/levels/` | Transmitter, receiver, clock receiver and lane levels, included by the benches |
 | `rtl/` | Synthesisable SystemVerilog of both dies, one module a file, and the lint waiver list |
 | `channel/` | Generator and checks of the coupled RLGC channel model; `channel.sp` is generated |
-| `benches/` | Sign-off command benches (`lane.tcl`, `model.tcl`, `slicer.tcl`, `driver.tcl`, `logic.tcl`), their shared block decks (`characterise.tcl`), the crossed-corner sweep, block benches in `benches/blocks/`, and the logic testbenches in `benches/logic/` |
+| `benches/` | Sign-off command benches (`lane.tcl` and `model.tcl`, also run with `--wire-scale 2` as lane2x and model2x, `slicer.tcl`, `driver.tcl`, `logic.tcl`), their shared block decks (`characterise.tcl`), the crossed-corner sweep, block benches in `benches/blocks/`, and the logic testbenches in `benches/logic/` |
 | `scripts/` | Wire-load annotation, seeded mismatch, kit-cell conversion, shared bench procedures |
-| `lobvane/` | Measurement package: waveforms, PRBS check, eye, energy, sampling instant, S-parameters, instance count, log check, training trace plot |
+| `lobvane/` | Measurement package: waveforms, PRBS check, eye, energy, sampling instant, S-parameters, instance count, log check, training trace plot, tables of the doubled-load moves |
 | `model/` | The numpy peak-distortion model: responses, eye contours, budgets, training, tables for the logic, plots |
 | `tests/` | pytest suite of the measurement code, the model and the channel; test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures and plots |
