@@ -1364,3 +1364,20 @@ it steps back by 0.42 ps. A fine step that scales with a unit's own load,
 such as an interpolator between two taps of the line, is the next step. Run:
 model2x bench at tt, slow_hot and fast_cold on the circuits of this revision;
 deskew block bench at fast_cold with wire_scale 1 and 2 for each attempt.
+
+1.114 Wire-load fault not counted as caught
+-------------------------------------------
+
+Symptom: the first wire-load fault, a ladder's R not divided by its track
+count, put 62.5 ohm in each transmit pad route and pulled the far-end VOD to
+101.4 to 102.2 mV at tt and 81.2 to 82.9 mV at slow_hot, under the 110 mV
+row, but the sign-off's fault check reported that no item of the vod row went
+from pass to fail. Cause: at tt, -40 C a mismatch seed's run of the driver
+bench stopped, so the row had an error at that point rather than a failed
+value, and an error is not a catch. Fix: the planted slip is now the track
+count applied twice to a ladder's capacitance, which leaves the driver's
+operating point alone and takes the pad's return loss to 5.84 to 6.54 dB at
+every corner and both temperature ends, so every driver run completes and
+the return-loss row fails by value. Run: clean-clone CI run of revision
+e19a053 (faults, 3 of 4 caught), then the driver bench at each corner on a
+copy with each patch applied.

@@ -580,11 +580,12 @@ Table 14 gives the main figures of the model bench, and the list below it every 
 <!-- moves: end -->
 
 A layout slip in the wire-load annotation is planted as a fault (`tests/faults/
-annotation_tracks_on_c_only.patch`): a ladder's R is no longer divided by its track count,
-so the transmit pad route of 32 M7 tracks becomes 62.5 ohm a pin instead of 1.95 ohm. The
-driver bench's vod row catches it, with 101.4 to 102.2 mV at tt and 81.2 to 82.9 mV at
-slow_hot against the 110 mV row (122.8 to 124.9 mV at fast_cold; driver bench on a patched
-copy of revision 44387d6, whose driver and pins this revision keeps).
+annotation_tracks_twice_on_c.patch`): a ladder's capacitance is multiplied by its track
+count twice, so the transmit pad route of 32 M7 tracks carries about 753 fF a pin instead
+of 23.5 fF. The driver bench's return-loss row catches it at every corner and both
+temperature ends, with 6.15 to 6.19 dB at tt, 5.84 to 5.87 dB at slow_hot and 6.48 to
+6.54 dB at fast_cold against 10 dB, while the far-end VOD does not move (driver bench on a
+patched copy of revision e19a053).
 
 ### Simulation cost
 
