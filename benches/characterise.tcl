@@ -849,13 +849,11 @@ proc input_phase {waves stop_ps} {
 
 # The third ck edge after en comes about 560 ps plus the line's delay after
 # it, and ckb up to 150 ps later. Without a delay to go by, each point's stop
-# takes the slowest line, at slow_hot: about 200 ps plus 2.5 ps a code.
-# Every point clears its measures first, so a point whose measure fails
-# prints nothing instead of the last point's value.
-# Each point runs to the third rise after en, and its stop allows for the
-# line's delay at the code. Doubled wire loads slow the line by up to 27 %
-# (slow_hot, code 64), so the allowance grows by 30 % a unit of wire_scale
-# above 1.
+# takes the slowest line, at slow_hot: about 200 ps plus 2.5 ps a code, and
+# 30 % more a unit of wire_scale above 1, since doubled wire loads slow the
+# line by up to 27 % (slow_hot, code 64). Every point clears its measures
+# first, so a point whose measure fails prints nothing instead of the last
+# point's value.
 proc clock_sweep_deck {tag points en_ps {delay_ps ""}} {
     global half_vdd wire_scale
     set control ""

@@ -130,11 +130,11 @@ def largest_move(corners, rows, names):
     return best
 
 
-def section(benches, one_name, two_name, first_table):
+def section(tables, one_name, two_name, first_table):
+    """tables maps each bench to its corners and rows from pair_table."""
     text = [BEGIN, "", f"The wire_scale 1 columns (x1) come from {one_name}, and the wire_scale 2 columns (x2) "
             f"from {two_name}. A move is x2 minus x1.", ""]
-    for number, (bench, pairs) in enumerate(benches.items(), first_table):
-        corners, rows = pair_table(pairs)
+    for number, (bench, (corners, rows)) in enumerate(tables.items(), first_table):
         key = [row for row in rows if row[0] in KEY.get(bench, [])]
         text += [f"Table {number} gives the main figures of the {bench} bench, and the list below it every "
                  "figure that the bench prints but the CPU time and retry flag of each deck.", "",
@@ -172,9 +172,9 @@ def main(argv=None):
         benches = {}
         for bench, corner, one, two in args.pair:
             benches.setdefault(bench, []).append((corner, read_figures(one), read_figures(two)))
-        text = section(benches, args.one_name, args.two_name, args.first_table)
-        for bench, pairs in benches.items():
-            corners, rows = pair_table(pairs)
+        tables = {bench: pair_table(pairs) for bench, pairs in benches.items()}
+        text = section(tables, args.one_name, args.two_name, args.first_table)
+        for bench, (corners, rows) in tables.items():
             figure, corner, relative = largest_move(corners, rows, MOVED.get(bench, []))
             print(f"{bench}: largest move {figure} at {corner}, {100 * relative:+.2f} %")
         if args.readme:
