@@ -43,7 +43,7 @@ clean:
 # Main job: the transistor lane at the typical corner
 # ------------------------------------------------------------------------------
 
-.PHONY: lane lanes driver model lane2x model2x slicer logic logic-unit blocks channel tests signoff moves
+.PHONY: lane lanes driver model lane2x model2x slicer logic logic-unit logic-standin blocks channel tests signoff moves
 
 CORNER      ?= tt
 CORNERS     := tt slow_hot fast_cold
@@ -89,16 +89,34 @@ logic: setup
 	grep -Eq "^row logic_bench, (met|missed)" build/results/logic.txt
 
 # unit testbenches of the RTL, each built and run once with Verilator
-LOGIC_UNITS := tb_tx_datapath tb_trim_cal tb_deskew_loop
+LOGIC_UNITS := tb_tx_datapath tb_train
 
 logic-unit:
 	@mkdir -p build/results build/logic_unit
 	for unit in $(LOGIC_UNITS); do \
-	  verilator --binary --timing --no-sched-zero-delay -j 2 -Wno-TIMESCALEMOD --timescale 1ps/1fs -Mdir build/logic_unit/$$unit \
+	  verilator --binary --timing -j 2 -Wno-TIMESCALEMOD --timescale 1ps/1fs -Mdir build/logic_unit/$$unit \
 	    --top-module $$unit rtl/*_pkg.sv $$(ls rtl/*.sv | grep -v _pkg.sv) benches/logic/unit/$$unit.sv \
 	    > build/logic_unit/$$unit.log 2>&1 || { echo "$$unit: build failed"; exit 1; }; \
 	  build/logic_unit/$$unit/V$$unit | tee build/results/$$unit.txt || exit 1; \
 	  grep -q PASS build/results/$$unit.txt || exit 1; \
+	done
+
+# The lane stand-in against the model's own error tables, and with slicer A's
+# trim forced off the model's code: 60 codes at tt, where the eye is wide, and
+# 20 at slow_hot. Both must make errors on the forced slicer only.
+STANDIN_CASES := tt:60 slow_hot:20
+
+logic-standin: setup
+	@mkdir -p build/results build/logic_standin
+	verilator --binary --timing -j 2 -Wno-fatal --timescale 1ps/1ps -Mdir build/logic_standin/build \
+	  --top-module tb_standin benches/logic/tb_tables.sv benches/logic/lane_standin.sv benches/logic/unit/tb_standin.sv \
+	  > build/logic_standin/build.log 2>&1 || { echo "tb_standin: build failed"; exit 1; }
+	for entry in $(STANDIN_CASES); do corner=$${entry%:*}; step=$${entry#*:}; \
+	  PYTHONPATH=. $(VENV_PY) -m model tables --characterisation tests/cases/logic/$$corner.json \
+	    --dir build/logic_standin/$$corner > build/logic_standin/$$corner.log || exit 1; \
+	  build/logic_standin/build/Vtb_standin +sets=build/logic_standin/$$corner/nominal +trim_step=$$step \
+	    | tee build/results/logic_standin_$$corner.txt || exit 1; \
+	  grep -q "^failures = 0$$" build/results/logic_standin_$$corner.txt || exit 1; \
 	done
 
 slicer: setup

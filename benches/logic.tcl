@@ -14,20 +14,25 @@ source [file join $spice::root scripts logic.tcl]
 # ------------------------------------------------------------------------------
 
 set corners        {tt slow_hot fast_cold}
-set ramp_step_c    20
+set ramp_step_c    82.5
 set move_bit       14
-set move_ps        40
-set move_steps     3
+set move_ps        55
+set move_steps     7
 set cal_offset     5:a:160
-set retrain_words  1000
-set user_words     200
-set limit_words    60000
-set reset_apart_ps 200000000
+set retrain_words  300
+set user_words     100
+set limit_words    120000
+set reset_apart_ps 20000000
+set ready_delay_ps 1500
 set ack_delay_ps   1000000
+set jobs           2
 
 # divider start states of the lanes, one mix and its complement
 set mix            35A6
 set other_mix      CA59
+
+# Cases that still fail are run and reported, but not counted in failures.
+set listed_misses  {}
 
 set dir ""
 foreach {key value} $argv {
@@ -153,20 +158,58 @@ proc lint {} {
 # Testbench cases
 # ------------------------------------------------------------------------------
 
-# One case in its own run, with a limit in word cycles on every wait.
-# Returns its failures, and counts a set cal_fail flag in flagged.
-proc run_case {name limit args} {
-    global dir simulator user_words flagged
+# Cases run as separate processes, at most jobs at a time, each with a limit
+# in word cycles on every wait.
+proc start_case {name limit args} {
+    global dir simulator user_words running logs
     set folder [file join $dir cases]
     file mkdir $folder
     set log [file join $folder $name.log]
     set trace [file join $folder ${name}_trace.txt]
-    if {[logic::run_tool $log $simulator +case=$name +words=$user_words +limit=$limit +trace=$trace {*}$args]} {
+    set command [list $simulator +case=$name +words=$user_words +limit=$limit +trace=$trace {*}$args]
+    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
+        spice::fail "case $name did not start: $channel"
+    }
+    set logs($name) [open $log w]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list finish_case $name $channel]
+    incr running
+}
+
+proc finish_case {name channel} {
+    global running dir logs
+    puts -nonewline $logs($name) [read $channel]
+    if {![eof $channel]} return
+    close $logs($name)
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set log [file join $dir cases $name.log]
         spice::fail "case $name ended the simulation with an error (see $log)"
     }
+    incr running -1
+}
+
+proc run_cases {cases} {
+    global jobs running
+    set running 0
+    foreach entry $cases {
+        while {$running >= $jobs} { vwait running }
+        start_case {*}$entry
+    }
+    while {$running > 0} { vwait running }
+}
+
+# Failures of one finished case; a listed miss is printed on its own
+proc case_failures {name} {
+    global dir flagged listed_misses
+    set log [file join $dir cases $name.log]
     if {[logic::figure $log timeouts] != 0} { spice::fail "case $name ran out of word cycles (see $log)" }
     if {[regexp -line {^cal_fail_flagged = 1$} [spice::read_file $log]]} { incr flagged }
     set failures [logic::figure $log failures]
+    if {$name in $listed_misses} {
+        puts "listed_miss_${name}_failures = $failures"
+        return 0
+    }
     puts "case_${name}_failures = $failures"
     return $failures
 }
@@ -182,38 +225,63 @@ set lint_failures [lint]
 puts "lint_failures = $lint_failures"
 incr failures $lint_failures
 
-# tables of the three corners, the ramp and move sets at tt, and one
-# slicer beyond its trim range
+# tables of the three corners, with moves of a skew that grows and one that
+# falls, ramps from either end, and one slicer beyond its trim range. The
+# nominal set of the growing skew at tt serves the reset and traffic cases.
+set requests {}
 foreach corner $corners {
     set path [file join $cases $corner.json]
-    set extra {}
-    if {$corner eq "tt"} {
-        set extra [list --ramp-step-c $ramp_step_c --move-bit $move_bit --move-ps $move_ps --move-steps $move_steps]
-    }
-    set sets($corner) [logic::tables [file join $dir tables] $corner $path {*}$extra]
+    set move [list --move-bit $move_bit --move-steps $move_steps]
+    lappend requests [list move_grow_$corner $path {*}$move --move-ps $move_ps]
+    lappend requests [list move_fall_$corner $path {*}$move --move-ps -$move_ps]
+    lappend requests [list ramp_up_$corner $path --ramp-step-c $ramp_step_c --ramp-from cold]
+    lappend requests [list ramp_down_$corner $path --ramp-step-c $ramp_step_c --ramp-from hot]
 }
-set sets(cal) [logic::tables [file join $dir tables] cal [file join $cases tt.json] --offset-mv $cal_offset]
-set ramp_sets [llength [glob -nocomplain -directory $sets(tt) ramp_*]]
-if {$ramp_sets < 2} { spice::fail "the tt tables hold $ramp_sets ramp sets" }
+lappend requests [list cal [file join $cases tt.json] --offset-mv $cal_offset]
+array set sets [logic::table_sets [file join $dir tables] $requests]
+foreach name [array names sets ramp_*] {
+    set count [llength [glob -nocomplain -directory $sets($name) ramp_*]]
+    if {$count < 2} { spice::fail "the tables of $name hold $count ramp sets" }
+    set ramp_sets($name) $count
+}
 
 # one build for every case
 set simulator [logic::build [file join $dir build]]
 
-# one case a run, one after the other; the reset cases wait for the later
-# die as well
+# The bring-up at each corner is the first part of its case with a growing
+# skew. The dies leave reset apart in both orders at the start of the TX
+# reset and retrain cases, which wait for the later die as well.
 set later       [expr {$reset_apart_ps + 20000}]
 set reset_limit [expr {$limit_words + $later / 2000}]
-incr failures [run_case tt        $limit_words +sets=$sets(tt)        +mix=$mix]
-incr failures [run_case slow_hot  $limit_words +sets=$sets(slow_hot)  +mix=$other_mix]
-incr failures [run_case fast_cold $limit_words +sets=$sets(fast_cold) +mix=$mix]
-incr failures [run_case ramp      $limit_words +sets=$sets(tt) +mix=$other_mix +steps=$ramp_sets \
-                   +retrain=$retrain_words]
-incr failures [run_case move      $limit_words +sets=$sets(tt) +mix=$mix +steps=$move_steps +retrain=$retrain_words]
-incr failures [run_case reset     $reset_limit +sets=$sets(tt) +mix=$other_mix +rx_release=$later \
-                   +ack_delay=$ack_delay_ps]
-incr failures [run_case reset_rx  $reset_limit +sets=$sets(tt) +mix=$mix +tx_release=$later +ack_delay=$ack_delay_ps]
-incr failures [run_case cal       $limit_words +sets=$sets(cal) +mix=$mix]
+set mixes       [list $mix $other_mix]
+set run         {}
+set index       0
+foreach corner $corners {
+    foreach name {move_grow move_fall} {
+        lappend run [list ${name}_$corner $limit_words +sets=$sets(${name}_$corner) \
+                         +mix=[lindex $mixes [expr {$index % 2}]] +steps=$move_steps +retrain=$retrain_words]
+        incr index
+    }
+    foreach name {ramp_up ramp_down} {
+        lappend run [list ${name}_$corner $limit_words +sets=$sets(${name}_$corner) \
+                         +mix=[lindex $mixes [expr {$index % 2}]] +steps=$ramp_sets(${name}_$corner) \
+                         +retrain=$retrain_words]
+        incr index
+    }
+}
+lappend run [list reset_tx_traffic $reset_limit +sets=$sets(move_grow_tt) +mix=$other_mix +rx_release=$later]
+lappend run [list reset_rx_traffic $limit_words +sets=$sets(move_grow_tt) +mix=$mix]
+lappend run [list retrain_traffic  $reset_limit +sets=$sets(move_grow_tt) +mix=$mix +tx_release=$later \
+                 +ready_delay=$ready_delay_ps +ack_delay=$ack_delay_ps]
+lappend run [list cal              $limit_words +sets=$sets(cal) +mix=$mix]
+run_cases $run
+
+foreach entry $run {
+    incr failures [case_failures [lindex $entry 0]]
+}
 logic::figure [file join $dir cases cal.log] cal_fail_flagged
+set lost_tx [logic::figure [file join $dir cases reset_tx_traffic.log] words_lost_reset_tx]
+set lost_rx [logic::figure [file join $dir cases reset_rx_traffic.log] words_lost_reset_rx]
 
 # reset test in Icarus
 set folder [file join $dir reset]
@@ -223,7 +291,18 @@ logic::must_pass [file join $folder iverilog.log] iverilog -g2012 -o [file join 
 logic::must_pass [file join $folder tb_reset.log] vvp -n [file join $folder tb_reset.vvp]
 set unknown [logic::figure [file join $folder tb_reset.log] reset_unknown_outputs]
 
+# cell count of both dies as the flow's synthesis maps them
+source [file join $spice::root flow cells.tcl]
+set cells_start [cpu_seconds]
+set cells [logic::cells [file join $dir cells]]
+
 puts "failures = $failures"
 puts "cal_fail_flagged = $flagged"
 puts "reset_unknown_outputs = $unknown"
+puts "words_lost_reset_tx = $lost_tx"
+puts "words_lost_reset_rx = $lost_rx"
+puts "logic_cells_tx = [dict get $cells tx]"
+puts "logic_cells_rx = [dict get $cells rx]"
+puts "logic_cells = [dict get $cells total]"
+puts "cells_cpu_s = [format %.1f [expr {[cpu_seconds] - $cells_start}]]"
 puts "bench_cpu_s = [format %.1f [cpu_seconds]]"

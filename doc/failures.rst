@@ -1381,3 +1381,147 @@ every corner and both temperature ends, so every driver run completes and
 the return-loss row fails by value. Run: clean-clone CI run of revision
 e19a053 (faults, 3 of 4 caught), then the driver bench at each corner on a
 copy with each patch applied.
+
+1.115 Receiving die too large for the flow
+------------------------------------------
+
+Symptom: the flow's own synthesis (asap7, CORNER = WC) mapped the receiving
+die to 67,958 cells and the transmitting die to 1,916, against 15,000 for
+both. Cause: every lane held a full window search (about 1,560 cells), two
+trim searches (about 450 each) and a PRBS checker with 8-bit counts, and the
+framing block compared all 16 bit offsets of every lane at once (11,708
+cells). Fix: one training engine with one checker visits the lanes in turn,
+each lane keeps its elastic buffer, gatherer, alignment and marker compares,
+and the framing search steps each lane's offset in parallel instead of
+comparing all offsets. Run: flow synthesis of both tops before and after.
+
+1.116 Indexed reads of packed lane ports became barrel shifters
+---------------------------------------------------------------
+
+Symptom: the first training engine mapped to 10,033 cells in a generic
+synthesis, and the register block's per-lane reads to about 1,300. Cause: a
+read or write of a packed per-lane port indexed by a lane number is built as
+a shifter over the whole vector. Fix: a one-hot lane select with AND-OR reads
+and one write site per register, and the per-lane window widths and dcd
+slopes held in a ring that rotates one place a lane, so the visited lane's
+entry needs no read multiplexer. Run: generic and flow synthesis of the
+receiving die, before and after.
+
+1.117 Asynchronous-reset flops cost two cells
+---------------------------------------------
+
+Symptom: a lane's data path mapped to 530 cells and the transmitting die to
+2,020. Cause: the library's asynchronous-reset flop has only an inverted
+output, so every such bit takes a flop and an inverter. Fix: data registers
+whose value after reset does not matter (word registers, serialiser, gather
+and alignment stages) have no reset, which took a lane to 456 cells and the
+transmitting die to 1,788; control state keeps its reset. Run: flow synthesis
+of both tops, before and after.
+
+1.118 Framing request hung while the transmitting die was held in reset
+-----------------------------------------------------------------------
+
+Symptom: in the logic bench's receiving-die reset case the link was not ready
+after 220,000 words, with the sequencer in FRAME_REQ. Cause: a transmitting
+die in reset also holds train_ack high, so the receiving die trained on its
+idle output and then waited for the acknowledge to fall, while the
+transmitting die, once out of reset, waited in IDLE for a request that never
+came. Fix: FRAME_REQ times out back to the acknowledge wait with a full
+training. Run: logic bench, receiving-die reset case, development runs.
+
+1.119 A word sent after a transmitter reset came within one word of rx_data
+---------------------------------------------------------------------------
+
+Symptom: in the transmitting-die reset case rx_valid fell 7.5 ns after the
+reset while the first word sent after it reached the output at 9.5 ns, one
+word of margin against the two the design requires. Cause: the transmitter's
+word register and serialiser were reset with the die, so the line changed at
+once. Fix: the transmitter's data registers have no reset, so a word sent
+after the reset leaves one word later, which gives two words of margin with
+the bench's 3 ns sideband flight. Run: logic bench, transmitting-die reset
+case, before and after.
+
+1.120 Slicer B tracked with slicer A's window width
+---------------------------------------------------
+
+Symptom: a retrain on the fast_cold move set with a growing skew (second
+step) set dcd_fail on lane 3 with a coarse step of 4 codes. Cause: the retrain
+tracked slicer B's edges at slicer A's half-width around the code, so the
+predicted edge was 3 codes off and the probe inside the window sat on the
+noisy edge and failed. Fix: when slicer B's tracking is lost, slicer B's
+window is searched outward from the code at the present dcd before the last
+good dcd is kept. Run: training engine unit bench, fast_cold move sets,
+before and after.
+
+1.121 Table sets loaded under traffic corrupted the moved lane
+--------------------------------------------------------------
+
+Symptom: in the move cases with 55 ps steps and the ramp cases with 82.5 C
+steps, the lane whose tables changed delivered wrong words before its
+retrain. Cause: the testbench loaded the next set while user words still
+flowed, so the stand-in moved the lane's sampling instant by a large step at
+once, which the link never sees in operation, where drift between retrains is
+below one deskew step. Fix: the testbench loads each set once the retrain has
+drained the user words. Run: logic bench, move and ramp cases, development
+runs.
+
+1.122 Stand-in error interpolated linearly between eye points
+-------------------------------------------------------------
+
+Symptom: the lane stand-in's error probability at the logic's trim code was up
+to 18 times off the model's in the tails, between the 0.25 ps points of the
+eye contour. Cause: the estimated error falls steeply near the window edges,
+so a straight line between two points overshoots. Fix: the stand-in
+interpolates the logarithm of the error. Run: stand-in unit bench against the
+model's error tables on the tt sets.
+
+1.123 Bring-up took the other of two nearly equidistant windows
+---------------------------------------------------------------
+
+Symptom: in the logic bench's ramp case at slow_hot from cold, lane 13 trained
+at code 97 where the model trained at 155, one UI away, and stayed one UI off
+through the ramp's three sets (three failed checks). Cause: the passing runs
+of slicer A were codes 77 to 117 and 135 to 174, whose middles lie 30 and 28
+codes from code 127, and the engine chose on the coarse sweep's runs (every
+fourth code), where a sample at code 176 with an error probability of 0.0089
+passed most of the time, so both coarse middles lay 29 codes from 127. Fix:
+when the runner-up's coarse distance is within two coarse steps of the best
+one's, its edges are refined too and the two are compared on their refined
+middles, the lower window on an exact tie; the model measures the bring-up's
+distance in codes as well, since the logic knows no delays. Run: logic bench,
+ramp case at slow_hot, before and after, with seeds 1, 3 and 5.
+
+1.124 A coarser sweep or a larger ramp step gave codes one UI off
+-----------------------------------------------------------------
+
+Symptom: with a bring-up sweep every eighth code, and with one 165 C step in
+the ramp cases, some lanes trained one UI from the model's code. Cause: a run
+of a coarse sweep can lose a narrow window's edge samples, and a step of 165 C
+moves a window by more than the retrain's probes reach, so the lane falls back
+to a full sweep whose choice then rests on the coarse runs. Fix: a sweep every
+fourth code by default and ramp steps of 82.5 C in the bench. Run: logic
+bench, development runs of the ramp and move cases.
+
+1.125 The first planted logic slip was hidden by the guard preference
+---------------------------------------------------------------------
+
+Symptom: the window end check of the new engine, changed so that only a window
+touching both ends was rejected, left every case of the engine's unit bench
+passing. Cause: the bring-up prefers windows clear of the guard codes and a
+retrain moves a window near an end by one UI, so a window touching one end is
+never taken in any case. Fix: the planted slip is now the guard test of the
+window ranking inverted, which puts lanes one UI off at every corner's
+bring-up. Run: training engine unit bench on patched copies of both slips.
+
+1.126 Words lost at a reset of the receiving die
+------------------------------------------------
+
+Symptom: at a reset of the receiving die during traffic 9 words were lost, and
+3 at a reset of the transmitting die. Cause: the words on the line and in the
+receiving die's data path (six) go with its reset, and the transmitting die
+takes three more before its synchroniser sees the raised request; at a reset
+of the transmitting die its own word register and the words on their way when
+rx_valid falls are lost. Fix: none in the slice, since no die can keep what
+its reset clears; every delivered word is still a user word in order, and a
+link layer that resends is needed to lose none. Run: logic bench, both reset
+cases.

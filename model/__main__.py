@@ -42,7 +42,8 @@ def command_run(args):
     deskew_range = c.deskew_delay_ps[-1] - c.deskew_delay_ps[0]
 
     plots.plot_margin(directory / "margin.png", state, code, dcd, result.drift_ps_per_c, result.clock_shift_ps, ui)
-    plots.plot_training(directory / "training.png", training.RAMP_TEMPS_C[:-1], result.ramps)
+    plots.plot_training(directory / "training.png", training.ramp_temperatures(training.RAMP_STEP_C)[:-1],
+                        result.ramps)
     tables.write_tables(directory / "tables", c, result)
 
     # every margin here is an estimate with the assumed noise, jitter and Q
@@ -135,7 +136,7 @@ def command_tables(args):
     move = None
     if args.move_bit is not None:
         move = (args.move_bit, args.move_ps, args.move_steps)
-    names = tables.export(c, args.dir, args.ramp_step_c, move, args.offset_mv)
+    names = tables.export(c, args.dir, args.ramp_step_c, move, args.offset_mv, args.ramp_from)
     print(f"table_sets = {len(names)}")
     print(f"tables_cpu_s = {time.process_time() - started:.1f}")
     return 0
@@ -175,9 +176,10 @@ def main(argv=None):
     sets = commands.add_parser("tables", help="response table sets of the logic testbench")
     sets.add_argument("--characterisation", required=True)
     sets.add_argument("--dir", required=True)
-    sets.add_argument("--ramp-step-c", type=float, help="ramp sets from -40 to 125 C at this step")
-    sets.add_argument("--move-bit", type=int, help="bit whose trace skew grows in the move sets")
-    sets.add_argument("--move-ps", type=float, default=6.0, help="skew added a step")
+    sets.add_argument("--ramp-step-c", type=float, help="ramp sets between -40 and 125 C at this step")
+    sets.add_argument("--ramp-from", metavar="cold|hot", help="end the ramp sets start from, cold unless given")
+    sets.add_argument("--move-bit", type=int, help="bit whose trace skew changes in the move sets")
+    sets.add_argument("--move-ps", type=float, default=6.0, help="skew added a step, negative to make it fall")
     sets.add_argument("--move-steps", type=int, default=30)
     sets.add_argument("--offset-mv", action="append", default=[], metavar="BIT:SIDE:MV",
                       help="slicer threshold at trim code 0, replacing the bit's own offset")

@@ -10,11 +10,18 @@ from types import SimpleNamespace
 # Q is the Gaussian tail of 1e-15 shared by 16 bits. The noise and jitter are
 # assumed, never measured, so every margin below is an estimate under them.
 
-Q_ESTIMATE        = 8.28    # 1e-15 over 16 bits
-NOISE_RMS_MV      = 1.0     # slicer input
-JITTER_RMS_PS     = 0.8
-RAMP_C_PER_MS     = 1.0
-RETRAIN_MS        = 1.0
+Q_ESTIMATE         = 8.28    # 1e-15 over 16 bits
+NOISE_RMS_MV       = 1.0     # slicer input
+JITTER_RMS_PS      = 0.8
+RAMP_C_PER_MS      = 1.0
+RETRAIN_MS         = 1.0
+WORD_NS            = 2.0
+
+# A lane is retrained once a period plus once the length of a retrain of all
+# 16 lanes, during which the period does not run. The length is the one the
+# logic testbench prints, and must be updated from it when the logic changes.
+RETRAIN_WORDS      = 11645
+RETRAIN_SPACING_MS = RETRAIN_MS + RETRAIN_WORDS * WORD_NS * 1e-6
 
 
 # ------------------------------------------------------------------------------
@@ -39,7 +46,7 @@ def timing_items(aperture_a_ps, aperture_b_ps, deskew_step_ps, dcd_step_ps, drif
     common = {
         "random_jitter_ps":    Q_ESTIMATE * JITTER_RMS_PS,
         "deskew_half_step_ps": 0.5 * deskew_step_ps,
-        "temp_drift_ps":       abs(drift_ps_per_c) * RAMP_C_PER_MS * RETRAIN_MS,
+        "temp_drift_ps":       abs(drift_ps_per_c) * RAMP_C_PER_MS * RETRAIN_SPACING_MS,
         "clock_xtalk_ps":      abs(clock_shift_ps),
     }
     slicer_a = dict(common, aperture_half_ps=0.5 * aperture_a_ps, dcd_half_step_ps=0.0)

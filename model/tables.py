@@ -57,10 +57,14 @@ def write_tables(directory, c, result):
 #
 # The model's error is that of the worst pattern, which reaches 1 where the
 # eye is closed. On random data a slicer sampling the crossing is right half
-# the time, so the tables cap the error at one half.
+# the time, so the tables cap the error at one half. The stand-ins work the
+# error out themselves from the eye and the threshold at the logic's trim
+# code, and the error columns stay as the model's own figures at its codes.
 
 TINY          = 1e-30
 DCD_CODES     = 16
+EYE_SPAN_PS   = 70.0    # either side of the eye centre
+EYE_STEP_PS   = 0.25
 
 
 class TableError(ValueError):
@@ -92,11 +96,17 @@ def trim_code(ones):
 
 
 def slicer_trims(c, bit, forced):
-    """Ones against trim code and the offset at the model's trim code, per side.
+    """Per side: ones against trim code, the model's trim code, the residual
+    offset there and the threshold in traffic against trim code (mV).
 
     A bit's slicer sits at its residual offset at the characterisation's found
     code. A forced offset (mV at code 0) replaces that, and the residual is
     then the threshold left at the code the calibration settles on.
+
+    The threshold in traffic is the residual at the model's trim code and
+    moves one LSB a code from there. For bits 1 to 15 it differs from the
+    threshold with cal_en, because their residual at the bound is the part of
+    the offset that the calibration does not see.
     """
     found = {"a": c.trim_code_a, "b": c.trim_code_b}
     trims = {}
@@ -105,11 +115,31 @@ def slicer_trims(c, bit, forced):
             raw = forced[(bit.index, side)]
             ones = ones_share(c, raw, 0)
             code = trim_code(ones)
-            trims[side] = (clean(ones), code, raw + code * c.trim_lsb_mv)
+            residual = raw + code * c.trim_lsb_mv
         else:
             ones = ones_share(c, bit.offset_mv[side], found[side])
-            trims[side] = (clean(ones), trim_code(ones), bit.offset_mv[side])
+            code = trim_code(ones)
+            residual = bit.offset_mv[side]
+        threshold = residual + (TRIM_CODES - code) * c.trim_lsb_mv
+        trims[side] = (clean(ones), code, residual, threshold)
     return trims
+
+
+def eye_contour(eye):
+    """Time from the eye centre, top and bottom (mV) on the fine grid.
+
+    The grid holds every point of the model's own grid, so a straight line
+    between its points gives the model's interpolation exactly.
+    """
+    offsets = eye.time_ps - eye.centre_ps
+    inside = np.flatnonzero(np.abs(offsets) <= EYE_SPAN_PS)
+    if inside.size < 2 or offsets[inside[0]] > -0.5 * EYE_SPAN_PS or offsets[inside[-1]] < 0.5 * EYE_SPAN_PS:
+        raise TableError("the eye does not cover the sampling range either side of its centre")
+    count = int(round((offsets[inside[-1]] - offsets[inside[0]]) / EYE_STEP_PS)) + 1
+    times = offsets[inside[0]] + EYE_STEP_PS * np.arange(count)
+    top = np.interp(times, offsets, eye.top) * 1e3
+    bottom = np.interp(times, offsets, eye.bottom) * 1e3
+    return times, top, bottom
 
 
 def unfolded_a(state, codes):
@@ -137,10 +167,16 @@ def write_bit(folder, state, trims):
     np.savetxt(folder / f"dcd_b{bit.index:02d}.txt", np.column_stack([np.arange(DCD_CODES), dcd_shift(state)]),
                fmt=["%3d", "%9.3f"], header=header)
 
-    header = (f"bit {bit.index}, cal_en high, threshold rising {state.c.trim_lsb_mv:g} mV a code\n"
-              "code  ones_a  ones_b")
-    np.savetxt(folder / f"trim_b{bit.index:02d}.txt", np.column_stack([TRIM_CODES, trims["a"][0], trims["b"][0]]),
-               fmt=["%4d", "%12.5e", "%12.5e"], header=header)
+    header = (f"bit {bit.index}, share of ones with cal_en high and threshold in traffic, both rising "
+              f"{state.c.trim_lsb_mv:g} mV a code\ncode  ones_a  ones_b  threshold_a_mv  threshold_b_mv")
+    rows = np.column_stack([TRIM_CODES, trims["a"][0], trims["b"][0], trims["a"][3], trims["b"][3]])
+    np.savetxt(folder / f"trim_b{bit.index:02d}.txt", rows, fmt=["%4d", "%12.5e", "%12.5e", "%10.4f", "%10.4f"],
+               header=header)
+
+    times, top, bottom = eye_contour(state.eye)
+    header = f"bit {bit.index}, worst 1 and worst 0 at the slicer input\ntime_ps  top_mv  bottom_mv"
+    np.savetxt(folder / f"eye_b{bit.index:02d}.txt", np.column_stack([times, top, bottom]),
+               fmt=["%9.3f", "%10.5f", "%10.5f"], header=header)
 
 
 def write_set(folder, name, temp_c, c, entries):
@@ -148,22 +184,14 @@ def write_set(folder, name, temp_c, c, entries):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     _, code, dcd, _ = entries[0]
-    lines = ["# name  temp_c  ui_ps  code  dcd (first bit), then the model's codes of every bit",
-             f"{name} {temp_c:g} {c.ui_ps:g} {code} {dcd}"]
+    lines = ["# name  temp_c  ui_ps  code  dcd (first bit), the slicers' assumed figures, then the model's codes",
+             f"{name} {temp_c:g} {c.ui_ps:g} {code} {dcd}",
+             f"slicer sensitivity_mv {c.sensitivity_mv:.4f} noise_mv {budget.NOISE_RMS_MV:.4f} "
+             f"jitter_ps {budget.JITTER_RMS_PS:.4f}"]
     for state, code, dcd, trims in entries:
         write_bit(folder, state, trims)
         lines.append(f"bit {state.bit.index} code {code} dcd {dcd} trim_a {trims['a'][1]} trim_b {trims['b'][1]}")
     (folder / "set.txt").write_text("\n".join(lines) + "\n")
-
-
-def ramp_temperatures(step_c):
-    first, last = float(training.RAMP_TEMPS_C[0]), float(training.RAMP_TEMPS_C[-1])
-    if step_c <= 0:
-        raise TableError("the ramp step must be positive")
-    temps = list(np.arange(first, last + 1e-9, step_c))
-    if temps[-1] < last - 1e-9:
-        temps.append(last)
-    return temps
 
 
 def parse_offset(text):
@@ -200,18 +228,26 @@ def trained(state, trims, forced, present=None):
     return state, code, dcd, trims
 
 
-def export(c, directory, ramp_step_c=None, move=None, offsets=()):
+def export(c, directory, ramp_step_c=None, move=None, offsets=(), ramp_start=None):
     """Nominal set, and the ramp and move sets when asked. move is
-    (bit, ps a step, steps). Returns the names of the sets written."""
+    (bit, ps a step, steps), and a negative step makes the skew fall. The
+    ramp runs from ramp_start, cold (the default) or hot, to the other end.
+    Returns the names of the sets written."""
     directory = Path(directory)
+    if ramp_start is not None and ramp_step_c is None:
+        raise TableError("a ramp start needs a ramp step")
+    ramp_start = "cold" if ramp_start is None else ramp_start
     forced = dict(parse_offset(each) for each in offsets)
     bits = [adjusted(c, bit, forced) for bit in training.population(c)]
     if move is not None:
         index, step_ps, steps = move
-        if not 0 <= index < training.BITS or steps < 1 or not np.isfinite(step_ps):
-            raise TableError("a move set needs a bit 0..15, a finite step and at least one step")
+        if not 0 <= index < training.BITS or steps < 1 or not np.isfinite(step_ps) or step_ps == 0:
+            raise TableError("a move set needs a bit 0..15, a finite step other than 0 and at least one step")
     if ramp_step_c is not None:
-        temps = ramp_temperatures(ramp_step_c)
+        try:
+            temps = training.ramp_temperatures(ramp_step_c, ramp_start)
+        except training.TrainingError as error:
+            raise TableError(str(error)) from None
     names = []
 
     # nominal
@@ -237,7 +273,7 @@ def export(c, directory, ramp_step_c=None, move=None, offsets=()):
             write_set(directory / name, name, temp, c, entries)
             names.append(name)
 
-    # one bit's trace skew growing step by step
+    # one bit's trace skew growing or falling step by step
     if move is not None:
         original, trims = bits[index]
         code = nominal[index]

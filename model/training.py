@@ -31,7 +31,27 @@ TRACE_SKEW_PS      = 10.0    # uniform +-
 LOCAL_DUTY_PS      = 2.0     # uniform +-, on top of the spine's high-time loss
 RESIDUAL_BOUND_MV  = 12.0
 TRIM_CODES         = np.arange(-63, 64)
-RAMP_TEMPS_C       = np.arange(-40.0, 126.0, budget.RAMP_C_PER_MS * budget.RETRAIN_MS)
+RAMP_COLD_C        = -40.0
+RAMP_HOT_C         = 125.0
+RAMP_STEP_C        = budget.RAMP_C_PER_MS * budget.RETRAIN_SPACING_MS
+MIN_WIDTH_CODES    = 8
+GUARD_CODES        = 8
+
+
+def ramp_temperatures(step_c, start="cold"):
+    """Temperatures from one end of the range to the other at step_c, the
+    far end included even when the last step is shorter."""
+    if not step_c > 0:
+        raise TrainingError("the ramp step must be positive")
+    if start not in ("cold", "hot"):
+        raise TrainingError(f"a ramp starts cold or hot, not '{start}'")
+    temps = list(np.arange(RAMP_COLD_C, RAMP_HOT_C, step_c))
+    if RAMP_HOT_C - temps[-1] < 1e-6:
+        temps.pop()
+    temps.append(RAMP_HOT_C)
+    if start == "hot":
+        temps = [RAMP_HOT_C - (temp - RAMP_COLD_C) for temp in temps]
+    return np.array(temps)
 
 
 def population(c, seed=SEED):
@@ -154,29 +174,68 @@ def runs(passes):
     return list(zip(np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1))
 
 
-def centre_code(passes, delays, present=None):
-    """Code at the middle of a passing window of slicer A.
+def valid_windows(passes):
+    """Runs of passing codes that may be trained on.
 
-    A window that touches either end of the line is rejected, because its
-    true middle may lie beyond the line, and so is a sliver narrower than
-    half the widest window. The first training takes the window
-    nearest the middle of the line, and a retrain the one nearest the
-    present code. Returns (code, window).
+    A run that touches either end of the line is rejected, because its true
+    middle may lie beyond the line. A step back in the line at a carry can
+    leave a sliver of one or two passing codes beside a full window, so a run
+    must also be at least MIN_WIDTH_CODES and half the widest run wide.
     """
     last = passes.size - 1
-    valid = [(first, end) for first, end in runs(passes) if first > 0 and end < last]
+    inside = [(first, end) for first, end in runs(passes) if first > 0 and end < last]
+    if not inside:
+        return []
+    least = max(MIN_WIDTH_CODES, 0.5 * max(end - first + 1 for first, end in inside))
+    return [(first, end) for first, end in inside if end - first + 1 >= least]
+
+
+def guarded(window, last):
+    """Both edges more than GUARD_CODES from the ends of the line."""
+    return window[0] > GUARD_CODES and window[1] < last - GUARD_CODES
+
+
+def middle_code(window):
+    return int(np.floor(0.5 * (window[0] + window[1]) + 0.5))
+
+
+def nearest_window(windows, delays, target_ps, last):
+    """Window whose middle is nearest target_ps, guarded ones first."""
+    candidates = [each for each in windows if guarded(each, last)] or windows
+    return min(candidates, key=lambda each: abs(delays[middle_code(each)] - target_ps))
+
+
+def centre_code(passes, delays, ui_ps, present=None):
+    """Code at the middle of a passing window of slicer A, and the window.
+
+    The first training takes the valid window nearest the middle of the
+    line. A retrain keeps the run at or nearest the present code while it is
+    valid and guarded. Otherwise it moves once, to the valid window nearest
+    one UI of delay from the present code towards the middle of the line, so
+    a window that drifts towards an end is left before it is lost.
+    """
+    last = passes.size - 1
+    valid = valid_windows(passes)
     if not valid:
         raise TrainingError("no passing window of the deskew line clears both ends")
+    # The logic knows codes only, so the first training measures the
+    # distance from the middle of the line in codes, the lower window on a tie.
+    if present is None:
+        candidates = [each for each in valid if guarded(each, last)] or valid
+        window = min(candidates, key=lambda each: abs(middle_code(each) - last // 2))
+        return middle_code(window), window
 
-    # A step back in the line at a carry can leave a sliver of one or two
-    # passing codes beside a full window, so only windows at least half as
-    # wide as the widest are candidates.
-    widest = max(end - first for first, end in valid)
-    valid = [(first, end) for first, end in valid if end - first >= 0.5 * widest]
-    anchor = delays[last // 2] if present is None else delays[present]
-    middle = [int(np.floor(0.5 * (first + end) + 0.5)) for first, end in valid]
-    choice = int(np.argmin([abs(delays[code] - anchor) for code in middle]))
-    return middle[choice], valid[choice]
+    # present run
+    every = runs(passes)
+    if every:
+        held = min(every, key=lambda each: max(each[0] - present, present - each[1], 0))
+        if held in valid and guarded(held, last):
+            return middle_code(held), held
+
+    # one move towards the middle
+    towards = 1.0 if present < last // 2 else -1.0
+    window = nearest_window(valid, delays, delays[present] + towards * ui_ps, last)
+    return middle_code(window), window
 
 
 def dcd_code(offsets_b, window_b):
@@ -227,7 +286,7 @@ class Slice:
     def train(self, present=None):
         codes = np.arange(self.deskew.size)
         passes = passing(self.offset_a(codes), self.window["a"])
-        code, _ = centre_code(passes, self.deskew, present)
+        code, _ = centre_code(passes, self.deskew, self.ui, present)
         return code, dcd_code(self.offset_b(code), self.window["b"])
 
     def margins(self, code, dcd, drift_ps_per_c, clock_shift):
@@ -244,14 +303,14 @@ class Slice:
 # Cases
 # ------------------------------------------------------------------------------
 
-def ramp(c, bit, states, clock_shift):
-    """Temperature ramp with a retrain at every step, each judged one step
-    later at the next temperature. states maps each ramp temperature to a
-    function that gives the bit's Slice there. Returns the codes, the one-UI
-    moves, the worst margins and the largest move of either slicer's sampling
-    point over one step at a fixed code. A move of the code by about one UI
-    slips the bit's deserialiser by one bit."""
-    temps = RAMP_TEMPS_C
+def ramp(c, bit, states, clock_shift, start="cold"):
+    """Temperature ramp from one end of the range with a retrain at every
+    step, each judged one step later at the next temperature. states maps
+    each ramp temperature to a function that gives the bit's Slice there.
+    Returns the codes, the one-UI moves, the worst margins and the largest
+    move of either slicer's sampling point over one step at a fixed code. A
+    move of the code by about one UI slips the bit's deserialiser by one bit."""
+    temps = ramp_temperatures(RAMP_STEP_C, start)
     state = states(temps[0])
     code, dcd = state.train()
     trace, moves, left, right, drift = [], 0, np.inf, np.inf, 0.0
@@ -266,7 +325,7 @@ def ramp(c, bit, states, clock_shift):
         left, right = min(left, margin_left), min(right, margin_right)
         moved = max(abs(float(fold(judged.offset_a(code) - state.offset_a(code), c.ui_ps))),
                     abs(float(fold(judged.offset_b(code, dcd) - state.offset_b(code, dcd), c.ui_ps))))
-        drift = max(drift, moved / (later - temp))
+        drift = max(drift, moved / abs(later - temp))
         trace.append(code)
     return SimpleNamespace(codes=np.array(trace), moves=moves, left=left, right=right, drift_ps_per_c=drift)
 
@@ -328,11 +387,11 @@ def evaluate(c, bits=None):
     The cases are each static supply point at the corner's temperature and
     each end of the temperature range at the corner's supply, every one
     trained and judged on its own simulated condition, and the temperature
-    ramp at the corner's supply, trained at each temperature and judged 1 C
-    later. The supply step (stretch) trains at one supply point and judges at
-    the next one up or down. A bit whose training finds no window is counted
-    in failures and given a margin of minus half a UI, so the figures still
-    print.
+    ramps at the corner's supply from either end, trained at each
+    temperature and judged one retrain spacing later. The supply step
+    (stretch) trains at one supply point and judges at the next one up or
+    down. A bit whose training finds no window is counted in failures and
+    given a margin of minus half a UI, so the figures still print.
     """
     bits = population(c) if bits is None else bits
     shift = clock_shift_ps(c)
@@ -362,17 +421,20 @@ def evaluate(c, bits=None):
         except TrainingError:
             result.failures += 1
 
-        # temperature ramp at the corner's supply
-        try:
-            trace = ramp(c, bit, ramp_states(c, bit, ramp_eyes), shift)
-            result.ramps[bit.index] = trace
+        # temperature ramps at the corner's supply, rising and falling
+        drift = 0.0
+        for start in ("cold", "hot"):
+            try:
+                trace = ramp(c, bit, ramp_states(c, bit, ramp_eyes), shift, start)
+            except TrainingError:
+                result.failures += 1
+                take("ramp", failed, failed)
+                continue
+            if start == "cold":
+                result.ramps[bit.index] = trace
             result.moves += trace.moves
             take("ramp", trace.left, trace.right)
-            drift = trace.drift_ps_per_c
-        except TrainingError:
-            result.failures += 1
-            take("ramp", failed, failed)
-            drift = 0.0
+            drift = max(drift, trace.drift_ps_per_c)
         result.drift_ps_per_c = max(result.drift_ps_per_c, drift)
 
         # static conditions, with the ramp's drift between retrains

@@ -13,19 +13,37 @@ package lobvane_pkg;
   localparam logic [15:0] FRAME_WORD   = 16'h00F1;
   localparam logic [15:0] END_WORD     = 16'hFF0E;
   localparam int          FRAME_REPEAT = 16;
-  localparam int          FRAME_LOCK   = 4;   // FRAME_WORDs in a row at one offset to lock
+
+  // ---------------------------------------------------------------------------
+  // Traffic markers
+  // ---------------------------------------------------------------------------
+
+  // GO_WORD and STOP_WORD carry the lane number in their low nibble and its
+  // complement in the high nibble, so a lane swap or a slipped lane never
+  // completes a marker on all sixteen lanes.
+  localparam logic [15:0] GO_BASE   = 16'h0A50;
+  localparam logic [15:0] STOP_BASE = 16'h05A0;
+
+  function automatic logic [15:0] go_word(input logic [3:0] lane);
+    return GO_BASE | {~lane, 8'h00, lane};
+  endfunction
+
+  function automatic logic [15:0] stop_word(input logic [3:0] lane);
+    return STOP_BASE | {~lane, 8'h00, lane};
+  endfunction
 
   // ---------------------------------------------------------------------------
   // PRBS7, x^7 + x^6 + 1
   // ---------------------------------------------------------------------------
 
-  // The state holds the last seven bits with bit 6 the newest, so the state
-  // after a word is bits 15:9 of that word.
-  function automatic logic [15:0] prbs7_word(input logic [6:0] state);
-    logic [22:0] bits;
+  // The state holds the last seven bits with bit 6 the newest. The stream
+  // holds the 136 bits after it, enough for sixteen lanes eight bits apart,
+  // and the state after one word is bits 15:9.
+  function automatic logic [135:0] prbs7_stream(input logic [6:0] state);
+    logic [142:0] bits;
     bits[6:0] = state;
-    for (int k = 7; k < 23; k++) bits[k] = bits[k-7] ^ bits[k-6];
-    return bits[22:7];
+    for (int k = 7; k < 143; k++) bits[k] = bits[k-7] ^ bits[k-6];
+    return bits[142:7];
   endfunction
 
   // Every second bit of PRBS7 is PRBS7 again, so each slicer's eight bits of
@@ -35,13 +53,6 @@ package lobvane_pkg;
     bits[6:0] = state;
     for (int k = 7; k < 15; k++) bits[k] = bits[k-7] ^ bits[k-6];
     return bits[14:7];
-  endfunction
-
-  function automatic logic [6:0] prbs7_skip(input logic [6:0] state, input int count);
-    logic [6:0] next;
-    next = state;
-    for (int k = 0; k < count; k++) next = {next[0] ^ next[1], next[6:1]};
-    return next;
   endfunction
 
 endpackage

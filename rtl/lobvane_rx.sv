@@ -19,6 +19,7 @@ module lobvane_rx
   output logic [15:0][6:0]  tp_b,
   output logic [15:0]       cal_en,
   output logic              train_req,
+  output logic              rx_ready,
   input  logic              train_ack,
   output logic [15:0][15:0] rx_data,
   output logic              rx_valid,
@@ -31,18 +32,20 @@ module lobvane_rx
 
   logic rst_word_n;
   logic rst_read_n;
+  logic hand_over;
+  logic ack;
 
   // control
   logic        start;
   logic        retrain_now;
   logic        auto_start;
   logic        retrain_enable;
-  logic [23:0] settle_cycles;
-  logic [23:0] ack_timeout;
-  logic [23:0] cal_timeout;
-  logic [23:0] deskew_timeout;
-  logic [23:0] frame_timeout;
-  logic [23:0] retrain_period;
+  logic [7:0]  settle_cycles;
+  logic [11:0] ack_timeout;
+  logic [11:0] train_timeout;
+  logic [7:0]  drain_timeout;
+  logic [7:0]  frame_timeout;
+  logic [19:0] retrain_period;
   logic [7:0]  gate_wait;
   logic [7:0]  restart_wait;
   logic [7:0]  lock_wait;
@@ -50,80 +53,70 @@ module lobvane_rx
   logic [7:0]  cal_settle;
   logic [4:0]  cal_count;
   logic [3:0]  retry;
-  logic [6:0]  span;
   logic [7:0]  min_width;
-  logic [7:0]  ui_codes;
+  logic [7:0]  guard;
+  logic [3:0]  track_span;
+  logic [3:0]  coarse_step;
 
-  // sequencer
-  logic          ack;
-  logic          cal_enable;
-  logic          trim_start;
-  logic          trim_sample;
-  logic          trim_decide;
-  logic          lanes_enable;
-  logic          loop_command_valid;
-  loop_command_t loop_command;
-  logic [7:0]    step;
-  logic          load;
-  logic          evaluate;
-  logic          finish;
-  logic          realign;
-  logic          relock;
-  logic          count_clear;
-  logic          count_en;
-  logic          frame_search;
-  logic          frame_confirm;
+  // training engine
+  logic              train_start;
+  logic              train_first;
+  logic              train_busy;
+  logic              train_done;
+  logic              train_fail;
+  logic [15:0][15:0] train_word;
+  logic [15:0][6:0]  trim_a;
+  logic [15:0][6:0]  trim_b;
+  logic              realign;
+  logic [15:0]       cal_fail_a;
+  logic [15:0]       cal_fail_b;
+  logic [15:0]       deskew_fail;
+  logic [15:0]       dcd_fail;
+  logic [15:0]       prbs_fail;
+  logic [15:0]       moved;
+  logic [15:0][7:0]  ui_measured;
+  logic [3:0]        lane_now;
+  logic [3:0]        step_now;
 
-  // status
+  // framing and words
+  logic              frame_clear;
+  logic              frame_start;
+  logic              frame_done;
+  logic [15:0]       frame_locked;
+  logic [15:0][3:0]  bit_offset;
+  logic [15:0]       word_delay;
+  logic [15:0][15:0] words;
+  logic [15:0]       frame_seen;
+  logic [15:0]       end_seen;
+  logic [15:0]       go_seen;
+  logic [15:0]       stop_seen;
+  logic [15:0]       slip;
+  logic [15:0]       elastic_slip;
+
+  // sequencer status
   seq_state_t  state;
   seq_state_t  timeout_state;
   logic        retraining;
   logic        timeout;
   logic        ack_timeout_flag;
   logic        frame_fail;
-  logic        prbs_fail;
-  logic [15:0] prbs_fail_lanes;
-  logic [15:0] deskew_fail;
-  logic [15:0] move_count;
-  logic [15:0] slip_count;
-  logic [15:0] retrain_count;
-  logic [15:0] elastic_slip;
-
-  // lanes
-  logic [15:0][3:0]  nibble;
-  logic [15:0]       slip;
-  logic [15:0][15:0] raw;
-  logic [15:0][7:0]  errors_a;
-  logic [15:0][7:0]  errors_b;
-  logic [15:0][6:0]  trim_a;
-  logic [15:0][6:0]  trim_b;
-  logic [15:0]       done_a;
-  logic [15:0]       done_b;
-  logic [15:0]       cal_fail_a;
-  logic [15:0]       cal_fail_b;
-  logic [15:0]       found;
-  logic [15:0]       need_full;
-  logic [15:0]       dcd_fail;
-  logic [15:0]       loop_busy;
-  logic [15:0]       move_later;
-  logic [15:0]       move_earlier;
-  logic [15:0][7:0]  ui_measured;
-
-  // framing
-  logic              frame_done;
-  logic              frame_ok;
-  logic [15:0]       frame_lane_ok;
-  logic [15:0][3:0]  bit_offset;
-  logic [15:0][1:0]  word_delay;
-  logic [15:0][15:0] words;
-  logic              words_valid;
+  logic        train_fail_flag;
+  logic [7:0]  move_count;
+  logic [7:0]  frame_retry_count;
+  logic [7:0]  retrain_count;
+  logic [7:0]  drain_timeout_count;
+  logic [7:0]  peer_exit_count;
 
   // ---------------------------------------------------------------------------
-  // Resets and sideband
+  // Resets, word phase and sideband
   // ---------------------------------------------------------------------------
 
   lobvane_reset_sync reset_word (.clk(clk_word), .rst_n, .rst_sync_n(rst_word_n));
   lobvane_reset_sync reset_read (.clk(clk_rd),   .rst_n, .rst_sync_n(rst_read_n));
+
+  lobvane_word_phase word_phase (
+    .clk_word, .rst_word_n, .clk_fast(clk_rd), .rst_fast_n(rst_read_n), .strobe(hand_over)
+  );
 
   lobvane_sync2 ack_sync (.clk(clk_word), .rst_n(rst_word_n), .d(train_ack), .q(ack));
 
@@ -137,7 +130,7 @@ module lobvane_rx
 
   lobvane_sync2 realign_sync (.clk(clk_rd), .rst_n(rst_read_n), .d(realign), .q(realign_level));
 
-  always_ff @(posedge clk_rd or negedge rst_read_n) begin
+  always_ff @(posedge clk_rd or negedge rst_read_n)
     if (!rst_read_n) begin
       realign_seen <= 1'b0;
       realign_rd   <= 1'b0;
@@ -145,199 +138,163 @@ module lobvane_rx
       realign_seen <= realign_level;
       realign_rd   <= realign_level && !realign_seen;
     end
-  end
+
+  // ---------------------------------------------------------------------------
+  // Trim lines
+  // ---------------------------------------------------------------------------
+
+  // A signed trim t drives 64 + t and 64 - t. Adding 64 to a 7-bit value
+  // only flips its top bit, so each line is the trim or its negation with
+  // bit 6 inverted.
+  function automatic logic [6:0] line_n(input logic [6:0] trim);
+    return trim ^ 7'h40;
+  endfunction
+
+  function automatic logic [6:0] line_p(input logic [6:0] trim);
+    logic [6:0] negated;
+    logic       lower;
+    lower = 1'b0;
+    for (int k = 0; k < 7; k++) begin
+      negated[k] = trim[k] ^ lower;
+      lower      = lower | trim[k];
+    end
+    return negated ^ 7'h40;
+  endfunction
 
   // ---------------------------------------------------------------------------
   // Lanes
   // ---------------------------------------------------------------------------
 
   for (genvar lane = 0; lane < 16; lane++) begin : lanes
-    logic slip_level;
-    logic slip_seen;
+    logic [1:0] slip_sync;
 
-    lobvane_elastic elastic (
-      .bclk    (bclk[lane]),
+    lobvane_lane #(.LANE(lane)) path (
+      .bclk       (bclk[lane]),
       .rst_n,
-      .q       (q[lane]),
+      .q          (q[lane]),
       .clk_rd,
-      .realign (realign_rd),
-      .nibble  (nibble[lane]),
-      .slip    (slip[lane])
-    );
-
-    lobvane_gather gather (
-      .clk_rd,
+      .rst_read_n,
+      .realign    (realign_rd),
+      .hand_over,
       .clk_word,
-      .rst_n,
-      .nibble (nibble[lane]),
-      .raw    (raw[lane])
+      .offset     (bit_offset[lane]),
+      .word_delay (word_delay[lane]),
+      .train_word (train_word[lane]),
+      .word       (words[lane]),
+      .frame_seen (frame_seen[lane]),
+      .end_seen   (end_seen[lane]),
+      .go_seen    (go_seen[lane]),
+      .stop_seen  (stop_seen[lane]),
+      .slip       (slip[lane])
     );
 
-    lobvane_prbs7_check check (
-      .clk      (clk_word),
-      .rst_n,
-      .raw      (raw[lane]),
-      .relock,
-      .count_en,
-      .clear    (count_clear),
-      .errors_a (errors_a[lane]),
-      .errors_b (errors_b[lane])
-    );
+    // The slip flag is static between realigns, so its synchroniser needs no
+    // reset and no edge detection.
+    always_ff @(posedge clk_word) slip_sync <= {slip_sync[0], slip[lane]};
 
-    lobvane_trim_cal #(.SLICER_B(1'b0)) trim_cal_a (
-      .clk       (clk_word),
-      .rst_n     (rst_word_n),
-      .start     (trim_start),
-      .raw       (raw[lane]),
-      .sample    (trim_sample),
-      .decide    (trim_decide),
-      .cal_count,
-      .retry,
-      .code      (trim_a[lane]),
-      .done      (done_a[lane]),
-      .cal_fail  (cal_fail_a[lane])
-    );
-
-    lobvane_trim_cal #(.SLICER_B(1'b1)) trim_cal_b (
-      .clk       (clk_word),
-      .rst_n     (rst_word_n),
-      .start     (trim_start),
-      .raw       (raw[lane]),
-      .sample    (trim_sample),
-      .decide    (trim_decide),
-      .cal_count,
-      .retry,
-      .code      (trim_b[lane]),
-      .done      (done_b[lane]),
-      .cal_fail  (cal_fail_b[lane])
-    );
-
-    lobvane_deskew_loop loop (
-      .clk           (clk_word),
-      .rst_n         (rst_word_n),
-      .command_valid (loop_command_valid),
-      .command       (loop_command),
-      .step,
-      .load,
-      .evaluate,
-      .finish,
-      .errors_a      (errors_a[lane]),
-      .errors_b      (errors_b[lane]),
-      .span,
-      .min_width,
-      .ui_codes,
-      .code          (deskew_code[lane]),
-      .dcd           (dcd[lane]),
-      .found         (found[lane]),
-      .need_full     (need_full[lane]),
-      .dcd_fail      (dcd_fail[lane]),
-      .busy          (loop_busy[lane]),
-      .move_later    (move_later[lane]),
-      .move_earlier  (move_earlier[lane]),
-      .ui_measured   (ui_measured[lane])
-    );
-
-    // The buffer holds its slip flag for two words, so each rising edge is one slip.
-    lobvane_sync2 slip_sync (.clk(clk_word), .rst_n(rst_word_n), .d(slip[lane]), .q(slip_level));
-
-    always_ff @(posedge clk_word or negedge rst_word_n) begin
-      if (!rst_word_n) begin
-        slip_seen          <= 1'b0;
-        elastic_slip[lane] <= 1'b0;
-      end else begin
-        slip_seen <= slip_level;
-        if (realign || start)               elastic_slip[lane] <= 1'b0;
-        else if (slip_level && !slip_seen) elastic_slip[lane] <= 1'b1;
-      end
-    end
+    assign elastic_slip[lane] = slip_sync[1];
 
     // trim lines
-    assign tn_a[lane] = 7'd64 + trim_a[lane];
-    assign tp_a[lane] = 7'd64 - trim_a[lane];
-    assign tn_b[lane] = 7'd64 + trim_b[lane];
-    assign tp_b[lane] = 7'd64 - trim_b[lane];
+    assign tn_a[lane] = line_n(trim_a[lane]);
+    assign tp_a[lane] = line_p(trim_a[lane]);
+    assign tn_b[lane] = line_n(trim_b[lane]);
+    assign tp_b[lane] = line_p(trim_b[lane]);
   end
 
-  assign deskew_en = {16{lanes_enable}};
-  assign cal_en    = {16{cal_enable}};
+  assign rx_data = words;
 
   // ---------------------------------------------------------------------------
   // Framing
   // ---------------------------------------------------------------------------
 
   lobvane_frame frame (
-    .clk           (clk_word),
-    .rst_n,
-    .raw,
-    .search        (frame_search),
-    .confirm       (frame_confirm),
-    .shift_later   (move_later),
-    .shift_earlier (move_earlier),
-    .done          (frame_done),
-    .ok            (frame_ok),
-    .lane_ok       (frame_lane_ok),
-    .offset        (bit_offset),
-    .word_delay,
-    .words,
-    .words_valid
+    .clk        (clk_word),
+    .rst_n      (rst_word_n),
+    .clear      (frame_clear),
+    .start      (frame_start),
+    .frame_now  (frame_seen),
+    .end_now    (end_seen),
+    .done       (frame_done),
+    .locked     (frame_locked),
+    .offset     (bit_offset),
+    .word_delay
   );
 
-  assign rx_data = rx_valid ? words : '0;
+  // ---------------------------------------------------------------------------
+  // Training engine
+  // ---------------------------------------------------------------------------
+
+  lobvane_train train (
+    .clk          (clk_word),
+    .rst_n        (rst_word_n),
+    .start        (train_start),
+    .first        (train_first),
+    .busy         (train_busy),
+    .done         (train_done),
+    .fail         (train_fail),
+    .cal_count,
+    .cal_settle,
+    .retry,
+    .gate_wait,
+    .restart_wait,
+    .lock_wait,
+    .count_words,
+    .min_width,
+    .guard,
+    .track_span,
+    .coarse_step,
+    .train_word,
+    .deskew_code,
+    .dcd,
+    .trim_a,
+    .trim_b,
+    .deskew_en,
+    .cal_en,
+    .realign,
+    .cal_fail_a,
+    .cal_fail_b,
+    .deskew_fail,
+    .dcd_fail,
+    .prbs_fail,
+    .moved,
+    .ui_measured,
+    .lane_now,
+    .step_now
+  );
 
   // ---------------------------------------------------------------------------
   // Sequencer
   // ---------------------------------------------------------------------------
 
   lobvane_seq seq (
-    .clk                (clk_word),
-    .rst_n              (rst_word_n),
+    .clk                 (clk_word),
+    .rst_n               (rst_word_n),
     .start,
     .retrain_now,
     .auto_start,
     .retrain_enable,
     .settle_cycles,
     .ack_timeout,
-    .cal_timeout,
-    .deskew_timeout,
+    .train_timeout,
+    .drain_timeout,
     .frame_timeout,
     .retrain_period,
-    .gate_wait,
-    .restart_wait,
-    .lock_wait,
-    .count_words,
-    .cal_settle,
-    .cal_count,
     .retry,
-    .span,
     .ack,
     .train_req,
-    .cal_en             (cal_enable),
-    .trim_start,
-    .trim_sample,
-    .trim_decide,
-    .trim_done          ({done_b, done_a}),
-    .deskew_en          (lanes_enable),
-    .loop_command_valid,
-    .loop_command,
-    .step,
-    .load,
-    .evaluate,
-    .finish,
-    .found,
-    .need_full,
-    .loop_busy,
-    .moves              (move_later | move_earlier),
-    .realign,
-    .relock,
-    .count_clear,
-    .count_en,
-    .errors_a,
-    .errors_b,
-    .frame_search,
-    .frame_confirm,
+    .rx_ready,
+    .train_start,
+    .train_first,
+    .train_done,
+    .train_fail,
+    .moved,
+    .frame_clear,
+    .frame_start,
     .frame_done,
-    .frame_ok,
-    .words_valid,
+    .all_frame           (&frame_seen),
+    .all_end             (&end_seen),
+    .all_go              (&go_seen),
+    .all_stop            (&stop_seen),
     .state,
     .ready,
     .rx_valid,
@@ -346,12 +303,12 @@ module lobvane_rx
     .timeout_state,
     .ack_timeout_flag,
     .frame_fail,
-    .prbs_fail,
-    .prbs_fail_lanes,
-    .deskew_fail,
+    .train_fail_flag,
     .move_count,
-    .slip_count,
-    .retrain_count
+    .frame_retry_count,
+    .retrain_count,
+    .drain_timeout_count,
+    .peer_exit_count
   );
 
   // ---------------------------------------------------------------------------
@@ -359,8 +316,8 @@ module lobvane_rx
   // ---------------------------------------------------------------------------
 
   lobvane_regs regs (
-    .clk              (clk_word),
-    .rst_n            (rst_word_n),
+    .clk                 (clk_word),
+    .rst_n               (rst_word_n),
     .reg_we,
     .reg_addr,
     .reg_wdata,
@@ -371,8 +328,8 @@ module lobvane_rx
     .retrain_enable,
     .settle_cycles,
     .ack_timeout,
-    .cal_timeout,
-    .deskew_timeout,
+    .train_timeout,
+    .drain_timeout,
     .frame_timeout,
     .retrain_period,
     .gate_wait,
@@ -382,9 +339,10 @@ module lobvane_rx
     .cal_settle,
     .cal_count,
     .retry,
-    .span,
     .min_width,
-    .ui_codes,
+    .guard,
+    .track_span,
+    .coarse_step,
     .state,
     .ready,
     .rx_valid,
@@ -393,23 +351,27 @@ module lobvane_rx
     .timeout_state,
     .ack_timeout_flag,
     .frame_fail,
-    .prbs_fail,
+    .train_fail          (train_fail_flag),
+    .train_busy,
+    .lane_now,
+    .step_now,
     .cal_fail_a,
     .cal_fail_b,
     .deskew_fail,
     .dcd_fail,
-    .prbs_fail_lanes,
+    .prbs_fail,
     .elastic_slip,
     .move_count,
-    .slip_count,
+    .frame_retry_count,
     .retrain_count,
-    .frame_lane_ok,
+    .drain_timeout_count,
+    .peer_exit_count,
     .deskew_code,
     .dcd,
     .trim_a,
     .trim_b,
-    .errors_a,
-    .errors_b,
+    .moved,
+    .frame_locked,
     .bit_offset,
     .word_delay,
     .ui_measured

@@ -4,7 +4,6 @@
 
 module lobvane_ser (
   input  logic        clk_ser,
-  input  logic        rst_n,     // released in the clk_ser domain
   input  logic        load,      // one clk_ser cycle in four, mid word
   input  logic [15:0] word,      // held for a whole clk_word cycle
   output logic [3:0]  d
@@ -12,11 +11,10 @@ module lobvane_ser (
 
   logic [11:0] rest;
 
-  always_ff @(posedge clk_ser or negedge rst_n)
-    if (!rst_n) begin
-      d    <= '0;
-      rest <= '0;
-    end else if (load) begin
+  // No reset, since a cell without one is half the count. The word
+  // register behind it holds PRBS from the first word after reset.
+  always_ff @(posedge clk_ser)
+    if (load) begin
       d    <= word[3:0];
       rest <= word[15:4];
     end else begin

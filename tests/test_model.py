@@ -151,10 +151,10 @@ def test_window_touching_an_end_is_rejected():
     passes = np.zeros(256, dtype=bool)
     passes[0:90] = True
     passes[180:230] = True
-    assert training.centre_code(passes, delays) == (205, (180, 229))
+    assert training.centre_code(passes, delays, UI) == (205, (180, 229))
     passes[180:256] = True
     with pytest.raises(training.TrainingError):
-        training.centre_code(passes, delays)
+        training.centre_code(passes, delays, UI)
 
 
 def test_sliver_beside_a_window_is_not_taken():
@@ -163,10 +163,10 @@ def test_sliver_beside_a_window_is_not_taken():
     passes[92:127] = True
     passes[128] = True
     passes[142:178] = True
-    assert training.centre_code(passes, delays)[0] == 109
+    assert training.centre_code(passes, delays, UI)[0] == 109
     passes[128] = False
     passes[129:131] = True
-    assert training.centre_code(passes, delays)[0] == 109
+    assert training.centre_code(passes, delays, UI)[0] == 109
 
 
 def test_window_nearest_the_middle_then_the_present_code():
@@ -175,9 +175,85 @@ def test_window_nearest_the_middle_then_the_present_code():
     passes[10:40] = True
     passes[110:140] = True
     passes[210:240] = True
-    assert training.centre_code(passes, delays)[0] == 125
-    assert training.centre_code(passes, delays, present=230)[0] == 225
-    assert training.centre_code(passes, delays, present=12)[0] == 25
+    assert training.centre_code(passes, delays, UI)[0] == 125
+    assert training.centre_code(passes, delays, UI, present=230)[0] == 225
+    assert training.centre_code(passes, delays, UI, present=12)[0] == 25
+
+
+def windows(*spans, size=256):
+    passes = np.zeros(size, dtype=bool)
+    for first, last in spans:
+        passes[first:last + 1] = True
+    return passes
+
+
+def test_narrowest_window_is_eight_codes():
+    delays = np.arange(256) * 1.3
+    assert training.centre_code(windows((100, 107)), delays, UI) == (104, (100, 107))
+    with pytest.raises(training.TrainingError):
+        training.centre_code(windows((100, 106)), delays, UI)
+
+
+def test_retrain_keeps_a_guarded_window():
+    # 1.3 ps a code, so one UI is 96 codes
+    delays = np.arange(256) * 1.3
+    passes = windows((9, 38), (105, 134), (201, 230))
+    assert training.centre_code(passes, delays, UI, present=20) == (24, (9, 38))
+    assert training.centre_code(passes, delays, UI, present=220) == (216, (201, 230))
+    # present code between windows: the nearer run is kept
+    assert training.centre_code(passes, delays, UI, present=45)[0] == 24
+    assert training.centre_code(passes, delays, UI, present=95)[0] == 120
+
+
+@pytest.mark.parametrize("spans, present, expected", [
+    # low edge at code 8, within the guard: one UI up
+    (((8, 37), (104, 133), (200, 229)), 20, (119, (104, 133))),
+    # high edge at code 247: one UI down
+    (((26, 55), (122, 151), (218, 247)), 240, (137, (122, 151))),
+    # a run touching the end is left the same way
+    (((41, 70), (137, 166), (233, 255)), 250, (152, (137, 166))),
+    (((0, 20), (89, 118), (185, 214)), 5, (104, (89, 118))),
+])
+def test_retrain_moves_one_ui_towards_the_middle(spans, present, expected):
+    delays = np.arange(256) * 1.3
+    assert training.centre_code(windows(*spans), delays, UI, present=present) == expected
+
+
+def test_one_move_a_retrain():
+    # windows one UI apart: the move lands on the next one, never two away
+    delays = np.arange(256) * 1.3
+    passes = windows((3, 30), (99, 126), (195, 222))
+    assert training.centre_code(passes, delays, UI, present=15) == (113, (99, 126))
+    passes = windows((33, 60), (129, 156), (225, 252))
+    assert training.centre_code(passes, delays, UI, present=240) == (143, (129, 156))
+    # no other valid window: the present one is kept
+    passes = windows((3, 100), (209, 255))
+    assert training.centre_code(passes, delays, UI, present=50) == (52, (3, 100))
+
+
+def test_bring_up_prefers_guarded_windows():
+    delays = np.arange(64) * 1.3
+    passes = windows((5, 33), (36, 54), size=64)
+    assert training.centre_code(passes, delays, UI) == (45, (36, 54))
+    passes = windows((9, 33), (36, 54), size=64)
+    assert training.centre_code(passes, delays, UI) == (21, (9, 33))
+    # no guarded window: the valid one nearest the middle
+    passes = windows((5, 33), (36, 58), size=64)
+    assert training.centre_code(passes, delays, UI) == (19, (5, 33))
+
+
+def test_bring_up_measures_the_middle_in_codes():
+    # the slow_hot case of two windows nearly one UI either side of code 127
+    delays = np.arange(256) * 2.5
+    passes = windows((77, 117), (135, 174))
+    assert training.centre_code(passes, delays, UI) == (155, (135, 174))
+    # a line slower above the middle would favour the lower window by delay,
+    # while the codes still choose the upper one
+    bent = np.where(np.arange(256) > 127, 317.5 + (np.arange(256) - 127) * 4.0, delays)
+    assert training.centre_code(passes, bent, UI) == (155, (135, 174))
+    # an exact tie in codes goes to the lower window, in either order of widths
+    assert training.centre_code(windows((97, 117), (137, 157)), delays, UI) == (107, (97, 117))
+    assert training.centre_code(windows((92, 122), (137, 157)), delays, UI)[0] == 107
 
 
 def test_trained_code_on_the_centre(nominal):
@@ -205,6 +281,15 @@ def test_ramp_moves_by_one_ui(nominal):
     assert trace.moves >= 1
     assert trace.moves == np.count_nonzero(jumps > 0.5 * UI)
     assert jumps.max() == pytest.approx(UI, abs=15)
+
+    # the falling ramp starts trained at 125 C and moves back the other way
+    falling = training.ramp(c, bit, training.ramp_states(c, bit), 0.0, "hot")
+    states = training.ramp_states(c, bit)
+    start = states(125.0).train()[0]
+    assert falling.codes[0] == states(125.0).train(present=start)[0]
+    steps = np.diff(c.deskew_delay_ps[falling.codes])
+    assert falling.moves >= 1 and falling.moves == np.count_nonzero(np.abs(steps) > 0.5 * UI)
+    assert np.sign(steps[np.argmax(np.abs(steps))]) == -np.sign(np.diff(c.deskew_delay_ps[trace.codes])[np.argmax(jumps)])
 
 
 def test_ramp_blends_the_simulated_temperatures(nominal):
@@ -265,7 +350,10 @@ def test_worst_bit_in_both_orders(nominal):
 def test_band_and_budget_items():
     assert budget.band_mv(-2.0, 5.0) == pytest.approx(2.0 + 5.0 + 8.28)
     items = budget.timing_items(5.0, 7.0, 3.0, 2.0, 0.3, 0.5)
-    assert items.total_a == pytest.approx(8.28 * 0.8 + 2.5 + 1.5 + 0.3 + 0.5)
+    spacing = 1.0 + budget.RETRAIN_WORDS * 2e-6
+    assert budget.RETRAIN_SPACING_MS == pytest.approx(spacing)
+    assert items.a["temp_drift_ps"] == pytest.approx(0.3 * spacing)
+    assert items.total_a == pytest.approx(8.28 * 0.8 + 2.5 + 1.5 + 0.3 * spacing + 0.5)
     assert items.total_b == pytest.approx(items.total_a + 1.0 + 1.0)
     assert budget.margins_ps(4.0, (-50.0, 40.0), 10.0) == (44.0, 26.0)
 

@@ -51,6 +51,13 @@ module lane_standin #(
   int          changes    = 0;
   bit          running    = 0;
 
+  // Each slicer's error at the codes it was last worked out for. A new trim
+  // or a new set clears the package's error row, so both count as a change.
+  real         error_a_now;
+  real         error_b_now;
+  int          error_code = -1;
+  int          error_skew = -1;
+
   // ===========================================================================
   // Failures and random draws
   // ===========================================================================
@@ -208,8 +215,15 @@ module lane_standin #(
             offset = offset_ps[LANE][code];
             a = symbol(2 * edge_index + longint'($floor(offset / ui + 0.5)));
             b = symbol(2 * edge_index + 1 + longint'($floor((offset + shift_ps[LANE][skew]) / ui + 0.5)));
-            if (uniform() < error_a[LANE][code]) a = !a;
-            if (uniform() < error_b[LANE][code][skew]) b = !b;
+            if (code != error_code || skew != error_skew || error_row[LANE][0] != trim_row(tn_a)
+                || error_row[LANE][1] != trim_row(tn_b)) begin
+              error_a_now = slicer_error(LANE, 0, trim_row(tn_a), offset);
+              error_b_now = slicer_error(LANE, 1, trim_row(tn_b), offset + shift_ps[LANE][skew]);
+              error_code = code;
+              error_skew = skew;
+            end
+            if (uniform() < error_a_now) a = !a;
+            if (uniform() < error_b_now) b = !b;
           end
 
           divider = !divider;

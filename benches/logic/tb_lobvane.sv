@@ -19,6 +19,9 @@ module tb_lobvane;
   localparam int STATUS_READY  = 5;
   localparam int STATUS_FAILED = 7;
 
+  // words that the data path holds at any time
+  localparam int IN_FLIGHT_LIMIT = 8;
+
   // ===========================================================================
   // Settings
   // ===========================================================================
@@ -35,9 +38,12 @@ module tb_lobvane;
   real         tx_phase_ps;
   real         rx_phase_ps;
   real         req_delay_ps;
+  real         ready_delay_ps;
   real         ack_delay_ps;
   real         tx_release_ps;
   real         rx_release_ps;
+  real         reset_pulse_ps;
+  bit          late_start;
 
   int          failures = 0;
   int          timeouts = 0;
@@ -91,25 +97,23 @@ module tb_lobvane;
     rx_rst_n = 1'b1;
   end
 
+  // Each line is a transport delay, so a short pulse crosses as well.
   logic rx_train_req;
+  logic rx_rx_ready;
   logic tx_train_req;
+  logic tx_rx_ready;
   logic tx_train_ack;
   logic rx_train_ack;
 
   initial begin
-    tx_train_req = 1'b0;
-    rx_train_ack = 1'b0;
+    tx_train_req = 1'b1;
+    tx_rx_ready = 1'b0;
+    rx_train_ack = 1'b1;
   end
 
-  always @(rx_train_req) begin
-    #(req_delay_ps);
-    tx_train_req = rx_train_req;
-  end
-
-  always @(tx_train_ack) begin
-    #(ack_delay_ps);
-    rx_train_ack = tx_train_ack;
-  end
+  always @(rx_train_req) tx_train_req <= #(req_delay_ps) rx_train_req;
+  always @(rx_rx_ready)  tx_rx_ready  <= #(ready_delay_ps) rx_rx_ready;
+  always @(tx_train_ack) rx_train_ack <= #(ack_delay_ps) tx_train_ack;
 
   // ===========================================================================
   // Dies and lanes
@@ -145,6 +149,7 @@ module tb_lobvane;
     .tx_data,
     .tx_accept,
     .train_req (tx_train_req),
+    .rx_ready  (tx_rx_ready),
     .train_ack (tx_train_ack),
     .d
   );
@@ -164,6 +169,7 @@ module tb_lobvane;
     .tp_b,
     .cal_en,
     .train_req (rx_train_req),
+    .rx_ready  (rx_rx_ready),
     .train_ack (rx_train_ack),
     .rx_data,
     .rx_valid,
@@ -199,54 +205,82 @@ module tb_lobvane;
   // ===========================================================================
 
   // Lane 0 carries the word count, other even lanes offset counts and odd
-  // lanes a walking one, so every lane's word tells the count.
+  // lanes a walking one, so lane 0 names the word and the others confirm it.
   function automatic logic [15:0] user_word(input int lane, input int index);
     if (lane % 2 == 1) return 16'h0001 << ((index + lane) % 16);
     return 16'(index + lane * 16'h0F1D);
   endfunction
 
-  int tx_index     = 0;
-  int resume_index = -1;
-  bit accepting    = 0;
+  localparam int HISTORY = 4096;
+
+  int  sent = 0;
+  real accept_time [HISTORY];
 
   always_comb
-    for (int lane = 0; lane < 16; lane++) tx_data[lane] = user_word(lane, tx_index);
+    for (int lane = 0; lane < 16; lane++) tx_data[lane] = user_word(lane, sent);
 
-  always @(posedge tx_clk_word) begin
-    if (tx_accept && !accepting) resume_index = tx_index;
-    accepting = tx_accept;
-    if (tx_accept) tx_index <= tx_index + 1;
-  end
+  always @(posedge tx_clk_word)
+    if (tx_accept) begin
+      accept_time[sent % HISTORY] = $realtime;
+      sent <= sent + 1;
+    end
 
   // ===========================================================================
   // Received words
   // ===========================================================================
 
-  int  rx_index      = 0;
-  int  words_checked = 0;
-  int  word_errors   = 0;
-  int  stretches     = 0;
-  bit  receiving     = 0;
+  // A gap in the count is a loss, a count that goes back a duplicate. Gaps
+  // are allowed only while a reset case holds its loss window open.
+  int  received      = 0;
+  int  last_index    = -1;
+  int  garbage       = 0;
+  int  lost          = 0;
+  int  duplicates    = 0;
+  int  lost_in_reset = 0;
+  bit  loss_window   = 0;
+  real latency_min   = 1.0e9;
+  real latency_max   = 0.0;
 
-  always @(posedge rx_clk_word) begin
+  function automatic bit user_index(input logic [15:0][15:0] value, output int index);
+    index = int'(value[0]);
+    for (int lane = 0; lane < 16; lane++)
+      if (value[lane] !== user_word(lane, index)) return 0;
+    return 1;
+  endfunction
+
+  always @(posedge rx_clk_word)
     if (rx_valid) begin
-      if (!receiving) begin
-        rx_index = resume_index;
-        stretches++;
+      int  index;
+      int  expected;
+      int  gap;
+      real latency;
+      // A foreign word takes the place of the next word in the count
+      if (!user_index(rx_data, index)) begin
+        garbage++;
+        if (garbage <= 8) $display("bench: word %0d after %0d is no user word: %h", received, last_index, rx_data);
+        if (last_index >= 0) last_index++;
       end else begin
-        rx_index++;
-      end
-      for (int lane = 0; lane < 16; lane++)
-        if (rx_data[lane] !== user_word(lane, rx_index)) begin
-          word_errors++;
-          if (word_errors <= 8)
-            $display("bench: lane %0d word %0d is %h, expected %h", lane, rx_index, rx_data[lane],
-                     user_word(lane, rx_index));
+        expected = last_index + 1;
+        gap = (index - expected) & 32'hFFFF;
+        if (gap >= 16'h8000) begin
+          duplicates++;
+          if (duplicates <= 8) $display("bench: word %0d repeats or comes back after %0d", index, last_index);
+        end else begin
+          if (gap > 0) begin
+            if (loss_window) lost_in_reset += gap;
+            else begin
+              lost += gap;
+              $display("bench: %0d words lost before word %0d", gap, index);
+            end
+          end
+          last_index = expected + gap;
+          latency = $realtime - accept_time[last_index % HISTORY];
+          if (latency < latency_min) latency_min = latency;
+          if (latency > latency_max) latency_max = latency;
         end
-      words_checked++;
+        received++;
+      end
     end
-    receiving = rx_valid;
-  end
 
   // ===========================================================================
   // Register port
@@ -285,7 +319,7 @@ module tb_lobvane;
   // Training trace
   // ===========================================================================
 
-  logic [4:0]       state_seen;
+  logic [3:0]       state_seen;
   logic [15:0][7:0] code_seen;
   logic [15:0][3:0] dcd_seen;
 
@@ -297,8 +331,8 @@ module tb_lobvane;
 
   always @(posedge rx_clk_word)
     if (trace != 0 && rx_rst_n) begin
-      logic [4:0] state;
-      state = reg_addr == REG_STATUS ? reg_rdata[4:0] : state_seen;
+      logic [3:0] state;
+      state = reg_addr == REG_STATUS ? reg_rdata[3:0] : state_seen;
       for (int lane = 0; lane < 16; lane++)
         if (state != state_seen || deskew_code[lane] != code_seen[lane] || dcd[lane] != dcd_seen[lane])
           $fwrite(trace, "%0.3f %0d %0d %0d %0d\n", $realtime / 1000.0, lane, deskew_code[lane], dcd[lane], state);
@@ -312,7 +346,6 @@ module tb_lobvane;
   // ===========================================================================
 
   int rx_cycles = 0;
-
 
   always @(posedge rx_clk_word) rx_cycles++;
 
@@ -335,21 +368,22 @@ module tb_lobvane;
   task automatic dump_status();
     logic [31:0] value;
     logic [7:0]  address;
-    for (int k = 0; k < 6; k++) begin
+    for (int k = 0; k < 7; k++) begin
       case (k)
         0:       address = REG_STATUS;
         1:       address = REG_CAL_FAIL;
         2:       address = REG_LANE_FAIL;
         3:       address = REG_LANE_FLAGS;
         4:       address = REG_MOVES;
-        default: address = REG_RETRAINS;
+        5:       address = REG_RETRAINS;
+        default: address = REG_PEER_EXITS;
       endcase
       read_register(address, value);
       $display("register %h = %h", address, value);
     end
     for (int lane = 0; lane < 16; lane++) begin
-      read_register(REG_LANE_COUNTS + 8'(lane), value);
-      $display("lane %0d counts %h codes %0d %0d", lane, value, deskew_code[lane], dcd[lane]);
+      read_register(REG_LANE_STATUS + 8'(lane), value);
+      $display("lane %0d status %h codes %0d %0d", lane, value, deskew_code[lane], dcd[lane]);
     end
   endtask
 
@@ -373,40 +407,42 @@ module tb_lobvane;
       end
       if (rx_cycles - start > limit_words) begin
         time_out($sformatf("%s: not ready after %0d word cycles, status %h", what, limit_words, reg_rdata));
+        dump_status();
         return;
       end
     end
   endtask
 
-  // Waits for the next retrain to start and end
-  task automatic wait_retrain(input string what, output bit ok);
+  // Waits until the next retrain has taken the last word, so that tables
+  // loaded then act on the training alone
+  task automatic wait_drained(input string what, output bit ok);
     int start;
     start = rx_cycles;
     ok = 0;
-    while (rx_valid) begin
+    while (rx_valid || ready) begin
       @(posedge rx_clk_word);
       if (rx_cycles - start > limit_words) begin
         time_out($sformatf("%s: no retrain after %0d word cycles", what, limit_words));
         return;
       end
     end
-    wait_ready(what, ok);
+    ok = 1;
   endtask
 
   task automatic wait_words(input string what, input int count);
     int start;
     int cycles;
-    start = words_checked;
+    start = received;
     cycles = rx_cycles;
-    while (words_checked - start < count) begin
+    while (received - start < count) begin
       @(posedge rx_clk_word);
       if (rx_cycles - cycles > limit_words) begin
-        time_out($sformatf("%s: %0d of %0d words after %0d word cycles", what, words_checked - start, count,
+        time_out($sformatf("%s: %0d of %0d words after %0d word cycles", what, received - start, count,
                            limit_words));
         return;
       end
-      if (!rx_valid && words_checked > start) begin
-        fail($sformatf("%s: words stopped after %0d of %0d", what, words_checked - start, count));
+      if (!rx_valid && received > start) begin
+        fail($sformatf("%s: words stopped after %0d of %0d", what, received - start, count));
         return;
       end
       if (!rx_valid && !ready) begin
@@ -443,8 +479,9 @@ module tb_lobvane;
     end
   endtask
 
-  // Flags after a good run, and the slip and move counts
-  task automatic check_flags(input string what, input int moves_expected, input logic [31:0] cal_expected);
+  // Flags after a good run, and the framing retry and move counts
+  task automatic check_flags(input string what, input int moves_expected, input logic [31:0] cal_expected,
+                             input bit retries_allowed = 0);
     logic [31:0] value;
     read_register(REG_CAL_FAIL, value);
     if (value != cal_expected) fail($sformatf("%s: cal_fail %h, expected %h", what, value, cal_expected));
@@ -453,11 +490,15 @@ module tb_lobvane;
     read_register(REG_LANE_FLAGS, value);
     if (value != '0) fail($sformatf("%s: elastic slip and PRBS fail flags %h", what, value));
     read_register(REG_MOVES, value);
-    $display("%s_slips = %0d", what, value[31:16]);
+    $display("%s_frame_retries = %0d", what, value[31:16]);
     $display("%s_moves = %0d", what, value[15:0]);
-    if (value[31:16] != 16'd0) fail($sformatf("%s: %0d slips", what, value[31:16]));
+    if (value[31:16] != 16'd0 && !retries_allowed) fail($sformatf("%s: %0d framing retries", what, value[31:16]));
     if (moves_expected >= 0 && int'(value[15:0]) != moves_expected)
       fail($sformatf("%s: %0d one-UI moves, the model makes %0d", what, value[15:0], moves_expected));
+    read_register(REG_RETRAINS, value);
+    $display("%s_retrains = %0d", what, value[15:0]);
+    $display("%s_drain_timeouts = %0d", what, value[31:16]);
+    if (value[31:16] != 16'd0) fail($sformatf("%s: %0d drains timed out", what, value[31:16]));
   endtask
 
   task automatic load(input string folder, input bit every_bit);
@@ -468,78 +509,102 @@ module tb_lobvane;
   // Cases
   // ===========================================================================
 
-  // First bring-up on the nominal tables
-  task automatic bring_up(input string what);
+  // First bring-up on the nominal tables. A die that leaves reset late is
+  // trained again once it answers, and those retries are allowed.
+  task automatic bring_up(input string what, input bit retries_allowed = 0);
     bit ok;
     wait_ready(what, ok);
     if (!ok) return;
     check_codes(what, 1, 0);
     wait_words(what, words);
-    check_flags(what, 0, '0);
+    check_flags(what, 0, '0, retries_allowed);
   endtask
 
-  // Temperature ramp, one retrain a set. Each set is loaded once words flow
-  // after a retrain, so the link runs on it until the next retrain moves the
-  // codes.
+  // One-UI moves of the model from the codes before a set was loaded: a
+  // code that moves more than half a UI along the line
+  function automatic int model_moves(input int previous [16]);
+    int  moves;
+    real jump;
+    moves = 0;
+    for (int lane = 0; lane < 16; lane++)
+      if (model_code[lane] >= 0 && previous[lane] >= 0) begin
+        jump = delay_ps[lane][model_code[lane]] - delay_ps[lane][previous[lane]];
+        if (jump > ui_ps / 2 || jump < -ui_ps / 2) moves++;
+      end
+    return moves;
+  endfunction
+
+  // Temperature ramp, one retrain a set. Each set is loaded once the next
+  // retrain has drained the words, so a step of the ramp acts on the
+  // training alone and never on words in flight.
   task automatic ramp();
-    bit ok;
+    bit    ok;
+    int    moves;
+    int    previous [16];
     string folder;
-    wait_ready("ramp_000", ok);
+    wait_ready({case_name, "_000"}, ok);
     if (!ok) return;
-    check_codes("ramp_000", 1, 0);
+    check_codes({case_name, "_000"}, 1, 0);
+    moves = 0;
     for (int index = 1; index < steps; index++) begin
-      wait_words("ramp", words);
+      wait_words(case_name, words);
+      wait_drained(case_name, ok);
+      if (!ok) return;
+      for (int k = 0; k < 16; k++) previous[k] = model_code[k];
       folder = $sformatf("%s/ramp_%03d", sets, index);
       load(folder, 1);
-      $display("ramp set %0d at %0.1f C", index, set_temp_c);
-      wait_retrain($sformatf("ramp_%03d", index), ok);
+      moves += model_moves(previous);
+      $display("%s set %0d at %0.1f C", case_name, index, set_temp_c);
+      wait_ready($sformatf("%s_%03d", case_name, index), ok);
       if (!ok) return;
-      check_codes($sformatf("ramp_%03d", index), 1, 0);
+      check_codes($sformatf("%s_%03d", case_name, index), 1, 0);
     end
-    wait_words("ramp", words);
-    check_flags("ramp", 0, '0);
+    wait_words(case_name, words);
+    $display("%s_model_moves = %0d", case_name, moves);
+    check_flags(case_name, moves, '0);
   endtask
 
-  // One lane's trace skew grows a step a retrain. A retrain that takes the
-  // model's code more than half a UI along the line is a one-UI move.
+  // One lane's trace skew changes a step a retrain, loaded as for the ramp,
+  // until the model makes its first one-UI move (a retrain that takes the
+  // model's code more than half a UI along the line).
   task automatic move();
     bit  ok;
     int  lane;
     int  moves;
     int  previous [16];
-    real jump;
-    wait_ready("move", ok);
+    wait_ready(case_name, ok);
     if (!ok) return;
-    check_codes("move", 1, 0);
+    check_codes(case_name, 1, 0);
     lane = -1;
     moves = 0;
     for (int index = 0; index < steps; index++) begin
-      wait_words("move", words);
+      wait_words(case_name, words);
+      wait_drained(case_name, ok);
+      if (!ok) return;
       for (int k = 0; k < 16; k++) previous[k] = model_code[k];
       load($sformatf("%s/move_%03d", sets, index), 0);
       for (int k = 0; k < 16; k++)
         if (set_bits[k]) lane = k;
-      if (model_code[lane] >= 0 && previous[lane] >= 0) begin
-        jump = delay_ps[lane][model_code[lane]] - delay_ps[lane][previous[lane]];
-        if (jump > ui_ps / 2 || jump < -ui_ps / 2) moves++;
-      end
-      wait_retrain($sformatf("move_%03d", index), ok);
+      moves += model_moves(previous);
+      wait_ready($sformatf("%s_%03d", case_name, index), ok);
       if (!ok) return;
-      check_codes($sformatf("move_%03d", index), 1, 0);
+      check_codes($sformatf("%s_%03d", case_name, index), 1, 0);
+      if (moves > 0) break;
     end
-    wait_words("move", words);
-    $display("move_lane = %0d", lane);
-    $display("move_model_moves = %0d", moves);
+    wait_words(case_name, words);
+    $display("%s_lane = %0d", case_name, lane);
+    $display("%s_model_moves = %0d", case_name, moves);
     if (moves == 0) fail("the move sets hold no one-UI move of the model");
-    check_flags("move", moves, '0);
+    check_flags(case_name, moves, '0);
   endtask
 
-  // A slicer that cannot calibrate: its flag, and a final state in time
+  // A slicer that cannot calibrate: its flag after the first training, and a
+  // final state in time
   task automatic calibration();
     logic [31:0] value;
     logic [31:0] expected;
     bit          flagged;
-    bit          in_cal;
+    bit          in_train;
     int          start;
     expected = '0;
     for (int lane = 0; lane < 16; lane++) begin
@@ -548,21 +613,21 @@ module tb_lobvane;
     end
     if (expected == '0) fail("the cal case's tables hold no slicer beyond the trim range");
     flagged = 0;
-    in_cal = 0;
+    in_train = 0;
     start = rx_cycles;
     forever begin
       @(posedge rx_clk_word);
-      if (reg_addr == REG_STATUS && reg_rdata[4:0] == SEQ_CAL) in_cal = 1;
-      if (reg_addr == REG_STATUS && in_cal && reg_rdata[4:0] != SEQ_CAL) break;
+      if (reg_addr == REG_STATUS && reg_rdata[3:0] == SEQ_TRAIN) in_train = 1;
+      if (reg_addr == REG_STATUS && in_train && reg_rdata[3:0] != SEQ_TRAIN) break;
       if (rx_cycles - start > limit_words) begin
-        time_out($sformatf("the calibration did not end in %0d word cycles", limit_words));
+        time_out($sformatf("the training did not end in %0d word cycles", limit_words));
         break;
       end
     end
     read_register(REG_CAL_FAIL, value);
     $display("cal_fail_register = %h", value);
-    if (!in_cal) fail("the calibration never ran");
-    else if (value != expected) fail($sformatf("cal_fail %h after the calibration, expected %h", value, expected));
+    if (!in_train) fail("the training never ran");
+    else if (value != expected) fail($sformatf("cal_fail %h after the training, expected %h", value, expected));
     else flagged = 1;
 
     forever begin
@@ -573,7 +638,7 @@ module tb_lobvane;
         break;
       end
     end
-    $display("cal_final_state = %0d", reg_rdata[4:0]);
+    $display("cal_final_state = %0d", reg_rdata[3:0]);
     $display("cal_words = %0d", rx_cycles - start);
     if (reg_rdata[STATUS_READY]) begin
       check_codes("cal", 1, 0);
@@ -584,12 +649,117 @@ module tb_lobvane;
     $display("cal_fail_flagged = %0d", flagged);
   endtask
 
+  int excused = 0;
+
+  function automatic int lane_failure_sum();
+    int sum;
+    sum = 0;
+    for (int lane = 0; lane < 16; lane++) sum += lane_failures[lane];
+    return sum;
+  endfunction
+
+  // One die reset alone while words flow. The words lost are reported, and
+  // every word delivered must be a user word in order.
+  task automatic reset_in_traffic(input bit transmitter);
+    bit          ok;
+    int          sent_before;
+    int          last_before;
+    real         reset_time;
+    real         valid_fall;
+    real         garbage_arrival;
+    logic [31:0] value;
+    bring_up(case_name, late_start);
+    if (failures != 0) return;
+    @(posedge tx_clk_word);
+    #(WORD_PS / 4);
+    sent_before = sent;
+    last_before = last_index;
+    loss_window = 1;
+    reset_time = $realtime;
+    valid_fall = -1.0;
+    garbage_arrival = -1.0;
+    fork
+      // The RX die's reset sets its codes while the lines run, which the
+      // stand-ins report. Those reports are excused, and only those.
+      begin
+        int reported;
+        reported = lane_failure_sum();
+        if (transmitter) tx_rst_n = 1'b0;
+        else             rx_rst_n = 1'b0;
+        #(reset_pulse_ps);
+        if (transmitter) tx_rst_n = 1'b1;
+        else             rx_rst_n = 1'b1;
+        #(WORD_PS);
+        if (!transmitter) begin
+          excused = lane_failure_sum() - reported;
+          $display("%s_code_changes_in_reset = %0d", case_name, excused);
+        end
+      end
+      // The first word after the reset that is no user word, and the fall of
+      // rx_valid, both at the RX clock edge
+      if (transmitter) begin
+        int index;
+        while (valid_fall < 0.0 || garbage_arrival < 0.0) begin
+          @(posedge rx_clk_word);
+          if (valid_fall < 0.0 && !rx_valid) valid_fall = $realtime;
+          if (garbage_arrival < 0.0 && !user_index(rx.words, index)) garbage_arrival = $realtime;
+        end
+      end
+    join
+    wait_ready({case_name, "_again"}, ok);
+    if (!ok) return;
+    wait_words({case_name, "_again"}, words);
+    loss_window = 0;
+    $display("%s_sent_before = %0d", case_name, sent_before);
+    $display("%s_last_before = %0d", case_name, last_before);
+    $display("%s_words_lost = %0d", case_name, lost_in_reset);
+    $display("words_lost_reset_%s = %0d", transmitter ? "tx" : "rx", lost_in_reset);
+    if (transmitter) begin
+      $display("%s_valid_fall_ns = %0.1f", case_name, (valid_fall - reset_time) / 1000.0);
+      $display("%s_foreign_word_ns = %0.1f", case_name, (garbage_arrival - reset_time) / 1000.0);
+      $display("%s_margin_words = %0.1f", case_name, (garbage_arrival - valid_fall) / WORD_PS);
+      if (garbage_arrival - valid_fall < 2.0 * WORD_PS)
+        fail($sformatf("%s: rx_valid fell less than two words before the first foreign word", case_name));
+    end
+    if (transmitter) begin
+      read_register(REG_PEER_EXITS, value);
+      $display("%s_peer_exits = %0d", case_name, value[15:0]);
+      if (value[15:0] != 16'd1) fail($sformatf("%s: %0d peer exits counted, expected 1", case_name, value[15:0]));
+    end
+    check_codes(case_name, 1, 0);
+    check_flags(case_name, -1, '0);
+  endtask
+
+  // A retrain on command while a word is accepted every cycle. Every word
+  // accepted before the request must arrive before the drain ends.
+  task automatic retrain_in_traffic();
+    bit ok;
+    int sent_at_stop;
+    int received_at_stop;
+    bring_up(case_name, late_start);
+    if (failures != 0) return;
+    write_register(REG_CONTROL, 32'h0000_000E);
+    while (tx_accept) @(posedge tx_clk_word);
+    sent_at_stop = sent;
+    while (rx_valid) @(posedge rx_clk_word);
+    received_at_stop = received;
+    wait_ready({case_name, "_again"}, ok);
+    if (!ok) return;
+    wait_words({case_name, "_again"}, words);
+    $display("%s_sent_before_stop = %0d", case_name, sent_at_stop);
+    $display("%s_received_before_stop = %0d", case_name, received_at_stop);
+    if (received_at_stop != sent_at_stop)
+      fail($sformatf("%s: %0d words sent before the stop, %0d received", case_name, sent_at_stop, received_at_stop));
+    check_flags(case_name, -1, '0);
+  endtask
+
   // ===========================================================================
   // Run
   // ===========================================================================
 
   initial begin
     string nominal;
+    int    in_flight;
     if (!$value$plusargs("case=%s", case_name)) case_name = "tt";
     if (!$value$plusargs("sets=%s", sets)) sets = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -601,9 +771,12 @@ module tb_lobvane;
     if (!$value$plusargs("tx_phase=%f", tx_phase_ps)) tx_phase_ps = 300.0;
     if (!$value$plusargs("rx_phase=%f", rx_phase_ps)) rx_phase_ps = 1137.0;
     if (!$value$plusargs("req_delay=%f", req_delay_ps)) req_delay_ps = 3000.0;
+    if (!$value$plusargs("ready_delay=%f", ready_delay_ps)) ready_delay_ps = 3000.0;
     if (!$value$plusargs("ack_delay=%f", ack_delay_ps)) ack_delay_ps = 3000.0;
     if (!$value$plusargs("tx_release=%f", tx_release_ps)) tx_release_ps = 20000.0;
     if (!$value$plusargs("rx_release=%f", rx_release_ps)) rx_release_ps = 20000.0;
+    if (!$value$plusargs("reset_pulse=%f", reset_pulse_ps)) reset_pulse_ps = 20000.0;
+    late_start = tx_release_ps != rx_release_ps;
     divider_start = 16'(mix);
     if (sets == "") $fatal(1, "bench: no table sets given (+sets=DIR)");
     if ($value$plusargs("trace=%s", trace_path)) begin
@@ -612,9 +785,10 @@ module tb_lobvane;
       $fwrite(trace, "# time_ns lane deskew_code dcd state\n");
     end
 
-    nominal = case_name == "ramp" ? "ramp_000" : "nominal";
+    nominal = case_name.substr(0, 3) == "ramp" ? "ramp_000" : "nominal";
     load({sets, "/", nominal}, 1);
     $display("case %s on %s at %0.1f C, divider start %h", case_name, set_name, set_temp_c, divider_start);
+    $display("%s_release_ns = %0.1f %0.1f", case_name, tx_release_ps / 1000.0, rx_release_ps / 1000.0);
 
     // shorter retrain period, written as the RX die leaves reset
     if (retrain_words > 0) begin
@@ -625,17 +799,30 @@ module tb_lobvane;
 
     // if rather than case, since Icarus compares strings in a case wrongly
     if (case_name == "tt" || case_name == "slow_hot" || case_name == "fast_cold") bring_up(case_name);
-    else if (case_name == "ramp")                                                    ramp();
-    else if (case_name == "move")                                                    move();
-    else if (case_name == "reset" || case_name == "reset_rx")                        bring_up(case_name);
+    else if (case_name.substr(0, 3) == "ramp")                                      ramp();
+    else if (case_name.substr(0, 3) == "move")                                      move();
+    else if (case_name == "reset_tx_traffic")                                        reset_in_traffic(1);
+    else if (case_name == "reset_rx_traffic")                                        reset_in_traffic(0);
+    else if (case_name == "retrain_traffic")                                         retrain_in_traffic();
     else if (case_name == "cal")                                                     calibration();
     else $fatal(1, "bench: no case %s", case_name);
 
-    for (int lane = 0; lane < 16; lane++) failures += lane_failures[lane];
-    failures += word_errors;
+    // Every word sent is received, as a user word or a foreign one, lost at
+    // a reset, or still in the data path at the end
+    in_flight = sent - received - garbage - lost - lost_in_reset;
+    if (in_flight < 0 || in_flight > IN_FLIGHT_LIMIT)
+      fail($sformatf("%0d words sent, %0d received and %0d lost leave %0d in flight", sent, received,
+                     lost + lost_in_reset, in_flight));
+    failures += lane_failure_sum() - excused;
+    failures += garbage + lost + duplicates;
     failures += tb_tables::problems;
-    $display("words_checked = %0d", words_checked);
-    $display("word_errors = %0d", word_errors);
+    $display("words_sent = %0d", sent);
+    $display("words_received = %0d", received);
+    $display("words_lost = %0d", lost + lost_in_reset);
+    $display("words_in_flight = %0d", in_flight);
+    $display("garbage_words = %0d", garbage);
+    $display("duplicate_words = %0d", duplicates);
+    $display("datapath_latency_ns = %0.1f %0.1f", latency_min / 1000.0, latency_max / 1000.0);
     $display("sim_time_us = %0.3f", $realtime / 1e6);
     $display("timeouts = %0d", timeouts);
     $display("failures = %0d", failures);

@@ -29,6 +29,7 @@ module tb_reset;
   logic [15:0][15:0] tx_data;
   logic              tx_accept;
   logic              train_req;
+  logic              rx_ready;
   logic              train_ack;
   logic [15:0][3:0]  d;
   logic [15:0]       bclk;
@@ -57,6 +58,7 @@ module tb_reset;
     .tx_data,
     .tx_accept,
     .train_req,
+    .rx_ready,
     .train_ack,
     .d
   );
@@ -76,6 +78,7 @@ module tb_reset;
     .tp_b,
     .cal_en,
     .train_req,
+    .rx_ready,
     .train_ack,
     .rx_data,
     .rx_valid,
@@ -136,6 +139,7 @@ module tb_reset;
     count("tp_b",        256'(tp_b),        112);
     count("cal_en",      256'(cal_en),      16);
     count("train_req",   256'(train_req),   1);
+    count("rx_ready",    256'(rx_ready),    1);
     count("rx_data",     256'(rx_data),     256);
     count("rx_valid",    256'(rx_valid),    1);
     count("ready",       256'(ready),       1);

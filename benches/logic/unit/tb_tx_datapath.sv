@@ -4,6 +4,9 @@
 
 `timescale 1ps/1fs
 
+// Clock phases and line delays are drawn from the seed.
+// verilator lint_off ZERODLY
+
 module tb_tx_datapath;
 
   localparam int RING = 4096;
@@ -62,36 +65,32 @@ module tb_tx_datapath;
 
   logic [15:0][15:0] tx_data;
   logic              tx_accept;
-  logic              train_req = 1'b0;
+  logic              train_req = 1'b1;
+  logic              rx_ready  = 1'b0;
   logic              train_ack;
   logic [15:0][3:0]  d;
   logic [11:0]       tx_count = '0;
-  logic [11:0]       first_user = '0;
-  logic              user_seen  = 1'b0;
 
+  logic              rst_read_n;
+  logic              rst_word_n;
+  logic              hand_over;
   logic [15:0]       bclk;
   logic [15:0][3:0]  q;
   logic [15:0]       realign = '0;
-  logic [15:0][3:0]  nibble;
   logic [15:0]       slip;
-  logic [15:0][15:0] raw;
-  logic              relock   = 1'b0;
-  logic              count_en = 1'b0;
-  logic              clear    = 1'b0;
-  logic [15:0][7:0]  errors_a;
-  logic [15:0][7:0]  errors_b;
-
-  logic              search  = 1'b0;
-  logic              confirm = 1'b0;
-  logic [15:0]       shift_later   = '0;
-  logic [15:0]       shift_earlier = '0;
-  logic              done;
-  logic              ok;
-  logic [15:0]       lane_ok;
-  logic [15:0][3:0]  offset;
-  logic [15:0][1:0]  word_delay;
+  logic [15:0][15:0] train_word;
   logic [15:0][15:0] words;
-  logic              words_valid;
+  logic [15:0]       frame_seen;
+  logic [15:0]       end_seen;
+  logic [15:0]       go_seen;
+  logic [15:0]       stop_seen;
+
+  logic              clear = 1'b0;
+  logic              search = 1'b0;
+  logic              done;
+  logic [15:0]       locked;
+  logic [15:0][3:0]  offset;
+  logic [15:0]       word_delay;
 
   for (genvar lane = 0; lane < 16; lane++) begin : data
     assign tx_data[lane] = {4'(lane), tx_count};
@@ -99,26 +98,28 @@ module tb_tx_datapath;
 
   lobvane_tx tx (
     .clk_ser, .clk_word(clk_word_tx), .rst_n, .tx_data, .tx_accept,
-    .train_req, .train_ack, .d
+    .train_req, .rx_ready, .train_ack, .d
+  );
+
+  lobvane_reset_sync reset_read (.clk(clk_rd), .rst_n, .rst_sync_n(rst_read_n));
+  lobvane_reset_sync reset_word (.clk(clk_word_rx), .rst_n, .rst_sync_n(rst_word_n));
+
+  lobvane_word_phase word_phase (
+    .clk_word(clk_word_rx), .rst_word_n, .clk_fast(clk_rd), .rst_fast_n(rst_read_n), .strobe(hand_over)
   );
 
   for (genvar lane = 0; lane < 16; lane++) begin : rx
-    lobvane_elastic elastic (
-      .bclk(bclk[lane]), .rst_n, .q(q[lane]), .clk_rd, .realign(realign[lane]),
-      .nibble(nibble[lane]), .slip(slip[lane])
-    );
-    lobvane_gather gather (
-      .clk_rd, .clk_word(clk_word_rx), .rst_n, .nibble(nibble[lane]), .raw(raw[lane])
-    );
-    lobvane_prbs7_check check (
-      .clk(clk_word_rx), .rst_n, .raw(raw[lane]), .relock, .count_en, .clear,
-      .errors_a(errors_a[lane]), .errors_b(errors_b[lane])
+    lobvane_lane #(.LANE(lane)) path (
+      .bclk(bclk[lane]), .rst_n, .q(q[lane]), .clk_rd, .rst_read_n, .realign(realign[lane]), .hand_over,
+      .clk_word(clk_word_rx), .offset(offset[lane]), .word_delay(word_delay[lane]),
+      .train_word(train_word[lane]), .word(words[lane]), .frame_seen(frame_seen[lane]), .end_seen(end_seen[lane]),
+      .go_seen(go_seen[lane]), .stop_seen(stop_seen[lane]), .slip(slip[lane])
     );
   end
 
   lobvane_frame frame (
-    .clk(clk_word_rx), .rst_n, .raw, .search, .confirm, .shift_later, .shift_earlier,
-    .done, .ok, .lane_ok, .offset, .word_delay, .words, .words_valid
+    .clk(clk_word_rx), .rst_n(rst_word_n), .clear, .start(search), .frame_now(frame_seen), .end_now(end_seen),
+    .done, .locked, .offset, .word_delay
   );
 
   // ===========================================================================
@@ -131,8 +132,11 @@ module tb_tx_datapath;
     if (tx_accept) tx_count <= tx_count + 1'b1;
 
   // first user word after each request falls
+  logic [11:0] first_user = '0;
+  logic        user_seen  = 1'b0;
+
   always @(posedge clk_word_tx)
-    if (train_req) user_seen <= 1'b0;
+    if (train_req || !rx_ready) user_seen <= 1'b0;
     else if (tx_accept && !user_seen) begin
       user_seen  <= 1'b1;
       first_user <= tx_count;
@@ -207,13 +211,11 @@ module tb_tx_datapath;
       if ($realtime - tx_word_edge < 400.0 || $realtime - tx_word_edge > 1600.0) margin_errors++;
     end
 
-  for (genvar lane = 0; lane < 16; lane++) begin : margin
-    always @(posedge clk_rd)
-      if (rx[lane].gather.hand_over) begin
-        margin_checks++;
-        if ($realtime - rx_word_edge < 400.0 || $realtime - rx_word_edge > 1600.0) margin_errors++;
-      end
-  end
+  always @(posedge clk_rd)
+    if (hand_over) begin
+      margin_checks++;
+      if ($realtime - rx_word_edge < 400.0 || $realtime - rx_word_edge > 1600.0) margin_errors++;
+    end
 
   // Elastic buffer age: an entry is read two to three clk_rd cycles after its
   // write, from the first realign on
@@ -227,12 +229,12 @@ module tb_tx_datapath;
 
     always @(posedge bclk[lane])
       for (int k = 0; k < 4; k++)
-        if (rx[lane].elastic.write_slot[k]) written[k] = $realtime;
+        if (rx[lane].path.elastic.write_slot[k]) written[k] = $realtime;
 
     always @(posedge clk_rd)
-      if (rx[lane].elastic.started && !rx[lane].elastic.realign_q && !age_hold[lane]) begin
+      if (rx[lane].path.elastic.started && !rx[lane].path.elastic.realign_q && !age_hold[lane]) begin
         realtime value;
-        case (rx[lane].elastic.read_gray)
+        case (rx[lane].path.elastic.read_gray)
           2'b00:   value = $realtime - written[0];
           2'b01:   value = $realtime - written[1];
           2'b11:   value = $realtime - written[2];
@@ -261,21 +263,18 @@ module tb_tx_datapath;
   endtask
 
   task automatic check_no_x;
-    if ($isunknown(d))           fail("d unknown after reset");
-    if ($isunknown(tx_accept))   fail("tx_accept unknown after reset");
-    if ($isunknown(train_ack))   fail("train_ack unknown after reset");
-    if ($isunknown(nibble))      fail("nibble unknown after reset");
-    if ($isunknown(slip))        fail("slip unknown after reset");
-    if ($isunknown(raw))         fail("raw unknown after reset");
-    if ($isunknown(errors_a))    fail("errors_a unknown after reset");
-    if ($isunknown(errors_b))    fail("errors_b unknown after reset");
-    if ($isunknown(done))        fail("done unknown after reset");
-    if ($isunknown(ok))          fail("ok unknown after reset");
-    if ($isunknown(lane_ok))     fail("lane_ok unknown after reset");
-    if ($isunknown(offset))      fail("offset unknown after reset");
-    if ($isunknown(word_delay))  fail("word_delay unknown after reset");
-    if ($isunknown(words))       fail("words unknown after reset");
-    if ($isunknown(words_valid)) fail("words_valid unknown after reset");
+    if ($isunknown(d))          fail("d unknown after reset");
+    if ($isunknown(tx_accept))  fail("tx_accept unknown after reset");
+    if ($isunknown(train_ack))  fail("train_ack unknown after reset");
+    if ($isunknown(slip))       fail("slip unknown after reset");
+    if ($isunknown(train_word)) fail("train_word unknown after reset");
+    if ($isunknown(words))      fail("words unknown after reset");
+    if ($isunknown(go_seen))    fail("go_seen unknown after reset");
+    if ($isunknown(stop_seen))  fail("stop_seen unknown after reset");
+    if ($isunknown(done))       fail("done unknown after reset");
+    if ($isunknown(locked))     fail("locked unknown after reset");
+    if ($isunknown(offset))     fail("offset unknown after reset");
+    if ($isunknown(word_delay)) fail("word_delay unknown after reset");
   endtask
 
   // TX line: PRBS7 recurrence per lane and seeds eight bits apart
@@ -295,6 +294,42 @@ module tb_tx_datapath;
     if (errors != 0) fail($sformatf("TX line is not PRBS7 with seeds 8 bits apart (%0d)", errors));
   endtask
 
+  // Each slicer's bits of the training word follow PRBS7 on their own, slicer
+  // A on the odd bits. Returns the recurrence errors of both slicers.
+  task automatic train_errors(input int lane, input int count, output int errors_a, output int errors_b);
+    logic [6:0] history_a;
+    logic [6:0] history_b;
+    errors_a = 0;
+    errors_b = 0;
+    history_a = '0;
+    history_b = '0;
+    for (int n = 0; n < count; n++) begin
+      @(negedge clk_word_rx);
+      for (int k = 0; k < 8; k++) begin
+        logic bit_a;
+        logic bit_b;
+        bit_a = train_word[lane][2 * k + 1];
+        bit_b = train_word[lane][2 * k];
+        if (n > 0 && bit_a != (history_a[0] ^ history_a[1])) errors_a++;
+        if (n > 0 && bit_b != (history_b[0] ^ history_b[1])) errors_b++;
+        history_a = {bit_a, history_a[6:1]};
+        history_b = {bit_b, history_b[6:1]};
+      end
+    end
+  endtask
+
+  task automatic check_train_words(input string label, input int noisy_lane);
+    for (int lane = 0; lane < 16; lane++) begin
+      int errors_a;
+      int errors_b;
+      train_errors(lane, 8, errors_a, errors_b);
+      if (errors_a != 0) fail($sformatf("%s: lane %0d slicer A has %0d PRBS7 errors", label, lane, errors_a));
+      if (lane == noisy_lane && errors_b == 0) fail($sformatf("%s: lane %0d slicer B noise unseen", label, lane));
+      if (lane != noisy_lane && errors_b != 0)
+        fail($sformatf("%s: lane %0d slicer B has %0d PRBS7 errors", label, lane, errors_b));
+    end
+  endtask
+
   task automatic wait_ack(input logic level);
     int n;
     for (n = 0; n < 40 && train_ack != level; n++) @(negedge clk_word_tx);
@@ -302,86 +337,77 @@ module tb_tx_datapath;
     words_rx(8);
   endtask
 
-  // Relock, count a window, compare every lane's counts. A change on the line
-  // takes about four words to reach the checkers.
-  task automatic prbs_run(input string label, input bit inject, input bit noise = 1'b0);
-    @(negedge clk_word_rx) relock = 1'b1;
-    @(negedge clk_word_rx) relock = 1'b0;
-    words_rx(4);
-    @(negedge clk_word_rx) clear = 1'b1;
-    @(negedge clk_word_rx) begin clear = 1'b0; count_en = 1'b1; end
-    words_rx(16);
-    if (inject) begin
-      inject_a[3] = 1'b1;
-      inject_a[0] = 1'b1;
-      inject_b[0] = 1'b1;
-      inject_b[7] = 1'b1;
-      words_rx(3);
-      inject_b[7] = 1'b1;
-    end
-    words_rx(48);
-    @(negedge clk_word_rx) count_en = 1'b0;
-    words_rx(4);
-    for (int lane = 0; lane < 16; lane++) begin
-      int expect_a;
-      int expect_b;
-      expect_a = inject && (lane == 3 || lane == 0) ? 1 : 0;
-      expect_b = inject && lane == 7 ? 2 : inject && lane == 0 ? 1 : 0;
-      if (noise && lane == 4) expect_b = 255;
-      if (errors_a[lane] != 8'(expect_a) || errors_b[lane] != 8'(expect_b))
-        fail($sformatf("%s: lane %0d errors a %0d b %0d, expected %0d %0d", label, lane,
-                       errors_a[lane], errors_b[lane], expect_a, expect_b));
-    end
-  endtask
-
-  // Lower the request, frame, then follow the user words
-  task automatic bring_up(input string label, input bit use_confirm, input logic [15:0] expect_lanes);
-    int   n;
+  // Lower the request, search, allow traffic, then follow the user words
+  // after GO_WORD on every lane
+  task automatic bring_up(input string label);
+    int          n;
     logic [11:0] expect_count;
-    logic        first;
 
     train_req = 1'b0;
-    @(negedge clk_word_rx) if (use_confirm) confirm = 1'b1; else search = 1'b1;
-    @(negedge clk_word_rx) begin confirm = 1'b0; search = 1'b0; end
-
-    for (n = 0; n < 200; n++) begin
-      @(negedge clk_word_rx);
-      if (done) break;
-    end
+    wait_ack(1'b0);
+    @(negedge clk_word_rx) search = 1'b1;
+    @(negedge clk_word_rx) search = 1'b0;
+    for (n = 0; n < 400 && !done; n++) @(negedge clk_word_rx);
     if (!done) begin
-      fail($sformatf("%s: no done", label));
-      return;
-    end
-    if (ok != (expect_lanes == '1) || lane_ok != expect_lanes) begin
-      fail($sformatf("%s: ok %0d lane_ok %h, expected lanes %h", label, ok, lane_ok, expect_lanes));
-      return;
-    end
-    if (!ok) return;
-
-    for (n = 0; n < 8 && !words_valid; n++) @(negedge clk_word_rx);
-    if (!words_valid) begin
-      fail($sformatf("%s: no words_valid", label));
+      fail($sformatf("%s: framing not done, locked %h", label, locked));
       return;
     end
 
-    // first word after END_WORD, then consecutive counts on every lane
-    first = 1'b1;
+    rx_ready = 1'b1;
+    for (n = 0; n < 80 && !(&go_seen); n++) begin
+      @(negedge clk_word_rx);
+      if (!(&frame_seen) && !(&end_seen) && !(&go_seen)) begin
+        fail($sformatf("%s: word %h on lane 0 while waiting for GO_WORD", label, words[0]));
+        return;
+      end
+    end
+    if (!(&go_seen)) begin
+      fail($sformatf("%s: no GO_WORD on every lane, %h", label, go_seen));
+      return;
+    end
+
+    @(negedge clk_word_rx);
+    expect_count = words[0][11:0];
+    if (expect_count != 12'(first_user))
+      fail($sformatf("%s: first word count %0d, first accepted %0d", label, expect_count, first_user));
     for (n = 0; n < 64; n++) begin
-      if (!words_valid) fail($sformatf("%s: words_valid fell", label));
-      if (first) expect_count = words[0][11:0];
       for (int lane = 0; lane < 16; lane++)
         if (words[lane] != {4'(lane), expect_count}) begin
           fail($sformatf("%s: word %0d lane %0d is %h, expected %h", label, n, lane, words[lane],
                          {4'(lane), expect_count}));
           return;
         end
-      if (first && expect_count != first_user)
-        fail($sformatf("%s: first word count %0d, first sent %0d", label, expect_count, first_user));
-      first        = 1'b0;
       expect_count = expect_count + 1'b1;
       @(negedge clk_word_rx);
     end
     $display("      %s: offsets %h, word delays %h", label, offset, word_delay);
+  endtask
+
+  // Leave traffic by a request or by rx_ready alone. Every word accepted
+  // must arrive before STOP_WORD on every lane, and none after it.
+  task automatic leave(input string label, input bit by_request);
+    int          n;
+    logic [11:0] accepted;
+    logic [11:0] expect_count;
+    expect_count = words[0][11:0];
+    if (by_request) train_req = 1'b1;
+    else            rx_ready = 1'b0;
+    for (n = 0; n < 40 && !(&stop_seen); n++) begin
+      for (int lane = 0; lane < 16; lane++)
+        if (words[lane] != {4'(lane), expect_count}) begin
+          fail($sformatf("%s: word lane %0d is %h before the stop, expected %h", label, lane, words[lane],
+                         {4'(lane), expect_count}));
+          return;
+        end
+      expect_count = expect_count + 1'b1;
+      @(negedge clk_word_rx);
+    end
+    accepted = tx_count;
+    if (!(&stop_seen)) fail($sformatf("%s: no STOP_WORD on every lane", label));
+    else if (expect_count != accepted)
+      fail($sformatf("%s: %0d words accepted, %0d arrived before the stop", label, accepted, expect_count));
+    if (tx_accept) fail($sformatf("%s: tx_accept high after the stop", label));
+    rx_ready = 1'b0;
   endtask
 
   // ===========================================================================
@@ -400,7 +426,7 @@ module tb_tx_datapath;
     rx_skew  = next_random(201) - 100;
     for (int lane = 0; lane < 16; lane++) begin
       bclk_phase[lane]  = 1 + next_random(499);
-      prefill[lane]     = 12 + 4 * next_random(5) + (lane % 4);  // every grouping
+      prefill[lane]     = 12 + 4 * next_random(3) + (lane % 4);  // every grouping, within a word
       phase_step[lane]  = 0;
       stop_cycles[lane] = 0;
       wr_ptr[lane]      = prefill[lane];
@@ -416,58 +442,59 @@ module tb_tx_datapath;
     #10000 rst_n = 1'b1;
     words_rx(30);
     check_no_x();
-    if (tx_accept || train_ack) fail("accept or ack before the first request");
+    if (tx_accept || !train_ack) fail("accept high or ack low before the first request");
 
-    // Idle link carries PRBS7
-    prbs_run("idle", 1'b0);
-
-    // Training: PRBS7 with known errors
-    train_req = 1'b1;
+    // Training words carry PRBS7 on both slicers, whatever the offset
     wait_ack(1'b1);
     if (tx_accept) fail("tx_accept high while training");
     check_tx_prbs(400);
-    prbs_run("injected", 1'b1);
-
-    // Slicer B wrong once a nibble on lane 4: slicer A still locks and counts
-    // nothing, slicer B saturates
+    check_train_words("idle", -1);
     noise_b[4] = 1'b1;
     words_rx(6);
-    prbs_run("slicer B noise", 1'b0, 1'b1);
+    check_train_words("slicer B noise", 4);
     noise_b[4] = 1'b0;
     words_rx(6);
 
-    bring_up("search", 1'b0, '1);
+    // Cleared offsets put slicer A back on the odd bits
+    bring_up("search");
+    leave("request", 1'b1);
+    wait_ack(1'b1);
+    if (offset == '0) fail("the first search left every offset at 0");
+    @(negedge clk_word_rx) clear = 1'b1;
+    @(negedge clk_word_rx) clear = 1'b0;
+    noise_b[11] = 1'b1;
+    words_rx(6);
+    check_train_words("cleared offsets", 11);
+    noise_b[11] = 1'b0;
+    words_rx(6);
 
-    // One-UI moves told to the framing: lane 5 sampled later, so its stream
-    // arrives one bit earlier, and lane 9 sampled earlier
+    // A framing that ends by rx_ready alone goes back to FRAME_WORDs
+    bring_up("search again");
+    leave("ready low", 1'b0);
+    words_rx(8);
+    if (train_ack) fail("train_ack high after rx_ready fell alone");
+    @(negedge clk_word_rx) search = 1'b1;
+    @(negedge clk_word_rx) search = 1'b0;
+    for (int n = 0; n < 400 && !done; n++) @(negedge clk_word_rx);
+    if (!done) fail("no framing after rx_ready fell alone");
     train_req = 1'b1;
     wait_ack(1'b1);
+
+    // Lane 5 one bit later and lane 9 one bit earlier: a fresh search
     previous = offset;
     rd_ptr[5] += 1;
     rd_ptr[9] -= 1;
-    @(negedge clk_word_rx) begin shift_later[5] = 1'b1; shift_earlier[9] = 1'b1; end
-    @(negedge clk_word_rx) begin shift_later = '0; shift_earlier = '0; end
+    @(negedge clk_word_rx) clear = 1'b1;
+    @(negedge clk_word_rx) clear = 1'b0;
     words_rx(6);
-    prbs_run("moved", 1'b0);
-    bring_up("confirm", 1'b1, '1);
+    bring_up("moved");
     if (offset[5] != previous[5] + 4'd1 || offset[9] != previous[9] - 4'd1)
       fail($sformatf("offsets 5 and 9 moved from %0d %0d to %0d %0d", previous[5], previous[9],
                      offset[5], offset[9]));
-
-    // A move not told to the framing fails the confirmation of that lane only
-    train_req = 1'b1;
+    leave("moved", 1'b1);
     wait_ack(1'b1);
-    rd_ptr[2] += 1;
-    words_rx(6);
-    prbs_run("untold", 1'b0);
-    bring_up("confirm untold", 1'b1, 16'hFFFB);
-    train_req = 1'b1;
-    wait_ack(1'b1);
-    bring_up("search again", 1'b0, '1);
 
     // Lane 12 stops for ten cycles and restarts 180 ps later: slip, realign
-    train_req = 1'b1;
-    wait_ack(1'b1);
     if (slips[12] != 0) fail("slip on lane 12 before its stop");
     age_hold[12]    = 1'b1;
     stop_cycles[12] = 10;
@@ -478,8 +505,7 @@ module tb_tx_datapath;
     @(negedge clk_rd) realign[12] = 1'b0;
     @(negedge clk_rd) age_hold[12] = 1'b0;
     words_rx(4);
-    prbs_run("realigned", 1'b0);
-    bring_up("search after realign", 1'b0, '1);
+    bring_up("search after realign");
 
     for (int lane = 0; lane < 16; lane++)
       if (slips[lane] != (lane == 12 ? 1 : 0)) fail($sformatf("lane %0d slipped %0d times", lane, slips[lane]));
@@ -504,3 +530,5 @@ module tb_tx_datapath;
   end
 
 endmodule
+
+// verilator lint_on ZERODLY

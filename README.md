@@ -123,41 +123,48 @@ of their branch. The decision band at the slicer input is the residual offset, t
 slicer's sensitivity and 8.28 times an assumed 1 mV rms of input noise. The timing budget
 of each side holds 8.28 times an assumed 0.8 ps rms of random jitter, half the measured
 aperture (a 3 ps pulse swept in 1 ps steps against each slicer's clock), half the deskew
-step at the trained code, half the dcd step for slicer B, the drift of 1 C between
-retrains and the edge shift that the clock's two data neighbours cause on the forwarded
+step at the trained code, half the dcd step for slicer B, the drift between one lane's
+retrains (1 ms plus the length of a retrain of 16 lanes, at 1 C/ms) and the edge shift that the clock's two data neighbours cause on the forwarded
 clock. Q = 8.28 is the Gaussian tail of 1e-15 over 16 bits, so every margin below is an
 estimate under those assumptions, not a measured error rate.
 
 The eye, both sampling instants and the clock-path tables are simulated at 0.665, 0.700
 and 0.735 V at the corner's process and temperature, and at -40 and 125 C at the corner's
 process and supply. The model trains at each static supply on that supply's own tables,
-and through a -40 to 125 C ramp at 1 C/ms with retraining every 1 ms between the two
-simulated ends, judging each retrain at T against the eye at T + 1 C. A missing table
+and through -40 to 125 C ramps at 1 C/ms, from cold to hot and from hot to cold, between the
+two simulated ends, with a lane retrained once every 1 ms plus the retrain's length and each
+retrain at T judged against the eye one retrain later. It trains by the logic's rules (see
+Logic below): a retrain keeps the window at the present code unless an edge has come within
+8 codes of an end of the line, and then moves one UI towards the middle. A missing table
 fails the bench. The deskew and dcd tables at each condition are the nominal ones with
 their steps scaled to three points measured there (code 0 at dcd 0 and 15, code 255).
 Table 2 lists the model bench's figures (outside CI on the circuits of revision f3a1024),
-with the slicer kick at every corner. At slow_hot the peak-distortion eye of bit 0 is
-189.7 mV by 96.2 ps (89.2 ps at the decision band of +-13.4 mV), the timing budget a side
-is 16.3 ps, the forwarded clock's edge shift from its neighbours 4.5 ps, the drift between
-retrains 0.58 ps, the deskew line's largest step and range 2.96 and 637 ps (stretch 3 and
-125 ps), with no one-UI move and no training failure in the ramp. At tt and fast_cold the
+with the slicer kick at every corner. Its margin rows and timing budget come from the model
+of this revision on the characterisations of those runs (`python -m model run`, the files
+in `tests/cases/logic/`), because the retrain rule and schedule changed after the runs; the
+other rows come from the runs. At slow_hot the peak-distortion eye of bit 0 is 189.7 mV by
+96.2 ps (89.2 ps at the decision band of +-13.4 mV), the timing budget a side is 16.4 ps,
+the forwarded clock's edge shift from its neighbours 4.5 ps, the drift between a lane's
+retrains 0.70 ps, the deskew line's largest step and range 2.96 and 637 ps (stretch 3 and
+125 ps), with no one-UI move and no training failure in the ramps. At fast_cold two bits
+reach the guard on the ramps and move by one UI, four moves in all. At tt and fast_cold the
 eye is 263.7 mV by 100.0 ps and 285.6 mV by 102.0 ps, and the deskew line's largest step
 1.84 and 1.34 ps.
 
 | Figure (Table 2, model) | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.219 / 0.215 | 0.196 / 0.197 | 0.215 / 0.213 |
-| At 0.665 V (UI) | 0.230 / 0.233 | 0.196 / 0.198 | 0.240 / 0.239 |
-| At 0.700 V (UI) | 0.242 / 0.242 | 0.206 / 0.206 | 0.245 / 0.245 |
-| At 0.735 V (UI) | 0.244 / 0.247 | 0.212 / 0.214 | 0.257 / 0.258 |
-| At -40 C (UI) | 0.248 / 0.248 | 0.224 / 0.219 | 0.257 / 0.258 |
-| At 125 C (UI) | 0.219 / 0.215 | 0.196 / 0.198 | 0.215 / 0.213 |
-| Over the -40 to 125 C ramp under retraining (UI) | 0.219 / 0.217 | 0.203 / 0.197 | 0.216 / 0.213 |
-| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.045 | -0.152 | 0.020 |
+| Early / late margin, worst of 16 bits, both slicers, every case (UI) | 0.216 / 0.215 | 0.195 / 0.196 | 0.214 / 0.212 |
+| At 0.665 V (UI) | 0.230 / 0.233 | 0.195 / 0.198 | 0.239 / 0.238 |
+| At 0.700 V (UI) | 0.242 / 0.241 | 0.205 / 0.206 | 0.245 / 0.245 |
+| At 0.735 V (UI) | 0.243 / 0.247 | 0.212 / 0.214 | 0.257 / 0.257 |
+| At -40 C (UI) | 0.246 / 0.248 | 0.223 / 0.219 | 0.257 / 0.257 |
+| At 125 C (UI) | 0.219 / 0.215 | 0.195 / 0.198 | 0.215 / 0.212 |
+| Over the -40 to 125 C ramps both ways under retraining (UI) | 0.216 / 0.217 | 0.196 / 0.196 | 0.214 / 0.213 |
+| Worst margin with a 5 % supply step between retrains (UI, stretch) | -0.047 | -0.153 | 0.019 |
 | Aperture, slicer A / B (ps) | 2.05 / 1.87 | 1.99 / 2.93 | 1.08 / 2.10 |
 | Deskew line, largest step / range (ps) | 1.84 / 414 | 2.96 / 637 | 1.34 / 271 |
 | Eye of bit 0, height (mV) by width (ps) | 263.7 by 100.0 | 189.7 by 96.2 | 285.6 by 102.0 |
-| Timing budget a side / drift between retrains (ps) | 14.52 / 0.52 | 16.30 / 0.58 | 14.28 / 0.38 |
+| Timing budget a side / drift between a lane's retrains (ps) | 14.65 / 0.65 | 16.42 / 0.70 | 14.29 / 0.39 |
 | Whole bench (CPU-s) | 1511 | 1104 | 1594 |
 
 The supply-step margin stays negative at tt and slow_hot: the clock path from the pads to
@@ -616,126 +623,180 @@ whole sign-off comes to about 490 CPU-minutes against the architecture's 232.
 
 The slice's logic is synthesisable SystemVerilog in `rtl/`, one module a file, for all 16
 bits. The transmitting die (`lobvane_tx`) takes one 16-bit word a lane at 500 MHz, sends
-PRBS7 (x^7 + x^6 + 1, a distinct seed a lane), the framing words or user data, and
-serialises each word 16:4 onto d[3:0] at 2 GHz on ck0, d0 first. The receiving die
-(`lobvane_rx`) writes each lane's q0..q3 on that lane's own bclk into a 4-entry elastic
-buffer whose Gray-coded pointers cross into the common 2 GHz read clock through two flops,
-gathers four nibbles into a word at 500 MHz, checks PRBS7 on each slicer's own bits (a
-PRBS7 taken every second bit is the same sequence, so slicer A is checked on the odd bits
-and slicer B on the even ones), aligns every lane on the framing word and all 16 lanes on
-the end word, and delivers the aligned words.
+PRBS7 (x^7 + x^6 + 1, each lane eight bits along one stream), the framing and marker words
+or user data, and serialises each word 16:4 onto d[3:0] at 2 GHz on ck0, d0 first. The
+receiving die (`lobvane_rx`) keeps for each lane only what must be its own: a 4-entry
+elastic buffer written on the lane's bclk, whose Gray-coded write pointer crosses into the
+common 2 GHz read clock through two flops, a gatherer that forms a word at 500 MHz, the
+lane's alignment (a 2-bit shift on the nibble stream, the nibble phase of the hand-over and
+a word delay of 0 or 1), compares of the delivered word against the marker words, and the
+lane's codes. One training engine (`lobvane_train`) with one PRBS7 checker visits the lanes
+in turn for the trim search, the deskew search and the final stream check, and one
+sequencer (`lobvane_seq`) runs the handshake with the other die.
 
-Training runs under a sequencer with a time-out on every state. The receiving die raises
-train_req, and the transmitting die holds its user traffic, sends PRBS7 on every lane and
-answers with train_ack. The trim search of all 32 slicers then runs with cal_en, counting
-ones over 64 decisions a code after a settle of 16 words, with both ends of the range
-checked first (a slicer with no crossing is flagged in CAL_FAIL after three retries and
-left at the failing end), then a bisection and the code whose count is nearer half. The
-deskew search changes a code only with the lane's deskew enable low: enable low, 4 words,
-new code and dcd, enable high, 4 words, elastic realign, checker relock, then 4 words of
-errors counted for each slicer. The first training sweeps every code for slicer A at dcd 0,
-rejects a passing window that touches either end of the line or is narrower than 8 codes,
-and takes the middle of the window nearest code 127. Slicer B is then swept near that code
-at dcd 0 and at dcd 15, and dcd is interpolated so that slicer B's window centres on the
-code. A stream check of 16 words on the final codes follows, then train_req falls, the
-transmitter sends 16 framing words (0x00F1, whose 16 rotations all differ) and one end word
-(0xFF0E), and the link is ready once every lane has found its bit offset and all lanes their
-word delays.
+The dies agree on every change of mode through three level lines, each taken through a
+two-flop synchroniser on the die that reads it. Each resets to the value that means "not
+in traffic", so a die in reset says so at once. The lines are listed in Table 10.
 
-A retrain starts every 1 ms (500,000 words). It calibrates again, sweeps slicer A within 80
-codes of the present code and takes the passing window there; a window that touches an end
-of the line or leaves the span sends the lane to a full sweep that takes the valid window
-nearest the present code. A new code more than half a UI (in codes, measured from two
-neighbouring windows or 77 codes by default) from the old one is a one-UI move, and the
-lane's bit offset moves by one bit. Slicer B is swept again and dcd interpolated, the stream
-is checked, and the framing confirms every lane's offset, modulo the whole nibble that an
-elastic-buffer realign may move it by. A confirmation that fails runs the handshake again
-for a fresh framing sequence and is counted as a slip. At the defaults the first training
-takes 18,700 words (37 us) and a retrain holds traffic for 14,840 words (29.7 us), 3 % of
-the period. The sequencer's states are given in Table 10.
-
-| State (Table 10) | Code | Time-out (words) | Action |
+| Line (Table 10) | From | Reset | High means |
 |---|---|---|---|
-| IDLE | 0 | none | Waits for auto_start (set at reset) or a start command |
-| SETTLE | 1 | its own wait, SETTLE (1000) | Request low while the analog blocks settle |
-| REQ_CLEAR | 2 | ACK_TIMEOUT (262,144) | Request low until the acknowledge is low; three retries, then FAILED |
-| REQ_WAIT | 3 | ACK_TIMEOUT | Request high until the acknowledge; back to REQ_CLEAR while retries remain, then FAILED |
-| CAL | 4 | CAL_TIMEOUT (8192) | Trim search of all 32 slicers with cal_en |
-| SWEEP_A | 5 | DESKEW_TIMEOUT (65,536) | Full sweep of slicer A at dcd 0; three retries, then deskew_fail and FAILED |
-| SWEEP_B0 | 6 | DESKEW_TIMEOUT | Slicer B within the span at dcd 0 |
-| SWEEP_B15 | 7 | DESKEW_TIMEOUT | Slicer B within the span at dcd 15 |
-| DCD | 8 | DESKEW_TIMEOUT | dcd interpolation; dcd 8 and dcd_fail when a slicer B window is missing |
-| LOCAL_A | 9 | DESKEW_TIMEOUT | Retrain sweep of slicer A within the span |
-| SWEEP_PRESENT | 10 | DESKEW_TIMEOUT | Full sweep for lanes whose local window was not valid, nearest the present code |
-| MOVE | 11 | DESKEW_TIMEOUT | One-UI moves become one-bit shifts of the lanes' offsets |
-| CHECK | 12 | DESKEW_TIMEOUT | 16 words of PRBS7 without error on every lane; otherwise training again from CAL, three times, then FAILED |
-| FRAME | 13 | FRAME_TIMEOUT (4096) | Request low; framing search after a first training, confirmation after a retrain |
-| READY | 14 | none | ready high; a retrain after RETRAIN_PERIOD or on command |
-| FAILED | 15 | none | Request and ready low until a start command; STATUS tells why |
+| train_req | receiving die | 1 | send PRBS7 for training |
+| rx_ready | receiving die | 0 | framing found, user traffic may start |
+| train_ack | transmitting die | 1 | the transmitter sends PRBS7 (training, idle after its reset, or in reset) |
+
+A retrain ends user traffic in band. The receiving die raises train_req and goes on
+delivering words. The transmitter stops accepting words in the cycle it first sees the
+request (tx_accept falls), sends one STOP word on every lane, then PRBS7, and raises
+train_ack. The receiving die stops delivering at the STOP word, so every word accepted
+before the request is delivered once. After training it lowers train_req, and the
+transmitter repeats sixteen framing words (0x00F1, whose 16 rotations all differ) and one
+end word (0xFF0E) for as long as rx_ready is low. Every lane steps its own bit offset until
+it sees the framing word twice in a row, and the end word sets the word delays. The
+receiving die then raises rx_ready, and the transmitter sends one GO word on every lane and
+starts user traffic. A framing search that fails runs again on the next framing sequence,
+and no user word is sent while rx_ready is low. Lane n's GO and STOP words are 0x0A50 and
+0x05A0 with n and its complement in the bottom and top nibbles. The receiving die looks for
+STOP only after it has raised its request, so user data equal to the 16-lane STOP pattern
+can end a drain early only in the few words between a request and the real STOP word.
+
+An acknowledge that the receiving die did not request means that the transmitter has left
+traffic, for example through its own reset. rx_valid then falls in the same cycle, through
+the synchronised acknowledge, and the die retrains. The data path from the transmitter's
+word register to rx_data takes 12 ns (six words) and the transmitter's data registers have
+no reset, so a word sent after its reset reaches rx_data two words after rx_valid has fallen
+with the bench's 3 ns of sideband flight. The sideband's flight must therefore stay under
+7 ns. A reset of the receiving die raises train_req at once, so the transmitter stops
+accepting words within its synchroniser's delay. The words inside the reset die's own data
+path are lost with it (3 at a reset of the transmitting die and 9 at a
+reset of the receiving die in the bench), and a link layer above the slice must resend
+them; the loss stands in `signoff/pending`.
+
+Training runs lane by lane, with only the visited lane's deskew enable and cal_en moved.
+The trim search of each slicer counts ones over 64 decisions a code after a settle of 16
+words, with both ends of the range checked first, then a bisection and the code whose count
+is nearer half. A slicer with no crossing is flagged in CAL_FAIL after three retries and
+left at the failing end. A retrain walks a few codes from the present trim instead. A
+deskew code changes only with the lane's enable low: enable low for 4 words, new code and
+dcd, enable high, 4 words, elastic realign, 4 words, checker relock, then the errors of
+each slicer counted over 4 words.
+
+At bring-up slicer A is swept over the whole line at dcd 0 in steps of 4 codes. A window is
+valid when it touches neither end of the line and is at least 8 codes and half the widest
+window wide. Windows whose edges stay more than 8 codes (the guard) from both ends are
+preferred, and the one whose middle is nearest code 127 is taken, with its two edges
+refined to one code and the code set at its middle. The lane's UI in codes is measured on
+its own line from two edges of the same polarity in that sweep, so it holds at every corner
+(about 77 codes at tt, 50 at slow_hot and 118 at fast_cold). Slicer B's window is then found
+at dcd 0 and at dcd 15 near the code, dcd is interpolated so that slicer B's window centres
+on the code, and the lane keeps the slope. A stream check of every lane on its final codes
+closes the training.
+
+A retrain probes 4 codes either side of each stored window edge and moves the code to the
+new middle and dcd by the stored slope. A lane whose edges are not found there is swept in
+full and takes the valid window nearest its present code. A window whose edge has come
+within the guard of an end of the line is moved by one UI towards the middle before it is
+lost, one move at most a retrain, and a dcd search that fails keeps the last good dcd. The
+model trains by the same rules, so its codes and the logic's agree at every set of the
+bench. Framing runs again after every retrain, so a move needs no bit shift of its own.
+
+At the defaults the bring-up takes 47,300 to 56,600 words and a retrain holds traffic for
+11,645 words (23.3 us), 2.3 % of the 1 ms period, in the logic bench's
+runs named below. The model's temperature ramp retrains each lane once every 1 ms plus that
+length (`RETRAIN_WORDS` in `model/budget.py`), so its drift between a lane's retrains is the
+logic's. The sequencer's states are given in Table 11.
+
+| State (Table 11) | Code | train_req / rx_ready | Action and exit |
+|---|---|---|---|
+| IDLE | 0 | 1 / 0 | Waits for auto_start (set at reset) or a start command |
+| SETTLE | 1 | 1 / 0 | SETTLE words while the analog blocks settle |
+| ACK_WAIT | 2 | 1 / 0 | Waits for train_ack; ACK_TIMEOUT, retried, then FAILED |
+| TRAIN | 3 | 1 / 0 | Training engine, bring-up or retrain; TRAIN_TIMEOUT; a failed training runs again in full, then FAILED |
+| FRAME_REQ | 4 | 0 / 0 | Waits for train_ack to fall; after FRAME_TIMEOUT back to ACK_WAIT with a full training |
+| FRAME | 5 | 0 / 0 | Framing search on every lane; a search that fails runs again, counted, then FAILED |
+| ARM | 6 | 0 / 1 | Every word must be a framing, end or GO word on all lanes; GO leads to READY, any other word back to FRAME, counted |
+| READY | 7 | 0 / 1 | rx_valid high while train_ack is low; an unrequested acknowledge leads to ACK_WAIT, counted; a retrain after RETRAIN_PERIOD or on command leads to DRAIN |
+| DRAIN | 8 | 1 / 0 | Words delivered up to the STOP word, then TRAIN once train_ack is high; no STOP within DRAIN_TIMEOUT after the acknowledge ends delivery, counted |
+| FAILED | 9 | 1 / 0 | Until a start command; STATUS tells why |
 
 The registers are 32-bit words on the receiving die's word clock, read combinationally,
-and are listed in Table 11. Times are in word cycles of 2 ns. Unmapped addresses read 0.
+and are listed in Table 12. Times are in word cycles of 2 ns. Unmapped addresses read 0.
 
-| Address (Table 11) | Name | Fields | Reset | Meaning |
+| Address (Table 12) | Name | Fields | Reset | Meaning |
 |---|---|---|---|---|
 | 0x00 | CONTROL | [0] start, [1] auto_start, [2] retrain_enable, [3] retrain_now | 0x0000_0006 | start restarts bring-up and clears flags and counters; retrain_now starts a retrain from READY; both read as 0 |
-| 0x01 | STATUS | [4:0] state, [5] ready, [6] rx_valid, [7] failed, [8] time-out, [9] ack time-out, [10] frame_fail, [11] prbs_fail, [12] any cal_fail, [13] any deskew_fail, [14] any dcd_fail, [15] retraining, [20:16] state of the time-out | 0 | Read only |
+| 0x01 | STATUS | [3:0] state, [5] ready, [6] rx_valid, [7] failed, [8] time-out, [9] ack time-out, [10] frame_fail, [11] any prbs_fail, [12] any cal_fail, [13] any deskew_fail, [14] any dcd_fail, [15] retraining, [19:16] state of the time-out, [21] training failed, [22] engine busy, [27:24] engine lane, [31:28] engine step | 0 | Read only |
 | 0x02 | CAL_FAIL | [15:0] slicer A of lanes 0 to 15, [31:16] slicer B | 0 | Trim search with no crossing |
-| 0x03 | LANE_FAIL | [15:0] deskew_fail, [31:16] dcd_fail | 0 | No valid slicer A window; slicer B windows missing |
+| 0x03 | LANE_FAIL | [15:0] deskew_fail, [31:16] dcd_fail | 0 | No valid slicer A window; slicer B windows missing, last good dcd kept |
 | 0x04 | LANE_FLAGS | [15:0] prbs_fail, [31:16] elastic slip | 0 | Errors in the last stream check; elastic slip since the last realign |
-| 0x05 | MOVES | [15:0] one-UI moves, [31:16] framing slips | 0 | Saturating |
-| 0x06 | RETRAINS | [15:0] completed retrains | 0 | Saturating |
-| 0x08 | SETTLE | [23:0] | 1000 | Wait after reset or start |
-| 0x09 | ACK_TIMEOUT | [23:0] | 262,144 | Each handshake wait (0.52 ms), so the other die may leave reset later |
-| 0x0A | CAL_TIMEOUT | [23:0] | 8192 | Whole calibration |
-| 0x0B | DESKEW_TIMEOUT | [23:0] | 65,536 | Each sweep, dcd, move or stream-check state |
-| 0x0C | FRAME_TIMEOUT | [23:0] | 4096 | Framing search or confirmation |
-| 0x0D | RETRAIN_PERIOD | [23:0] | 500,000 | 1 ms in READY between retrains |
-| 0x0E | STEP_TIMING | [7:0] gate wait, [15:8] restart wait, [23:16] lock wait, [31:24] count words | 0x0404_0404 | One deskew code step |
-| 0x0F | CAL_SEARCH | [7:0] settle, [15:8] decisions, [19:16] retries | 0x0003_4010 | Decisions in multiples of 8 |
-| 0x10 | DESKEW_SEARCH | [7:0] span, [15:8] narrowest window, [23:16] UI in codes | 0x004D_0850 | Span up to 127 codes |
+| 0x05 | MOVES | [7:0] one-UI moves, [23:16] framing retries | 0 | Saturating |
+| 0x06 | RETRAINS | [7:0] completed retrains, [23:16] drain time-outs | 0 | Saturating |
+| 0x07 | PEER_EXITS | [7:0] acknowledges not requested | 0 | Saturating; the transmitter left traffic |
+| 0x08 | SETTLE | [7:0] in units of 64 words | 16 | Wait after reset or start (1,024 words) |
+| 0x09 | ACK_TIMEOUT | [11:0] in units of 256 words | 1,024 | Each acknowledge wait (0.52 ms), so the other die may leave reset later |
+| 0x0A | TRAIN_TIMEOUT | [11:0] in units of 256 words | 3,907 | Whole training (2.0 ms) |
+| 0x0B | DRAIN_TIMEOUT | [7:0] | 64 | Words after the acknowledge without a STOP word |
+| 0x0C | FRAME_TIMEOUT | [7:0] in units of 64 words | 16 | Framing search or acknowledge fall (1,024 words) |
+| 0x0D | RETRAIN_PERIOD | [19:0] | 500,000 | 1 ms in READY between retrains |
+| 0x0E | STEP_TIMING | [3:0] gate wait, [11:8] restart wait, [19:16] lock wait, [27:24] count words | 0x0404_0404 | One deskew code step; the gate wait must be at least 3 |
+| 0x0F | CAL_SEARCH | [5:0] settle, [15:11] decisions / 8, [19:16] retries | 0x0003_4010 | Trim search |
+| 0x10 | DESKEW_SEARCH | [5:0] narrowest window, [13:8] guard, [19:16] track span, [23:20] coarse step | 0x0044_0808 | Codes |
 | 0x20 + lane | LANE_CODES | [7:0] deskew code, [11:8] dcd, [23:16] trim A, [31:24] trim B | 0x0000_0880 | Trims as signed bytes, -63 to 63 |
-| 0x30 + lane | LANE_COUNTS | [7:0] errors A, [15:8] errors B, [19:16] bit offset, [21:20] word delay, [22] framing found, [31:24] measured UI | 0 | Last count window |
+| 0x30 + lane | LANE_STATUS | [7:0] measured UI in codes, [11:8] bit offset, [12] word delay, [13] framing found, [14] moved in the last retrain | 0 | Read only |
 
 The logic bench (`benches/logic.tcl`, a command bench with no corners) lints the RTL with
-Verilator (`--lint-only -Wall`) and with Yosys's read_slang, exports the model's response
-tables from the model-bench characterisations of tt, slow_hot and fast_cold in
-`tests/cases/logic/` (`python -m model tables`: for each bit, the estimated error
-probability of each slicer against deskew code at every dcd, and the share of ones against
-trim code with cal_en), and runs both dies in one Verilator testbench. A behavioural
+Verilator (`--lint-only -Wall`) and with Yosys's read_slang, exports the model's table sets
+from the model-bench characterisations of tt, slow_hot and fast_cold in `tests/cases/logic/`
+(`python -m model tables`), and runs both dies in one Verilator testbench. A behavioural
 stand-in for each lane's pads, channel, slicers and demux answers the logic from those
 tables, with the lane's deskew delay on its forwarded clock, bclk 40 ps after ck falling at
 every corner, a divider start state set per lane and a seeded random draw for every
-decision. The cases and their results are listed
-in Table 12 (logic bench outside CI on revision f3a1024, whose cases hold the model
-bench's characterisations of Tables 1 and 2, 184.8 CPU-s in all). The reset test runs both tops in Icarus and counts
-every output bit that is unknown after reset.
+decision. Each decision's error probability is computed from the bit's eye contour at the
+sampling instant that the logic's deskew code and dcd give and at the threshold that the
+logic's own trim code gives, as the model estimates it with 1 mV rms of noise and 0.8 ps
+rms of jitter, so a wrong trim makes errors. `make logic-standin` shows it on lane 0: with the
+model's own trims the stand-in made no error in 4,000 decisions a slicer, and with slicer A's
+trim 20 codes off it erred at slow_hot, while tt and fast_cold, whose eyes are wider, needed
+about 60 codes off. The testbench counts every word
+the transmitter accepts against every word delivered: a gap is a loss, a word that comes
+back a duplicate, and any other word a foreign word. The bench also prints the flow
+synthesis's cell count of both dies (`flow/cells.tcl`, ORFS asap7 `synth` with CORNER =
+WC). The cases and their results are listed in Table 15 (logic bench outside CI on this
+revision, 291.1 CPU-s in all against 135.5 for the previous revision's bench run
+beside it on the same machine). The reset test runs both tops in Icarus and counts every
+output bit that is unknown after reset.
 
-| Case (Table 12, logic) | What it runs | Result |
+| Case (Table 15, logic) | What it runs | Result |
 |---|---|---|
-| tt, slow_hot, fast_cold | Bring-up on each corner's tables, divider start states mixed across lanes, then 200 user words a lane (counters and walking ones) | Ready after 18,698 words; 0 word errors; every deskew code within one code and every trim code within one code of the model's; dcd within one code except lane 0 at tt (two codes, reported) |
-| ramp | tt tables from -40 to 125 C in 20 C steps, a retrain at each (retrain period shortened to 1000 words by register), 9200 user words in all | 0 word errors, 0 slips, 0 one-UI moves as in the model |
-| move | Bit 14's trace skew grows 40 ps a retrain over three retrains | One one-UI move as in the model, 0 slips, 3200 words without error |
-| reset, reset_rx | The two dies leave reset 200 us apart in either order, acknowledge delayed 1 us | Ready on the default registers, 0 word errors |
-| cal | Slicer A of bit 5 offset by 160 mV, beyond the trim range | Only that slicer flagged in CAL_FAIL (0x0000_0020), its code left at -63, sequencer in READY |
+| move_grow_tt, move_fall_tt, and the same at slow_hot and fast_cold | Bring-up on the corner's tables with the lanes' divider start states mixed, then bit 14's trace skew grows or falls 55 ps a retrain up to the model's first one-UI move (retrain period 300 words by register), 100 user words a step | 0 failures; every lane's codes within tolerance of the model's at every set; one one-UI move in each case, as in the model; no word lost; ready after 51,241, 47,321 and 56,585 words at tt, slow_hot and fast_cold |
+| ramp_up and ramp_down at tt, slow_hot and fast_cold | The corner's tables at -40, 42.5 and 125 C, in either order, a retrain at each | 0 failures; no move at tt and slow_hot and two at fast_cold each way, as in the model; no word lost |
+| reset_tx_traffic | The receiving die leaves reset 20 us after the transmitting die; after bring-up the transmitting die is reset for 20 ns during traffic | 3 words lost, no foreign or repeated word; rx_valid fell 7.5 ns after the reset and the first word sent after it reached rx_data at 11.5 ns (2.0 words later); one peer exit counted; traffic again after 10,651 words |
+| reset_rx_traffic | The receiving die is reset for 20 ns during traffic | 9 words lost, no foreign or repeated word; traffic again after a full bring-up of 51,101 words |
+| retrain_traffic | The transmitting die leaves reset 20 us late and its acknowledge arrives 1 us late; a retrain on command with a word accepted in every cycle | 115 words accepted before the request, 115 delivered before the STOP word; no word lost; traffic again after 11,645 words |
+| cal | Slicer A of bit 5 offset by 160 mV, beyond the trim range | Only that slicer flagged in CAL_FAIL (0x0000_0020), its code left at -63, READY, no word error |
 | lint | Verilator and Yosys on both tops | No warning; `rtl/lint_waivers.txt` lists none |
 | reset test | Icarus, both tops | 0 unknown outputs |
 
-The deskew code and dcd of every lane through the ramp case are plotted below
-(`doc/img/logic_training.png`, written by `python -m lobvane.trace --ready-state 14` from
-the ramp case's trace of Table 12's run, 14 being SEQ_READY of the register package);
-the grey traces are the sweeps that the ports carry while a lane searches.
+The logic maps to 1,618 cells for the transmitting die and 17,339 for the
+receiving die in the flow's synthesis, 18,957 in all against the 15,000 that the flow's
+CPU budget allows (the previous logic mapped to 1,916 and 67,958). The training engine is
+about 7,000 of the receiving die's cells, 2,150 of them the lanes' code registers, and each
+lane's elastic buffer, gatherer and alignment about 360; the rest of the size stands in
+`signoff/pending`.
+
+The deskew code of every lane and the sequencer's state through the ramp case at fast_cold
+from hot to cold are plotted below (`doc/img/logic_training.png`, written by `python -m lobvane.trace
+--ready-state 7` from that case's trace in Table 15's run, 7 being SEQ_READY of the register
+package); the grey traces are the sweeps that the ports carry while a lane searches.
 
 ![Training trace of the logic bench](doc/img/logic_training.png)
 
 The lane bench trains the logic on the model's tables of its own characterisation in the
-same testbench and runs the transistor lane on bit 0's codes from the logic. At tt the
-logic found deskew code 159 and dcd 3, as the model's own training, and trim codes -1 and
--1 against the block search's 1 and 1, because the model's table of ones is centred on
-the threshold measured on a slow ramp (see Lobvane design failures, section 1.110). On
-those codes the transistor lane made 0 errors in 264 compared bits with an eye of 286.0 mV
-at the slicer input (lane bench at tt outside CI on this revision, schematic, 1616.5 CPU-s
-of ngspice).
+same testbench and runs the transistor lane on bit 0's codes from the logic. At tt the logic
+found deskew code 148, dcd 2 and trim codes -1 and -1, against the model's 149, 1, 1 and 1,
+and on those codes the transistor lane made 0 errors in 264 compared bits with an eye of
+286.5 mV at the slicer input and the model within 11.20 % of its height (lane bench at tt
+outside CI on the logic of this work before its last size cuts, which leave lane 0's codes at
+tt unchanged, schematic, 919.2 CPU-s).
 
 ### Crossed corners
 
@@ -780,7 +841,8 @@ bits) at all four crossings. Each miss stands in `signoff/pending`.
 | `make moves ONE=... TWO=... ONE_NAME=... TWO_NAME=...` | Rewrites the README's tables of every lane and model figure at wire_scale 1 and 2 from two sign-off `spec` folders (by default both `build/signoff/lobvane/spec`), naming the runs they came from |
 | `make slicer CORNER=fast_cold` | The slicer bench with 20 seeds at one corner |
 | `make logic` | The logic bench: lint, the testbench cases on the model's tables and the Icarus reset test (`signoff sim signoff/lobvane.toml logic`), figures in `build/results/logic.txt` |
-| `make logic-unit` | The unit testbenches of the RTL (transmitter into the receive datapath, trim search, deskew loop), each built and run once with Verilator |
+| `make logic-unit` | The unit testbenches of the RTL (transmitter into the receive datapath, and the training engine on table-driven lanes at tt, slow_hot and fast_cold), each built and run once with Verilator |
+| `make logic-standin` | The lane stand-in of the logic testbench against the model's error tables at tt and slow_hot, and with slicer A's trim forced 60 and 20 codes off, where it must make errors |
 | `make logic-cases` | The model bench at tt, slow_hot and fast_cold, its characterisations copied to `tests/cases/logic/` for the logic bench (about 30 CPU-minutes a corner) |
 | `make blocks CORNER=fast_cold` | The serialiser, demux and deskew block benches at one corner |
 | `make crossed` | Every block bench at the four crossed corners (about 100 CPU-minutes), summary in `build/crossed/summary.txt` |
@@ -804,6 +866,7 @@ The project needs the tools below on the PATH or in the environment.
 | Verilator 5.046 | Lint of the RTL and the logic testbench (`--binary --timing`) |
 | Icarus Verilog 13 | Reset test of both dies |
 | Yosys 0.69 with read_slang | Second lint of the RTL |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (asap7 platform) and GNU make | Synthesis of both dies for the logic bench's cell count |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 
@@ -814,6 +877,7 @@ The project needs the tools below on the PATH or in the environment.
 | `circuits/` | One hand-written SPICE subcircuit for each leaf block |
 | `circuits/levels/` | Transmitter, receiver, clock receiver and lane levels, included by the benches |
 | `rtl/` | Synthesisable SystemVerilog of both dies, one module a file, and the lint waiver list |
+| `flow/` | ORFS asap7 set-up of both dies (configuration, clocks) and the cell count that the logic bench prints |
 | `channel/` | Generator and checks of the coupled RLGC channel model; `channel.sp` is generated |
 | `benches/` | Sign-off command benches (`lane.tcl` and `model.tcl`, also run with `--wire-scale 2` as lane2x and model2x, `slicer.tcl`, `driver.tcl`, `logic.tcl`), their shared block decks (`characterise.tcl`), the crossed-corner sweep, block benches in `benches/blocks/`, and the logic testbenches in `benches/logic/` |
 | `scripts/` | Wire-load annotation, seeded mismatch, kit-cell conversion, shared bench procedures |
