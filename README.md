@@ -792,11 +792,10 @@ package); the grey traces are the sweeps that the ports carry while a lane searc
 
 The lane bench trains the logic on the model's tables of its own characterisation in the
 same testbench and runs the transistor lane on bit 0's codes from the logic. At tt the logic
-found deskew code 148, dcd 2 and trim codes -1 and -1, against the model's 149, 1, 1 and 1,
+found deskew code 149, dcd 1 and trim codes -1 and -1, against the model's 149, 1, 1 and 1,
 and on those codes the transistor lane made 0 errors in 264 compared bits with an eye of
-286.5 mV at the slicer input and the model within 11.20 % of its height (lane bench at tt
-outside CI on the logic of this work before its last size cuts, which leave lane 0's codes at
-tt unchanged, schematic, 919.2 CPU-s).
+283.9 mV at the slicer input and the model within 11.31 % of its height and 1.38 % of its
+width (lane bench at tt outside CI on this revision, schematic, 776.2 CPU-s).
 
 ### Crossed corners
 
