@@ -277,11 +277,20 @@ lappend run [list cal              $limit_words +sets=$sets(cal) +mix=$mix]
 run_cases $run
 
 foreach entry $run {
-    incr failures [case_failures [lindex $entry 0]]
+    set name [lindex $entry 0]
+    set case_failed($name) [case_failures $name]
+    incr failures $case_failed($name)
 }
 logic::figure [file join $dir cases cal.log] cal_fail_flagged
-set lost_tx [logic::figure [file join $dir cases reset_tx_traffic.log] words_lost_reset_tx]
-set lost_rx [logic::figure [file join $dir cases reset_rx_traffic.log] words_lost_reset_rx]
+
+# A reset case that failed before its reset prints no loss, and its failures
+# already fail the bench, so its loss is read only when it passed.
+set lost {}
+foreach {die name} {tx reset_tx_traffic rx reset_rx_traffic} {
+    if {$case_failed($name) == 0} {
+        lappend lost $die [logic::figure [file join $dir cases $name.log] words_lost_reset_$die]
+    }
+}
 
 # reset test in Icarus
 set folder [file join $dir reset]
@@ -299,8 +308,7 @@ set cells [logic::cells [file join $dir cells]]
 puts "failures = $failures"
 puts "cal_fail_flagged = $flagged"
 puts "reset_unknown_outputs = $unknown"
-puts "words_lost_reset_tx = $lost_tx"
-puts "words_lost_reset_rx = $lost_rx"
+foreach {die count} $lost { puts "words_lost_reset_$die = $count" }
 puts "logic_cells_tx = [dict get $cells tx]"
 puts "logic_cells_rx = [dict get $cells rx]"
 puts "logic_cells = [dict get $cells total]"

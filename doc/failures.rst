@@ -1525,3 +1525,15 @@ rx_valid falls are lost. Fix: none in the slice, since no die can keep what
 its reset clears; every delivered word is still a user word in order, and a
 link layer that resends is needed to lose none. Run: logic bench, both reset
 cases.
+
+1.127 The planted logic slip stopped the bench instead of failing it
+--------------------------------------------------------------------
+
+Symptom: on a copy with the guard test of the window ranking inverted, every
+case counted failures, but the bench ended with an error because the reset
+cases printed no count of lost words. Cause: a case whose bring-up fails
+returns before its reset, so it has no loss to print, and the bench read that
+figure from every reset case; an error is not a failed row, so the sign-off
+would not count the slip as caught. Fix: the loss of a reset case is read
+only when the case passed, since its failures already fail the bench
+otherwise. Run: logic bench on the patched copy, before and after.
