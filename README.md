@@ -95,6 +95,9 @@ and a run this short proves no low error rate.
 | CPU-s a simulated bit, lane deck | 2.64 | 2.68 | 3.44 |
 | Block decks / whole bench (CPU-s) | 656 / 1431 | 564 / 1344 | 927 / 1944 |
 
+The codes from the logic in Table 1 are those of the logic of revision f3a1024. The logic of
+this revision finds 149 / 1 / -1 / -1 at tt on its own run's tables (see Logic below).
+
 The model's eye on the lane's own bits is the amplifier's normalised small-signal
 response followed by its measured static transfer curve, applied to the superposed pad
 pulses, plus the fitted kick of each slicer's clock edges, with no noise or jitter, sampled
