@@ -718,7 +718,7 @@ logic's. The sequencer's states are given in Table 11.
 | FRAME | 5 | 0 / 0 | Framing search on every lane; a search that fails runs again, counted, then FAILED |
 | ARM | 6 | 0 / 1 | Every word must be a framing, end or GO word on all lanes; GO leads to READY, any other word back to FRAME, counted |
 | READY | 7 | 0 / 1 | rx_valid high while train_ack is low; an unrequested acknowledge leads to ACK_WAIT, counted; a retrain after RETRAIN_PERIOD or on command leads to DRAIN |
-| DRAIN | 8 | 1 / 0 | Words delivered up to the STOP word, then TRAIN once train_ack is high; no STOP within DRAIN_TIMEOUT after the acknowledge ends delivery, counted |
+| DRAIN | 8 | 1 / 0 | Words delivered up to the STOP word, then TRAIN once train_ack is high; with the acknowledge high and no STOP word by DRAIN_TIMEOUT words after the request, delivery ends, counted |
 | FAILED | 9 | 1 / 0 | Until a start command; STATUS tells why |
 
 The registers are 32-bit words on the receiving die's word clock, read combinationally,
@@ -737,7 +737,7 @@ and are listed in Table 12. Times are in word cycles of 2 ns. Unmapped addresses
 | 0x08 | SETTLE | [7:0] in units of 64 words | 16 | Wait after reset or start (1,024 words) |
 | 0x09 | ACK_TIMEOUT | [11:0] in units of 256 words | 1,024 | Each acknowledge wait (0.52 ms), so the other die may leave reset later |
 | 0x0A | TRAIN_TIMEOUT | [11:0] in units of 256 words | 3,907 | Whole training (2.0 ms) |
-| 0x0B | DRAIN_TIMEOUT | [7:0] | 64 | Words after the acknowledge without a STOP word |
+| 0x0B | DRAIN_TIMEOUT | [7:0] | 64 | Words from the request after which a drain with the acknowledge high and no STOP word ends delivery |
 | 0x0C | FRAME_TIMEOUT | [7:0] in units of 64 words | 16 | Framing search or acknowledge fall (1,024 words) |
 | 0x0D | RETRAIN_PERIOD | [19:0] | 500,000 | 1 ms in READY between retrains |
 | 0x0E | STEP_TIMING | [3:0] gate wait, [11:8] restart wait, [19:16] lock wait, [27:24] count words | 0x0404_0404 | One deskew code step; the gate wait must be at least 3 |
