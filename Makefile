@@ -119,6 +119,29 @@ logic-standin: setup
 	  grep -q "^failures = 0$$" build/results/logic_standin_$$corner.txt || exit 1; \
 	done
 
+# Timing of every lane's q into its capture flops and on into the entries, on
+# the receiving die's synthesis at the slow and fast libraries. It is a design
+# check for the record and stays out of CI.
+INTERFACE_DIR := $(CURDIR)/build/interface
+ORFS_RX       := env -u MAKEFLAGS -u MAKELEVEL make --no-print-directory -f $$FLOW_HOME/Makefile \
+                 DESIGN_CONFIG=$(CURDIR)/flow/config.mk DESIGN_NAME=lobvane_rx WORK_HOME=$(INTERFACE_DIR)
+
+.PHONY: interface
+
+interface:
+	@test -n "$$FLOW_HOME" || { echo "FLOW_HOME is not set"; exit 1; }
+	@mkdir -p build/results $(INTERFACE_DIR)
+	echo 'source scripts/spice.tcl; source scripts/logic.tcl; source flow/cells.tcl; logic::synthesise $(INTERFACE_DIR) lobvane_rx' \
+	  | env -u MAKEFLAGS -u MAKELEVEL tclsh
+	libraries=$$($(ORFS_RX) VERILOG_FILES=- print-WC_NLDM_LIB_FILES print-BC_NLDM_LIB_FILES) || exit 1; \
+	SLOW_LIB_FILES="$$(sed -n 's/^WC_NLDM_LIB_FILES: //p' <<< "$$libraries")" \
+	FAST_LIB_FILES="$$(sed -n 's/^BC_NLDM_LIB_FILES: //p' <<< "$$libraries")" \
+	NETLIST=$(INTERFACE_DIR)/results/asap7/lobvane_rx/base/1_2_yosys.v SDC_FILE=$(CURDIR)/flow/lobvane.sdc \
+	  sta -no_init -no_splash -exit flow/interface.tcl > $(INTERFACE_DIR)/sta.log 2>&1; \
+	status=$$?; \
+	grep -E '^(interface: |[a-z0-9_]+ = )' $(INTERFACE_DIR)/sta.log | tee build/results/interface.txt; \
+	exit $$status
+
 slicer: setup
 	@mkdir -p build/results
 	signoff sim $(CONFIG) slicer --corner $(CORNER) | tee build/results/slicer_$(CORNER).txt || true

@@ -68,7 +68,7 @@ proc bench_setup {default_folder {options {}}} {
     set cells   [spice::cells $dir "" 1]
     set levels  [spice::levels $dir {tx_pin rx_pin lane_tx lane_rx clock_rx lane elastic_load}]
     set kit     [file join $dir kitcells.sp]
-    spice::tcl kitcell.tcl $kit INVx2_ASAP7_75t_R DFFHQNx1_ASAP7_75t_R
+    spice::tcl kitcell.tcl $kit {*}$spice::level_kit
     set channel [file join $spice::root channel channel.sp]
     if {![file exists $channel]} { spice::fail "no channel model at $channel" }
 }

@@ -76,6 +76,9 @@ set targets {
     demux      state0_bits_compared     {>=64}             "demux bench"
     demux      state1_bits_compared     {>=64}             "demux bench"
     demux      state_word_shift_bits    {=2}               "demux bench"
+    demux      elastic_bit_errors       {=0}               "spec elastic_capture"
+    demux      elastic_setup_ps         {}                 "-"
+    demux      elastic_hold_ps          {}                 "-"
 
     tx_front   bit_errors               {=0}               "tx_front bench"
     tx_front   pad_rise_min_ps          {>=20}             "tx_predriver pad edge 20-35 ps"

@@ -101,24 +101,35 @@ if {$codes_only} exit
 
 # The first 16 to 20 bits go to the transmitter's pipeline filling from zero
 # (20 at fast_cold), and the demux delivers the last compared bits about 8 UI
-# after they are sent.
-set total [expr {$startup_bits + $compare_bits + 4}]
+# after they are sent. The capture flops show each word half a bclk period
+# and a leaf buffer's delay after the demux does, so the run takes 3 UI more
+# to compare as many bits at the flops.
+set capture_bits     3
+set total [expr {$startup_bits + $compare_bits + 4 + $capture_bits}]
 set stop [expr {$first_edge_ps + ($total + 4) * $ui_ps}]
-set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(xlane.xrx.qa) v(xlane.xrx.qb) v(q0) v(q1) v(q2) v(q3) v(bclk) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
+set elastic "xlane.xrx.xelastic"
+set words [lmap n {0 1 2 3} { format "v(%s.word%d)" $elastic $n }]
+set probes "v(xlane.xrx.slp) v(xlane.xrx.sln) v(xlane.xrx.ck) v(xlane.xrx.ckb) v(xlane.xrx.qa) v(xlane.xrx.qb) v(q0) v(q1) v(q2) v(q3) v(bclk) [join $words] v($elastic.bclk_leaf) v(rx_dp) v(rx_dn) i(vtx) i(vrx) i(vbias)"
 set start_ps [expr {$first_edge_ps + $startup_bits * $ui_ps}]
 
 # Figures of the run TAG, whose neighbours started from STATES
 proc lane_figures {tag states} {
-    global dir env stop total vdd ui_ps corner compare_bits startup_bits first_edge_ps start_ps
+    global dir env stop total vdd ui_ps corner compare_bits startup_bits first_edge_ps start_ps elastic words
     set waves [file join $dir $tag.txt]
     set lane_cpu [spice::cpu_seconds [file join $dir $tag.log]]
 
-    # bits compared after start-up
-    set out [spice::python prbs check $waves --stop ${stop}p --clock v(bclk) \
-        --data v(q0) v(q1) v(q2) v(q3) --vdd $vdd --bits $compare_bits \
-        --skip [expr {$startup_bits / 4}] --edge rise]
+    # bits compared after start-up, at the capture flops and at the demux
+    # The flops change shortly after bclk_leaf falls and hold until the next
+    # fall, so they are sampled half a period after each falling edge.
+    set startup_groups [expr {$startup_bits / 4}]
+    set out [spice::python prbs check $waves --stop ${stop}p --clock v($elastic.bclk_leaf) \
+        --data {*}$words --vdd $vdd --bits $compare_bits --skip $startup_groups --edge fall]
     puts "errors = [spice::figure $out errors]"
     puts "bits = [spice::figure $out bits]"
+    set out [spice::python prbs check $waves --stop ${stop}p --clock v(bclk) \
+        --data v(q0) v(q1) v(q2) v(q3) --vdd $vdd --bits $compare_bits --skip $startup_groups --edge rise]
+    puts "demux_errors = [spice::figure $out errors]"
+    puts "demux_bits = [spice::figure $out bits]"
 
     # eye at the slicer input
     set out [spice::python eye $waves --stop ${stop}p --plus v(xlane.xrx.slp) --minus v(xlane.xrx.sln) \

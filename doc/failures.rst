@@ -1537,3 +1537,45 @@ figure from every reset case; an error is not a failed row, so the sign-off
 would not count the slip as caught. Fix: the loss of a reset case is read
 only when the case passed, since its failures already fail the bench
 otherwise. Run: logic bench on the patched copy, before and after.
+
+1.128 Elastic flops took the next word at SS, 125 C with light capacitors
+-------------------------------------------------------------------------
+
+Symptom: at SS, 0.665 V, 125 C with rspread 1.15 and cspread 0.90 the four
+flops that take the demux's word took the next word on 16 of 91 changing bits
+(8 in each divider state), while every demux output was right; at tt,
+slow_hot and fast_cold none did. With a rising-edge flop behind a leaf clock
+buffer of two INVx2 it happened at every corner (45 of 91 at tt). Cause: the
+demux changes q0 to q3 on bclk rising and the flops sampled them on that
+same edge, so their hold rested on the demux's clock-to-output delay alone
+(7.8 ps at fast_cold to 14.4 ps at the crossing, 16.6 ps at slow_hot), and
+lighter capacitors speed the demux while the flops' hold need stays. The
+lane bench compared q0 to q3 and never the flops' outputs, the flow's
+constraints gave q no input delay, and the demux bench never counted the
+flops. Fix: the receiving die takes the word on bclk falling, in the middle
+of the word, into a capture register behind its clock tree and writes the
+entries from it on the next rising edge; q has an input delay of 5 to 30 ps
+against its bclk in the constraints; the demux bench counts every capture
+against the word that q held 100 ps before it, in the elastic_capture row,
+with the passive crossings at slow_hot and fast_cold; the lane bench counts
+errors at the capture flops. After it the flops took every word at the three
+corners and four crossings, with at least 233.1 ps of setup and 251.7 ps of
+hold at their clock pin. Run: demux block bench at ss_passives_fast, tt,
+slow_hot and fast_cold on revision ead6275 and on this revision, and on a
+copy with the flops on the rising edge; lane bench at the three corners and
+ss_passives_fast.
+
+1.129 The logic bench took the demux's word on the edge that launched it
+------------------------------------------------------------------------
+
+Symptom: with the capture register, one more word was lost at each reset of
+a die during traffic (4 and 10 against 3 and 9), the data path grew from 12
+to 14 ns and a retrain held traffic for 11,708 words against 11,645. Cause:
+the lane stand-in updates q with a nonblocking assignment in the time step of
+bclk rising, and in Verilator a flop on that edge saw the new q (Icarus sees
+the old one), so the elastic buffer took each word as if the demux had no
+clock-to-output delay, one bclk period earlier than the circuit gives it.
+Fix: none in the stand-in, because no flop of the logic samples q on bclk
+rising any longer; the figures of the logic bench and the model's retrain
+length now follow the circuit. Run: logic bench on the elastic buffer of
+revision ead6275 (3 and 9 words) and of this revision (4 and 10).

@@ -1,5 +1,5 @@
 # ==============================================================================
-# demux.py                   Stimulus and word check of the demux bench
+# demux.py                   Stimulus, word and capture checks of the demux bench
 # ==============================================================================
 
 import argparse
@@ -144,6 +144,93 @@ def margins(edges, changes):
 
 
 # ------------------------------------------------------------------------------
+# Elastic buffer capture
+# ------------------------------------------------------------------------------
+
+def capture_direction(time, clock, outputs, vdd, start):
+    """Clock edge direction (+1 or -1) that the capture flops act on.
+
+    The output changes past start follow the edges of that direction by a
+    median under a quarter clock period and each by less than half a period,
+    while the other direction's edges lie half a period earlier. The median
+    is taken because a flop that nearly misses its hold can take well over its
+    usual clock-to-output delay. Fails unless exactly one direction fits.
+    """
+    level = vdd / 2
+    edges = {direction: crossings(time, clock, level, direction) for direction in (+1, -1)}
+    for direction, found in edges.items():
+        if found[found >= start].size < 3:
+            raise DemuxError(f"the capture clock has {found[found >= start].size} "
+                             f"{'rising' if direction > 0 else 'falling'} edges after {start:.4e} s, need 3")
+    rises = edges[+1][edges[+1] >= start]
+    period = np.median(np.diff(rises))
+    first = max(edges[+1][0], edges[-1][0], start)
+    changes = np.concatenate([crossings(time, out, level) for out in outputs])
+    changes = np.sort(changes[changes > first])
+    if changes.size == 0:
+        raise DemuxError("the capture flops' outputs never change, so their clock edge is unknown")
+    fits = []
+    for direction, found in edges.items():
+        delays = changes - found[np.searchsorted(found, changes) - 1]
+        if np.median(delays) < period / 4 and delays.max() < period / 2:
+            fits.append(direction)
+    if len(fits) != 1:
+        raise DemuxError(f"{'both' if fits else 'neither'} clock edge directions precede the "
+                         f"output changes by a median under {period / 4 * 1e12:.1f} ps and "
+                         f"each under {period / 2 * 1e12:.1f} ps")
+    return fits[0], edges[fits[0]]
+
+
+def elastic_capture(time, clock, data, outputs, vdd, start, offset=100e-12, guard=10e-12):
+    """Words taken by the capture flops against the demux outputs around each capture.
+
+    data are q0..q3, outputs the flops' outputs in the same order. For every
+    capture edge t past start + offset with a next capture edge in the data,
+    q is read at t - offset (the word meant) and t + offset, and each output
+    just before the next capture edge.
+    Undecided outputs count as errors. Returns a dict of figures.
+    """
+    if len(data) != len(outputs) or len(data) == 0:
+        raise DemuxError(f"need one flop output for each data bit, got {len(data)} and {len(outputs)}")
+    direction, edges = capture_direction(time, clock, outputs, vdd, start)
+    edges = edges[edges - offset >= start]
+    if edges.size < 2:
+        raise DemuxError(f"{edges.size} capture edges after {start + offset:.4e} s, need 2")
+    captures, following = edges[:-1], edges[1:]
+
+    def bits(wave, instants):
+        return np.column_stack([sample_digital(time, column, instants, vdd, guard) for column in wave])
+
+    before = bits(data, captures - offset)
+    after = bits(data, captures + offset)
+    if (before == UNDECIDED).any() or (after == UNDECIDED).any():
+        raise DemuxError(f"a demux output is undecided {offset * 1e12:.0f} ps from a capture edge")
+    taken = bits(outputs, following - guard)
+
+    changing = before != after
+    setups, holds = [], []
+    for column in data:
+        setup, hold = margins(captures, crossings(time, column, vdd / 2))
+        if setup is not None:
+            setups.append(setup)
+        if hold is not None:
+            holds.append(hold)
+    if not setups or not holds:
+        raise DemuxError("no demux output changes on one side of the capture edges")
+
+    return {
+        "direction": direction,
+        "captures": captures.size,
+        "captured_bits": taken.size,
+        "changing_bits": int(changing.sum()),
+        "next_word_bits": int((changing & (taken == after)).sum()),
+        "bit_errors": int((taken != before).sum()),
+        "setup": min(setups),
+        "hold": min(holds),
+    }
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
@@ -211,6 +298,7 @@ def run_check(args):
         ("first_bit", first),
         ("oldest_from_b", first % 2),
         ("bclk_period_ps", period * 1e12),
+        ("q_delay_min_ps", after_edge.min() * 1e12 if after_edge.size else 0.0),
         ("q_delay_max_ps", after_edge.max() * 1e12 if after_edge.size else 0.0),
         ("q_stable_ps", (period - after_edge.max()) * 1e12 if after_edge.size else period * 1e12),
         ("slicer_a_delay_min_ps", tA.min() * 1e12),
@@ -226,9 +314,30 @@ def run_check(args):
     return 0
 
 
+def run_elastic(args):
+    waves = read_wrdata(args.waves, args.stop)
+    data = [waves[name] for name in args.data]
+    outputs = [waves[name] for name in args.outputs]
+    result = elastic_capture(waves.time, waves[args.clock], data, outputs, args.vdd, args.start,
+                             args.offset, args.guard)
+    print(f"elastic_capture_edge = {'rising' if result['direction'] > 0 else 'falling'}")
+    lines = [
+        ("elastic_captures", result["captures"]),
+        ("elastic_captured_bits", result["captured_bits"]),
+        ("elastic_changing_bits", result["changing_bits"]),
+        ("elastic_next_word_bits", result["next_word_bits"]),
+        ("elastic_bit_errors", result["bit_errors"]),
+        ("elastic_setup_ps", result["setup"] * 1e12),
+        ("elastic_hold_ps", result["hold"] * 1e12),
+    ]
+    for name, value in lines:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m lobvane.demux",
-                                     description="Stimulus and word check of the demux bench.")
+                                     description="Stimulus, word and capture checks of the demux bench.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     stimulus = commands.add_parser("stimulus", help="slicer outputs as PWL sources")
@@ -254,9 +363,22 @@ def main(argv=None):
     checker.add_argument("--guard", type=quantity, default=20e-12, help="no q change this near a sample, s")
     checker.add_argument("--vdd",   type=float, required=True)
 
+    elastic = commands.add_parser("elastic", help="words taken by the elastic buffer's capture flops")
+    elastic.add_argument("waves")
+    elastic.add_argument("--stop",    type=quantity, required=True, help="run stop time, s")
+    elastic.add_argument("--start",   type=quantity, required=True, help="first q sample taken, s")
+    elastic.add_argument("--vdd",     type=float, required=True)
+    elastic.add_argument("--clock",   default="v(xelastic.bclk_leaf)", help="flops' clock pin")
+    elastic.add_argument("--data",    nargs=4, metavar="Q", default=[f"v(q{k})" for k in range(4)])
+    elastic.add_argument("--outputs", nargs=4, metavar="OUT", help="flops' outputs",
+                         default=[f"v(xelastic.word{k})" for k in range(4)])
+    elastic.add_argument("--offset",  type=quantity, default=100e-12, help="q read this far from a capture, s")
+    elastic.add_argument("--guard",   type=quantity, default=10e-12, help="no change this near a sample, s")
+
     args = parser.parse_args(argv)
+    runs = {"stimulus": run_stimulus, "check": run_check, "elastic": run_elastic}
     try:
-        return run_stimulus(args) if args.command == "stimulus" else run_check(args)
+        return runs[args.command](args)
     except (ValueError, OSError) as error:
         print(f"lobvane.demux: {error}", file=sys.stderr)
         return 1

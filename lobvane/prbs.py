@@ -184,7 +184,7 @@ def verdict(result, min_bits):
 # ------------------------------------------------------------------------------
 
 def sample_groups(waves, clock, data, vdd, guard, edge="rise"):
-    """q0..q3 sampled half a bclk period after each update edge."""
+    """Four outputs sampled half a clock period after each update edge."""
     level = waves[clock]
     if edge == "rise":
         edges = rising_edges(waves.time, level, vdd / 2)
@@ -247,16 +247,16 @@ def main(argv=None):
     pwl.add_argument("--invert",  action="store_true")
     pwl.add_argument("--element", default="", help="element and nodes before PWL")
 
-    checker = commands.add_parser("check", help="check q0..q3 of a wrdata table")
+    checker = commands.add_parser("check", help="check four outputs of a wrdata table")
     checker.add_argument("path")
     checker.add_argument("--stop",   type=quantity, required=True, help="expected stop time, s")
-    checker.add_argument("--clock",  required=True, help="bclk vector")
-    checker.add_argument("--data",   nargs=4, required=True, metavar="Q", help="q0 q1 q2 q3 vectors")
+    checker.add_argument("--clock",  required=True, help="clock vector of the outputs")
+    checker.add_argument("--data",   nargs=4, required=True, metavar="Q", help="four output vectors")
     checker.add_argument("--vdd",    type=quantity, required=True)
     checker.add_argument("--skip",   type=int, default=0, help="start-up groups skipped")
     checker.add_argument("--bits",   type=int, required=True, help="bits that must be compared")
     checker.add_argument("--guard",  type=quantity, default=20e-12, help="s")
-    checker.add_argument("--edge",   choices=("rise", "fall"), default="rise", help="bclk update edge")
+    checker.add_argument("--edge",   choices=("rise", "fall"), default="rise", help="clock update edge")
     checker.add_argument("--limit",  type=float, default=LOCK_LIMIT, help="error fraction of a lock")
     args = parser.parse_args(argv)
 

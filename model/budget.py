@@ -20,7 +20,7 @@ WORD_NS            = 2.0
 # A lane is retrained once a period plus once the length of a retrain of all
 # 16 lanes, during which the period does not run. The length is the one the
 # logic testbench prints, and must be updated from it when the logic changes.
-RETRAIN_WORDS      = 11645
+RETRAIN_WORDS      = 11708
 RETRAIN_SPACING_MS = RETRAIN_MS + RETRAIN_WORDS * WORD_NS * 1e-6
 
 

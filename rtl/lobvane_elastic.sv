@@ -1,5 +1,5 @@
 // =============================================================================
-// lobvane_elastic.sv         Four-entry elastic buffer of one lane
+// lobvane_elastic.sv         Mid-word capture and elastic buffer of one lane
 // =============================================================================
 
 module lobvane_elastic (
@@ -14,6 +14,7 @@ module lobvane_elastic (
 );
 
   logic            rst_write_n;
+  logic [3:0]      capture;
   logic [3:0][3:0] entry;
   logic [1:0]      write_gray;
   logic [3:0]      write_slot;
@@ -30,6 +31,12 @@ module lobvane_elastic (
   // Write side
   // ===========================================================================
 
+  // The demux changes q just after bclk rises, which leaves a flop on that
+  // edge no hold margin once the die's clock tree delays its clock. The word
+  // is therefore taken on bclk falling, in the middle of its 500 ps, and
+  // written into its entry from there on the next rising edge.
+  always_ff @(negedge bclk) capture <= q;
+
   // slot k has Gray code 00, 01, 11, 10
   always_ff @(posedge bclk or negedge rst_write_n)
     if (!rst_write_n) write_gray <= 2'b00;
@@ -39,7 +46,7 @@ module lobvane_elastic (
 
   always_ff @(posedge bclk)
     for (int k = 0; k < 4; k++)
-      if (write_slot[k]) entry[k] <= q;
+      if (write_slot[k]) entry[k] <= capture;
 
   // ===========================================================================
   // Read side

@@ -133,6 +133,7 @@ proc logic::build {folder} {
 # Bring-up of every lane on the nominal set of the tables SETS; returns
 # lane 0's codes as the logic found them, in the lane bench's keys
 proc logic::lane_codes {simulator sets log name} {
+    set name bring_up_$name
     if {[logic::run_tool $log $simulator +case=$name +sets=$sets +words=64 +limit=120000]} {
         spice::fail "the logic's bring-up on $sets ended with an error (see $log)"
     }

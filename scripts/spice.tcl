@@ -8,6 +8,9 @@
 
 namespace eval spice {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # kit cells of the level files
+    variable level_kit {INVx2_ASAP7_75t_R DFFLQx4_ASAP7_75t_R}
 }
 
 proc spice::fail {message} {

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from lobvane import demux, prbs
+from lobvane import demux, prbs, waves
 
 VDD = 0.7
 
@@ -160,3 +160,175 @@ def test_check_fails_on_garbled_input(tmp_path, capsys):
     code = demux.main(["check", str(tmp_path / "waves.txt"), "--sent", str(tmp_path / "sent.txt"),
                        "--stop", "1p", "--start", "0", "--vdd", str(VDD)])
     assert code == 1
+
+
+# ------------------------------------------------------------------------------
+# Elastic buffer capture
+# ------------------------------------------------------------------------------
+# The flops' clock pin rises at 250 ps + 500j and falls at 500 ps + 500j. Word j
+# of q appears q_delay after rising edge j, and each flop output changes 40 ps
+# after the edge that it acts on.
+
+ELASTIC_STOP  = 10000e-12
+ELASTIC_START = 1000e-12
+CLOCK_TO_OUT  = 40e-12
+WORDS         = prbs.prbs7(80).reshape(20, 4)
+
+
+def elastic_columns(q_delays, capture="fall", next_word=()):
+    time = np.arange(0, ELASTIC_STOP + 0.5e-12, 1e-12)
+    clock = stream(np.tile([0, 1], 20), 250e-12, 0.0, ELASTIC_STOP, time)
+    columns = {"time": time, "v(xelastic.bclk_leaf)": clock}
+    for bit in range(4):
+        columns[f"v(q{bit})"] = stream(WORDS[:, bit], 500e-12, 250e-12 + q_delays[bit], ELASTIC_STOP, time)
+    for bit in range(4):
+        if capture == "fall":
+            taken, delay = WORDS[:, bit], 500e-12
+        else:
+            # a same-edge flop in next_word takes word j at edge j, the others word j-1
+            taken = WORDS[:, bit] if bit in next_word else np.append(WORDS[0, bit], WORDS[:-1, bit])
+            delay = 250e-12
+        columns[f"v(xelastic.word{bit})"] = stream(taken, 500e-12, delay + CLOCK_TO_OUT, ELASTIC_STOP, time)
+    return columns
+
+
+def write_columns(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="% .7e")
+
+
+def elastic_figures(path, capsys, *extra):
+    code = demux.main(["elastic", str(path), "--stop", "10n", "--start", "1n", "--vdd", str(VDD), *extra])
+    text = capsys.readouterr()
+    out = {}
+    for line in text.out.splitlines():
+        name, _, value = line.partition(" = ")
+        out[name] = value if name == "elastic_capture_edge" else float(value)
+    return code, out, text.err
+
+
+def capture(columns):
+    return demux.elastic_capture(columns["time"], columns["v(xelastic.bclk_leaf)"],
+                                 [columns[f"v(q{bit})"] for bit in range(4)],
+                                 [columns[f"v(xelastic.word{bit})"] for bit in range(4)],
+                                 VDD, ELASTIC_START)
+
+
+def crossings_after(time, wave, edge):
+    changes = waves.crossings(time, wave, VDD / 2)
+    return changes[changes > edge][0] - edge
+
+
+def test_elastic_falling_capture_takes_every_word(tmp_path, capsys):
+    write_columns(tmp_path / "waves.txt", elastic_columns([10e-12, 30e-12, 20e-12, 15e-12]))
+    code, out, _ = elastic_figures(tmp_path / "waves.txt", capsys)
+    assert code == 0
+    assert out["elastic_capture_edge"] == "falling"
+
+    # falling edges 1500 ps to 9000 ps, each with a following edge
+    assert out["elastic_captures"] == 16 and out["elastic_captured_bits"] == 64
+    assert out["elastic_changing_bits"] == 0
+    assert out["elastic_next_word_bits"] == 0
+    assert out["elastic_bit_errors"] == 0
+    assert out["elastic_setup_ps"] == pytest.approx(250 - 30, abs=0.01)
+    assert out["elastic_hold_ps"] == pytest.approx(250 + 10, abs=0.01)
+
+
+def test_elastic_margins_take_the_worst_bit_in_either_order():
+    forward = capture(elastic_columns([10e-12, 30e-12, 20e-12, 15e-12]))
+    backward = capture(elastic_columns([15e-12, 20e-12, 30e-12, 10e-12]))
+    for result in (forward, backward):
+        assert result["setup"] * 1e12 == pytest.approx(220, abs=0.01)
+        assert result["hold"] * 1e12 == pytest.approx(260, abs=0.01)
+    rising = capture(elastic_columns([25e-12, 8e-12, 12e-12, 30e-12], capture="rise"))
+    assert rising["setup"] * 1e12 == pytest.approx(500 - 30, abs=0.01)
+    assert rising["hold"] * 1e12 == pytest.approx(8, abs=0.01)
+
+
+def test_elastic_same_edge_capture_counts_next_word_bits(tmp_path, capsys):
+    write_columns(tmp_path / "waves.txt",
+                  elastic_columns([12e-12] * 4, capture="rise", next_word=(1, 3)))
+    code, out, _ = elastic_figures(tmp_path / "waves.txt", capsys)
+    assert code == 0
+    assert out["elastic_capture_edge"] == "rising"
+
+    # rising edges 1250 ps to 9250 ps take words 2 to 18 over words 1 to 17
+    changed = WORDS[2:19] != WORDS[1:18]
+    assert out["elastic_captured_bits"] == 68
+    assert out["elastic_changing_bits"] == changed.sum()
+    assert out["elastic_next_word_bits"] == changed[:, [1, 3]].sum()
+    assert 0 < out["elastic_next_word_bits"] < out["elastic_changing_bits"]
+    assert out["elastic_bit_errors"] == out["elastic_next_word_bits"]
+    assert out["elastic_hold_ps"] == pytest.approx(12, abs=0.01)
+
+
+def test_elastic_reads_a_swapped_clock():
+    columns = elastic_columns([10e-12, 30e-12, 20e-12, 15e-12])
+    columns["v(xelastic.bclk_leaf)"] = VDD - columns["v(xelastic.bclk_leaf)"]
+    result = capture(columns)
+    assert result["direction"] == +1
+    assert result["bit_errors"] == 0 and result["changing_bits"] == 0
+    assert result["setup"] * 1e12 == pytest.approx(220, abs=0.01)
+
+    # a change 150 ps after its edge is late, not on the other edge
+    columns = elastic_columns([10e-12] * 4)
+    out = columns["v(xelastic.word0)"]
+    time = columns["time"]
+    j = next(j for j in range(3, 16) if WORDS[j, 0] != WORDS[j - 1, 0])
+    fall = 500e-12 + 500e-12 * j
+    window = (time > fall + 20e-12) & (time < fall + 160e-12)
+    out[window] = np.interp(time[window] - 110e-12, time, out)
+    assert crossings_after(time, out, fall) == pytest.approx(150e-12, abs=0.01e-12)
+    result = capture(columns)
+    assert result["direction"] == -1 and result["bit_errors"] == 0
+
+    # each flop on its own edge fits neither direction
+    columns = elastic_columns([10e-12] * 4)
+    columns["v(xelastic.word2)"] = elastic_columns([10e-12] * 4, capture="rise")["v(xelastic.word2)"]
+    with pytest.raises(ValueError, match="neither"):
+        capture(columns)
+
+
+def test_elastic_counts_an_undecided_output():
+    columns = elastic_columns([10e-12] * 4)
+    out = columns["v(xelastic.word1)"]
+    time = columns["time"]
+
+    # a high output after falling edge j sags to just above the threshold
+    j = next(j for j in range(3, 16) if WORDS[j, 1] == 1)
+    fall = 500e-12 + 500e-12 * j
+    held = (time > fall + 100e-12) & (time < fall + 520e-12)
+    assert out[held].min() == pytest.approx(VDD)
+    out[held] = 0.52 * VDD
+    result = capture(columns)
+    assert result["bit_errors"] == 1 and result["next_word_bits"] == 0
+
+
+def test_elastic_fails_on_missing_or_garbled_input(tmp_path, capsys):
+    columns = elastic_columns([10e-12] * 4)
+    path = tmp_path / "waves.txt"
+
+    write_columns(path, {name: value for name, value in columns.items() if name != "v(xelastic.word3)"})
+    code, _, err = elastic_figures(path, capsys)
+    assert code == 1 and "word3" in err
+
+    write_columns(path, columns)
+    lines = path.read_text().splitlines()
+    lines[5000] = lines[5000].replace(lines[5000].split()[2], "x")
+    path.write_text("\n".join(lines) + "\n")
+    assert elastic_figures(path, capsys)[0] == 1
+
+    write_columns(path, {name: value[:6000] for name, value in columns.items()})
+    code, _, err = elastic_figures(path, capsys)
+    assert code == 1 and "stopped short" in err
+
+    still = dict(columns)
+    for bit in range(4):
+        still[f"v(xelastic.word{bit})"] = np.zeros_like(columns["time"])
+    write_columns(path, still)
+    code, _, err = elastic_figures(path, capsys)
+    assert code == 1 and "never change" in err
+
+    write_columns(path, columns)
+    assert elastic_figures(path, capsys, "--clock", "v(bclk)")[0] == 1

@@ -33,17 +33,33 @@ def write_table(path, names, columns):
     return path
 
 
-def demux_table(path, groups, period=500e-12, stop=None):
-    """bclk rising at 350 ps + k x period, q updating 40 ps after it."""
+def clocked_table(path, groups, data_delay, names, period=500e-12, stop=None):
+    """A clock rising at 350 ps + k x period and four outputs changing at data_delay + k x period."""
     stop = stop or (groups.shape[0] + 0.5) * period
     time = np.arange(0, stop + 0.5e-12, 1e-12)
     clock = prbs.pwl_points(np.tile([0, 1], groups.shape[0] + 1), period / 2, 20e-12, 0, VDD,
                             delay=100e-12)
     columns = [time, np.interp(time, *clock)]
     for q in range(4):
-        points = prbs.pwl_points(groups[:, q], period, 20e-12, 0, VDD, delay=390e-12)
+        points = prbs.pwl_points(groups[:, q], period, 20e-12, 0, VDD, delay=data_delay)
         columns.append(np.interp(time, *points))
-    return write_table(path, ["time", "v(bclk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"], columns)
+    return write_table(path, names, columns)
+
+
+def demux_table(path, groups, period=500e-12, stop=None):
+    """q updating 40 ps after bclk rises."""
+    names = ["time", "v(bclk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"]
+    return clocked_table(path, groups, 390e-12, names, period, stop)
+
+
+def flop_table(path, groups, period=500e-12, stop=None, update=15e-12):
+    """Flop outputs updating 15 ps after bclk_leaf falls at 600 ps + k x period."""
+    names = ["time", "v(bclk_leaf)", "v(word0)", "v(word1)", "v(word2)", "v(word3)"]
+    return clocked_table(path, groups, 600e-12 + update, names, period, stop)
+
+
+FLOP_CHECK = ["--stop", "36.25n", "--clock", "v(bclk_leaf)", "--data", "v(word0)", "v(word1)",
+              "v(word2)", "v(word3)", "--vdd", "0.7", "--skip", "4", "--bits", "254"]
 
 
 # ------------------------------------------------------------------------------
@@ -222,6 +238,23 @@ def test_check_command_no_lock(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == "errors = 288\nbits = 288\n"
     assert "no lock" in captured.err
+
+
+def test_check_flop_outputs_on_falling_edge(tmp_path, capsys):
+    groups = received_groups(72, rotation=2, start=9)
+    groups[20, 1] ^= 1
+    groups[45, 3] ^= 1
+    path = flop_table(tmp_path / "lane.txt", groups)
+    assert prbs.main(["check", str(path), *FLOP_CHECK, "--edge", "fall"]) == 0
+    assert capsys.readouterr().out == "errors = 2\nbits = 268\n"
+
+
+def test_check_flop_outputs_on_wrong_edge(tmp_path, capsys):
+    # Half a period after bclk_leaf rises is 15 ps from the flops' update.
+    groups = received_groups(72, rotation=2, start=9)
+    path = flop_table(tmp_path / "lane.txt", groups)
+    assert prbs.main(["check", str(path), *FLOP_CHECK, "--edge", "rise"]) == 1
+    assert "no lock" in capsys.readouterr().err
 
 
 def test_check_command_bad_input(tmp_path, capsys):

@@ -60,7 +60,7 @@ if {![regexp -line {^\.param vdd=([0-9.]+)} $header -> vdd]} { spice::fail "the 
 set cells [spice::cells $dir]
 set levels [spice::levels $dir {rx_pin clock_rx elastic_load}]
 set kit [file join $dir kitcells.sp]
-spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R
+spice::tcl kitcell.tcl $kit {*}$spice::level_kit
 set bit [file join $dir clock_bit.sp]
 spice::tcl annotate.tcl [file join $spice::root benches blocks clock_bit.sp] $bit
 

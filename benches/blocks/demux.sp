@@ -31,7 +31,7 @@ Xda         vss_bench   vdd_bench  da_s   da   INVx1_ASAP7_75t_R
 Xdb         vss_bench   vdd_bench  db_s   db   INVx1_ASAP7_75t_R
 
 * ------------------------------------------------------------------------------
-* Demux and the elastic buffer's inputs
+* Demux and the elastic buffer's capture flops
 * ------------------------------------------------------------------------------
 
 Xdemux      da db clk q0 q1 q2 q3 bclk vdd_demux 0  rx_demux2
@@ -51,7 +51,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran 0.5p @STOP@p 0 1p uic
-wrdata @WAVES@ v(clk) v(da) v(db) v(bclk) v(q0) v(q1) v(q2) v(q3) v(xdemux.half) v(xdemux.bit_b)
+wrdata @WAVES@ v(clk) v(da) v(db) v(bclk) v(q0) v(q1) v(q2) v(q3) v(xdemux.half) v(xdemux.bit_b) @PROBES@
 rusage time
 let last = time[length(time)-1]
 if last ge @LAST@p

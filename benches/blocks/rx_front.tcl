@@ -73,7 +73,7 @@ set header   [spice::header $corner $temp]
 set cells    [spice::cells [file join $dir cells]]
 set pin      [lindex [spice::levels [file join $dir cells] {rx_pin}] 0]
 set kit      [file join $dir cells kitcells.sp]
-spice::tcl kitcell.tcl $kit DFFHQNx1_ASAP7_75t_R
+spice::tcl kitcell.tcl $kit {*}$spice::level_kit
 set elastic  [lindex [spice::levels [file join $dir cells] {elastic_load}] 0]
 
 set python [file join $spice::root .venv bin python]

@@ -760,7 +760,7 @@ module tb_lobvane;
   initial begin
     string nominal;
     int    in_flight;
-    if (!$value$plusargs("case=%s", case_name)) case_name = "tt";
+    if (!$value$plusargs("case=%s", case_name)) case_name = "bring_up";
     if (!$value$plusargs("sets=%s", sets)) sets = "";
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("words=%d", words)) words = 256;
@@ -798,13 +798,13 @@ module tb_lobvane;
     end
 
     // if rather than case, since Icarus compares strings in a case wrongly
-    if (case_name == "tt" || case_name == "slow_hot" || case_name == "fast_cold") bring_up(case_name);
-    else if (case_name.substr(0, 3) == "ramp")                                      ramp();
-    else if (case_name.substr(0, 3) == "move")                                      move();
-    else if (case_name == "reset_tx_traffic")                                        reset_in_traffic(1);
-    else if (case_name == "reset_rx_traffic")                                        reset_in_traffic(0);
-    else if (case_name == "retrain_traffic")                                         retrain_in_traffic();
-    else if (case_name == "cal")                                                     calibration();
+    if (case_name.substr(0, 7) == "bring_up")      bring_up(case_name);
+    else if (case_name.substr(0, 3) == "ramp")     ramp();
+    else if (case_name.substr(0, 3) == "move")     move();
+    else if (case_name == "reset_tx_traffic")      reset_in_traffic(1);
+    else if (case_name == "reset_rx_traffic")      reset_in_traffic(0);
+    else if (case_name == "retrain_traffic")       retrain_in_traffic();
+    else if (case_name == "cal")                   calibration();
     else $fatal(1, "bench: no case %s", case_name);
 
     // Every word sent is received, as a user word or a foreign one, lost at

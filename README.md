@@ -49,11 +49,13 @@ device is drawn at l=20n, and the amplifier's long devices are series stacks.
 
 Every transistor figure below comes from the schematic with estimated wire loads (0.15 fF
 on every net, long nets as RC ladders, wire_scale 1 unless a table says 2), and every model
-figure from the numpy model on block runs of that schematic. Tables 1 and 2 and the tables
-of the doubled wire loads come from the lane, model, lane2x and model2x benches, each run
-once outside CI at each corner on the circuits of revision f3a1024 (`tclsh benches/lane.tcl
---corner C --wire-scale S --dir D`, twelve runs sharing the 8-core machine). That revision
-gave the clock spine a repeater at every bit, which the doubled loads needed. The slicer
+figure from the numpy model on block runs of that schematic. Table 1 comes from the lane
+bench run once outside CI at each corner on the circuits of this revision (`tclsh
+benches/lane.tcl --corner C --dir D`, four runs sharing the 8-core machine). Table 2 and the
+tables of the doubled wire loads come from the model, lane2x and model2x benches, each run
+once outside CI at each corner on the circuits of revision f3a1024 (twelve runs with the
+lane bench, sharing the 8-core machine). That revision gave the clock spine a repeater at
+every bit, which the doubled loads needed. The slicer
 and driver tables come from the clean-clone CI run of revision 14ed724, since neither bench
 holds the spine and none of their circuits changed after it. Other tables name their own
 runs.
@@ -68,35 +70,83 @@ instants, the slicer kick with both slicers clocked on the bit's real clock path
 deskew and dcd tables on that clock path and the spine's branch delays and duty errors.
 The model reads them and exports its response tables, the logic is trained on those tables
 in the logic testbench (see Logic below), and bit 0's deskew, dcd and trim codes come from
-the logic; the model's own codes are printed beside them. The bench then sends PRBS7 at 8 Gb/s through the data lane and the clock lane on those codes,
-each lane through its own channel with both neighbour pairs switching and the demux
-outputs loaded by the elastic buffer's flops, and compares the transistor eye with the
-model's waveform for the same bits. Table 1 lists what it printed at each corner (lane bench outside
-CI on the circuits of revision f3a1024). The bits are compared after 24 start-up bits,
-and a run this short proves no low error rate.
+the logic; the model's own codes are printed beside them. The bench then sends PRBS7 at
+8 Gb/s through the data lane and the clock lane on those codes, each lane through its own
+channel with both neighbour pairs switching and the demux outputs loaded by the receiving
+die's capture flops. It compares the bits at the capture flops' outputs, which the
+receiving die's logic reads, and at the demux outputs, and compares the transistor eye with
+the model's waveform for the same bits. Table 1 lists what it printed at each corner. The
+bits are compared after 24 start-up bits, and a run this short proves no low error rate.
 
 | Figure (Table 1, lane) | tt | slow_hot | fast_cold |
 |---|---|---|---|
-| Bit errors / bits compared | 0 / 264 | 0 / 260 | 0 / 264 |
-| Eye height at the slicer input, worse slicer (mV) | 294.7 | 205.5 | 296.5 |
-| Eye height, slicer A / B (mV) | 319.1 / 294.7 | 229.4 / 205.5 | 353.2 / 296.5 |
-| Model eye height on the same bits, slicer A / B (mV) | 342.1 / 327.2 | 241.6 / 231.1 | 391.9 / 340.8 |
-| Model against transistors, eye height (%) | 11.03 | 12.46 | 14.94 |
-| Eye width at the slicer input, transistors / model (ps) | 108.9 / 110.3 | 106.5 / 108.9 | 109.4 / 111.0 |
-| Model against transistors, eye width (%) | 1.29 | 2.25 | 1.46 |
-| Energy, data and clock lane (pJ/bit) | 0.734 | 0.696 | 0.776 |
+| Bit errors / bits compared at the capture flops | 0 / 264 | 0 / 260 | 0 / 264 |
+| Bit errors / bits compared at the demux outputs | 0 / 264 | 0 / 264 | 0 / 268 |
+| Eye height at the slicer input, worse slicer (mV) | 283.9 | 205.5 | 296.5 |
+| Eye height, slicer A / B (mV) | 330.1 / 283.9 | 229.4 / 205.5 | 353.2 / 296.5 |
+| Model eye height on the same bits, slicer A / B (mV) | 345.8 / 316.1 | 241.6 / 231.1 | 392.5 / 341.1 |
+| Model against transistors, eye height (%) | 11.34 | 12.46 | 15.04 |
+| Eye width at the slicer input, transistors / model (ps) | 108.8 / 110.3 | 106.5 / 108.9 | 109.4 / 111.0 |
+| Model against transistors, eye width (%) | 1.38 | 2.25 | 1.46 |
+| Energy, data and clock lane (pJ/bit) | 0.735 | 0.697 | 0.777 |
 | Far-end VOD across the termination at the operating point (mV) | 145.6 | 122.7 | 167.9 |
-| Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.8 | 104.9 / 116.2 | 158.2 / 157.0 |
-| Codes from the logic: deskew / dcd / trim A / trim B | 148 / 3 / -1 / -1 | 149 / 2 / 0 / 0 | 183 / 3 / 0 / -1 |
+| Far-end swing after the longest run, first / last 32 bits (mV) | 132.3 / 137.9 | 104.9 / 116.2 | 158.2 / 157.0 |
+| Codes from the logic: deskew / dcd / trim A / trim B | 149 / 1 / -1 / -1 | 149 / 2 / 1 / 1 | 183 / 3 / -1 / -1 |
 | Codes from the model: deskew / dcd / trim A / trim B | 149 / 1 / 1 / 1 | 150 / 2 / 1 / 1 | 183 / 2 / 1 / 1 |
-| ck to ckb spacing at the logic's codes (ps) | 126.2 | 121.6 | 125.2 |
+| ck to ckb spacing at the logic's codes (ps) | 120.7 | 121.6 | 125.2 |
 | Slicer kick, peak on the amplifier output, A / B (mV) | 18.9 / 12.2 | 8.7 / 8.9 | 31.7 / 15.8 |
-| Transistor instances in the lane deck | 911 | 911 | 911 |
-| CPU-s a simulated bit, lane deck | 2.64 | 2.68 | 3.44 |
-| Block decks / whole bench (CPU-s) | 656 / 1431 | 564 / 1344 | 927 / 1944 |
+| Transistor instances in the lane deck | 959 | 959 | 959 |
+| CPU-s a simulated bit, lane deck | 1.44 | 1.36 | 1.81 |
+| Block decks / whole bench (CPU-s) | 335 / 758 | 297 / 696 | 486 / 1021 |
 
-The codes from the logic in Table 1 are those of the logic of revision f3a1024. The logic of
-this revision finds 149 / 1 / -1 / -1 at tt on its own run's tables (see Logic below).
+The lane was also run at the crossing of slow devices with high resistors and low
+capacitors (SS, 0.665 V, 125 C, rspread 1.15, cspread 0.90), beside the runs of Table 1. On
+the logic's codes 135 / 1 / -1 / -1 it made 0 errors in 260 bits at the capture flops and 0
+in 264 at the demux outputs, with an eye of 269.0 mV by 106.2 ps at the slicer input, the
+model within 14.94 % of its height and 1.69 % of its width, and 0.611 pJ/bit.
+
+The receiving die takes each word from the demux into four capture flops on bclk falling,
+in the middle of the 500 ps word, through its leaf clock buffer, and writes it into the
+elastic buffer on the next bclk rising edge (`circuits/levels/elastic_load.sp` holds the
+buffer and the flow's DFFLQx4 flops, and `rtl/lobvane_elastic.sv` the same register). The
+demux changes q0 to q3 9 to 27 ps after bclk rises, too little hold for a flop on that edge
+once a clock tree delays its clock. The demux block bench (`benches/blocks/demux.tcl`)
+feeds the demux with the slicers' fastest and slowest clock-to-q through kit inverters,
+loads it with that level, and compares the word that the flops take at each capture edge
+with the word that q held 100 ps before it. In the sign-off it is the demux bench of the
+elastic_capture row, which allows no bit error, and at slow_hot and fast_cold it also runs the crossing
+of the passives at the same process, supply and temperature. Table 16 lists its figures in
+both divider states, 84 captured bits each (stand-alone runs outside CI on this revision,
+schematic). A planted slip that puts the capture flops on bclk rising
+(`tests/faults/elastic_capture_rising_edge.patch`) fails the row at tt, slow_hot and
+fast_cold and at both passive crossings, with 22 and 23 bits taken from the next word in
+the two divider states (`signoff sim` on a patched copy of this revision).
+
+| Corner (Table 16, demux) | Errors at the capture flops | Setup / hold at the flops' clock pin (ps) | q change after bclk rises (ps) |
+|---|---|---|---|
+| tt | 0 of 168 | 239.1 / 253.8 | 13.0 to 19.3 |
+| slow_hot | 0 of 168 | 233.1 / 258.3 | 19.4 to 27.1 |
+| fast_cold | 0 of 168 | 242.6 / 251.7 | 9.2 to 14.2 |
+| SS, 0.665 V, -40 C | 0 of 168 | 236.9 / 255.2 | 16.4 to 23.6 |
+| FF, 0.665 V, 125 C, rspread 1.15, cspread 0.90 | 0 of 168 | 240.3 / 253.1 | 11.9 to 17.7 |
+| SS, 0.665 V, 125 C, rspread 1.15, cspread 0.90 | 0 of 168 | 235.9 / 255.7 | 17.2 to 24.8 |
+| FF, 0.735 V, -40 C, rspread 0.85, cspread 1.10 | 0 of 168 | 241.4 / 252.9 | 10.2 to 15.3 |
+
+The flow's constraints give every lane's q an input delay of 5 to 30 ps against that lane's
+bclk at the port, ahead of the die's clock tree (`flow/lobvane.sdc`), so the flow times the
+half cycle into the capture flops and the half cycle from them into the entries. `make
+interface` synthesises the receiving die and times those paths in OpenSTA at the slow and
+fast libraries, without derate or wire loads: all 64 q bits reach a falling-edge capture
+flop with no unconstrained endpoint, and Table 17 gives the worst slacks with ideal bclk
+clocks and with 200 ps of latency on every bclk in place of a clock tree (run on this
+revision).
+
+| Path (Table 17, interface) | Setup slow / fast (ps) | Hold slow / fast (ps) |
+|---|---|---|
+| q into the capture flops, ideal clocks | 202.4 / 211.2 | 237.3 / 246.7 |
+| q into the capture flops, 200 ps of bclk latency | 402.4 / 411.2 | 37.3 / 46.7 |
+| Capture flops into the entries, either clocking | 59.8 / 164.9 | 360.0 / 302.9 |
+
 
 The model's eye on the lane's own bits is the amplifier's normalised small-signal
 response followed by its measured static transfer curve, applied to the superposed pad
@@ -608,18 +658,23 @@ the CPU time of every bench in the runs named in the tables above.
 
 | Bench (Table 6, CPU) | Runs | CPU-s a run |
 |---|---|---|
-| lane, tt / slow_hot / fast_cold | 3 | 1431 / 1344 / 1944 |
+| lane, tt / slow_hot / fast_cold | 3 | 758 / 696 / 1021 |
 | lane2x, tt / slow_hot / fast_cold | 3 | 1324 / 1100 / 1934 |
 | model, tt / slow_hot / fast_cold | 3 | 1511 / 1104 / 1594 |
 | model2x, tt / slow_hot / fast_cold | 3 | 1137 / 978 / 1586 |
+| demux, tt / slow_hot / fast_cold, with the passive crossings at slow_hot and fast_cold | 3 | 87 / 291 / 177 |
 | slicer, three corners at their own temperature and both ends | 9 | 559 to 1122 |
 | driver, three corners at both temperature ends | 9 | 11.4 at tt, 25 C (a stand-alone run of the final revision; the driver bench printed no CPU figure before it) |
 
 The lane, model and slicer benches and their doubled-load twins are over the CPU table
 of the architecture (15, 10 and 1.5 CPU-minutes a run), and each stands in
-`signoff/pending` with what sets it. The lane and model figures come from the twelve runs
-of Tables 1 and 2, which shared 8 cores, and the lane and lane2x benches each spend about
-90 CPU-s more on the Verilator build of the logic testbench. With lane2x and model2x the
+`signoff/pending` with what sets it. The lane figures come from the four runs of Table 1 and
+the lane2x, model and model2x figures from the twelve runs of revision f3a1024, each set
+sharing 8 cores, and the demux figures from the runs of Table 16 (its slow_hot run shared
+the machine with the four lane runs). CPU seconds of the same bench differ by up to three
+times between hosts and loads, so figures of different sets compare only roughly. The lane
+and lane2x benches each spend about 90 CPU-s more on the Verilator build of the logic
+testbench. With lane2x and model2x the
 whole sign-off comes to about 490 CPU-minutes against the architecture's 232.
 
 ### Logic
@@ -628,8 +683,9 @@ The slice's logic is synthesisable SystemVerilog in `rtl/`, one module a file, f
 bits. The transmitting die (`lobvane_tx`) takes one 16-bit word a lane at 500 MHz, sends
 PRBS7 (x^7 + x^6 + 1, each lane eight bits along one stream), the framing and marker words
 or user data, and serialises each word 16:4 onto d[3:0] at 2 GHz on ck0, d0 first. The
-receiving die (`lobvane_rx`) keeps for each lane only what must be its own: a 4-entry
-elastic buffer written on the lane's bclk, whose Gray-coded write pointer crosses into the
+receiving die (`lobvane_rx`) keeps for each lane only what must be its own: a capture
+register that takes the demux's word on bclk falling, a 4-entry elastic buffer written from
+it on bclk rising, whose Gray-coded write pointer crosses into the
 common 2 GHz read clock through two flops, a gatherer that forms a word at 500 MHz, the
 lane's alignment (a 2-bit shift on the nibble stream, the nibble phase of the hand-over and
 a word delay of 0 or 1), compares of the delivered word against the marker words, and the
@@ -665,12 +721,12 @@ can end a drain early only in the few words between a request and the real STOP 
 An acknowledge that the receiving die did not request means that the transmitter has left
 traffic, for example through its own reset. rx_valid then falls in the same cycle, through
 the synchronised acknowledge, and the die retrains. The data path from the transmitter's
-word register to rx_data takes 12 ns (six words) and the transmitter's data registers have
-no reset, so a word sent after its reset reaches rx_data two words after rx_valid has fallen
-with the bench's 3 ns of sideband flight. The sideband's flight must therefore stay under
-7 ns. A reset of the receiving die raises train_req at once, so the transmitter stops
+word register to rx_data takes 14 ns (seven words) and the transmitter's data registers
+have no reset, so a word sent after its reset reaches rx_data three words after rx_valid has
+fallen with the bench's 3 ns of sideband flight. The sideband's flight must therefore stay
+under 9 ns. A reset of the receiving die raises train_req at once, so the transmitter stops
 accepting words within its synchroniser's delay. The words inside the reset die's own data
-path are lost with it (3 at a reset of the transmitting die and 9 at a
+path are lost with it (4 at a reset of the transmitting die and 10 at a
 reset of the receiving die in the bench), and a link layer above the slice must resend
 them; the loss stands in `signoff/pending`.
 
@@ -702,8 +758,8 @@ lost, one move at most a retrain, and a dcd search that fails keeps the last goo
 model trains by the same rules, so its codes and the logic's agree at every set of the
 bench. Framing runs again after every retrain, so a move needs no bit shift of its own.
 
-At the defaults the bring-up takes 47,300 to 56,600 words and a retrain holds traffic for
-11,645 words (23.3 us), 2.3 % of the 1 ms period, in the logic bench's
+At the defaults the bring-up takes 47,300 to 56,700 words and a retrain holds traffic for
+11,708 words (23.4 us), 2.3 % of the 1 ms period, in the logic bench's
 runs named below. The model's temperature ramp retrains each lane once every 1 ms plus that
 length (`RETRAIN_WORDS` in `model/budget.py`), so its drift between a lane's retrains is the
 logic's. The sequencer's states are given in Table 11.
@@ -763,24 +819,23 @@ about 60 codes off. The testbench counts every word
 the transmitter accepts against every word delivered: a gap is a loss, a word that comes
 back a duplicate, and any other word a foreign word. The bench also prints the flow
 synthesis's cell count of both dies (`flow/cells.tcl`, ORFS asap7 `synth` with CORNER =
-WC). The cases and their results are listed in Table 15 (logic bench outside CI on this
-revision, 291.1 CPU-s in all against 135.5 for the previous revision's bench run
-beside it on the same machine). The reset test runs both tops in Icarus and counts every
+WC). The cases and their results are listed in Table 15 (logic bench under `signoff sim`
+outside CI on this revision, 268.9 CPU-s in all, no earlier revision run beside it). The reset test runs both tops in Icarus and counts every
 output bit that is unknown after reset.
 
 | Case (Table 15, logic) | What it runs | Result |
 |---|---|---|
-| move_grow_tt, move_fall_tt, and the same at slow_hot and fast_cold | Bring-up on the corner's tables with the lanes' divider start states mixed, then bit 14's trace skew grows or falls 55 ps a retrain up to the model's first one-UI move (retrain period 300 words by register), 100 user words a step | 0 failures; every lane's codes within tolerance of the model's at every set; one one-UI move in each case, as in the model; no word lost; ready after 51,241, 47,321 and 56,585 words at tt, slow_hot and fast_cold |
+| move_grow_tt, move_fall_tt, and the same at slow_hot and fast_cold | Bring-up on the corner's tables with the lanes' divider start states mixed, then bit 14's trace skew grows or falls 55 ps a retrain up to the model's first one-UI move (retrain period 300 words by register), 100 user words a step | 0 failures; every lane's codes within tolerance of the model's at every set; one one-UI move in each case, as in the model; no word lost; ready after 51,311, 47,391 and 56,655 words at tt, slow_hot and fast_cold |
 | ramp_up and ramp_down at tt, slow_hot and fast_cold | The corner's tables at -40, 42.5 and 125 C, in either order, a retrain at each | 0 failures; no move at tt and slow_hot and two at fast_cold each way, as in the model; no word lost |
-| reset_tx_traffic | The receiving die leaves reset 20 us after the transmitting die; after bring-up the transmitting die is reset for 20 ns during traffic | 3 words lost, no foreign or repeated word; rx_valid fell 7.5 ns after the reset and the first word sent after it reached rx_data at 11.5 ns (2.0 words later); one peer exit counted; traffic again after 10,651 words |
-| reset_rx_traffic | The receiving die is reset for 20 ns during traffic | 9 words lost, no foreign or repeated word; traffic again after a full bring-up of 51,101 words |
-| retrain_traffic | The transmitting die leaves reset 20 us late and its acknowledge arrives 1 us late; a retrain on command with a word accepted in every cycle | 115 words accepted before the request, 115 delivered before the STOP word; no word lost; traffic again after 11,645 words |
+| reset_tx_traffic | The receiving die leaves reset 20 us after the transmitting die; after bring-up the transmitting die is reset for 20 ns during traffic | 4 words lost, no foreign or repeated word; rx_valid fell 7.5 ns after the reset and the first word sent after it reached rx_data at 13.5 ns (3.0 words later); one peer exit counted; traffic again after 10,731 words |
+| reset_rx_traffic | The receiving die is reset for 20 ns during traffic | 10 words lost, no foreign or repeated word; traffic again after a full bring-up of 51,203 words |
+| retrain_traffic | The transmitting die leaves reset 20 us late and its acknowledge arrives 1 us late; a retrain on command with a word accepted in every cycle | 116 words accepted before the request, 116 delivered before the STOP word; no word lost; traffic again after 11,708 words |
 | cal | Slicer A of bit 5 offset by 160 mV, beyond the trim range | Only that slicer flagged in CAL_FAIL (0x0000_0020), its code left at -63, READY, no word error |
 | lint | Verilator and Yosys on both tops | No warning; `rtl/lint_waivers.txt` lists none |
 | reset test | Icarus, both tops | 0 unknown outputs |
 
-The logic maps to 1,618 cells for the transmitting die and 17,339 for the
-receiving die in the flow's synthesis, 18,957 in all against the 15,000 that the flow's
+The logic maps to 1,618 cells for the transmitting die and 17,282 for the
+receiving die in the flow's synthesis, 18,900 in all against the 15,000 that the flow's
 CPU budget allows (the previous logic mapped to 1,916 and 67,958). The training engine is
 about 7,000 of the receiving die's cells, 2,150 of them the lanes' code registers, and each
 lane's elastic buffer, gatherer and alignment about 360; the rest of the size stands in
@@ -794,11 +849,8 @@ package); the grey traces are the sweeps that the ports carry while a lane searc
 ![Training trace of the logic bench](doc/img/logic_training.png)
 
 The lane bench trains the logic on the model's tables of its own characterisation in the
-same testbench and runs the transistor lane on bit 0's codes from the logic. At tt the logic
-found deskew code 149, dcd 1 and trim codes -1 and -1, against the model's 149, 1, 1 and 1,
-and on those codes the transistor lane made 0 errors in 264 compared bits with an eye of
-283.9 mV at the slicer input and the model within 11.31 % of its height and 1.38 % of its
-width (lane bench at tt outside CI on this revision, schematic, 776.2 CPU-s).
+same testbench and runs the transistor lane on bit 0's codes from the logic, which Table 1
+gives at each corner.
 
 ### Crossed corners
 
@@ -809,8 +861,8 @@ passives against the transistors in both directions (SS, 0.665 V, 125 C with rsp
 1.15 and cspread 0.90; FF, 0.735 V, -40 C with rspread 0.85 and cspread 1.10). Table 7
 lists what missed there (`make crossed`: the driver on the pin levels, the receiver front
 end on the stacked amplifier and the final 20 Mohm trim DAC (revision ef660fb, 996 to 1157
-CPU-s a crossing), and the serialiser, clock path, demux and deskew line on earlier
-revisions).
+CPU-s a crossing), the demux with the capture flops on this revision (Table 16), and the
+serialiser, clock path and deskew line on earlier revisions).
 
 | Block (Table 7, crossed corners) | Crossing | Figure | Limit |
 |---|---|---|---|
@@ -825,7 +877,7 @@ revisions).
 
 Every other figure of those benches was met at every crossing, among them every driver
 row and seed at the two cold crossings, the far-end VOD (140.2 and 156.5 mV) and common
-mode at the two hot ones, the serialiser's bit errors and slot margins, the clock path's duty cycle, the demux in both
+mode at the two hot ones, the serialiser's bit errors and slot margins, the clock path's duty cycle, the demux and its capture flops in both
 divider states, and the receiver front end's gain (1.913 to 2.045), bandwidth (7.95 to
 9.88 GHz), trim range (+-197.6 to +-405.7 mV), monotonicity and PRBS (0 errors in 2 x 64
 bits) at all four crossings. Each miss stands in `signoff/pending`.
@@ -847,6 +899,7 @@ bits) at all four crossings. Each miss stands in `signoff/pending`.
 | `make logic-standin` | The lane stand-in of the logic testbench against the model's error tables at tt and slow_hot, and with slicer A's trim forced 60 and 20 codes off, where it must make errors |
 | `make logic-cases` | The model bench at tt, slow_hot and fast_cold, its characterisations copied to `tests/cases/logic/` for the logic bench (about 30 CPU-minutes a corner) |
 | `make blocks CORNER=fast_cold` | The serialiser, demux and deskew block benches at one corner |
+| `make interface` | Synthesis of the receiving die and OpenSTA timing of every lane's q into its capture flops and on into the entries, at the slow and fast libraries, figures in `build/results/interface.txt` |
 | `make crossed` | Every block bench at the four crossed corners (about 100 CPU-minutes), summary in `build/crossed/summary.txt` |
 | `make clock-seeds` | The clock-lane seed bench at every corner: ck to ckb spacing before and after the dcd trim for 20 seeds (about 33 CPU-minutes a corner) |
 | `make slicer-seeds` | The slicer bench with 100 seeds (1001 on, in runs of 20) at every corner and both temperature ends, every residual and failure in `build/results/slicer_seeds/` and a summary (about 51 CPU-minutes a point at 125 C and 90 at -40 C) |
@@ -860,7 +913,7 @@ The project needs the tools below on the PATH or in the environment.
 | Tool | Use |
 |---|---|
 | ngspice 45 with OSDI | Every bench. The BSIM-CMG model is loaded from `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` |
-| ASAP7 kit under `$PDK_ROOT` | Model cards and the DFFHQNx1 and INVx2 cells of the benches |
+| ASAP7 kit under `$PDK_ROOT` | Model cards and the INVx1, INVx2, DFFHQNx1 and DFFLQx4 cells of the benches and level files |
 | `signoff` | The project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails stands in `signoff/pending` |
 | tclsh 8.6 | Bench scripts and netlist annotation |
 | Python 3.11 | Measurement package `lobvane/`, the link model in `model/` and the channel generator, with numpy, scipy, matplotlib, scikit-rf and pytest from `requirements.txt` |
@@ -868,7 +921,8 @@ The project needs the tools below on the PATH or in the environment.
 | Verilator 5.046 | Lint of the RTL and the logic testbench (`--binary --timing`) |
 | Icarus Verilog 13 | Reset test of both dies |
 | Yosys 0.69 with read_slang | Second lint of the RTL |
-| OpenROAD-flow-scripts in `$FLOW_HOME` (asap7 platform) and GNU make | Synthesis of both dies for the logic bench's cell count |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (asap7 platform) and GNU make | Synthesis of both dies for the logic bench's cell count and for `make interface` |
+| OpenSTA (`sta`) | Timing of the receiving die's q interface in `make interface` |
 
 `.ci/run` installs the Debian packages it uses and calls `make test`.
 
