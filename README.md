@@ -732,9 +732,10 @@ them; the loss stands in `signoff/pending`.
 
 Training runs lane by lane, with only the visited lane's deskew enable and cal_en moved.
 The trim search of each slicer counts ones over 64 decisions a code after a settle of 16
-words, with both ends of the range checked first, then a bisection and the code whose count
-is nearer half. A slicer with no crossing is flagged in CAL_FAIL after three retries and
-left at the failing end. A retrain walks a few codes from the present trim instead. A
+words, with both ends of the range checked first, then a bisection, after which the slicer
+keeps the last code probed, one of the two codes around the crossing. A slicer with no
+crossing is flagged in CAL_FAIL after three retries and left at the failing end. A retrain
+walks a few codes from the present trim instead and keeps the last code walked. A
 deskew code changes only with the lane's enable low: enable low for 4 words, new code and
 dcd, enable high, 4 words, elastic realign, 4 words, checker relock, then the errors of
 each slicer counted over 4 words.
