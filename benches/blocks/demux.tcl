@@ -193,12 +193,12 @@ proc run_corner {name header} {
         set errors [spice::figure $out bit_errors]
         set compared [spice::figure $out bits_compared]
         if {$errors != 0} { lappend misses "$name state $state: $errors bit errors in $compared" }
-        if {$compared < 64} { lappend misses "$name state $state: only $compared bits compared" }
+        if {$compared < 64} { spice::fail "$name state $state: only $compared bits compared" }
         if {[spice::figure $out oldest_from_b] != 1} { lappend misses "$name state $state: q0 holds a slicer A bit" }
         set wrong [spice::figure $taken elastic_bit_errors]
         set captured [spice::figure $taken elastic_captured_bits]
         if {$wrong != 0} { lappend misses "$name state $state: the elastic flops took $wrong of $captured bits wrong" }
-        if {$captured < 64} { lappend misses "$name state $state: the elastic flops took only $captured bits" }
+        if {$captured < 64} { spice::fail "$name state $state: the elastic flops took only $captured bits" }
         lappend firsts [spice::figure $out first_bit]
     }
 
